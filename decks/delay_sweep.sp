@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* delay_sweep.sp  delay and slew of one arc over slew and load
+* ----------------------------------------------------------------------------
+* $cell, input $pin to output $output, corner $corner
+.lib "$models" $process
+.include "$netlist"
+.temp $temp
+.param vdd=$vdd ramp=1e-11 load=1e-15 start=0 finish=$vdd
+
+* Supplies and side inputs
+$sources
+
+* Switching input, load and cell
+vin $pin 0 pwl(0 {start} $delay {start} {$delay+ramp} {finish})
+cload $output 0 {load}
+$instance
+
+.control
+set filetype=binary
+$runs
+.endc
+.end

@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* pin_capacitance.sp  input pin charge over a full swing
+* ----------------------------------------------------------------------------
+* $cell, input $pin, corner $corner
+.lib "$models" $process
+.include "$netlist"
+.temp $temp
+.param vdd=$vdd ramp=1e-11 load=1e-15 start=0 finish=$vdd
+
+* Supplies and side inputs
+$sources
+
+* Driven pin, output loads and cell
+vin $pin 0 pwl(0 {start} $delay {start} {$delay+ramp} {finish})
+$loads
+$instance
+
+.control
+set filetype=binary
+$runs
+.endc
+.end

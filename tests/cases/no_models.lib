@@ -1,0 +1,5 @@
+* ----------------------------------------------------------------------------
+* no_models.lib  empty model section for decks without transistors
+* ----------------------------------------------------------------------------
+.lib tt
+.endl tt

@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------------
+# __main__.py  command line of the flow's steps
+# ----------------------------------------------------------------------------
+import argparse
+import sys
+import time
+
+from . import VulpineError, kit as kits
+from .drivers import characterise
+from .extract import cells
+
+
+def _extract(kit, corners, names, root):
+    for corner in corners:
+        for name in names:
+            started = time.monotonic()
+            path = cells.extract(kit, corner, name, root)
+            print(f"extracted {name} at {corner}: {path} ({time.monotonic() - started:.1f} s)")
+
+
+def _characterise(kit, corners, names, root):
+    for corner in corners:
+        started = time.monotonic()
+        report = characterise.characterise(kit, corner, names, root)
+        for name, summary in report["cells"].items():
+            worst = summary["worst"]
+            verdict = "meets" if summary["meets_bound"] else "misses"
+            print(f"{name} at {corner}: {summary['slews']} slews by {summary['loads']} loads, worst centre "
+                  f"{worst['table']} {worst['error'] * 1e12:.3g} ps of {worst['bound'] * 1e12:.3g} ps allowed, {verdict} the bound")
+        print(f"wrote {report['liberty']} ({time.monotonic() - started:.0f} s)")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="vulpine", description="crosstalk models for sky130_fd_sc_hd cells")
+    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--root", default=".", help="project folder that holds build/")
+    steps = parser.add_subparsers(dest="step", required=True)
+    for step in ("extract", "characterise"):
+        command = steps.add_parser(step)
+        command.add_argument("--corner", action="append", help="corner name (repeatable)")
+        command.add_argument("cells", nargs="*")
+    steps.add_parser("sample", help="extract and characterise the embedded default sample")
+    arguments = parser.parse_args(argv)
+
+    try:
+        kit = kits.load(arguments.kit)
+        if arguments.step == "sample":
+            corners, names = kit.sample["corners"], kit.sample["cells"]
+        else:
+            corners, names = arguments.corner or kit.sample["corners"], arguments.cells or kit.sample["cells"]
+        for name in names:
+            kit.cell(name)
+        for corner in corners:
+            kit.corner(corner)
+        if arguments.step in ("extract", "sample"):
+            _extract(kit, corners, names, arguments.root)
+        if arguments.step in ("characterise", "sample"):
+            _characterise(kit, corners, names, arguments.root)
+    except VulpineError as error:
+        print(f"vulpine: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

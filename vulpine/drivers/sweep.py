@@ -1,0 +1,210 @@
+# ----------------------------------------------------------------------------
+# sweep.py  ngspice sweeps of one cell arc
+# ----------------------------------------------------------------------------
+import dataclasses
+import string
+from pathlib import Path
+
+from .. import VulpineError
+from ..sim import ngspice
+from ..solver import measure
+from ..solver.measure import FALL, RISE
+
+DECKS    = Path(__file__).resolve().parents[2] / "decks"
+DELAY    = 10e-12
+ATTEMPTS = 4
+CHUNK    = 40
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    slew:  float
+    load:  float
+    sense: int
+
+
+@dataclasses.dataclass(frozen=True)
+class Arc:
+    cell:   str
+    pin:    str
+    output: str
+    side:   tuple
+    sense:  str
+
+    def output_sense(self, sense):
+        if self.sense == "positive_unate":
+            return sense
+        if self.sense == "negative_unate":
+            return -sense
+        raise VulpineError(f"{self.cell} {self.pin} to {self.output}: {self.sense} arcs are not characterised yet")
+
+    @property
+    def label(self):
+        side = ",".join(f"{pin}={level}" for pin, level in self.side)
+        return f"{self.cell}:{self.pin}->{self.output}" + (f"[{side}]" if side else "")
+
+
+@dataclasses.dataclass(frozen=True)
+class Setup:
+    """What every deck of one cell at one corner shares."""
+    cell:       str
+    ports:      tuple
+    inputs:     tuple
+    outputs:    tuple
+    power:      tuple
+    ground:     tuple
+    corner:     str
+    process:    str
+    vdd:        float
+    temp:       float
+    models:     str
+    netlist:    str
+    thresholds: measure.Thresholds
+    settle:     float
+
+    def stop(self, point, attempt):
+        """Run length: the ramp, then a settling time that grows with load and doubles each attempt."""
+        ramp = self.thresholds.ramp(point.slew)
+        return DELAY + ramp + (2 ** attempt) * (0.2e-9 + ramp + self.settle * point.load)
+
+    def step(self, point):
+        return min(max(self.thresholds.ramp(point.slew) / 40, 0.1e-12), 2e-12)
+
+
+@dataclasses.dataclass
+class Batch:
+    kind:   str
+    setup:  Setup
+    arc:    Arc
+    folder: Path
+    points: list
+    stops:  list
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def _sources(setup, arc):
+    lines = [f"v{name.lower()} {name} 0 {{vdd}}" for name in setup.power]
+    lines += [f"v{name.lower()} {name} 0 0" for name in setup.ground]
+    lines += [f"v{pin.lower()} {pin} 0 {{{'vdd' if level else '0'}}}" for pin, level in arc.side]
+    return "\n".join(lines)
+
+
+def _runs(batch, probes):
+    lines = []
+    for number, (point, stop) in enumerate(zip(batch.points, batch.stops)):
+        ramp = batch.setup.thresholds.ramp(point.slew)
+        start, finish = (0.0, batch.setup.vdd) if point.sense == RISE else (batch.setup.vdd, 0.0)
+        step = batch.setup.step(point)
+        lines += [f"alterparam ramp={ramp:.6e}",
+                  f"alterparam load={point.load:.6e}",
+                  f"alterparam start={start:.6g}",
+                  f"alterparam finish={finish:.6g}",
+                  "reset",
+                  f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+                  f"write p{number:04d}.raw {' '.join(probes)}",
+                  "destroy all"]
+    return "\n".join(lines)
+
+
+def deck(batch):
+    setup, arc = batch.setup, batch.arc
+    fields = dict(cell=setup.cell, pin=arc.pin, output=arc.output, corner=setup.corner, models=setup.models,
+                  process=setup.process, netlist=setup.netlist, temp=f"{setup.temp:g}", vdd=f"{setup.vdd:g}",
+                  sources=_sources(setup, arc), delay=f"{DELAY:g}",
+                  instance=f"xdut {' '.join(setup.ports)} {setup.cell}")
+    if batch.kind == "delay":
+        template = DECKS / "delay_sweep.sp"
+        fields["runs"] = _runs(batch, [f"v({arc.pin})", f"v({arc.output})"])
+    else:
+        template = DECKS / "pin_capacitance.sp"
+        fields["loads"] = "\n".join(f"c{pin.lower()} {pin} 0 {{load}}" for pin in setup.outputs)
+        fields["runs"] = _runs(batch, [f"v({arc.pin})", "i(vin)"])
+    try:
+        return string.Template(template.read_text()).substitute(fields)
+    except (KeyError, ValueError) as error:
+        raise VulpineError(f"{template}: template field {error} not filled") from error
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def run_batch(batch):
+    """[(point, figures or None when the run was too short)] of one ngspice process."""
+    ngspice.run(batch.folder, deck(batch))
+    setup, arc, outcomes = batch.setup, batch.arc, []
+    for number, point in enumerate(batch.points):
+        raw = batch.folder / f"p{number:04d}.raw"
+        what = f"{batch.folder} point {number} ({arc.label}, slew {point.slew:.4g} s, load {point.load:.4g} F)"
+        try:
+            if batch.kind == "delay":
+                waves = ngspice.waveforms(raw, [f"v({arc.pin})", f"v({arc.output})"])
+                figures = _delay_figures(waves, setup, arc, point, what)
+            else:
+                waves = ngspice.waveforms(raw, [f"v({arc.pin})", "i(vin)"])
+                figures = _charge_figures(waves, setup, arc, point, what)
+        except measure.MeasureError as error:
+            if not error.late:
+                raise
+            figures = None
+        outcomes.append((point, figures))
+        raw.unlink()
+    return outcomes
+
+
+def _delay_figures(waves, setup, arc, point, what):
+    time, vin, vout = waves["time"], waves[f"v({arc.pin})"], waves[f"v({arc.output})"]
+    out = arc.output_sense(point.sense)
+    return {"delay": measure.delay(time, vin, vout, setup.vdd, point.sense, out, setup.thresholds, what),
+            "transition": measure.transition(time, vout, setup.vdd, out, setup.thresholds, what),
+            "output_sense": out}
+
+
+def _charge_figures(waves, setup, arc, point, what):
+    time, vin, current = waves["time"], waves[f"v({arc.pin})"], waves["i(vin)"]
+    measure.last_crossing(time, vin, setup.thresholds.input * setup.vdd, point.sense, f"{what} input")
+    # ngspice gives a source's current from its + node through the source, so
+    # the charge into the pin is minus its integral.
+    into_pin = -measure.charge(time, current, what)
+    if into_pin * point.sense <= 0:
+        raise VulpineError(f"{what}: pin charge {into_pin:.4g} C has the wrong sign for the edge")
+    return {"capacitance": abs(into_pin) / setup.vdd}
+
+
+@dataclasses.dataclass
+class Request:
+    kind:   str
+    setup:  Setup
+    arc:    Arc
+    points: list
+    folder: Path
+
+
+def sweep(requests, run_all):
+    """[{point: figures}] for each request, all in one pool, rerunning runs that ended too early."""
+    results = [{} for _ in requests]
+    waiting = [list(dict.fromkeys(request.points)) for request in requests]
+    for attempt in range(ATTEMPTS):
+        batches, owners = [], []
+        for number, (request, points) in enumerate(zip(requests, waiting)):
+            for start in range(0, len(points), CHUNK):
+                chunk = points[start:start + CHUNK]
+                folder = Path(request.folder) / f"{request.kind}-a{attempt}-c{start // CHUNK:02d}"
+                batches.append(Batch(request.kind, request.setup, request.arc, folder, chunk,
+                                     [request.setup.stop(point, attempt) for point in chunk]))
+                owners.append(number)
+        if not batches:
+            break
+        waiting = [[] for _ in requests]
+        for owner, outcomes in zip(owners, run_all(run_batch, batches)):
+            for point, figures in outcomes:
+                if figures is None:
+                    waiting[owner].append(point)
+                else:
+                    results[owner][point] = figures
+    for request, points in zip(requests, waiting):
+        if points:
+            raise VulpineError(f"{request.folder}: {len(points)} {request.arc.label} runs had not settled "
+                               f"after {ATTEMPTS} ever longer runs")
+    return results

@@ -1,0 +1,95 @@
+# ----------------------------------------------------------------------------
+# measure.py  threshold crossings, delays and slews
+# ----------------------------------------------------------------------------
+import dataclasses
+
+import numpy as np
+
+from .. import VulpineError
+
+RISE, FALL = 1, -1
+USABLE     = 0.8
+
+
+class MeasureError(VulpineError):
+    """A waveform without the crossing that a figure needs."""
+
+    def __init__(self, message, late=False):
+        super().__init__(message)
+        self.late = late
+
+
+@dataclasses.dataclass(frozen=True)
+class Thresholds:
+    input:  float = 0.5
+    output: float = 0.5
+    lower:  float = 0.2
+    upper:  float = 0.8
+    derate: float = 1.0
+
+    def __post_init__(self):
+        if not 0 < self.lower < self.upper < 1:
+            raise VulpineError(f"slew thresholds {self.lower} and {self.upper} must rise within (0, 1)")
+        if not (0 < self.input < 1 and 0 < self.output < 1 and self.derate > 0):
+            raise VulpineError("delay thresholds lie within (0, 1) and the slew derate is positive")
+
+    def ramp(self, slew):
+        """Rail-to-rail time of a straight input ramp of this table slew."""
+        return slew * self.derate / (self.upper - self.lower)
+
+
+def _waveform(time, volts, what):
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.ndim != 1 or time.shape != volts.shape or len(time) < 2:
+        raise MeasureError(f"{what}: time and voltage are not two equal vectors of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise MeasureError(f"{what}: the waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{what}: time does not increase")
+    return time, volts
+
+
+def crossings(time, volts, level, what="waveform"):
+    """Times and senses (RISE or FALL) at which the waveform passes the level."""
+    time, volts = _waveform(time, volts, what)
+    above = volts >= level
+    at = np.flatnonzero(above[1:] != above[:-1])
+    share = (level - volts[at]) / (volts[at + 1] - volts[at])
+    times = time[at] + share * (time[at + 1] - time[at])
+    senses = np.where(above[at + 1], RISE, FALL)
+    return times, senses
+
+
+def last_crossing(time, volts, level, sense, what="waveform", usable=USABLE):
+    """The last crossing in the final direction; late when it lies beyond the usable share of the run."""
+    times, senses = crossings(time, volts, level, what)
+    name = "rising" if sense == RISE else "falling"
+    if not len(times) or senses[-1] != sense:
+        settled = (volts[-1] >= level) == (sense == RISE)
+        late = not settled and (sense == RISE) == (volts[-1] > volts[0])
+        raise MeasureError(f"{what}: does not end {name} through {level:.4g} V", late=late)
+    found = float(times[-1])
+    if found > usable * float(time[-1]):
+        raise MeasureError(f"{what}: the {name} crossing at {found:.4g} s lies beyond {usable:.0%} of the run's "
+                           f"{float(time[-1]):.4g} s", late=True)
+    return found
+
+
+def delay(time, volts_in, volts_out, vdd, sense_in, sense_out, thresholds=Thresholds(), what="arc"):
+    """Input threshold to the output's last threshold crossing in its final direction."""
+    start = last_crossing(time, volts_in, thresholds.input * vdd, sense_in, f"{what} input")
+    end = last_crossing(time, volts_out, thresholds.output * vdd, sense_out, f"{what} output")
+    return end - start
+
+
+def transition(time, volts, vdd, sense, thresholds=Thresholds(), what="arc"):
+    """Lower to upper slew threshold by the last crossings, as a table slew."""
+    lower = last_crossing(time, volts, thresholds.lower * vdd, sense, f"{what} output")
+    upper = last_crossing(time, volts, thresholds.upper * vdd, sense, f"{what} output")
+    return abs(upper - lower) / thresholds.derate
+
+
+def charge(time, current, what="current"):
+    """Integral of a current over the whole waveform."""
+    time, current = _waveform(time, current, what)
+    return float(np.trapezoid(current, time))
