@@ -6,7 +6,7 @@ import os
 
 
 def default_jobs():
-    return max(1, int(os.environ.get("VULPINE_JOBS", os.cpu_count() or 1)))
+    return max(1, int(os.environ.get("VULPINE_JOBS", len(os.sched_getaffinity(0)))))
 
 
 def run_all(function, batches, executor=None):
