@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import VulpineError
+from ..extract import cells
 from ..kit import netlist_path
 from ..sim import executor as executors
 from ..solver.measure import FALL, RISE, Thresholds
@@ -154,6 +155,7 @@ def prepare(kit, corner, cell_name, root, kit_library, thresholds):
     netlist = netlist_path(corner.name, cell.name, root)
     if not netlist.is_file():
         raise VulpineError(f"{netlist}: extracted netlist not found; extract {cell.name} at {corner.name} first")
+    cells.check(netlist, kit, cell)
     slews, loads = liberty.index_points(kit_library, cell.name, kit.liberty(corner.name))
     setup = Setup(cell.name, cell.ports, cell.inputs(kit), cell.outputs, kit.power, kit.ground, corner.name,
                   corner.process, corner.vdd, corner.temp, str(kit.models), str(Path(netlist).resolve()),
@@ -179,7 +181,7 @@ def run_rounds(works, run_all):
                 if points:
                     requests.append(Request("delay", work.setup, arc, points,
                                             work.folder / f"round{round_number}" / _safe(arc.label)))
-        found = sweep(requests, run_all)
+        found = sweep(requests, run_all, executors.default_jobs())
         for request, figures in zip(requests, found):
             work = next(work for work in active if work.setup is request.setup)
             work.results[request.arc].update(figures)
@@ -203,7 +205,7 @@ def pin_capacitances(works, run_all):
             point_slew = float(work.slews[len(work.slews) // 2])
             points = [Point(point_slew, float(work.loads[0]), sense) for sense in (RISE, FALL)]
             requests.append(Request("charge", work.setup, arc, points, work.folder / "pin" / _safe(arc.label)))
-    found = sweep(requests, run_all)
+    found = sweep(requests, run_all, executors.default_jobs())
     capacitances = {}
     for request, figures in zip(requests, found):
         pins = capacitances.setdefault(request.setup.cell, {})

@@ -132,7 +132,14 @@ def index_points(library, cell, where):
             table = timing.find("cell_rise") or timing.find("cell_fall")
             if table is not None:
                 time, load = units(library, where)
-                return table.numbers("index_1") * time, table.numbers("index_2") * load
+                first, second = table.numbers("index_1"), table.numbers("index_2")
+                template = library.find("lu_table_template", table.name)
+                variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2")) if template else ()
+                if variables == ("total_output_net_capacitance", "input_net_transition"):
+                    first, second = second, first
+                elif variables != ("input_net_transition", "total_output_net_capacitance"):
+                    raise VulpineError(f"{where}: template {table.name} of {cell} is not slew by load")
+                return first * time, second * load
     raise VulpineError(f"{where}: cell {cell} has no delay table")
 
 
@@ -163,7 +170,7 @@ class Table:
         if self.values.shape != (len(self.slews), len(self.loads)):
             raise VulpineError(f"table of shape {self.values.shape} on a {len(self.slews)} by {len(self.loads)} index")
         for axis in (self.slews, self.loads):
-            if len(axis) < 2 or np.any(np.diff(axis) <= 0):
+            if len(axis) < 2 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
                 raise VulpineError("a table index holds two or more rising values")
 
     def at(self, slew, load):

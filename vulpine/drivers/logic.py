@@ -87,8 +87,9 @@ class Function:
         token = self._take()
         if token == "(":
             tree = self._or()
-            if self._take() != ")":
+            if self._peek() != ")":
                 raise VulpineError(f"{self.where}: function {self.text!r} has an unclosed parenthesis")
+            self._take()
             return tree
         if token[0].isalpha() or token[0] == "_":
             return ("pin", token)

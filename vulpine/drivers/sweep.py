@@ -13,7 +13,7 @@ from ..solver.measure import FALL, RISE
 DECKS    = Path(__file__).resolve().parents[2] / "decks"
 DELAY    = 10e-12
 ATTEMPTS = 4
-CHUNK    = 40
+LEAST    = 20
 
 
 @dataclasses.dataclass(frozen=True)
@@ -181,16 +181,22 @@ class Request:
     folder: Path
 
 
-def sweep(requests, run_all):
+def chunk_size(total, workers):
+    """Points a batch: two batches a worker, since loading the models costs as much as tens of runs."""
+    return max(LEAST, -(-total // (2 * max(1, workers))))
+
+
+def sweep(requests, run_all, workers=1):
     """[{point: figures}] for each request, all in one pool, rerunning runs that ended too early."""
     results = [{} for _ in requests]
     waiting = [list(dict.fromkeys(request.points)) for request in requests]
     for attempt in range(ATTEMPTS):
         batches, owners = [], []
+        size = chunk_size(sum(map(len, waiting)), workers)
         for number, (request, points) in enumerate(zip(requests, waiting)):
-            for start in range(0, len(points), CHUNK):
-                chunk = points[start:start + CHUNK]
-                folder = Path(request.folder) / f"{request.kind}-a{attempt}-c{start // CHUNK:02d}"
+            for start in range(0, len(points), size):
+                chunk = points[start:start + size]
+                folder = Path(request.folder) / f"{request.kind}-a{attempt}-c{start // size:02d}"
                 batches.append(Batch(request.kind, request.setup, request.arc, folder, chunk,
                                      [request.setup.stop(point, attempt) for point in chunk]))
                 owners.append(number)

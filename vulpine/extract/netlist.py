@@ -20,7 +20,7 @@ class Subcircuit:
     capacitors: list
 
     def sizes(self):
-        """Multiset of (model, w, l) of the transistors, in microns."""
+        """Multiset of (model, w, l) of the transistors, in the netlist's units under scale 1e-6."""
         return collections.Counter((model, round(w, 6), round(l, 6)) for model, w, l in self.devices)
 
 
@@ -56,12 +56,12 @@ def read(path, name):
         elif keyword == ".ends":
             if not inside:
                 raise VulpineError(f"{where}: .ends outside a subcircuit")
-            if inside.name == name:
+            if inside.name.lower() == name.lower():
                 if found:
                     raise VulpineError(f"{path}: two subcircuits named {name}")
                 found = inside
             inside = None
-        elif inside is None or inside.name != name:
+        elif inside is None or inside.name.lower() != name.lower():
             continue
         elif keyword.startswith("x"):
             inside.devices.append(_device(words, where))
@@ -87,9 +87,6 @@ def _device(words, where):
     if len(plain) != 6 or "w" not in values or "l" not in values:
         raise VulpineError(f"{where}: transistor needs four nodes, a model, w and l")
     w, l = number(values["w"], where), number(values["l"], where)
-    # The kit writes widths as 650000u under scale 1e-6; Magic writes 0.65.
-    if w > 100:
-        w, l = w * 1e-6, l * 1e-6
     if w <= 0 or l <= 0:
         raise VulpineError(f"{where}: transistor of size w={values['w']} l={values['l']}")
     return plain[5], w, l

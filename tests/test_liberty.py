@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------------
+# test_liberty.py  Liberty writing, reading, units and indices
+# ----------------------------------------------------------------------------
+import types
+
+import numpy as np
+import pytest
+
+from vulpine import VulpineError, kit
+from vulpine.drivers import liberty
+from vulpine.solver.measure import Thresholds
+
+PS, FF = 1e-12, 1e-15
+
+CORNER   = types.SimpleNamespace(name="tt", process="tt", vdd=1.8, temp=25, kit_corner="tt_025C_1v80")
+SUPPLIES = {"VPWR": 1.8, "VGND": 0.0}
+SLEWS    = np.array([10, 100, 1500]) * PS
+LOADS    = np.array([0.5, 5, 50]) * FF
+VALUES   = {"cell_rise":       np.array([[12, 30, 180], [20, 41, 190], [ 90, 110, 260]]) * PS,
+            "rise_transition": np.array([[15, 60, 400], [25, 66, 410], [140, 150, 450]]) * PS,
+            "cell_fall":       np.array([[ 9, 22, 140], [17, 33, 150], [ 70,  95, 220]]) * PS,
+            "fall_transition": np.array([[11, 45, 300], [21, 50, 310], [110, 120, 340]]) * PS}
+
+
+def one_cell():
+    tables = {kind: liberty.Table(SLEWS, LOADS, values) for kind, values in VALUES.items()}
+    output = liberty.OutputPin("Y", "!A", 50 * FF, [liberty.Timing("A", "negative_unate", tables)])
+    return liberty.CellView("test_inv", 3.7536, [liberty.InputPin("A", 2.1 * FF, 2.3 * FF, 1500 * PS)], [output])
+
+
+@pytest.fixture
+def written(tmp_path):
+    return liberty.write(tmp_path / "lib" / "test.lib", "test_lib", CORNER, Thresholds(), SUPPLIES, [one_cell()])
+
+
+@pytest.fixture(scope="module")
+def kit_library():
+    path = kit.load().liberty("tt")
+    return liberty.read(path), path
+
+
+def garbled(tmp_path, text):
+    path = tmp_path / "garbled.lib"
+    path.write_text(text)
+    return path
+
+
+# Writing and reading back
+def test_write_leaves_one_whole_file(written, tmp_path):
+    assert [path.relative_to(tmp_path).as_posix() for path in sorted(tmp_path.rglob("*"))] == ["lib", "lib/test.lib"]
+    assert written.read_text().rstrip().endswith("}")
+
+
+@pytest.mark.parametrize("kind", VALUES)
+def test_tables_read_back_in_nanoseconds_and_picofarads(written, kind):
+    timing = liberty.read(written).find("cell", "test_inv").find("pin", "Y").find("timing")
+    table = timing.find(kind)
+
+    assert table.numbers("index_1") == pytest.approx([0.01, 0.1, 1.5], rel=1e-6)
+    assert table.numbers("index_2") == pytest.approx([0.0005, 0.005, 0.05], rel=1e-6)
+    assert table.numbers("values") == pytest.approx((VALUES[kind] / 1e-9).ravel(), rel=1e-6)
+
+
+def test_cell_and_pins_read_back(written):
+    cell = liberty.read(written).find("cell", "test_inv")
+    pin_a, pin_y = cell.find("pin", "A"), cell.find("pin", "Y")
+    timing = pin_y.find("timing")
+
+    assert float(cell.attributes["area"])              == pytest.approx(3.7536)
+    assert float(pin_a.attributes["capacitance"])      == pytest.approx(0.0022)
+    assert float(pin_a.attributes["rise_capacitance"]) == pytest.approx(0.0021)
+    assert float(pin_a.attributes["fall_capacitance"]) == pytest.approx(0.0023)
+    assert float(pin_a.attributes["max_transition"])   == pytest.approx(1.5)
+    assert float(pin_y.attributes["max_capacitance"])  == pytest.approx(0.05)
+    assert pin_y.attributes["function"]                == "!A"
+    assert timing.attributes["timing_sense"]           == "negative_unate"
+    assert timing.attributes["related_pin"]            == "A"
+
+
+def test_library_attributes_read_back(written):
+    library = liberty.read(written)
+
+    assert library.name                                               == "test_lib"
+    assert library.find("operating_conditions").name                  == "tt_025C_1v80"
+    assert float(library.attributes["nom_voltage"])                   == pytest.approx(1.8)
+    assert float(library.attributes["slew_upper_threshold_pct_rise"]) == pytest.approx(80)
+
+
+def test_index_points_of_the_written_library_come_back_in_seconds_and_farads(written):
+    slews, loads = liberty.index_points(liberty.read(written), "test_inv", written)
+
+    assert slews == pytest.approx(SLEWS, rel=1e-6)
+    assert loads == pytest.approx(LOADS, rel=1e-6)
+
+
+# Units
+def test_units_of_the_written_library(written):
+    assert liberty.units(liberty.read(written), written) == pytest.approx((1e-9, 1e-12))
+
+
+@pytest.mark.parametrize("time_unit, load_unit, expected", [
+    ('"1ps"',   '(1, ff)',       (1e-12, 1e-15)),
+    ('"100ps"', '(1000, "fF")',  (1e-10, 1e-12)),
+    ('"1ns"',   '(0.001, pf)',   (1e-9,  1e-15)),
+])
+def test_units_of_other_libraries(tmp_path, time_unit, load_unit, expected):
+    path = garbled(tmp_path, f"library (other) {{\n  time_unit : {time_unit};\n  capacitive_load_unit {load_unit};\n}}\n")
+
+    assert liberty.units(liberty.read(path), path) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", [
+    'library (other) {\n  time_unit : "1us";\n  capacitive_load_unit (1, pf);\n}\n',
+    'library (other) {\n  time_unit : "1ns";\n  capacitive_load_unit (1, nf);\n}\n',
+    'library (other) {\n  capacitive_load_unit (1, pf);\n}\n',
+    'library (other) {\n  time_unit : "1ns";\n}\n',
+], ids=["microseconds", "nanofarads", "no time unit", "no load unit"])
+def test_units_not_understood_raise(tmp_path, text):
+    path = garbled(tmp_path, text)
+
+    with pytest.raises(VulpineError, match="unit"):
+        liberty.units(liberty.read(path), path)
+
+
+# Kit library
+def test_index_points_of_the_kit_inv_2(kit_library):
+    library, path = kit_library
+    slews, loads = liberty.index_points(library, "sky130_fd_sc_hd__inv_2", path)
+
+    assert len(slews) == 7 and len(loads) == 7
+    assert slews[0]   == pytest.approx(10 * PS, rel=1e-6)
+    assert slews[-1]  == pytest.approx(1500 * PS, rel=1e-6)
+    assert loads[0]   == pytest.approx(0.5 * FF, rel=1e-6)
+    assert np.all(np.diff(slews) > 0) and np.all(np.diff(loads) > 0)
+
+
+def test_index_points_of_a_missing_cell_raise(kit_library):
+    library, path = kit_library
+
+    with pytest.raises(VulpineError, match="no cell sky130_fd_sc_hd__nocell"):
+        liberty.index_points(library, "sky130_fd_sc_hd__nocell", path)
+
+
+def test_an_unknown_kit_raises():
+    with pytest.raises(VulpineError, match="nokit"):
+        kit.load("nokit")
+
+
+# Garbled files
+@pytest.mark.parametrize("text, message", [
+    ('library (x) {\n  cell (a) {\n    area : 1;\n  }\n',           "ends inside a group"),
+    ('library (x) {\n  cell (a) {\n    area : 1;\n',                "ends inside a group"),
+    ('library (x) {\n  cell (a) {\n    area : 1;\n  }\n}\n}\n',     "not one library group"),
+    ('library (x) {\n  area 1;\n}\n',                               "expected '\\('"),
+    ('library (x) {\n  cell (a) { area : 1; } stray\n}\n',          "expected '\\('"),
+    ('library (x) {\n  function : "!A;\n}\n',                       "cannot read Liberty"),
+    ('cell (a) {\n  area : 1;\n}\n',                                "not one library group"),
+    ('',                                                            "ends inside a group"),
+], ids=["missing brace", "two missing braces", "extra brace", "stray word", "stray token", "open string",
+        "no library", "empty"])
+def test_garbled_liberty_raises_naming_the_file(tmp_path, text, message):
+    path = garbled(tmp_path, text)
+
+    with pytest.raises(VulpineError, match=message) as error:
+        liberty.read(path)
+
+    assert str(path) in str(error.value)
+
+
+def test_a_missing_liberty_file_raises(tmp_path):
+    with pytest.raises(VulpineError, match="not found"):
+        liberty.read(tmp_path / "absent.lib")
