@@ -6,6 +6,8 @@ import pytest
 from vulpine import VulpineError, kit as kits
 from vulpine.__main__ import main
 from vulpine.drivers import characterise
+from vulpine.drivers.sweep import Point
+from vulpine.solver.measure import FALL, RISE
 
 CELL = "sky130_fd_sc_hd__inv_2"
 
@@ -44,3 +46,30 @@ def test_command_line_reports_an_unknown_cell(root, capsys):
 def test_command_line_rejects_a_wrong_kit(root, capsys):
     assert main(["--kit", "nokit", "--root", str(root), "sample"]) == 1
     assert "nokit" in capsys.readouterr().err
+
+
+# Largest and worst picks
+def charges(rise, fall):
+    return {Point(1e-11, 1e-15, RISE): {"capacitance": rise}, Point(1e-11, 1e-15, FALL): {"capacitance": fall}}
+
+
+@pytest.mark.parametrize("first, second", [((4e-15, 3e-15), (5e-15, 2e-15)), ((5e-15, 2e-15), (4e-15, 3e-15))])
+def test_pin_capacitance_takes_the_larger_of_each_edge_in_either_order(first, second):
+    pair = characterise.largest(characterise.largest(None, charges(*first)), charges(*second))
+    assert pair == (5e-15, 3e-15)
+
+
+def test_pin_capacitance_without_a_falling_run_fails():
+    with pytest.raises(VulpineError, match="falling"):
+        characterise.largest(None, {Point(1e-11, 1e-15, RISE): {"capacitance": 1e-15}})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_centre_is_the_largest_share_of_its_bound_in_either_order(order):
+    checks = [{"error": 3e-12, "bound": 10e-12}, {"error": 1.5e-12, "bound": 2e-12}][::order]
+    assert characterise.worst_centre(checks)["error"] == 1.5e-12
+
+
+def test_worst_centre_of_nothing_fails():
+    with pytest.raises(VulpineError):
+        characterise.worst_centre([])

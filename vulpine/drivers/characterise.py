@@ -209,11 +209,26 @@ def pin_capacitances(works, run_all):
     capacitances = {}
     for request, figures in zip(requests, found):
         pins = capacitances.setdefault(request.setup.cell, {})
-        rise = max(value["capacitance"] for point, value in figures.items() if point.sense == RISE)
-        fall = max(value["capacitance"] for point, value in figures.items() if point.sense == FALL)
-        old = pins.get(request.arc.pin, (0.0, 0.0))
-        pins[request.arc.pin] = (max(old[0], rise), max(old[1], fall))
+        pins[request.arc.pin] = largest(pins.get(request.arc.pin), figures)
     return capacitances
+
+
+def largest(earlier, figures):
+    """(rise, fall) pin capacitance, the larger of the earlier pair and the new runs for each edge."""
+    pair = []
+    for edge, sense in enumerate((RISE, FALL)):
+        values = [value["capacitance"] for point, value in figures.items() if point.sense == sense]
+        if not values:
+            raise VulpineError(f"no pin charge run for the {'rising' if sense == RISE else 'falling'} edge")
+        pair.append(max(values + ([earlier[edge]] if earlier else [])))
+    return tuple(pair)
+
+
+def worst_centre(checks):
+    """The cell-centre check furthest from its bound, as a share of the bound."""
+    if not checks:
+        raise VulpineError("no cell-centre check to choose from")
+    return max(checks, key=lambda check: check["error"] / check["bound"])
 
 
 # ----------------------------------------------------------------------------
@@ -265,7 +280,7 @@ def view(kit, work, capacitances):
         outputs.append(liberty.OutputPin(output, cell.functions[output].text, float(work.loads[-1]), timings))
     inputs = [liberty.InputPin(pin, *capacitances[pin], float(work.slews[-1])) for pin in cell.inputs(kit)]
     every = [check for checks in work.checks.values() for check in checks]
-    worst = max(every, key=lambda check: check["error"] / check["bound"])
+    worst = worst_centre(every)
     summary = {"rounds": work.rounds, "slews": len(work.slews), "loads": len(work.loads),
                "centres_checked": len(every), "meets_bound": all(check["error"] <= check["bound"] for check in every),
                "worst": {key: worst[key] for key in ("table", "slew", "load", "stated", "measured", "error", "bound")},

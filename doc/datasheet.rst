@@ -1,0 +1,163 @@
+..
+   ---------------------------------------------------------------------------
+   datasheet.rst  what vulpine-coupler gives and how well
+   ---------------------------------------------------------------------------
+
+==========================
+vulpine-coupler datasheet
+==========================
+
+1 Design
+========
+
+vulpine-coupler states the crosstalk glitch and delay push-out of sky130_fd_sc_hd cells on coupled met1 and met2 routes. Its flow runs in eight steps, from drawing the line sets to the crosstalk figures, and every number it states comes from its own ngspice runs on netlists that Magic extracted from the kit's layouts.
+
+This release builds the cell half of the first two steps and of the seventh. Magic extracts sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__buf_8 from the kit GDS, and ngspice sweeps them into an NLDM Liberty file at the typical corner. Everything else stands in ``signoff/pending`` with its reason.
+
+2 Operation
+===========
+
+``make sample`` extracts and characterises the embedded default sample, and ``make test`` runs the tests. Both set up a virtual environment by themselves.
+
+The table below lists what a run of the sample writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - ``build/extracted/tt/CELL.spice``
+     - the cell as Magic extracts it, capacitance only, with the kit's port order
+   * - ``build/lib/tt/vulpine_hd.lib``
+     - delay and slew tables, pin capacitances, functions and areas of the cells that meet the bound
+   * - ``build/lib/tt/characterisation.json``
+     - per cell the index sizes, the refinement rounds, the worst cell-centre error and the pin capacitances
+   * - ``build/runs/tt/CELL/``
+     - each ngspice batch's deck and log, one folder a batch
+
+``signoff run signoff/vulpine.toml`` then judges the Liberty against fresh ngspice runs of the same netlists. ``.venv/bin/python -m vulpine.report.arcs`` prints the worst arc of each cell from signoff's report.
+
+3 Extraction
+============
+
+Magic 8.3.629 reads the kit GDS, takes each cell's port order from the kit's SPICE netlist with ``readspice``, flattens the cell and extracts it with capacitance only in the corner's RC style. The corner table lives in ``vulpine/kit.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd
+     - temperature
+     - Magic style
+     - built
+   * - tt
+     - tt
+     - 1.80 V
+     - 25 C
+     - ngspice()
+     - yes
+   * - ss
+     - ss
+     - 1.60 V
+     - 100 C
+     - ngspice(hrhc)
+     - no
+   * - ff
+     - ff
+     - 1.95 V
+     - -40 C
+     - ngspice(lrlc)
+     - no
+
+Netlists go under the corner's name, because signoff fills ``{corner}`` from it. Each extracted netlist must carry the kit's ports in the kit's order and the same transistors (model, width and length) as the kit's netlist, or the run stops with an error that names the file. The earlier netlist stays in place until a new one has passed that check.
+
+4 Characterisation
+==================
+
+4.1 Decks
+---------
+
+The sweep deck ``decks/delay_sweep.sp`` loads the tt section of libs.tech/combined/sky130.lib.spice and the extracted netlist once. It then steps its points with ``alterparam`` and ``reset``, because loading the whole model section costs as much as many runs (the plan, vulpine-coupler architecture section 9.1, gives 7.2 s on this machine). The switching input is a straight rail-to-rail ramp that lasts the table slew divided by 0.6, by the kit's thresholds (50% delay, 20% to 80% slew, derate 1.0). The output carries a capacitor of the table load. Each batch has its own folder and one ngspice thread.
+
+The pin capacitance deck ``decks/pin_capacitance.sp`` drives one input through a full swing at the middle slew of the index, with the smallest load on the output. The capacitance is the charge that the source delivers over the whole run divided by vdd, for each edge, and the largest over the sensitising side states.
+
+4.2 Measurement
+---------------
+
+Delay runs from the input's 50% crossing to the output's last 50% crossing in its final direction. Slew runs between the output's last 20% and 80% crossings in the final direction. A measurement fails when its crossing lies beyond 80% of the run. Such a point is rerun with a doubled settling time, at most four times in all, and a point that has not settled by then stops the run with an error that names its batch folder. Every other failed run or measurement is an error as well, never a default value.
+
+Where several side states sensitise an arc, the table holds the slowest state's delay and that state's slew at each entry.
+
+4.3 Index points
+----------------
+
+The index starts from the kit's own slew and load points of each cell at that corner. Each cell centre (the mean of two neighbouring slews and of two neighbouring loads) is simulated as well and compared with the table's bilinear value there. An interval whose centre misses half of the specification's bound (5% or 2 ps, whichever is larger) is split at its centre, and the round repeats up to four times. A cell whose final tables miss the full bound at any centre is left out of the Liberty file and listed by name with its error.
+
+5 Results at tt
+===============
+
+The figures in this section come from the ``.ci/run`` of commit b8fe520 on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME, on 2026-12-19.
+
+5.1 Tables
+----------
+
+The table below gives each cell's index after refinement and its worst cell centre, as a share of the bound there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - rounds
+     - index (slews by loads)
+     - centres checked
+     - worst centre
+     - pin capacitance A (rise, fall)
+   * - sky130_fd_sc_hd__inv_2
+     - 3
+     - 14 by 18
+     - 884
+     - rise_transition 0.76 ps of 2.0 ps allowed, at 38.1 ps and 2.56 fF
+     - 4.701 fF, 4.701 fF
+   * - sky130_fd_sc_hd__buf_8
+     - 3
+     - 13 by 19
+     - 864
+     - fall_transition 6.0 ps of 14.1 ps allowed, at 3.79 ns and 443 fF
+     - 7.343 fF, 7.343 fF
+
+5.2 Sign-off
+------------
+
+signoff's arcs check simulated each arc again at one grid point and one cell centre. The table below gives each cell's arc furthest from ngspice in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - worst arc
+     - table
+     - ngspice
+     - error
+   * - sky130_fd_sc_hd__inv_2
+     - slew A to Y, fall, between grid points
+     - 12.96 ps
+     - 12.67 ps
+     - +2.29% (0.29 ps, within 2 ps)
+   * - sky130_fd_sc_hd__buf_8
+     - slew A to X, rise, between grid points
+     - 133.6 ps
+     - 134.6 ps
+     - -0.75%
+
+The median error of the delay and slew tables against the kit's tt tables was 6.31% over 1996 entries, against a bound of 10% for extracted netlists (figure ``kit_median_error_tt_extracted_pct`` of signoff's report.json). inv_2 lay furthest at 6.76%. signoff's verdict was SIGNOFF PASS. Its lock check was not applicable in that clone, because the clone had no shared lock folder beside it.
+
+6 Run time
+==========
+
+The whole ``.ci/run`` of section 5 took 260 s on two cores. Of this, the tests took 6 s, the extraction 4 s, the characterisation 223 s and the sign-off about 4 s. The plan's budget for CI is 60 minutes on two cores.
+
+7 Unmet items
+=============
+
+``signoff/pending`` is the one list of what is unmet or not built yet. It holds the four other cells, the ss and ff corners, the line sets and their checks, the admittance sweeps, the fits, passivity, order reduction, the Thevenin and current-source drivers and holders, the solver and its four figures, the written models, the timed paths, the five planted faults and the next release's pad routes and SRAM bitlines.
