@@ -157,6 +157,9 @@ def prepare(kit, corner, cell_name, root, kit_library, thresholds):
         raise VulpineError(f"{netlist}: extracted netlist not found; extract {cell.name} at {corner.name} first")
     cells.check(netlist, kit, cell)
     slews, loads = liberty.index_points(kit_library, cell.name, kit.liberty(corner.name))
+
+    # The settling time grows by 6 ns over the cell's heaviest kit load. A run
+    # that ends too early is rerun longer, so this only sets the first try.
     setup = Setup(cell.name, cell.ports, cell.inputs(kit), cell.outputs, kit.power, kit.ground, corner.name,
                   corner.process, corner.vdd, corner.temp, str(kit.models), str(Path(netlist).resolve()),
                   thresholds, settle=6e-9 / loads[-1])
@@ -186,9 +189,9 @@ def run_rounds(works, run_all):
             work = next(work for work in active if work.setup is request.setup)
             work.results[request.arc].update(figures)
         for work in active:
-            work.checks = {group: check_between(arcs_, work.results, tables_of(arcs_, work.results, work.slews, work.loads),
+            work.checks = {group: check_between(members, work.results, tables_of(members, work.results, work.slews, work.loads),
                                                 work.slews, work.loads)
-                           for group, arcs_ in work.groups().items()}
+                           for group, members in work.groups().items()}
             every = [check for checks in work.checks.values() for check in checks]
             if round_number == ROUNDS:
                 work.done = True
