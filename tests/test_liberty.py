@@ -93,6 +93,24 @@ def test_index_points_of_the_written_library_come_back_in_seconds_and_farads(wri
     assert loads == pytest.approx(LOADS, rel=1e-6)
 
 
+
+def test_index_points_follow_a_load_by_slew_template(written):
+    text = written.read_text().replace("variable_1 : input_net_transition;", "variable_1 : SWAP;")
+    text = text.replace("variable_2 : total_output_net_capacitance;", "variable_2 : input_net_transition;")
+    written.write_text(text.replace("variable_1 : SWAP;", "variable_1 : total_output_net_capacitance;"))
+    slews, loads = liberty.index_points(liberty.read(written), "test_inv", written)
+
+    # The swapped template makes index_2 (picofarads) the slew axis in nanoseconds.
+    assert slews * 1e-3 == pytest.approx(LOADS, rel=1e-6)
+    assert loads * 1e3  == pytest.approx(SLEWS, rel=1e-6)
+
+
+def test_index_points_of_an_unknown_template_raise(written):
+    written.write_text(written.read_text().replace("variable_1 : input_net_transition;", "variable_1 : related_pin_transition;"))
+    with pytest.raises(VulpineError, match="not slew by load"):
+        liberty.index_points(liberty.read(written), "test_inv", written)
+
+
 # Units
 def test_units_of_the_written_library(written):
     assert liberty.units(liberty.read(written), written) == pytest.approx((1e-9, 1e-12))

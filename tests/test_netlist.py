@@ -37,6 +37,12 @@ def test_magic_inv_2_reads_whole(netlists):
     assert cell.capacitors[3]    == ("A", "Y", pytest.approx(0.08939e-15, rel=1e-12))
 
 
+
+def test_subcircuit_names_match_in_any_case(netlists):
+    cell = netlist.read(netlists / "inv_2_magic.spice", INV_2.upper())
+
+    assert cell.ports == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+
 def test_kit_style_reads_with_continued_lines(netlists):
     cell = netlist.read(netlists / "inv_2_kit.spice", INV_2)
 

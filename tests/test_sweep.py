@@ -8,7 +8,7 @@ import pytest
 from scipy.optimize import brentq
 
 from vulpine import VulpineError
-from vulpine.drivers.sweep import Arc, Point, Request, Setup, sweep
+from vulpine.drivers.sweep import Arc, Point, Request, Setup, chunk_size, sweep
 from vulpine.sim import ngspice
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
@@ -101,3 +101,9 @@ def test_garbled_raw_file_fails(tmp_path):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="missing"):
         ngspice.waveforms(tmp_path / "absent.raw", ["v(a)"])
+
+
+# Batch size
+@pytest.mark.parametrize("total, workers, size", [(10, 2, 20), (80, 2, 20), (81, 2, 21), (400, 2, 100), (400, 0, 200)])
+def test_batches_hold_at_least_twenty_points_and_two_batches_a_worker(total, workers, size):
+    assert chunk_size(total, workers) == size

@@ -171,7 +171,7 @@ class Table:
             raise VulpineError(f"table of shape {self.values.shape} on a {len(self.slews)} by {len(self.loads)} index")
         for axis in (self.slews, self.loads):
             if len(axis) < 2 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
-                raise VulpineError("a table index holds two or more rising values")
+                raise VulpineError("a table index must hold two or more finite, rising values")
 
     def at(self, slew, load):
         """Bilinear interpolation inside the index, as static timing reads the table."""
