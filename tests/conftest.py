@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
-# conftest.py  shared fixtures
+# conftest.py  shared fixtures and process helpers
 # ----------------------------------------------------------------------------
+import os
+import time
 from pathlib import Path
 
 import pytest
@@ -8,10 +10,35 @@ import pytest
 CASES = Path(__file__).with_name("cases")
 
 
-def serial(function, batches):
+def serial(function, batches, **_):
     return [function(batch) for batch in batches]
 
 
 @pytest.fixture
 def cases():
     return CASES
+
+
+def ngspice_under(folder):
+    """Process ids of ngspice processes whose working folder lies under the folder."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            command = (entry / "cmdline").read_bytes().split(b"\0")[0]
+            where = os.readlink(entry / "cwd")
+        except OSError:
+            continue
+        if command.endswith(b"ngspice") and where.startswith(str(folder)):
+            found.append(int(entry.name))
+    return found
+
+
+def wait_for(condition, seconds):
+    ends = time.monotonic() + seconds
+    while time.monotonic() < ends:
+        if condition():
+            return True
+        time.sleep(0.05)
+    return False

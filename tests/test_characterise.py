@@ -1,15 +1,26 @@
 # ----------------------------------------------------------------------------
-# test_characterise.py  bad inputs leave earlier results intact
+# test_characterise.py  bad inputs and partial runs keep earlier results
 # ----------------------------------------------------------------------------
+import json
+import os
+import signal
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
 import pytest
 
 from vulpine import VulpineError, kit as kits
 from vulpine.__main__ import main
-from vulpine.drivers import characterise
+from vulpine.drivers import characterise, liberty
 from vulpine.drivers.sweep import Point
 from vulpine.solver.measure import FALL, RISE
 
+from conftest import ngspice_under, wait_for
+
 CELL = "sky130_fd_sc_hd__inv_2"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture
@@ -73,3 +84,234 @@ def test_worst_centre_is_the_largest_share_of_its_bound_in_either_order(order):
 def test_worst_centre_of_nothing_fails():
     with pytest.raises(VulpineError):
         characterise.worst_centre([])
+
+
+# ----------------------------------------------------------------------------
+# Partial runs
+# ----------------------------------------------------------------------------
+BUF = "sky130_fd_sc_hd__buf_8"
+PS, FF = 1e-12, 1e-15
+
+
+def figures(point, offset=0.0):
+    return {"delay": 10 * PS + 0.1 * point.slew + 2000 * point.load + offset,
+            "transition": 8 * PS + 0.2 * point.slew + 5000 * point.load}
+
+
+def fake_rounds(offset):
+    """Sweeps replaced by bilinear figures, with the cell centres moved by the offset."""
+    def rounds(works, run_all, title="round"):
+        for work in works:
+            grid = characterise.grid_points(work.slews, work.loads)
+            centres = characterise.grid_points(characterise.midpoints(work.slews), characterise.midpoints(work.loads))
+            for arc in work.arcs:
+                work.results[arc] = {point: figures(point) for point in grid} | {point: figures(point, offset) for point in centres}
+            work.checks = {group: characterise.check_between(members, work.results,
+                                                             characterise.tables_of(members, work.results, work.slews, work.loads),
+                                                             work.slews, work.loads)
+                           for group, members in work.groups().items()}
+            work.rounds = 1
+    return rounds
+
+
+def fake_capacitances(works, run_all, title="pin capacitance"):
+    return {work.cell.name: {"A": (4.0 * FF, 4.2 * FF)} for work in works}
+
+
+def earlier_view(cell, function, scale):
+    slews, loads = np.array([10, 100, 1500]) * PS, np.array([0.5, 5, 50]) * FF
+    values = scale * (np.add.outer(slews, 1000 * loads) + 5 * PS)
+    tables = {kind: liberty.Table(slews, loads, values) for kind in liberty.TABLES}
+    output = liberty.OutputPin(function[0], function[1], 50 * FF, [liberty.Timing("A", function[2], tables)])
+    return liberty.CellView(cell, 5.0, [liberty.InputPin("A", 3 * FF, 3.5 * FF, 1.5e-9)], [output])
+
+
+@pytest.fixture
+def earlier(tmp_path, cases, monkeypatch):
+    kit = kits.load()
+    corner = kit.corner("tt")
+    views = [earlier_view(CELL, ("Y", "!A", "negative_unate"), 1.0), earlier_view(BUF, ("X", "A", "positive_unate"), 2.0)]
+    path = tmp_path / "build" / "lib" / "tt" / "vulpine_hd.lib"
+    liberty.write(path, f"vulpine_hd_{corner.kit_corner}", corner, characterise.Thresholds(),
+                  {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}, views)
+    netlist = kits.netlist_path("tt", CELL, tmp_path)
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text((cases / "extracted_inv_2.spice").read_text())
+    monkeypatch.setattr(characterise, "pin_capacitances", fake_capacitances)
+    return tmp_path, path
+
+
+def same_view(first, second):
+    tables = lambda view: [table for pin in view.outputs for timing in pin.timings for table in timing.tables.values()]
+    assert (first.name, first.area, first.inputs) == (second.name, second.area, second.inputs)
+    assert [(pin.name, pin.function, pin.max_capacitance) for pin in first.outputs] == \
+           [(pin.name, pin.function, pin.max_capacitance) for pin in second.outputs]
+    for one, other in zip(tables(first), tables(second), strict=True):
+        for axis in ("slews", "loads", "values"):
+            assert getattr(one, axis) == pytest.approx(getattr(other, axis), rel=1e-12)
+
+
+def cells_of(path):
+    return [group.name for group in liberty.read(path).all("cell")]
+
+
+def test_partial_run_keeps_the_other_cells_of_the_library(earlier, monkeypatch):
+    root, path = earlier
+    before = liberty.cell_view(liberty.read(path), BUF, path)
+    monkeypatch.setattr(characterise, "run_rounds", fake_rounds(0.0))
+
+    report = characterise.characterise(kits.load(), "tt", [CELL], root)
+
+    assert cells_of(path) == [CELL, BUF]
+    assert report["rebuilt"] == [CELL]
+    assert report["kept"] == {BUF: "netlist missing"}
+    same_view(liberty.cell_view(liberty.read(path), BUF, path), before)
+    inverter = liberty.cell_view(liberty.read(path), CELL, path)
+    assert inverter.inputs[0].rise == pytest.approx(4.0 * FF)
+
+
+def test_partial_run_says_what_it_kept(earlier, monkeypatch, capsys):
+    root, _ = earlier
+    monkeypatch.setattr(characterise, "run_rounds", fake_rounds(0.0))
+
+    assert main(["--root", str(root), "characterise", "--corner", "tt", CELL]) == 0
+
+    printed = capsys.readouterr().out
+    assert f"{BUF} at tt: kept from the earlier library (netlist missing)" in printed
+    assert "build/lib/tt/vulpine_hd.lib with 2 cells, 1 run now and 1 kept" in printed
+
+
+def test_rebuilt_cell_that_misses_the_bound_leaves_the_library(earlier, monkeypatch):
+    root, path = earlier
+    monkeypatch.setattr(characterise, "run_rounds", fake_rounds(40 * PS))
+
+    report = characterise.characterise(kits.load(), "tt", [CELL], root)
+
+    assert cells_of(path) == [BUF]
+    assert list(report["left_out"]) == [CELL]
+
+
+def test_kept_summaries_stay_in_the_report(earlier, monkeypatch):
+    root, path = earlier
+    (path.parent / "characterisation.json").write_text(json.dumps({"cells": {BUF: {"meets_bound": True, "rounds": 3}}}))
+    monkeypatch.setattr(characterise, "run_rounds", fake_rounds(0.0))
+
+    report = characterise.characterise(kits.load(), "tt", [CELL], root)
+
+    assert report["cells"][BUF] == {"meets_bound": True, "rounds": 3}
+    assert report["cells"][CELL]["netlist_sha256"] == characterise.digest(kits.netlist_path("tt", CELL, root))
+
+
+# Inputs checked before the run folder goes
+def run_folder(root, cell=CELL):
+    folder = root / "build" / "runs" / "tt" / cell
+    folder.mkdir(parents=True)
+    (folder / "ngspice.log").write_text("last good run\n")
+    return folder
+
+
+def never(*arguments, **keywords):
+    raise AssertionError("the sweeps started")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("earlier library\n", "vulpine_hd.lib: expected '\\(' but found 'library', so its cells cannot be kept"),
+    ("library (vulpine_hd_ss_100C_1v60) {\n}\n", "is not vulpine_hd_tt_025C_1v80"),
+], ids=["garbled", "another corner"])
+def test_unreadable_earlier_library_fails_before_the_run_folder_goes(earlier, monkeypatch, text, message):
+    root, path = earlier
+    path.write_text(text)
+    folder = run_folder(root)
+    monkeypatch.setattr(characterise, "run_rounds", never)
+
+    with pytest.raises(VulpineError, match=message):
+        characterise.characterise(kits.load(), "tt", [CELL], root)
+    assert (folder / "ngspice.log").read_text() == "last good run\n"
+    assert path.read_text() == text
+
+
+def test_garbled_earlier_report_fails_before_the_run_folder_goes(earlier, monkeypatch):
+    root, path = earlier
+    (path.parent / "characterisation.json").write_text("{\"cells\": [1, 2")
+    folder = run_folder(root)
+    monkeypatch.setattr(characterise, "run_rounds", never)
+
+    with pytest.raises(VulpineError, match="not a characterisation report"):
+        characterise.characterise(kits.load(), "tt", [CELL], root)
+    assert (folder / "ngspice.log").exists()
+
+
+def test_second_cell_without_netlist_keeps_the_first_cells_run_folder(earlier, monkeypatch):
+    root, _ = earlier
+    folder = run_folder(root)
+    monkeypatch.setattr(characterise, "run_rounds", never)
+
+    with pytest.raises(VulpineError, match="extracted netlist not found"):
+        characterise.characterise(kits.load(), "tt", [CELL, BUF], root)
+    assert (folder / "ngspice.log").exists()
+
+
+def test_missing_ngspice_keeps_the_run_folder(earlier, monkeypatch, tmp_path):
+    root, _ = earlier
+    folder = run_folder(root)
+    monkeypatch.setattr(characterise, "run_rounds", never)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+
+    with pytest.raises(VulpineError, match="ngspice is not on PATH"):
+        characterise.characterise(kits.load(), "tt", [CELL], root)
+    assert (folder / "ngspice.log").exists()
+
+
+def test_run_folder_is_replaced_when_the_run_starts(earlier, monkeypatch):
+    root, _ = earlier
+    folder = run_folder(root)
+    monkeypatch.setattr(characterise, "run_rounds", fake_rounds(0.0))
+
+    characterise.characterise(kits.load(), "tt", [CELL], root)
+    assert not (folder / "ngspice.log").exists()
+
+
+# Kept netlists
+@pytest.mark.parametrize("recorded, written, state", [
+    (None,      "netlist\n", "netlist not recorded"),
+    ("same",    None,        "netlist missing"),
+    ("same",    "netlist\n", "same netlist"),
+    ("same",    "changed\n", "netlist changed since"),
+])
+def test_kept_state_compares_the_netlist(tmp_path, recorded, written, state):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("netlist\n")
+    summary = {} if recorded is None else {"netlist_sha256": characterise.digest(netlist)}
+    if written is None:
+        netlist.unlink()
+    else:
+        netlist.write_text(written)
+    assert characterise.kept_state(summary, netlist) == state
+
+
+# ----------------------------------------------------------------------------
+# Interrupt
+# ----------------------------------------------------------------------------
+@pytest.mark.ngspice
+def test_interrupt_stops_ngspice_and_keeps_the_library(earlier):
+    root, path = earlier
+    before = path.read_text()
+    environment = dict(os.environ, VULPINE_JOBS="2")
+    process = subprocess.Popen([sys.executable, "-m", "vulpine", "--root", str(root), "characterise", "--corner", "tt", CELL],
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=environment, cwd=ROOT)
+    try:
+        assert wait_for(lambda: ngspice_under(root), 60), "no ngspice run started"
+        process.send_signal(signal.SIGINT)
+        output, error = process.communicate(timeout=15)
+    finally:
+        if process.poll() is None:
+            process.kill()
+
+    assert process.returncode == 130
+    lines = error.strip().splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith("vulpine: interrupted: characterisation at tt left unfinished (tt round 1: 0 of ")
+    assert lines[0].endswith(f"{path} and its report are unchanged")
+    assert "Traceback" not in output
+    assert ngspice_under(root) == []
+    assert path.read_text() == before

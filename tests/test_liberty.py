@@ -188,3 +188,39 @@ def test_garbled_liberty_raises_naming_the_file(tmp_path, text, message):
 def test_a_missing_liberty_file_raises(tmp_path):
     with pytest.raises(VulpineError, match="not found"):
         liberty.read(tmp_path / "absent.lib")
+
+
+# Views read back
+def test_view_read_back_writes_the_same_text(written, tmp_path):
+    again = liberty.write(tmp_path / "again.lib", "test_lib", CORNER, Thresholds(), SUPPLIES,
+                          [liberty.cell_view(liberty.read(written), "test_inv", written)])
+    assert again.read_text() == written.read_text()
+
+
+def test_view_read_back_is_in_seconds_and_farads(written):
+    view = liberty.cell_view(liberty.read(written), "test_inv", written)
+    table = view.outputs[0].timings[0].tables["cell_fall"]
+    assert (view.inputs[0].rise, view.inputs[0].fall) == pytest.approx((2.1 * FF, 2.3 * FF))
+    assert table.slews == pytest.approx(SLEWS)
+    assert table.loads == pytest.approx(LOADS)
+    assert table.values == pytest.approx(VALUES["cell_fall"])
+    assert view.outputs[0].timings[0].sense == "negative_unate"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("      rise_capacitance : 0.0021;\n", "", "pin \\(A\\) has no rise_capacitance"),
+    ("area : 3.7536", "area : wide", "area 'wide' is not a number"),
+    ("direction : input", "direction : inout", "direction 'inout'"),
+    ('"0.009, 0.022, 0.14"', '"0.009, 0.022"', "cell_fall holds 8 values for a 3 by 3 index"),
+])
+def test_garbled_view_fails_naming_the_file(written, old, new, message):
+    text = written.read_text()
+    assert old in text
+    written.write_text(text.replace(old, new, 1))
+    with pytest.raises(VulpineError, match=f"test.lib: .*{message}"):
+        liberty.cell_view(liberty.read(written), "test_inv", written)
+
+
+def test_view_of_an_absent_cell_fails(written):
+    with pytest.raises(VulpineError, match="no cell test_buf"):
+        liberty.cell_view(liberty.read(written), "test_buf", written)

@@ -8,13 +8,19 @@ import time
 from . import VulpineError, kit as kits
 from .drivers import characterise
 from .extract import cells
+from .kit import netlist_path
+from .sim import executor as executors
 
 
 def _extract(kit, corners, names, root):
     for corner in corners:
         for name in names:
             started = time.monotonic()
-            path = cells.extract(kit, corner, name, root)
+            try:
+                path = cells.extract(kit, corner, name, root)
+            except KeyboardInterrupt:
+                raise executors.Interrupted(f"extraction of {name} at {corner} left unfinished; its earlier netlist "
+                                            f"{netlist_path(corner, name, root)} is unchanged") from None
             print(f"extracted {name} at {corner}: {path} ({time.monotonic() - started:.1f} s)")
 
 
@@ -22,12 +28,18 @@ def _characterise(kit, corners, names, root):
     for corner in corners:
         started = time.monotonic()
         report = characterise.characterise(kit, corner, names, root)
-        for name, summary in report["cells"].items():
-            worst = summary["worst"]
+        for name in report["rebuilt"]:
+            summary, worst = report["cells"][name], report["cells"][name]["worst"]
             verdict = "meets" if summary["meets_bound"] else "misses"
             print(f"{name} at {corner}: {summary['slews']} slews by {summary['loads']} loads, worst centre "
                   f"{worst['table']} {worst['error'] * 1e12:.3g} ps of {worst['bound'] * 1e12:.3g} ps allowed, {verdict} the bound")
-        print(f"wrote {report['liberty']} ({time.monotonic() - started:.0f} s)")
+        for name, state in report["kept"].items():
+            print(f"{name} at {corner}: kept from the earlier library ({state})")
+        for name in report["left_out"]:
+            if name not in report["rebuilt"]:
+                print(f"{name} at {corner}: still left out, it missed the bound in an earlier run")
+        print(f"wrote {report['liberty']} with {len(report['library_cells'])} cells, {len(report['rebuilt'])} run now "
+              f"and {len(report['kept'])} kept ({time.monotonic() - started:.0f} s)")
 
 
 def main(argv=None):
@@ -43,6 +55,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
+        executors.default_jobs()
         kit = kits.load(arguments.kit)
         if arguments.step == "sample":
             corners, names = kit.sample["corners"], kit.sample["cells"]
@@ -56,6 +69,12 @@ def main(argv=None):
             _extract(kit, corners, names, arguments.root)
         if arguments.step in ("characterise", "sample"):
             _characterise(kit, corners, names, arguments.root)
+    except executors.Interrupted as error:
+        print(f"vulpine: interrupted: {error}", file=sys.stderr)
+        return 130
+    except KeyboardInterrupt:
+        print(f"vulpine: interrupted before {arguments.step} began its work; nothing was changed", file=sys.stderr)
+        return 130
     except VulpineError as error:
         print(f"vulpine: error: {error}", file=sys.stderr)
         return 1

@@ -1,12 +1,14 @@
 # ----------------------------------------------------------------------------
 # characterise.py  NLDM tables from ngspice sweeps of extracted cells
 # ----------------------------------------------------------------------------
-import concurrent.futures
 import dataclasses
+import datetime
 import functools
+import hashlib
 import json
 import re
 import shutil
+import time
 from pathlib import Path
 
 import numpy as np
@@ -15,9 +17,10 @@ from .. import VulpineError
 from ..extract import cells
 from ..kit import netlist_path
 from ..sim import executor as executors
+from ..sim import ngspice
 from ..solver.measure import FALL, RISE, Thresholds
 from . import liberty, logic
-from .sweep import Arc, Point, Request, Setup, sweep
+from .sweep import DECKS, Arc, Point, Request, Setup, sweep
 
 # Specification bound on a Liberty delay or slew, against fresh ngspice runs
 BOUND_PCT = 5.0
@@ -26,6 +29,8 @@ BOUND_PS  = 2.0
 # Grid refinement
 ROUNDS = 4
 TARGET = 0.5
+
+REPORT = "characterisation.json"
 
 KINDS = {("delay", RISE): "cell_rise", ("transition", RISE): "rise_transition",
          ("delay", FALL): "cell_fall", ("transition", FALL): "fall_transition"}
@@ -164,11 +169,10 @@ def prepare(kit, corner, cell_name, root, kit_library, thresholds):
                   corner.process, corner.vdd, corner.temp, str(kit.models), str(Path(netlist).resolve()),
                   thresholds, settle=6e-9 / loads[-1])
     folder = Path(root) / "build" / "runs" / corner.name / cell.name
-    shutil.rmtree(folder, ignore_errors=True)
     return Work(cell, setup, arcs(kit, cell), slews, loads, folder)
 
 
-def run_rounds(works, run_all):
+def run_rounds(works, run_all, title="round"):
     """Sweeps every cell's grid and cell centres, splitting intervals until the centres meet the target."""
     for round_number in range(1, ROUNDS + 1):
         active = [work for work in works if not work.done]
@@ -184,7 +188,7 @@ def run_rounds(works, run_all):
                 if points:
                     requests.append(Request("delay", work.setup, arc, points,
                                             work.folder / f"round{round_number}" / _safe(arc.label)))
-        found = sweep(requests, run_all, executors.default_jobs())
+        found = sweep(requests, run_all, executors.default_jobs(), f"{title} {round_number}")
         for request, figures in zip(requests, found):
             work = next(work for work in active if work.setup is request.setup)
             work.results[request.arc].update(figures)
@@ -200,7 +204,7 @@ def run_rounds(works, run_all):
             work.slews, work.loads, work.done = slews, loads, not changed
 
 
-def pin_capacitances(works, run_all):
+def pin_capacitances(works, run_all, title="pin capacitance"):
     """{cell: {pin: (rise, fall)}}, the largest over sensitising side states, by charge over swing."""
     requests = []
     for work in works:
@@ -208,7 +212,7 @@ def pin_capacitances(works, run_all):
             point_slew = float(work.slews[len(work.slews) // 2])
             points = [Point(point_slew, float(work.loads[0]), sense) for sense in (RISE, FALL)]
             requests.append(Request("charge", work.setup, arc, points, work.folder / "pin" / _safe(arc.label)))
-    found = sweep(requests, run_all, executors.default_jobs())
+    found = sweep(requests, run_all, executors.default_jobs(), title)
     capacitances = {}
     for request, figures in zip(requests, found):
         pins = capacitances.setdefault(request.setup.cell, {})
@@ -238,38 +242,101 @@ def worst_centre(checks):
 # Corner
 # ----------------------------------------------------------------------------
 def characterise(kit, corner_name, cell_names, root=".", executor=None, name="vulpine_hd"):
-    """Writes build/lib/CORNER/vulpine_hd.lib with the cells that meet the bound, and its report."""
+    """Characterises the cells into build/lib/CORNER/NAME.lib beside the cells that it keeps from earlier runs."""
     corner = kit.corner(corner_name)
     thresholds = Thresholds()
     root = Path(root)
+    folder = root / "build" / "lib" / corner.name
+    library = folder / f"{name}.lib"
+
+    # Inputs, all before any earlier run folder goes
     kit_library = liberty.read(kit.liberty(corner.name))
     works = [prepare(kit, corner, cell_name, root, kit_library, thresholds) for cell_name in cell_names]
+    earlier, summaries = earlier_results(library, folder / REPORT, f"{name}_{corner.kit_corner}")
+    ngspice.binary()
+    for path in (kit.models, DECKS / "delay_sweep.sp", DECKS / "pin_capacitance.sp"):
+        if not path.is_file():
+            raise VulpineError(f"{path}: not found")
 
-    pool = None
-    if executor is None:
-        pool = concurrent.futures.ProcessPoolExecutor(max_workers=executors.default_jobs())
-    run_all = functools.partial(executors.run_all, executor=executor or pool)
+    # Fresh run folders
+    for work in works:
+        shutil.rmtree(work.folder, ignore_errors=True)
+
+    # Sweeps
+    started, stamp = time.monotonic(), datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
+    pool = executors.Pool(executors.default_jobs()) if executor is None else None
+    run_all = functools.partial(executors.run_all, executor=executor or pool, started=started)
     try:
-        run_rounds(works, run_all)
-        capacitances = pin_capacitances(works, run_all)
+        run_rounds(works, run_all, f"{corner.name} round")
+        capacitances = pin_capacitances(works, run_all, f"{corner.name} pin capacitance")
+    except (executors.Interrupted, KeyboardInterrupt) as error:
+        where = f" ({error})" if isinstance(error, executors.Interrupted) else ""
+        raise executors.Interrupted(f"characterisation at {corner.name} left unfinished{where}; "
+                                    f"{library} and its report are unchanged") from None
     finally:
         if pool:
             pool.shutdown()
 
-    views, report = [], {"corner": corner.name, "bound_pct": BOUND_PCT, "bound_ps": BOUND_PS, "cells": {}}
+    # Rebuilt and kept cells
+    rebuilt = {}
     for work in works:
-        views_of_cell, summary = view(kit, work, capacitances[work.cell.name])
-        report["cells"][work.cell.name] = summary
-        if summary["meets_bound"]:
-            views.append(views_of_cell)
-    supplies = {name: corner.vdd for name in kit.power} | {name: 0.0 for name in kit.ground}
-    folder = root / "build" / "lib" / corner.name
-    library = liberty.write(folder / f"{name}.lib", f"{name}_{corner.kit_corner}", corner, thresholds, supplies, views)
-    report["liberty"] = str(library.relative_to(root)) if library.is_relative_to(root) else str(library)
-    report["left_out"] = {cell: summary["worst"] for cell, summary in report["cells"].items() if not summary["meets_bound"]}
-    written = folder / "characterisation.json"
-    written.write_text(json.dumps(report, indent=1) + "\n")
+        view_of_cell, summary = view(kit, work, capacitances[work.cell.name])
+        summaries[work.cell.name] = summary | {"run": stamp, "netlist_sha256": digest(work.setup.netlist)}
+        rebuilt[work.cell.name] = view_of_cell if summary["meets_bound"] else None
+    kept = {cell: found for cell, found in earlier.items() if cell not in rebuilt}
+    chosen = kept | {cell: found for cell, found in rebuilt.items() if found}
+    order = [cell for cell in kit.table["cell"] if cell in chosen] + [cell for cell in chosen if cell not in kit.table["cell"]]
+
+    # Library and report
+    supplies = {supply: corner.vdd for supply in kit.power} | {supply: 0.0 for supply in kit.ground}
+    liberty.write(library, f"{name}_{corner.kit_corner}", corner, thresholds, supplies, [chosen[cell] for cell in order])
+    report = {"corner": corner.name, "bound_pct": BOUND_PCT, "bound_ps": BOUND_PS,
+              "liberty": str(library.relative_to(root)) if library.is_relative_to(root) else str(library),
+              "library_cells": order, "rebuilt": list(rebuilt),
+              "kept": {cell: kept_state(summaries.get(cell, {}), netlist_path(corner.name, cell, root)) for cell in kept},
+              "left_out": {cell: summary.get("worst") for cell, summary in summaries.items()
+                           if cell not in chosen and summary.get("meets_bound") is False},
+              "cells": summaries}
+    partial = folder / f"{REPORT}.partial"
+    partial.write_text(json.dumps(report, indent=1) + "\n")
+    partial.replace(folder / REPORT)
     return report
+
+
+def earlier_results(library, report, expected):
+    """{cell: CellView} of the corner's earlier library and {cell: summary} of its report, empty when absent."""
+    views, summaries = {}, {}
+    if library.exists():
+        try:
+            group = liberty.read(library)
+            if group.name != expected:
+                raise VulpineError(f"{library}: library {group.name} is not {expected}")
+            views = {cell.name: liberty.cell_view(group, cell.name, library) for cell in group.all("cell")}
+        except VulpineError as error:
+            raise VulpineError(f"{error}, so its cells cannot be kept; move it aside to start afresh") from error
+    if report.exists():
+        try:
+            summaries = json.loads(report.read_text())["cells"]
+        except (ValueError, KeyError, TypeError) as error:
+            raise VulpineError(f"{report}: not a characterisation report ({error}); move it aside to start afresh") from error
+        if not isinstance(summaries, dict) or not all(isinstance(summary, dict) for summary in summaries.values()):
+            raise VulpineError(f"{report}: its cells are not summaries; move it aside to start afresh")
+    return views, summaries
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def kept_state(summary, netlist):
+    """Whether a kept cell's netlist is still the one that it was characterised from."""
+    if not netlist.is_file():
+        return "netlist missing"
+    if "netlist_sha256" not in summary:
+        return "netlist not recorded"
+    if digest(netlist) != summary["netlist_sha256"]:
+        return "netlist changed since"
+    return "same netlist"
 
 
 def view(kit, work, capacitances):

@@ -10,6 +10,7 @@ import numpy as np
 from .. import VulpineError
 
 NS, PF = 1e-9, 1e-12
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TOKEN  = re.compile(r'\s+|/\*.*?\*/|\\\n|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"\\]+)', re.S)
 
 
@@ -306,7 +307,7 @@ def _cell(cell, supplies):
                       f'        related_pin : "{timing.related}";',
                       f"        timing_sense : {timing.sense};",
                       "        timing_type : combinational;"]
-            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            for kind in TABLES:
                 table = timing.tables[kind]
                 rows = ", \\\n            ".join(f'"{_numbers(row, NS)}"' for row in table.values)
                 lines += [f"        {kind} ({_template(table)}) {{",
@@ -318,3 +319,54 @@ def _cell(cell, supplies):
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+# ----------------------------------------------------------------------------
+# Views read back
+# ----------------------------------------------------------------------------
+
+def _attribute(group, key, where, number=True):
+    if key not in group.attributes:
+        raise VulpineError(f"{where}: {group.kind} ({group.name}) has no {key}")
+    text = group.attributes[key]
+    if not number:
+        return text
+    try:
+        return float(text)
+    except ValueError as error:
+        raise VulpineError(f"{where}: {group.kind} ({group.name}) {key} {text!r} is not a number") from error
+
+
+def cell_view(library, cell, where):
+    """The CellView of one cell of a library that write() made, in seconds and farads."""
+    group = library.find("cell", cell)
+    if group is None:
+        raise VulpineError(f"{where}: no cell {cell}")
+    time, load = units(library, where)
+    inputs, outputs = [], []
+    for pin in group.all("pin"):
+        direction = _attribute(pin, "direction", where, number=False)
+        if direction == "input":
+            inputs.append(InputPin(pin.name, _attribute(pin, "rise_capacitance", where) * load,
+                                   _attribute(pin, "fall_capacitance", where) * load,
+                                   _attribute(pin, "max_transition", where) * time))
+            continue
+        if direction != "output":
+            raise VulpineError(f"{where}: {cell} pin {pin.name} has direction {direction!r}")
+        timings = []
+        for timing in pin.all("timing"):
+            tables = {}
+            for kind in TABLES:
+                table = timing.find(kind)
+                if table is None:
+                    raise VulpineError(f"{where}: {cell} pin {pin.name} has a timing group without {kind}")
+                slews, loads, values = table.numbers("index_1"), table.numbers("index_2"), table.numbers("values")
+                if values.size != slews.size * loads.size:
+                    raise VulpineError(f"{where}: {cell} {kind} holds {values.size} values for a "
+                                       f"{slews.size} by {loads.size} index")
+                tables[kind] = Table(slews * time, loads * load, values.reshape(slews.size, loads.size) * time)
+            timings.append(Timing(_attribute(timing, "related_pin", where, number=False),
+                                  _attribute(timing, "timing_sense", where, number=False), tables))
+        outputs.append(OutputPin(pin.name, _attribute(pin, "function", where, number=False),
+                                 _attribute(pin, "max_capacitance", where) * load, timings))
+    return CellView(cell, _attribute(group, "area", where), inputs, outputs)

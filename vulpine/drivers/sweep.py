@@ -186,7 +186,7 @@ def chunk_size(total, workers):
     return max(LEAST, -(-total // (2 * max(1, workers))))
 
 
-def sweep(requests, run_all, workers=1):
+def sweep(requests, run_all, workers=1, title=None):
     """[{point: figures}] for each request, all in one pool, rerunning runs that ended too early."""
     results = [{} for _ in requests]
     waiting = [list(dict.fromkeys(request.points)) for request in requests]
@@ -203,7 +203,8 @@ def sweep(requests, run_all, workers=1):
         if not batches:
             break
         waiting = [[] for _ in requests]
-        for owner, outcomes in zip(owners, run_all(run_batch, batches)):
+        named = title and (f"{title}, rerun {attempt}" if attempt else title)
+        for owner, outcomes in zip(owners, run_all(run_batch, batches, title=named)):
             for point, figures in outcomes:
                 if figures is None:
                     waiting[owner].append(point)

@@ -10,12 +10,16 @@ from pathlib import Path
 import numpy as np
 
 from .. import VulpineError
+from . import executor
 
 SPICEINIT = """\
 set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
 """
+
+# Seconds between looks at the pool's stop event
+POLL = 0.1
 
 # Lines of an ngspice log that void the run
 FAULTS = re.compile(r"^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|could not find|cannot open|"
@@ -25,6 +29,10 @@ FAULTS = re.compile(r"^\s*error\b|\berror:|timestep too small|simulation\(s\) ab
 
 class SimulationError(VulpineError):
     """An ngspice run that did not give usable results."""
+
+
+class Stopped(VulpineError):
+    """An ngspice run ended because its pool was told to stop."""
 
 
 def binary():
@@ -37,21 +45,40 @@ def binary():
 def run(folder, deck, name="deck.sp"):
     """Runs the deck in batch mode in its folder and returns the log text."""
     folder = Path(folder)
+    if executor.stopping():
+        raise Stopped(f"{folder}: not started, the run was stopped")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / name).write_text(deck)
     log = folder / "ngspice.log"
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
     with open(log, "w") as output:
-        result = subprocess.run([binary(), "-b", name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, env=environment)
+        process = subprocess.Popen([binary(), "-b", name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, env=environment)
+        try:
+            code = _wait(process, folder)
+        finally:
+            # Ended by its own process id, on a stop or on any error here
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"{folder}: ngspice exited with code {result.returncode} (see {log})")
+    if code != 0:
+        raise SimulationError(f"{folder}: ngspice exited with code {code} (see {log})")
     for line in text.splitlines():
         if FAULTS.search(line):
             raise SimulationError(f"{folder}: ngspice reported '{line.strip()}' (see {log})")
     return text
+
+
+def _wait(process, folder):
+    """The exit code, or Stopped once the pool is told to stop."""
+    while True:
+        try:
+            return process.wait(timeout=POLL)
+        except subprocess.TimeoutExpired:
+            if executor.stopping():
+                raise Stopped(f"{folder}: ngspice process {process.pid} ended, the run was stopped") from None
 
 
 def waveforms(path, names):
