@@ -5,19 +5,23 @@ PYTHON ?= python3
 VENV   := .venv
 RUN    := $(VENV)/bin/python
 
-.PHONY: sample test signoff
+.PHONY: sample test signoff system
 
-sample: $(VENV)/installed
+sample: system $(VENV)/installed
 	$(RUN) -m vulpine sample
 
-test: $(VENV)/installed
+test: system $(VENV)/installed
 	$(RUN) -m pytest -q
 
 signoff: sample
 	signoff run signoff/vulpine.toml
 
+# System packages
+system:
+	PYTHON="$(PYTHON)" scripts/install-system
+
 # Python environment
-$(VENV)/installed: pyproject.toml
+$(VENV)/installed: pyproject.toml | system
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
