@@ -10,7 +10,7 @@ vulpine-coupler design review table
 1 Scope
 =======
 
-This table carries every finding of the plan's design review and every case of the second review of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+This table carries every finding of both rounds of the plan's design review and every case of the second review of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
 
 2 Findings of the plan's review
 ===============================
@@ -29,7 +29,7 @@ The ten findings below come from the review of the plan against the requirements
    * - 1
      - One least-squares resistance for the inv_2 holder misses the far-end glitch by 64 to 74 mV, because the held output measured 713 ohm at 0 V and 1551 ohm at +0.8 V.
      - high
-     - The holder is the held state's output-current table from minus VDD to twice VDD, solved by Newton iteration at its port.
+     - The holder is the held state's output-current table from 1.5 V below ground to 1.5 V above VDD (finding 15), solved by Newton iteration at its port.
      - not built yet (``coupler:drivers:holders``, ``coupler:solver:glitch-peak``)
    * - 2
      - ebufn_4 with its driver off rests at 0.448 V or 1.344 V and clamps below ground, so a leakage conductance gives -1.47 V where ngspice gives -0.82 to -0.91 V, and the excursion does not end within 1 ns.
@@ -77,10 +77,50 @@ The ten findings below come from the review of the plan against the requirements
      - The Thevenin driver is reported on every scenario, and the solver's accuracy gate uses a current-source driver.
      - not built yet (``coupler:drivers:thevenin``, ``coupler:drivers:current-source``)
 
-3 Cases of the second review
+3 Second round of the plan's review
+===================================
+
+The five findings below come from the second round of the plan's review (the plan's design review, section 3), and their fixes are part of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 11
+     - Delay against alignment has cliffs. With inv_2 against inv_2 the victim delay is 1923 ps at +1470 ps and about 1000 ps less at +1490 ps. A waveform difference of 3 to 5 mV moves the cliff by 10 to 15 ps, so a neighbour of the worst alignment can land on the other side in one simulator and the pointwise error is the whole jump.
+     - high
+     - Each simulator finds its own cliff by bisection to 1 ps. The worst-case delays over the window and the two cliff offsets are held to the bound, and alignments are compared point by point only clear of both cliffs. A re-crossing of 50% after the far end has passed 90% is a noise failure.
+     - not built yet (``coupler:solver:victim-delay``, ``coupler:solver:glitch-peak``)
+   * - 12
+     - Before its ramp a rising Thevenin victim is a 0 V source behind R_up(0) = 6.7 kohm, where the cell holds the line through 713 ohm. An aggressor edge at the early end of the window leaves it about 0.25 V below ground at the ramp's start, about 185 ps of delay error on the 1000 um pair, and no net is left on which the driver-swap fault can run.
+     - high
+     - Before the ramp's fitted start the victim is held by the holder table of its initial input state.
+     - not built yet (``coupler:drivers:thevenin``, ``coupler:drivers:holders``, ``coupler:faults:driver-swap``)
+   * - 13
+     - The rest levels of a disabled ebufn_4 (0.448 V and 1.344 V) are set by ngspice's junction gmin, about 16 pS in all. A model whose common-mode conductance passes a 1e-12 S limit moves the rest by 26 to 79 mV, and a written subcircuit printed to nine digits can do the same.
+     - high
+     - Fit, enforcement, solver and writer use a basis in which Y(0) is the ladder's exact DC matrix and every pole term vanishes at DC, and the limit is 1e-14 S per line. A disabled victim starts from its last driven level by initial condition in both simulators.
+     - not built yet (``coupler:fit:vector-fitting``, ``coupler:passivity:enforcement``, ``coupler:write:subcircuit``, ``coupler:cells:sky130_fd_sc_hd__ebufn_4``)
+   * - 14
+     - A stop time from the Miller-load estimate (4 ns at tt) cuts off the late end of the window, where the last 80% crossing comes near 5 ns, so every late-end slew measurement fails by the 80% rule.
+     - medium
+     - Each run's stop time follows its own alignment, and the budget carries the longer runs. The cell sweeps already rerun a late point with its settling time doubled, over at most four runs.
+     - ``tests/test_sweep.py::test_short_runs_are_rerun_longer`` and ``tests/test_measure.py`` (crossing just past and just short of 80% of the stop time). The crosstalk scenarios are not built yet (``coupler:solver:victim-slew``, ``coupler:solver:victim-delay``).
+   * - 15
+     - Tables that stop 1 V beyond the rails leave 0.23 V of margin at tt on a pair. A three-line set doubles the injected current and ff at -40 C needs about 0.1 V more, so the near end can leave the table.
+     - medium
+     - Tables span 1.5 V beyond each rail, and Newton steps are damped at a table's edge, so that only a converged value outside a table is an error.
+     - not built yet (``coupler:drivers:current-source``, ``coupler:drivers:holders``, ``coupler:solver:recursive-convolution``)
+
+4 Cases of the second review
 ============================
 
-The five cases below came from a second reading of the plan and the specification, with no simulation. Read against the plan, each case holds for it as written. No simulation of them was run here, because the parts that they concern are not built yet. Case 6.2 is the exception, since its measurement rule is already in use and has its test.
+The five cases below come from the second review of the plan and the specification, and the plan now answers each of them (vulpine-coupler architecture, sections 6, 7, 9.2, 9.3 and 10). The answers to 6.1 and 6.5 rest on driver studies that the plan reports, which were run outside this project's code. This project has run none of those studies, nor any simulation of the five cases, because the parts that they concern are not built yet. Only the last-crossing rule of case 6.2 is in use so far, and it has its test. The table below gives each case with the plan's answer.
 
 .. list-table::
    :header-rows: 1
@@ -94,25 +134,25 @@ The five cases below came from a second reading of the plan and the specificatio
    * - 6.1
      - A DC current table of buf_8, mux2_1 or ebufn_4 takes the output stage as switching once the input passes its threshold, while in ngspice the internal stage must first charge the large output gates. On a short line the victim delay misses and aggressor edges arrive early.
      - high
-     - The current-source driver of a multi-stage cell models the internal stage's delay, either by tables of the output stage against its internal gate voltages with the earlier stages solved by their own tables, or by internal waveforms characterised over slew and load.
+     - Each stage is a current table against its own input and output voltage, and the internal nodes of buf_8, mux2_1 and ebufn_4 are kept as states. In the plan's buf_8 study a single table switched 86 to 128 ps early and missed the crosstalk delay by up to 330 ps, while the two-stage tables met every bound on the coupled line (vulpine-coupler architecture, section 9.3).
      - not built yet (``coupler:drivers:current-source``)
    * - 6.2
      - A victim that crosses 50% twice under a late opposite aggressor edge has its push-out understated by a first-crossing measurement, in the solver and ngspice alike.
      - high
-     - Every delay and slew is measured to the last crossing of its threshold in the final direction. The Liberty sweeps use this rule now, and the solver and its ngspice reference share the same measurement code.
-     - ``tests/test_measure.py``, on a waveform that crosses 50% twice. The crosstalk figures are not built yet (``coupler:solver:victim-delay``, ``coupler:solver:victim-slew``).
+     - Every delay and slew is measured to the last crossing of its threshold in the final direction, and a re-crossing of 50% after the far end has passed 90% is a noise failure, reported as a glitch that crosses the threshold (vulpine-coupler architecture, section 10). The Liberty sweeps use the last-crossing rule now, and the solver and its ngspice reference are to share the same measurement code.
+     - ``tests/test_measure.py::test_delay_uses_the_last_crossing_in_the_final_direction``, on a waveform that crosses 50% twice. The noise-failure rule and the crosstalk figures are not built yet (``coupler:solver:victim-delay``, ``coupler:solver:victim-slew``, ``coupler:solver:glitch-peak``).
    * - 6.3
      - One holder table per polarity hides the weakest holding state of multi-input cells, such as nand3_1 holding high with one pull-up on.
      - high
-     - A holder is characterised for each distinct static input state, each scenario names its state, and a cell's glitch is stated from its weakest state with ngspice run in that state.
-     - not built yet (``coupler:drivers:holders``)
+     - A holder is characterised for each distinct static input state, such as nand3_1 holding high through three pull-ups with inputs 000 and through one with 011. Each scenario names its state, ngspice runs the quiet victim in that same state, and a cell's glitch is stated from its weakest state (vulpine-coupler architecture, section 9.3).
+     - not built yet (``coupler:drivers:holders``, ``coupler:cells:sky130_fd_sc_hd__nand3_1``, ``coupler:cells:sky130_fd_sc_hd__a21oi_2``)
    * - 6.4
      - Passivity enforcement that constrains only the violation peaks can leave a small conductance to ground, which moves a floating victim held by ebufn_4 off its operating point.
      - high
-     - Every enforcement step keeps Y(0) unchanged as an equality constraint, and the final and written models are checked for the common-mode null.
-     - not built yet (``coupler:passivity:enforcement``)
+     - Fit, enforcement, solver and written subcircuit share a DC-exact basis in which Y(0) is the ladder's own DC matrix and every pole term vanishes at DC, so enforcement, which moves only the residues, cannot change Y(0). The common-mode conductance of the enforced model and of the written subcircuit is held to 1e-14 S per line (vulpine-coupler architecture, sections 6 and 7).
+     - not built yet (``coupler:fit:vector-fitting``, ``coupler:passivity:enforcement``, ``coupler:write:subcircuit``)
    * - 6.5
      - A Thevenin source of one ramp and one fixed resistance is known to miss the 1000 um set by 25% to 36%, so its pending row can never clear and no release can be cut.
      - high
-     - The Thevenin source's series resistance follows the output voltage or time, fitted from the measured current table, and is held to the same bound on the 1000 um set before other work builds on it.
+     - The series resistance follows the output voltage, R(v) = (VDD - v)/I_up(v) on the rising edge and v/I_down(v) on the falling edge, from the cell's DC currents at full input drive, and before the ramp's start the victim is held by its holder. In the plan's study on the 1000 um pair this met the bound in 32 of 34 cases, and a net on which it misses is listed by name with its error (vulpine-coupler architecture, section 9.2).
      - not built yet (``coupler:drivers:thevenin``)
