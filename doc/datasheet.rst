@@ -17,7 +17,7 @@ This release builds the cell half of the first two steps and of the seventh. Mag
 2 Operation
 ===========
 
-``make sample`` extracts and characterises the embedded default sample, and ``make test`` runs the tests. Both set up a virtual environment by themselves.
+``make sample`` extracts and characterises the embedded default sample, and ``make test`` runs the tests. Both first run ``scripts/install-system``, which installs make, ngspice, magic and python3-venv from Debian's packages where a command is missing, and then set up a virtual environment by themselves.
 
 The table below lists what a run of the sample writes.
 
@@ -31,11 +31,25 @@ The table below lists what a run of the sample writes.
    * - ``build/lib/tt/vulpine_hd.lib``
      - delay and slew tables, pin capacitances, functions and areas of the cells that meet the bound
    * - ``build/lib/tt/characterisation.json``
-     - per cell the index sizes, the refinement rounds, the worst cell-centre error and the pin capacitances
+     - per cell the index sizes, the refinement rounds, the worst cell-centre error, the pin capacitances, the time of its run and its netlist's SHA-256, and which cells were run, kept or left out
    * - ``build/runs/tt/CELL/``
      - each ngspice batch's deck and log, one folder a batch
 
-``signoff run signoff/vulpine.toml`` then judges the Liberty against fresh ngspice runs of the same netlists. ``.venv/bin/python -m vulpine.report.arcs`` prints the worst arc of each cell from signoff's report.
+``signoff run signoff/vulpine.toml`` (or ``make signoff``) then judges the Liberty against fresh ngspice runs of the same netlists. ``.venv/bin/python -m vulpine.report.arcs`` prints the worst arc of each cell from signoff's report.
+
+2.1 Partial runs
+----------------
+
+A characterisation of some cells merges them into the corner's Liberty file. The file holds the cells just run that meet the bound, beside every cell of the earlier file that was not run again, read back from that file with its tables unchanged. The report keeps the kept cells' summaries. A kept cell is marked when its netlist's SHA-256 differs from the one recorded at its run, or when none was recorded. A cell that was run again and now misses the bound leaves the file, even when the earlier file held it. An earlier Liberty file of another corner, or a file or report that does not read, stops the run before any work.
+
+Every input is checked before the run folders of the last run are replaced. These are each cell's netlist and its transistors, the kit's Liberty file, the earlier library and report, ngspice on PATH, the device models and the deck templates.
+
+2.2 Progress, jobs and interrupts
+---------------------------------
+
+A line after each finished batch gives the step, the batches done, the batches planned and the seconds since the characterisation began. ``VULPINE_JOBS`` sets the number of ngspice processes at once, one a usable core by default. A value that is not a whole number of 1 or more stops the command before any work, with one line that names it.
+
+The workers of the local process pool ignore SIGINT and leave it to the main process. On an interrupt the main process cancels the batches not started and sets the pool's stop event. Each worker looks at that event every 0.1 s while its ngspice runs, ends the process by its process id and starts no further run. One line then says which step was left unfinished, the Liberty file and report stay as they were, and the command exits with status 130. An error in one batch stops the others in the same way before it is reported. The figures of the batches that had finished are not kept, because a cell's tables are written only whole.
 
 3 Extraction
 ============
@@ -156,6 +170,8 @@ The median error of the delay and slew tables against the kit's tt tables was 6.
 ==========
 
 The whole ``.ci/run`` of section 5 took 260 s on two cores. Of this, the tests took 6 s, the extraction 4 s, the characterisation 223 s and the sign-off about 4 s. The plan's budget for CI is 60 minutes on two cores.
+
+The ``.ci/run`` of commit 9dfb743 on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME on 2026-12-20, took 377 s. Of this, the tests took 25 s, the extraction 5 s, the characterisation 319 s and the sign-off about 6 s. It wrote the same Liberty file, byte for byte, and signoff gave the same figures and verdict as the run of section 5. The machine was slower that day. The sample of commit a9e2db9 and that of commit 9dfb743, run side by side on two cores each, characterised in 372 s and 373 s, so the added progress lines, stop checks and library merge cost no measurable time.
 
 7 Unmet items
 =============

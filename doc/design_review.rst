@@ -156,3 +156,53 @@ The five cases below come from the second review of the plan and the specificati
      - high
      - The series resistance follows the output voltage, R(v) = (VDD - v)/I_up(v) on the rising edge and v/I_down(v) on the falling edge, from the cell's DC currents at full input drive, and before the ramp's start the victim is held by its holder. In the plan's study on the 1000 um pair this met the bound in 32 of 34 cases, and a net on which it misses is listed by name with its error (vulpine-coupler architecture, section 9.2).
      - not built yet (``coupler:drivers:thevenin``)
+
+5 Findings of the first slice's review
+======================================
+
+The seven findings below came from trying the first slice as a new user would on a clean clone. Each fix but that of 8.6 has a test that fails on the first slice's code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 8.1
+     - ``python -m vulpine characterise --corner tt sky130_fd_sc_hd__inv_2`` rewrote the corner's Liberty file with inv_2 alone and exited 0, so buf_8 left the library that the sign-off configuration expects.
+     - high
+     - The corner's Liberty file is merged. It holds the cells just run that meet the bound and every cell of the earlier file that was not run again, read back from that file, and the report keeps the kept cells' summaries. The command prints which cells it ran and kept, and marks a kept cell whose netlist has changed since. A cell run again that misses the bound leaves the file. An earlier file or report that does not read stops the run before any work.
+     - ``tests/test_characterise.py::test_partial_run_keeps_the_other_cells_of_the_library``, ``::test_partial_run_says_what_it_kept``, ``::test_rebuilt_cell_that_misses_the_bound_leaves_the_library``, ``::test_kept_summaries_stay_in_the_report``, ``::test_unreadable_earlier_library_fails_before_the_run_folder_goes``, ``::test_kept_state_compares_the_netlist``, and ``tests/test_liberty.py::test_view_read_back_writes_the_same_text`` and ``::test_view_read_back_keeps_the_pin_capacitances_to_the_digit``
+   * - 8.2
+     - ``VULPINE_JOBS=0`` and ``-1`` ran quietly on one process, and ``VULPINE_JOBS=abc`` ended in a raw ValueError traceback.
+     - medium
+     - Any value that is not a whole number of 1 or more stops the command before any work, with one line that names the variable and its value.
+     - ``tests/test_executor.py::test_bad_job_counts_fail_naming_the_variable_and_value`` and ``::test_command_line_refuses_a_bad_job_count_before_any_work``
+   * - 8.3
+     - An interrupt waited for every running ngspice batch to end (68 s seen) and printed a KeyboardInterrupt traceback.
+     - medium
+     - The pool's workers leave SIGINT to the main process. On an interrupt the main process cancels the batches not started and sets the pool's stop event, each worker ends its ngspice process by its process id at its next look at that event (every 0.1 s), and one line says which step was left unfinished and that the Liberty file and report are unchanged. An error in one batch stops the others in the same way.
+     - ``tests/test_characterise.py::test_interrupt_stops_ngspice_and_keeps_the_library``, ``tests/test_executor.py::test_interrupt_ends_running_ngspice_and_cancels_the_rest``, ``::test_an_interrupt_names_what_was_left_unfinished`` and ``::test_an_error_cancels_the_batches_not_started``
+   * - 8.4
+     - ``characterise`` deleted the cell's run folder before it had checked its inputs, so a failed start lost the decks and logs of the last good run.
+     - medium
+     - Every input of every cell (netlists, the kit's Liberty file, the earlier library and report, ngspice, the device models and the decks) is checked first, and the run folders are replaced only when the sweeps start.
+     - ``tests/test_characterise.py::test_second_cell_without_netlist_keeps_the_first_cells_run_folder``, ``::test_missing_ngspice_keeps_the_run_folder``, ``::test_garbled_earlier_report_fails_before_the_run_folder_goes`` and ``::test_run_folder_is_replaced_when_the_run_starts``
+   * - 8.5
+     - Only ``.ci/run`` installed missing system packages, so ``make sample`` on a machine without python3-venv stopped. The README stated parts that do not exist in the present tense.
+     - medium
+     - ``scripts/install-system`` installs make, ngspice, magic and python3-venv where a command is missing, and ``make sample``, ``make test`` and ``.ci/run`` all run it first. The README states what works today, what each command writes and how long the sample takes.
+     - ``tests/test_setup.py``
+   * - 8.6
+     - Rows of ``signoff/pending`` for nand3_1 and a21oi_2 gave no reason, and the passivity row stated a requirement in place of a reason.
+     - low
+     - Every row says why it is open, most by naming the part that it waits on.
+     - the list itself, which CI prints
+   * - 8.7
+     - ``make sample`` characterised for 601 s on two cores with no output after the extraction lines.
+     - low
+     - A line after each finished batch gives the batches done, the batches planned and the seconds since the step began.
+     - ``tests/test_executor.py::test_progress_line_after_each_batch`` and ``::test_no_progress_without_a_title``

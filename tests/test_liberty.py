@@ -197,6 +197,16 @@ def test_view_read_back_writes_the_same_text(written, tmp_path):
     assert again.read_text() == written.read_text()
 
 
+@pytest.mark.parametrize("rise, fall", [(7.343158e-15, 7.343195e-15), (4.700854e-15, 4.700896e-15)])
+def test_view_read_back_keeps_the_pin_capacitances_to_the_digit(tmp_path, rise, fall):
+    cell = one_cell()
+    cell.inputs[0] = liberty.InputPin("A", rise, fall, 1500 * PS)
+    first = liberty.write(tmp_path / "first.lib", "test_lib", CORNER, Thresholds(), SUPPLIES, [cell])
+    again = liberty.write(tmp_path / "again.lib", "test_lib", CORNER, Thresholds(), SUPPLIES,
+                          [liberty.cell_view(liberty.read(first), "test_inv", first)])
+    assert again.read_text() == first.read_text()
+
+
 def test_view_read_back_is_in_seconds_and_farads(written):
     view = liberty.cell_view(liberty.read(written), "test_inv", written)
     table = view.outputs[0].timings[0].tables["cell_fall"]

@@ -286,13 +286,16 @@ def _cell(cell, supplies):
     for supply in supplies:
         lines += [f"    pg_pin ({supply}) {{", f"      pg_type : {kinds[supply]};", f"      voltage_name : {supply};", "    }"]
     for pin in cell.inputs:
+        # The mean of the printed figures, so that a view read back from this
+        # file writes the same text again.
+        rise, fall = f"{pin.rise / PF:.6g}", f"{pin.fall / PF:.6g}"
         lines += [f"    pin ({pin.name}) {{",
                   "      direction : input;",
                   '      related_power_pin : "VPWR";',
                   '      related_ground_pin : "VGND";',
-                  f"      capacitance : {(pin.rise + pin.fall) / 2 / PF:.6g};",
-                  f"      rise_capacitance : {pin.rise / PF:.6g};",
-                  f"      fall_capacitance : {pin.fall / PF:.6g};",
+                  f"      capacitance : {(float(rise) + float(fall)) / 2:.6g};",
+                  f"      rise_capacitance : {rise};",
+                  f"      fall_capacitance : {fall};",
                   f"      max_transition : {pin.max_transition / NS:.6g};",
                   "    }"]
     for pin in cell.outputs:

@@ -1,8 +1,6 @@
 # vulpine-coupler
 
-vulpine-coupler states the crosstalk glitch and delay push-out that sky130_fd_sc_hd cells suffer and cause on coupled met1 and met2 routes. It extracts the cells and the coupled lines with Magic, sweeps them in ngspice, fits small passive rational models of the wires, fits driver models of the cells, runs its own transient solver, writes Liberty, SPEF, SDF and subcircuits, and compares every number with ngspice on the full extracted netlist.
-
-Today the flow extracts sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__buf_8 from the kit GDS and characterises them into an NLDM Liberty file at the typical corner. The parts that are not built yet stand in `signoff/pending`, each with its reason. `doc/datasheet.rst` gives the measured figures and `doc/design_review.rst` the project's review table.
+vulpine-coupler is being built to state the crosstalk glitch and delay push-out that sky130_fd_sc_hd cells suffer and cause on coupled met1 and met2 routes. Today it extracts sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__buf_8 from the kit GDS with Magic and characterises them in ngspice into an NLDM Liberty file at the typical corner (tt). The coupled lines, the admittance sweeps and wire fits, the driver models, the transient solver and the SPEF, SDF and subcircuit writers are not built yet. Each of them stands in `signoff/pending` with the reason why it is open. `doc/datasheet.rst` gives the measured figures and `doc/design_review.rst` the project's review table.
 
 ## 1 Tools
 
@@ -12,21 +10,44 @@ The project runs on a machine with the tools below on PATH and the sky130A kit u
 |---|---|
 | Magic 8.3 with the kit's sky130A technology file | cell extraction, capacitance only |
 | ngspice 45 with the kit's libs.tech/combined device models | every simulation |
-| OpenSTA (`sta`) and Yosys | read the Liberty, SPEF and SDF |
 | `signoff` | the project's sign-off |
+| OpenSTA (`sta`) and Yosys | checked for by `.ci/run`, for the timing steps to come |
 | Python 3.11 with venv | the package and its tests (numpy, scipy, lmfit, spicelib, pytest, installed by the commands below) |
 
 `signoff` is the tool that judges what the project builds. Its last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## 2 Commands
 
-Both commands set up a fresh machine by themselves. They make a virtual environment in `.venv` and install the package and its Python dependencies into it.
+The three commands below are all that a user needs.
 
 ```
 make sample     # extract and characterise the embedded default sample
 make test       # run the tests
+make signoff    # make sample, then signoff run signoff/vulpine.toml
 ```
 
-`make sample` writes the extracted netlists to `build/extracted/CORNER/CELL.spice` and the Liberty file to `build/lib/CORNER/vulpine_hd.lib`, with its characterisation report beside it. `signoff run signoff/vulpine.toml` then judges them. `.ci/run` installs what is missing, runs `make test` and `make sample`, prints `signoff/pending` and runs the sign-off whole.
+Each command sets up the machine first. `scripts/install-system` installs make, ngspice, magic and python3-venv from Debian's packages where a command is missing (as root, or through sudo), and then a virtual environment in `.venv` gets the package and its Python dependencies. Nothing is installed when everything is there.
 
-Single steps run as `.venv/bin/python -m vulpine extract --corner tt CELL` and `.venv/bin/python -m vulpine characterise --corner tt CELL`. The environment variable `VULPINE_JOBS` sets the number of ngspice processes that run at once (default: one a core).
+The sample is inv_2 and buf_8 at tt. On two cores `make sample` took about 325 s in the `.ci/run` of commit 9dfb743 (datasheet, section 6), 5 s of it in Magic and 319 s in the ngspice sweeps. The table below gives what it writes.
+
+| path | contents |
+|---|---|
+| `build/extracted/CORNER/CELL.spice` | the cell as Magic extracted it, capacitance only, in the kit's port order |
+| `build/lib/CORNER/vulpine_hd.lib` | the corner's Liberty file: delay and slew tables, pin capacitances, functions and areas of every cell that meets the bound |
+| `build/lib/CORNER/characterisation.json` | the characterisation report: per cell the index, the refinement rounds, the worst cell-centre error and the pin capacitances, and which cells were run, kept or left out |
+| `build/runs/CORNER/CELL/` | the deck and ngspice log of each batch of the last run, one folder a batch |
+| `build/signoff/vulpine/` | signoff's report.json and its tools' logs, written by `make signoff` |
+
+`.ci/run` runs `make test` and `make sample`, prints `signoff/pending` and runs the sign-off whole.
+
+## 3 Single steps
+
+Single steps run as `.venv/bin/python -m vulpine extract --corner tt CELL ...` and `.venv/bin/python -m vulpine characterise --corner tt CELL ...`. Without cells or corners they take the sample's.
+
+A characterisation of some cells keeps the others. The corner's Liberty file holds the cells just run that meet the bound, beside every cell of the earlier file that was not run again, and the command prints which cells it ran and which it kept. A kept cell is marked when its netlist has changed since it was characterised. A cell that was run again and now misses the bound leaves the file and stays in the report as left out. An earlier Liberty file or report that does not read stops the run before any work, so that no cell is dropped unseen.
+
+Every input is checked before the run folders of the last run are replaced. The command prints a line after each finished batch with the batches done, the batches planned and the seconds since the step began.
+
+The environment variable `VULPINE_JOBS` sets the number of ngspice processes that run at once (default: one a core that the process may use). A value that is not a whole number of 1 or more stops the command before any work, with one line that names it.
+
+An interrupt (Ctrl-C, or SIGINT to the main process) cancels the batches not yet started, ends the running ngspice processes by their process ids and prints one line that says what was left unfinished. The Liberty file and report stay as they were, and the command exits with status 130.
