@@ -2,12 +2,15 @@
 # conftest.py  shared fixtures and process helpers
 # ----------------------------------------------------------------------------
 import os
+import signal
+import subprocess
 import time
 from pathlib import Path
 
 import pytest
 
 CASES = Path(__file__).with_name("cases")
+ROOT  = Path(__file__).resolve().parents[1]
 
 
 def serial(function, batches, **_):
@@ -42,3 +45,17 @@ def wait_for(condition, seconds):
             return True
         time.sleep(0.05)
     return False
+
+
+def interrupted(command, folder, started, environment=None):
+    """(exit code, output, errors) of a command sent SIGINT once ngspice runs under the folder as started says."""
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               env=environment, cwd=ROOT)
+    try:
+        assert wait_for(lambda: started(ngspice_under(folder)), 60), "the ngspice runs never started"
+        process.send_signal(signal.SIGINT)
+        output, errors = process.communicate(timeout=15)
+    finally:
+        if process.poll() is None:
+            process.kill()
+    return process.returncode, output, errors

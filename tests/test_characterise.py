@@ -3,10 +3,7 @@
 # ----------------------------------------------------------------------------
 import json
 import os
-import signal
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -17,10 +14,9 @@ from vulpine.drivers import characterise, liberty
 from vulpine.drivers.sweep import Point
 from vulpine.solver.measure import FALL, RISE
 
-from conftest import ngspice_under, wait_for
+from conftest import interrupted, ngspice_under
 
 CELL = "sky130_fd_sc_hd__inv_2"
-ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture
@@ -296,18 +292,11 @@ def test_kept_state_compares_the_netlist(tmp_path, recorded, written, state):
 def test_interrupt_stops_ngspice_and_keeps_the_library(earlier):
     root, path = earlier
     before = path.read_text()
-    environment = dict(os.environ, VULPINE_JOBS="2")
-    process = subprocess.Popen([sys.executable, "-m", "vulpine", "--root", str(root), "characterise", "--corner", "tt", CELL],
-                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=environment, cwd=ROOT)
-    try:
-        assert wait_for(lambda: ngspice_under(root), 60), "no ngspice run started"
-        process.send_signal(signal.SIGINT)
-        output, error = process.communicate(timeout=15)
-    finally:
-        if process.poll() is None:
-            process.kill()
+    command = [sys.executable, "-m", "vulpine", "--root", str(root), "characterise", "--corner", "tt", CELL]
 
-    assert process.returncode == 130
+    code, output, error = interrupted(command, root, bool, dict(os.environ, VULPINE_JOBS="2"))
+
+    assert code == 130
     lines = error.strip().splitlines()
     assert len(lines) == 1
     assert lines[0].startswith("vulpine: interrupted: characterisation at tt left unfinished (tt round 1: 0 of ")

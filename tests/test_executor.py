@@ -4,12 +4,10 @@
 import concurrent.futures
 import os
 import signal
-import subprocess
 import sys
 import textwrap
 import threading
 import time
-from pathlib import Path
 
 import pytest
 
@@ -17,9 +15,7 @@ from vulpine import VulpineError
 from vulpine.__main__ import main
 from vulpine.sim import executor
 
-from conftest import ngspice_under, wait_for
-
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import interrupted, ngspice_under
 
 
 # Job count
@@ -135,16 +131,10 @@ def test_interrupt_ends_running_ngspice_and_cancels_the_rest(tmp_path):
     script = tmp_path / "long.py"
     script.write_text(SCRIPT)
     runs = tmp_path / "runs"
-    process = subprocess.Popen([sys.executable, str(script), str(runs)], stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True, cwd=ROOT)
-    try:
-        assert wait_for(lambda: len(ngspice_under(runs)) == 2, 20), "two ngspice runs never started"
-        process.send_signal(signal.SIGINT)
-        output, error = process.communicate(timeout=10)
-    finally:
-        if process.poll() is None:
-            process.kill()
-    assert process.returncode == 130
+
+    code, output, error = interrupted([sys.executable, str(script), str(runs)], runs, lambda found: len(found) == 2)
+
+    assert code == 130
     assert error.strip().splitlines() == ["interrupted: long: 0 of 5 batches done, the other 5 stopped or cancelled"]
     assert ngspice_under(runs) == []
     assert sorted(path.name for path in runs.iterdir()) == ["b0", "b1"]
