@@ -42,6 +42,8 @@ The table below lists what a run of the sample writes.
 
 A characterisation of some cells merges them into the corner's Liberty file. The file holds the cells just run that meet the bound, beside every cell of the earlier file that was not run again, read back from that file with its tables unchanged. The report keeps the kept cells' summaries. A kept cell is marked when its netlist's SHA-256 differs from the one recorded at its run, or when none was recorded. A cell that was run again and now misses the bound leaves the file, even when the earlier file held it. An earlier Liberty file of another corner, or a file or report that does not read, stops the run before any work.
 
+After the ``.ci/run`` of commit 3d48c16, ``python -m vulpine characterise --corner tt sky130_fd_sc_hd__inv_2`` on a copy of its build ran inv_2 alone in 70 s on two cores and kept buf_8. The Liberty file that it wrote was the same, byte for byte, as the one that the whole sample had written, and ``signoff run signoff/vulpine.toml`` passed it.
+
 Every input is checked before the run folders of the last run are replaced. These are each cell's netlist and its transistors, the kit's Liberty file, the earlier library and report, ngspice on PATH, the device models and the deck templates.
 
 2.2 Progress, jobs and interrupts
@@ -172,6 +174,8 @@ The median error of the delay and slew tables against the kit's tt tables was 6.
 The whole ``.ci/run`` of section 5 took 260 s on two cores. Of this, the tests took 6 s, the extraction 4 s, the characterisation 223 s and the sign-off about 4 s. The plan's budget for CI is 60 minutes on two cores.
 
 The ``.ci/run`` of commit 9dfb743 on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME on 2026-12-20, took 377 s. Of this, the tests took 25 s, the extraction 5 s, the characterisation 319 s and the sign-off about 6 s. It wrote the same Liberty file, byte for byte, and signoff gave the same figures and verdict as the run of section 5. The machine was slower that day. The sample of commit a9e2db9 and that of commit 9dfb743, run side by side on two cores each, characterised in 372 s and 373 s, so the added progress lines, stop checks and library merge cost no measurable time.
+
+Since commit 3d48c16 an input pin's ``capacitance`` is the mean of the printed rise and fall figures, so that a cell kept from an earlier file is written again with the same text. This moved inv_2's A capacitance from 0.00470087 pF to 0.00470088 pF and left every other figure as it was.
 
 7 Unmet items
 =============
