@@ -33,8 +33,8 @@ The sample is inv_2 and buf_8 at tt. On two cores `make sample` took about 325 s
 | path | contents |
 |---|---|
 | `build/extracted/CORNER/CELL.spice` | the cell as Magic extracted it, capacitance only, in the kit's port order |
-| `build/lib/CORNER/vulpine_hd.lib` | the corner's Liberty file: delay and slew tables, pin capacitances, functions and areas of every cell that meets the bound |
-| `build/lib/CORNER/characterisation.json` | the characterisation report: per cell the index, the refinement rounds, the worst cell-centre error and the pin capacitances, and which cells were run, kept or left out |
+| `build/lib/CORNER/vulpine_hd.lib` | the corner's Liberty file, with the delay and slew tables, pin capacitances, functions and areas of every cell that meets the bound |
+| `build/lib/CORNER/characterisation.json` | the characterisation report, with each cell's index, refinement rounds, worst cell-centre error and pin capacitances, and which cells were run, kept or left out |
 | `build/runs/CORNER/CELL/` | the deck and ngspice log of each batch of the last run, one folder a batch |
 | `build/signoff/vulpine/` | signoff's report.json and its tools' logs, written by `make signoff` |
 
