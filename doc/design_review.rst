@@ -175,7 +175,7 @@ The seven findings below came from trying the first slice as a new user would on
      - ``python -m vulpine characterise --corner tt sky130_fd_sc_hd__inv_2`` rewrote the corner's Liberty file with inv_2 alone and exited 0, so buf_8 left the library that the sign-off configuration expects.
      - high
      - The corner's Liberty file is merged. It holds the cells just run that meet the bound and every cell of the earlier file that was not run again, read back from that file, and the report keeps the kept cells' summaries. The command prints which cells it ran and kept, and marks a kept cell whose netlist has changed since. A cell run again that misses the bound leaves the file. An earlier file or report that does not read stops the run before any work.
-     - ``tests/test_characterise.py::test_partial_run_keeps_the_other_cells_of_the_library``, ``::test_partial_run_says_what_it_kept``, ``::test_rebuilt_cell_that_misses_the_bound_leaves_the_library``, ``::test_kept_summaries_stay_in_the_report``, ``::test_unreadable_earlier_library_fails_before_the_run_folder_goes``, ``::test_kept_state_compares_the_netlist``, and ``tests/test_liberty.py::test_view_read_back_writes_the_same_text`` and ``::test_view_read_back_keeps_the_pin_capacitances_to_the_digit``
+     - ``tests/test_characterise.py::test_partial_run_keeps_the_other_cells_of_the_library``, ``::test_partial_run_says_what_it_kept``, ``::test_rebuilt_cell_that_misses_the_bound_leaves_the_library``, ``::test_kept_summaries_stay_in_the_report``, ``::test_bad_input_fails_before_the_run_folder_goes``, ``::test_kept_state_compares_the_netlist``, and ``tests/test_liberty.py::test_view_read_back_writes_the_same_text`` and ``::test_view_read_back_keeps_the_pin_capacitances_to_the_digit``
    * - 8.2
      - ``VULPINE_JOBS=0`` and ``-1`` ran quietly on one process, and ``VULPINE_JOBS=abc`` ended in a raw ValueError traceback.
      - medium
@@ -190,7 +190,7 @@ The seven findings below came from trying the first slice as a new user would on
      - ``characterise`` deleted the cell's run folder before it had checked its inputs, so a failed start lost the decks and logs of the last good run.
      - medium
      - Every input of every cell (netlists, the kit's Liberty file, the earlier library and report, ngspice, the device models and the decks) is checked first, and the run folders are replaced only when the sweeps start.
-     - ``tests/test_characterise.py::test_second_cell_without_netlist_keeps_the_first_cells_run_folder``, ``::test_missing_ngspice_keeps_the_run_folder``, ``::test_garbled_earlier_report_fails_before_the_run_folder_goes`` and ``::test_run_folder_is_replaced_when_the_run_starts``
+     - ``tests/test_characterise.py::test_bad_input_fails_before_the_run_folder_goes`` (a garbled library, a library of another corner, a garbled report, a second cell without its netlist, no ngspice) and ``::test_run_folder_is_replaced_when_the_run_starts``
    * - 8.5
      - Only ``.ci/run`` installed missing system packages, so ``make sample`` on a machine without python3-venv stopped. The README stated parts that do not exist in the present tense.
      - medium

@@ -210,52 +210,41 @@ def never(*arguments, **keywords):
     raise AssertionError("the sweeps started")
 
 
-@pytest.mark.parametrize("text, message", [
-    ("earlier library\n", "vulpine_hd.lib: expected '\\(' but found 'library', so its cells cannot be kept"),
-    ("library (vulpine_hd_ss_100C_1v60) {\n}\n", "is not vulpine_hd_tt_025C_1v80"),
-], ids=["garbled", "another corner"])
-def test_unreadable_earlier_library_fails_before_the_run_folder_goes(earlier, monkeypatch, text, message):
+def write_library(text):
+    return lambda root, path, monkeypatch: path.write_text(text)
+
+
+def write_report(text):
+    return lambda root, path, monkeypatch: (path.parent / "characterisation.json").write_text(text)
+
+
+def empty_path(root, path, monkeypatch):
+    monkeypatch.setenv("PATH", str(root / "empty"))
+
+
+@pytest.mark.parametrize("spoil, names, message", [
+    (write_library("earlier library\n"),
+     [CELL], "vulpine_hd.lib: expected '\\(' but found 'library', so its cells cannot be kept"),
+    (write_library("library (vulpine_hd_ss_100C_1v60) {\n}\n"),
+     [CELL], "is not vulpine_hd_tt_025C_1v80, so its cells cannot be kept"),
+    (write_report("{\"cells\": [1, 2"),
+     [CELL], "not a characterisation report"),
+    (lambda root, path, monkeypatch: None,
+     [CELL, BUF], f"{BUF}.spice: extracted netlist not found"),
+    (empty_path,
+     [CELL], "ngspice is not on PATH"),
+], ids=["garbled library", "library of another corner", "garbled report", "second netlist missing", "no ngspice"])
+def test_bad_input_fails_before_the_run_folder_goes(earlier, monkeypatch, spoil, names, message):
     root, path = earlier
-    path.write_text(text)
+    spoil(root, path, monkeypatch)
+    before = path.read_text()
     folder = run_folder(root)
     monkeypatch.setattr(characterise, "run_rounds", never)
 
     with pytest.raises(VulpineError, match=message):
-        characterise.characterise(kits.load(), "tt", [CELL], root)
+        characterise.characterise(kits.load(), "tt", names, root)
     assert (folder / "ngspice.log").read_text() == "last good run\n"
-    assert path.read_text() == text
-
-
-def test_garbled_earlier_report_fails_before_the_run_folder_goes(earlier, monkeypatch):
-    root, path = earlier
-    (path.parent / "characterisation.json").write_text("{\"cells\": [1, 2")
-    folder = run_folder(root)
-    monkeypatch.setattr(characterise, "run_rounds", never)
-
-    with pytest.raises(VulpineError, match="not a characterisation report"):
-        characterise.characterise(kits.load(), "tt", [CELL], root)
-    assert (folder / "ngspice.log").exists()
-
-
-def test_second_cell_without_netlist_keeps_the_first_cells_run_folder(earlier, monkeypatch):
-    root, _ = earlier
-    folder = run_folder(root)
-    monkeypatch.setattr(characterise, "run_rounds", never)
-
-    with pytest.raises(VulpineError, match="extracted netlist not found"):
-        characterise.characterise(kits.load(), "tt", [CELL, BUF], root)
-    assert (folder / "ngspice.log").exists()
-
-
-def test_missing_ngspice_keeps_the_run_folder(earlier, monkeypatch, tmp_path):
-    root, _ = earlier
-    folder = run_folder(root)
-    monkeypatch.setattr(characterise, "run_rounds", never)
-    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
-
-    with pytest.raises(VulpineError, match="ngspice is not on PATH"):
-        characterise.characterise(kits.load(), "tt", [CELL], root)
-    assert (folder / "ngspice.log").exists()
+    assert path.read_text() == before
 
 
 def test_run_folder_is_replaced_when_the_run_starts(earlier, monkeypatch):

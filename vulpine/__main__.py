@@ -19,8 +19,8 @@ def _extract(kit, corners, names, root):
             try:
                 path = cells.extract(kit, corner, name, root)
             except KeyboardInterrupt:
-                raise executors.Interrupted(f"extraction of {name} at {corner} left unfinished; its earlier netlist "
-                                            f"{netlist_path(corner, name, root)} is unchanged") from None
+                raise executors.Interrupted(f"extraction of {name} at {corner} left unfinished; its netlist "
+                                            f"{netlist_path(corner, name, root)} is replaced whole or not at all") from None
             print(f"extracted {name} at {corner}: {path} ({time.monotonic() - started:.1f} s)")
 
 
@@ -73,7 +73,10 @@ def main(argv=None):
         print(f"vulpine: interrupted: {error}", file=sys.stderr)
         return 130
     except KeyboardInterrupt:
-        print(f"vulpine: interrupted before {arguments.step} began its work; nothing was changed", file=sys.stderr)
+        # Outside the ngspice and Magic runs, so the step may have written some
+        # of its files, each of them whole.
+        print(f"vulpine: interrupted during {arguments.step}, outside its simulation and extraction runs; "
+              f"each file that it writes is replaced whole or not at all", file=sys.stderr)
         return 130
     except VulpineError as error:
         print(f"vulpine: error: {error}", file=sys.stderr)
