@@ -11,7 +11,10 @@
 $sources
 
 * Driven pin, output loads and cell
-vin $pin 0 pwl(0 {start} $delay {start} {$delay+ramp} {finish})
+* The ramp is written as $segments equal straight segments. Each corner is a
+* breakpoint at which ngspice shortens its step, so the ramp is resolved
+* without holding the step short over the whole run.
+vin $pin 0 pwl(0 {start} $delay {start} $corners)
 $loads
 $instance
 

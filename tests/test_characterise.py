@@ -110,6 +110,10 @@ def fake_rounds(offset):
     return rounds
 
 
+def no_rough_runs(works, run_all, title="expected figures"):
+    """The rough corner runs left out, since the fake sweeps need no step."""
+
+
 def fake_capacitances(works, run_all, title="pin capacitance"):
     return {work.cell.name: {"A": (4.0 * FF, 4.2 * FF)} for work in works}
 
@@ -133,6 +137,7 @@ def earlier(tmp_path, cases, monkeypatch):
     netlist = kits.netlist_path("tt", CELL, tmp_path)
     netlist.parent.mkdir(parents=True)
     netlist.write_text((cases / "extracted_inv_2.spice").read_text())
+    monkeypatch.setattr(characterise, "expect_figures", no_rough_runs)
     monkeypatch.setattr(characterise, "pin_capacitances", fake_capacitances)
     return tmp_path, path
 
@@ -144,7 +149,7 @@ def same_view(first, second):
            [(pin.name, pin.function, pin.max_capacitance) for pin in second.outputs]
     for one, other in zip(tables(first), tables(second), strict=True):
         for axis in ("slews", "loads", "values"):
-            assert getattr(one, axis) == pytest.approx(getattr(other, axis), rel=1e-12)
+            assert getattr(one, axis) == pytest.approx(getattr(other, axis), rel=1e-12, abs=0)
 
 
 def cells_of(path):
@@ -163,7 +168,7 @@ def test_partial_run_keeps_the_other_cells_of_the_library(earlier, monkeypatch):
     assert report["kept"] == {BUF: "netlist missing"}
     same_view(liberty.cell_view(liberty.read(path), BUF, path), before)
     inverter = liberty.cell_view(liberty.read(path), CELL, path)
-    assert inverter.inputs[0].rise == pytest.approx(4.0 * FF)
+    assert inverter.inputs[0].rise == pytest.approx(4.0 * FF, rel=1e-6, abs=0)
 
 
 def test_partial_run_says_what_it_kept(earlier, monkeypatch, capsys):
@@ -239,6 +244,7 @@ def test_bad_input_fails_before_the_run_folder_goes(earlier, monkeypatch, spoil,
     spoil(root, path, monkeypatch)
     before = path.read_text()
     folder = run_folder(root)
+    monkeypatch.setattr(characterise, "expect_figures", never)
     monkeypatch.setattr(characterise, "run_rounds", never)
 
     with pytest.raises(VulpineError, match=message):
@@ -288,7 +294,7 @@ def test_interrupt_stops_ngspice_and_keeps_the_library(earlier):
     assert code == 130
     lines = error.strip().splitlines()
     assert len(lines) == 1
-    assert lines[0].startswith("vulpine: interrupted: characterisation at tt left unfinished (tt round 1: 0 of ")
+    assert lines[0].startswith("vulpine: interrupted: characterisation at tt left unfinished (tt expected figures: 0 of ")
     assert lines[0].endswith(f"{path} and its report are unchanged")
     assert "Traceback" not in output
     assert ngspice_under(root) == []

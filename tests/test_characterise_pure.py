@@ -48,7 +48,7 @@ def checks_of(results, group=(ARC,)):
     (  0.0,    2.0  * PS),
 ])
 def test_allowed_is_two_picoseconds_or_five_percent(measured, bound):
-    assert allowed(measured) == pytest.approx(bound, rel=1e-12)
+    assert allowed(measured) == pytest.approx(bound, rel=1e-12, abs=0)
 
 
 # Slowest side state
@@ -73,7 +73,7 @@ def test_slowest_of_nothing_raises():
 
 # Tables
 def test_midpoints():
-    assert midpoints([1, 3, 10]) == pytest.approx([2, 6.5])
+    assert midpoints([1, 3, 10]) == pytest.approx([2, 6.5], rel=1e-6, abs=0)
 
 
 def test_tables_of_take_the_slowest_side_state_at_each_entry():
@@ -86,8 +86,8 @@ def test_tables_of_take_the_slowest_side_state_at_each_entry():
 
     tables = tables_of([fast, slow], results, SLEWS, LOADS)
 
-    assert tables["cell_rise"].values[2, 1]       == pytest.approx(2 * bilinear(SLEWS[2], LOADS[1], RISE)["delay"])
-    assert tables["rise_transition"].values[2, 1] == pytest.approx(1 * PS)
+    assert tables["cell_rise"].values[2, 1]       == pytest.approx(2 * bilinear(SLEWS[2], LOADS[1], RISE)["delay"], rel=1e-6, abs=0)
+    assert tables["rise_transition"].values[2, 1] == pytest.approx(1 * PS, rel=1e-6, abs=0)
     assert set(tables) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
 
 
@@ -109,8 +109,8 @@ def test_check_between_reports_a_perturbed_centre():
 
     assert len(missed) == 1
     assert (missed[0]["table"], missed[0]["row"], missed[0]["column"]) == ("cell_fall", 1, 0)
-    assert missed[0]["error"] == pytest.approx(3 * PS, rel=1e-9)
-    assert missed[0]["bound"] == pytest.approx(allowed(missed[0]["measured"]))
+    assert missed[0]["error"] == pytest.approx(3 * PS, rel=1e-9, abs=0)
+    assert missed[0]["bound"] == pytest.approx(allowed(missed[0]["measured"]), rel=1e-6, abs=0)
 
 
 # Refinement
@@ -122,8 +122,8 @@ def test_refine_splits_only_the_interval_past_the_target():
     slews, loads, changed = refine(SLEWS, LOADS, checks)
 
     assert changed
-    assert slews == pytest.approx([10 * PS, 25 * PS, 40 * PS, 150 * PS])
-    assert loads == pytest.approx([1 * FF, 4 * FF, 12 * FF, 20 * FF])
+    assert slews == pytest.approx([10 * PS, 25 * PS, 40 * PS, 150 * PS], rel=1e-6, abs=0)
+    assert loads == pytest.approx([1 * FF, 4 * FF, 12 * FF, 20 * FF], rel=1e-6, abs=0)
 
 
 def test_refine_leaves_a_grid_just_under_the_target():
@@ -133,8 +133,8 @@ def test_refine_leaves_a_grid_just_under_the_target():
     slews, loads, changed = refine(SLEWS, LOADS, checks)
 
     assert not changed
-    assert slews == pytest.approx(SLEWS)
-    assert loads == pytest.approx(LOADS)
+    assert slews == pytest.approx(SLEWS, rel=1e-6, abs=0)
+    assert loads == pytest.approx(LOADS, rel=1e-6, abs=0)
 
 
 def test_refine_from_checks_between_a_perturbed_grid():
@@ -148,5 +148,5 @@ def test_refine_from_checks_between_a_perturbed_grid():
     slews, loads, changed = refine(SLEWS, LOADS, checks_of(results))
 
     assert changed
-    assert slews == pytest.approx([10 * PS, 25 * PS, 40 * PS, 150 * PS])
-    assert loads == pytest.approx([1 * FF, 4 * FF, 12 * FF, 20 * FF])
+    assert slews == pytest.approx([10 * PS, 25 * PS, 40 * PS, 150 * PS], rel=1e-6, abs=0)
+    assert loads == pytest.approx([1 * FF, 4 * FF, 12 * FF, 20 * FF], rel=1e-6, abs=0)

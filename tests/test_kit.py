@@ -66,7 +66,7 @@ def test_cells_keep_the_kit_port_order(kit):
 
 
 def test_area_comes_from_the_lef(kit):
-    assert kit.area("sky130_fd_sc_hd__inv_2") == pytest.approx(1.38 * 2.72)
+    assert kit.area("sky130_fd_sc_hd__inv_2") == pytest.approx(1.38 * 2.72, rel=1e-6, abs=0)
 
 
 def test_missing_subcircuit_names_the_file(tmp_path):

@@ -56,9 +56,9 @@ def test_tables_read_back_in_nanoseconds_and_picofarads(written, kind):
     timing = liberty.read(written).find("cell", "test_inv").find("pin", "Y").find("timing")
     table = timing.find(kind)
 
-    assert table.numbers("index_1") == pytest.approx([0.01, 0.1, 1.5], rel=1e-6)
-    assert table.numbers("index_2") == pytest.approx([0.0005, 0.005, 0.05], rel=1e-6)
-    assert table.numbers("values") == pytest.approx((VALUES[kind] / 1e-9).ravel(), rel=1e-6)
+    assert table.numbers("index_1") == pytest.approx([0.01, 0.1, 1.5], rel=1e-6, abs=0)
+    assert table.numbers("index_2") == pytest.approx([0.0005, 0.005, 0.05], rel=1e-6, abs=0)
+    assert table.numbers("values") == pytest.approx((VALUES[kind] / 1e-9).ravel(), rel=1e-6, abs=0)
 
 
 def test_cell_and_pins_read_back(written):
@@ -66,12 +66,12 @@ def test_cell_and_pins_read_back(written):
     pin_a, pin_y = cell.find("pin", "A"), cell.find("pin", "Y")
     timing = pin_y.find("timing")
 
-    assert float(cell.attributes["area"])              == pytest.approx(3.7536)
-    assert float(pin_a.attributes["capacitance"])      == pytest.approx(0.0022)
-    assert float(pin_a.attributes["rise_capacitance"]) == pytest.approx(0.0021)
-    assert float(pin_a.attributes["fall_capacitance"]) == pytest.approx(0.0023)
-    assert float(pin_a.attributes["max_transition"])   == pytest.approx(1.5)
-    assert float(pin_y.attributes["max_capacitance"])  == pytest.approx(0.05)
+    assert float(cell.attributes["area"])              == pytest.approx(3.7536, rel=1e-6, abs=0)
+    assert float(pin_a.attributes["capacitance"])      == pytest.approx(0.0022, rel=1e-6, abs=0)
+    assert float(pin_a.attributes["rise_capacitance"]) == pytest.approx(0.0021, rel=1e-6, abs=0)
+    assert float(pin_a.attributes["fall_capacitance"]) == pytest.approx(0.0023, rel=1e-6, abs=0)
+    assert float(pin_a.attributes["max_transition"])   == pytest.approx(1.5, rel=1e-6, abs=0)
+    assert float(pin_y.attributes["max_capacitance"])  == pytest.approx(0.05, rel=1e-6, abs=0)
     assert pin_y.attributes["function"]                == "!A"
     assert timing.attributes["timing_sense"]           == "negative_unate"
     assert timing.attributes["related_pin"]            == "A"
@@ -82,15 +82,15 @@ def test_library_attributes_read_back(written):
 
     assert library.name                                               == "test_lib"
     assert library.find("operating_conditions").name                  == "tt_025C_1v80"
-    assert float(library.attributes["nom_voltage"])                   == pytest.approx(1.8)
-    assert float(library.attributes["slew_upper_threshold_pct_rise"]) == pytest.approx(80)
+    assert float(library.attributes["nom_voltage"])                   == pytest.approx(1.8, rel=1e-6, abs=0)
+    assert float(library.attributes["slew_upper_threshold_pct_rise"]) == pytest.approx(80, rel=1e-6, abs=0)
 
 
 def test_index_points_of_the_written_library_come_back_in_seconds_and_farads(written):
     slews, loads = liberty.index_points(liberty.read(written), "test_inv", written)
 
-    assert slews == pytest.approx(SLEWS, rel=1e-6)
-    assert loads == pytest.approx(LOADS, rel=1e-6)
+    assert slews == pytest.approx(SLEWS, rel=1e-6, abs=0)
+    assert loads == pytest.approx(LOADS, rel=1e-6, abs=0)
 
 
 
@@ -101,8 +101,8 @@ def test_index_points_follow_a_load_by_slew_template(written):
     slews, loads = liberty.index_points(liberty.read(written), "test_inv", written)
 
     # The swapped template makes index_2 (picofarads) the slew axis in nanoseconds.
-    assert slews * 1e-3 == pytest.approx(LOADS, rel=1e-6)
-    assert loads * 1e3  == pytest.approx(SLEWS, rel=1e-6)
+    assert slews * 1e-3 == pytest.approx(LOADS, rel=1e-6, abs=0)
+    assert loads * 1e3  == pytest.approx(SLEWS, rel=1e-6, abs=0)
 
 
 def test_index_points_of_an_unknown_template_raise(written):
@@ -113,7 +113,7 @@ def test_index_points_of_an_unknown_template_raise(written):
 
 # Units
 def test_units_of_the_written_library(written):
-    assert liberty.units(liberty.read(written), written) == pytest.approx((1e-9, 1e-12))
+    assert liberty.units(liberty.read(written), written) == pytest.approx((1e-9, 1e-12), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("time_unit, load_unit, expected", [
@@ -124,7 +124,7 @@ def test_units_of_the_written_library(written):
 def test_units_of_other_libraries(tmp_path, time_unit, load_unit, expected):
     path = garbled(tmp_path, f"library (other) {{\n  time_unit : {time_unit};\n  capacitive_load_unit {load_unit};\n}}\n")
 
-    assert liberty.units(liberty.read(path), path) == pytest.approx(expected)
+    assert liberty.units(liberty.read(path), path) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", [
@@ -146,9 +146,9 @@ def test_index_points_of_the_kit_inv_2(kit_library):
     slews, loads = liberty.index_points(library, "sky130_fd_sc_hd__inv_2", path)
 
     assert len(slews) == 7 and len(loads) == 7
-    assert slews[0]   == pytest.approx(10 * PS, rel=1e-6)
-    assert slews[-1]  == pytest.approx(1500 * PS, rel=1e-6)
-    assert loads[0]   == pytest.approx(0.5 * FF, rel=1e-6)
+    assert slews[0]   == pytest.approx(10 * PS, rel=1e-6, abs=0)
+    assert slews[-1]  == pytest.approx(1500 * PS, rel=1e-6, abs=0)
+    assert loads[0]   == pytest.approx(0.5 * FF, rel=1e-6, abs=0)
     assert np.all(np.diff(slews) > 0) and np.all(np.diff(loads) > 0)
 
 
@@ -210,10 +210,10 @@ def test_view_read_back_keeps_the_pin_capacitances_to_the_digit(tmp_path, rise, 
 def test_view_read_back_is_in_seconds_and_farads(written):
     view = liberty.cell_view(liberty.read(written), "test_inv", written)
     table = view.outputs[0].timings[0].tables["cell_fall"]
-    assert (view.inputs[0].rise, view.inputs[0].fall) == pytest.approx((2.1 * FF, 2.3 * FF))
-    assert table.slews == pytest.approx(SLEWS)
-    assert table.loads == pytest.approx(LOADS)
-    assert table.values == pytest.approx(VALUES["cell_fall"])
+    assert (view.inputs[0].rise, view.inputs[0].fall) == pytest.approx((2.1 * FF, 2.3 * FF), rel=1e-6, abs=0)
+    assert table.slews == pytest.approx(SLEWS, rel=1e-6, abs=0)
+    assert table.loads == pytest.approx(LOADS, rel=1e-6, abs=0)
+    assert table.values == pytest.approx(VALUES["cell_fall"], rel=1e-6, abs=0)
     assert view.outputs[0].timings[0].sense == "negative_unate"
 
 

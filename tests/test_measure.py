@@ -29,7 +29,7 @@ def test_crossings_interpolate_between_coarse_samples():
 
     times, senses = measure.crossings(time, volts, 0.45)
 
-    assert times           == pytest.approx([25 * PS], rel=1e-12)
+    assert times           == pytest.approx([25 * PS], rel=1e-12, abs=0)
     assert senses.tolist() == [RISE]
 
 
@@ -39,7 +39,7 @@ def test_crossings_report_both_senses():
 
     times, senses = measure.crossings(time, volts, 0.9)
 
-    assert times           == pytest.approx([50 * PS, 250 * PS], rel=1e-9)
+    assert times           == pytest.approx([50 * PS, 250 * PS], rel=1e-9, abs=0)
     assert senses.tolist() == [RISE, FALL]
 
 
@@ -54,7 +54,7 @@ def test_delay_uses_the_last_crossing_in_the_final_direction():
     found         = measure.delay(time, volts_in, volts_out, VDD, RISE, RISE)
 
     assert senses.tolist() == [RISE, FALL, RISE]
-    assert found           == pytest.approx(350 * PS - 10 * PS, rel=1e-9)
+    assert found           == pytest.approx(350 * PS - 10 * PS, rel=1e-9, abs=0)
 
 
 def falling_through(crossing):
@@ -76,7 +76,7 @@ def test_delay_rejects_a_crossing_just_past_the_usable_share_of_the_run():
 def test_delay_accepts_a_crossing_just_inside_the_usable_share_of_the_run():
     time, volts_in, volts_out = falling_through(799 * PS)
 
-    assert measure.delay(time, volts_in, volts_out, VDD, RISE, FALL) == pytest.approx(799 * PS - 10 * PS, rel=1e-9)
+    assert measure.delay(time, volts_in, volts_out, VDD, RISE, FALL) == pytest.approx(799 * PS - 10 * PS, rel=1e-9, abs=0)
 
 
 def test_an_output_ending_on_the_wrong_side_is_not_late():
@@ -121,15 +121,15 @@ def test_transition_of_a_straight_ramp():
     rise = piecewise(time, [(10 * PS, 0), (110 * PS, VDD)])
     fall = piecewise(time, [(10 * PS, VDD), (110 * PS, 0)])
 
-    assert measure.transition(time, rise, VDD, RISE) == pytest.approx(60 * PS, rel=1e-9)
-    assert measure.transition(time, fall, VDD, FALL) == pytest.approx(60 * PS, rel=1e-9)
+    assert measure.transition(time, rise, VDD, RISE) == pytest.approx(60 * PS, rel=1e-9, abs=0)
+    assert measure.transition(time, fall, VDD, FALL) == pytest.approx(60 * PS, rel=1e-9, abs=0)
 
 
 def test_transition_honours_derate():
     time = run()
     rise = piecewise(time, [(10 * PS, 0), (110 * PS, VDD)])
 
-    assert measure.transition(time, rise, VDD, RISE, Thresholds(derate=0.5)) == pytest.approx(120 * PS, rel=1e-9)
+    assert measure.transition(time, rise, VDD, RISE, Thresholds(derate=0.5)) == pytest.approx(120 * PS, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("thresholds", [Thresholds(), Thresholds(lower=0.1, upper=0.9, derate=0.5)])
@@ -138,7 +138,7 @@ def test_transition_of_a_ramp_built_for_a_table_slew_returns_that_slew(threshold
     slew = 75 * PS
     rise = piecewise(time, [(10 * PS, 0), (10 * PS + thresholds.ramp(slew), VDD)])
 
-    assert measure.transition(time, rise, VDD, RISE, thresholds) == pytest.approx(slew, rel=1e-9)
+    assert measure.transition(time, rise, VDD, RISE, thresholds) == pytest.approx(slew, rel=1e-9, abs=0)
 
 
 # Thresholds
@@ -149,7 +149,7 @@ def test_transition_of_a_ramp_built_for_a_table_slew_returns_that_slew(threshold
     (Thresholds(lower=0.3, upper=0.7, derate=2.0),  10 * PS,  50 * PS),
 ])
 def test_ramp_is_slew_times_derate_over_the_threshold_span(thresholds, slew, ramp):
-    assert thresholds.ramp(slew) == pytest.approx(ramp, rel=1e-12)
+    assert thresholds.ramp(slew) == pytest.approx(ramp, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("fields", [
@@ -173,9 +173,27 @@ def test_charge_of_a_current_pulse():
     time    = run(300 * PS)
     current = piecewise(time, [(50 * PS, 0), (60 * PS, 1e-3), (160 * PS, 1e-3), (170 * PS, 0)])
 
-    assert measure.charge(time, current) == pytest.approx(1e-3 * 110 * PS, rel=1e-9)
+    assert measure.charge(time, current) == pytest.approx(1e-3 * 110 * PS, rel=1e-9, abs=0)
 
 
 def test_charge_of_a_garbled_current_raises():
     with pytest.raises(MeasureError, match="supply"):
         measure.charge([0, 1], [0, np.nan], what="supply")
+
+
+def test_charge_between_times_off_the_samples():
+    # 0.5 mA to 1 mA from 55 ps to 60 ps, then 1 mA to 100.5 ps
+    time    = run(300 * PS, 10 * PS)
+    current = piecewise(time, [(50 * PS, 0), (60 * PS, 1e-3), (160 * PS, 1e-3), (170 * PS, 0)])
+
+    found = measure.charge(time, current, start=55 * PS, end=100.5 * PS)
+
+    assert found == pytest.approx(0.75e-3 * 5 * PS + 1e-3 * 40.5 * PS, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("start, end", [(-1 * PS, 100 * PS), (100 * PS, 301 * PS), (100 * PS, 100 * PS), (200 * PS, 100 * PS)],
+                         ids=["before the run", "past the run", "empty span", "reversed span"])
+def test_charge_over_a_span_outside_the_run_raises(start, end):
+    time = run(300 * PS)
+    with pytest.raises(MeasureError, match="does not lie within the run"):
+        measure.charge(time, np.ones_like(time), start=start, end=end)

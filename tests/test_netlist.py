@@ -34,7 +34,7 @@ def test_magic_inv_2_reads_whole(netlists):
     assert cell.ports            == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
     assert rounded(cell.devices) == [(PFET, 1.0, 0.15), (NFET, 0.65, 0.15), (NFET, 0.65, 0.15), (PFET, 1.0, 0.15)]
     assert len(cell.capacitors)  == 7
-    assert cell.capacitors[3]    == ("A", "Y", pytest.approx(0.08939e-15, rel=1e-12))
+    assert cell.capacitors[3]    == ("A", "Y", pytest.approx(0.08939e-15, rel=1e-12, abs=0))
 
 
 
@@ -127,7 +127,7 @@ def test_a_missing_file_raises(netlists):
     ("0.65",     0.65),
 ])
 def test_number_reads_spice_suffixes(text, value):
-    assert netlist.number(text, "here") == pytest.approx(value, rel=1e-12)
+    assert netlist.number(text, "here") == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["small", "", "1.2.3", "u5", "1e+06 u"])

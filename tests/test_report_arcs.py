@@ -22,19 +22,19 @@ def test_worst_item_wins_in_either_order(order):
     items = [item("inv/tt/delay/A-Y/rise", 102.0, 100.0), item("inv/tt/slew/A-Y/rise", 48.0, 50.0)][::order]
     name, table, measured, error = arcs.worst_arcs(report(*items))["inv"]
     assert name == "inv/tt/slew/A-Y/rise"
-    assert error == pytest.approx(-4.0)
+    assert error == pytest.approx(-4.0, rel=1e-6, abs=0)
 
 
 def test_farthest_ngspice_value_counts():
     _, _, measured, error = arcs.worst_arcs(report(item("buf/tt/delay/A-X/fall", 100.0, 99.0, 104.0)))["buf"]
     assert measured == 104.0
-    assert error == pytest.approx(100 * (100 / 104 - 1))
+    assert error == pytest.approx(100 * (100 / 104 - 1), rel=1e-6, abs=0)
 
 
 def test_cells_are_kept_apart():
     worst = arcs.worst_arcs(report(item("inv/tt/delay/A-Y/rise", 110.0, 100.0), item("buf/tt/delay/A-X/rise", 101.0, 100.0)))
-    assert worst["inv"][3] == pytest.approx(10.0)
-    assert worst["buf"][3] == pytest.approx(1.0)
+    assert worst["inv"][3] == pytest.approx(10.0, rel=1e-6, abs=0)
+    assert worst["buf"][3] == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("broken", [{}, {"checks": {}}, report(), report(item("inv/tt/delay/A-Y/rise", 1.0))])

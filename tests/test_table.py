@@ -32,17 +32,17 @@ def table():
     (1.2  * NS, 0.001  * PF),
 ], ids=["inside", "first intervals", "last intervals", "first slew last load", "last slew first load"])
 def test_off_the_grid_in_both_axes(table, slew, load):
-    assert table.at(slew, load) == pytest.approx(bilinear(slew, load), rel=1e-12)
+    assert table.at(slew, load) == pytest.approx(bilinear(slew, load), rel=1e-12, abs=0)
 
 
 def test_on_every_grid_point(table):
     for row, column in itertools.product(range(len(SLEWS)), range(len(LOADS))):
-        assert table.at(SLEWS[row], LOADS[column]) == pytest.approx(table.values[row, column], rel=1e-12)
+        assert table.at(SLEWS[row], LOADS[column]) == pytest.approx(table.values[row, column], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("slew, load", [(SLEWS[2], 0.03 * PF), (0.4 * NS, LOADS[1])], ids=["on a slew", "on a load"])
 def test_on_a_grid_line(table, slew, load):
-    assert table.at(slew, load) == pytest.approx(bilinear(slew, load), rel=1e-12)
+    assert table.at(slew, load) == pytest.approx(bilinear(slew, load), rel=1e-12, abs=0)
 
 
 # Hand calculations
@@ -50,7 +50,7 @@ def test_two_by_two_by_hand():
     # x = 0.25 and y = 0.75, so a swap of the axes gives 52.5.
     table = Table([1, 3], [2, 6], [[10, 30], [50, 110]])
 
-    assert table.at(1.5, 5) == pytest.approx(42.5, rel=1e-12)
+    assert table.at(1.5, 5) == pytest.approx(42.5, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("slew, load, value", [
@@ -62,7 +62,7 @@ def test_cell_centres_of_a_curved_table_by_hand(slew, load, value):
     slews, loads = np.array([0.0, 1.0, 3.0]), np.array([0.0, 2.0, 5.0])
     table = Table(slews, loads, slews[:, None] ** 2 + loads[None, :] ** 2)
 
-    assert table.at(slew, load) == pytest.approx(value, rel=1e-12)
+    assert table.at(slew, load) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 # Refusals

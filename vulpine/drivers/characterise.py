@@ -20,7 +20,7 @@ from ..sim import executor as executors
 from ..sim import ngspice
 from ..solver.measure import FALL, RISE, Thresholds
 from . import liberty, logic
-from .sweep import DECKS, Arc, Point, Request, Setup, sweep
+from .sweep import DECKS, Arc, Expected, Point, Request, Setup, sweep
 
 # Specification bound on a Liberty delay or slew, against fresh ngspice runs
 BOUND_PCT = 5.0
@@ -139,10 +139,11 @@ class Work:
     slews:   np.ndarray
     loads:   np.ndarray
     folder:  Path
-    results: dict = dataclasses.field(default_factory=dict)
-    checks:  dict = dataclasses.field(default_factory=dict)
-    rounds:  int = 0
-    done:    bool = False
+    results:  dict = dataclasses.field(default_factory=dict)
+    checks:   dict = dataclasses.field(default_factory=dict)
+    expected: dict = dataclasses.field(default_factory=dict)
+    rounds:   int = 0
+    done:     bool = False
 
     def groups(self):
         grouped = {}
@@ -163,13 +164,50 @@ def prepare(kit, corner, cell_name, root, kit_library, thresholds):
     cells.check(netlist, kit, cell)
     slews, loads = liberty.index_points(kit_library, cell.name, kit.liberty(corner.name))
 
-    # The settling time grows by 6 ns over the cell's heaviest kit load. A run
-    # that ends too early is rerun longer, so this only sets the first try.
+    # The rough runs at the index corners settle for 6 ns more over the cell's
+    # heaviest kit load. A run that ends too early is rerun longer, so this
+    # only sets the first try.
     setup = Setup(cell.name, cell.ports, cell.inputs(kit), cell.outputs, kit.power, kit.ground, corner.name,
                   corner.process, corner.vdd, corner.temp, str(kit.models), str(Path(netlist).resolve()),
                   thresholds, settle=6e-9 / loads[-1])
     folder = Path(root) / "build" / "runs" / corner.name / cell.name
     return Work(cell, setup, arcs(kit, cell), slews, loads, folder)
+
+
+def index_corners(slews, loads):
+    return [Point(float(slew), float(load), sense) for slew in (slews[0], slews[-1])
+            for load in (loads[0], loads[-1]) for sense in (RISE, FALL)]
+
+
+def expectation(slews, loads, figures):
+    """The Expected delays and output slews of one arc from its runs at the four index corners."""
+    values = {"delay": {}, "transition": {}}
+    for sense in (RISE, FALL):
+        rows = []
+        for slew in (slews[0], slews[-1]):
+            row = []
+            for load in (loads[0], loads[-1]):
+                point = Point(float(slew), float(load), sense)
+                if point not in figures:
+                    raise VulpineError(f"no rough run at slew {slew:.4g} s, load {load:.4g} F to expect figures from")
+                row.append(figures[point])
+            rows.append(row)
+        for figure in values:
+            values[figure][sense] = tuple(tuple(found[figure] for found in row) for row in rows)
+    return Expected((float(slews[0]), float(slews[-1])), (float(loads[0]), float(loads[-1])), values)
+
+
+def expect_figures(works, run_all, title="expected figures"):
+    """Rough runs at each arc's index corners, which set the step and length of every later run."""
+    requests = []
+    for work in works:
+        for arc in work.arcs:
+            requests.append(Request("delay", work.setup, arc, index_corners(work.slews, work.loads),
+                                    work.folder / "expected" / _safe(arc.label)))
+    found = sweep(requests, run_all, executors.default_jobs(), title)
+    for request, figures in zip(requests, found):
+        work = next(work for work in works if work.setup is request.setup)
+        work.expected[request.arc] = expectation(work.slews, work.loads, figures)
 
 
 def run_rounds(works, run_all, title="round"):
@@ -187,7 +225,8 @@ def run_rounds(works, run_all, title="round"):
                 points = [point for point in wanted if point not in have]
                 if points:
                     requests.append(Request("delay", work.setup, arc, points,
-                                            work.folder / f"round{round_number}" / _safe(arc.label)))
+                                            work.folder / f"round{round_number}" / _safe(arc.label),
+                                            work.expected[arc]))
         found = sweep(requests, run_all, executors.default_jobs(), f"{title} {round_number}")
         for request, figures in zip(requests, found):
             work = next(work for work in active if work.setup is request.setup)
@@ -205,13 +244,14 @@ def run_rounds(works, run_all, title="round"):
 
 
 def pin_capacitances(works, run_all, title="pin capacitance"):
-    """{cell: {pin: (rise, fall)}}, the largest over sensitising side states, by charge over swing."""
+    """{cell: {pin: (rise, fall)}}, the largest over sensitising side states, by charge between thresholds."""
     requests = []
     for work in works:
         for arc in work.arcs:
             point_slew = float(work.slews[len(work.slews) // 2])
             points = [Point(point_slew, float(work.loads[0]), sense) for sense in (RISE, FALL)]
-            requests.append(Request("charge", work.setup, arc, points, work.folder / "pin" / _safe(arc.label)))
+            requests.append(Request("charge", work.setup, arc, points, work.folder / "pin" / _safe(arc.label),
+                                    work.expected[arc]))
     found = sweep(requests, run_all, executors.default_jobs(), title)
     capacitances = {}
     for request, figures in zip(requests, found):
@@ -267,6 +307,7 @@ def characterise(kit, corner_name, cell_names, root=".", executor=None, name="vu
     pool = executors.Pool(executors.default_jobs()) if executor is None else None
     run_all = functools.partial(executors.run_all, executor=executor or pool, started=started)
     try:
+        expect_figures(works, run_all, f"{corner.name} expected figures")
         run_rounds(works, run_all, f"{corner.name} round")
         capacitances = pin_capacitances(works, run_all, f"{corner.name} pin capacitance")
     except (executors.Interrupted, KeyboardInterrupt) as error:

@@ -15,6 +15,16 @@ DELAY    = 10e-12
 ATTEMPTS = 4
 LEAST    = 20
 
+# Step rule
+# The longest step stays at 20 ps even on slow output edges, because the first
+# stage of a buffer switches in tens of picoseconds while its output under a
+# heavy load takes nanoseconds.
+EDGE_STEPS    = 80
+LONGEST_STEP  = 20e-12
+SHORTEST_STEP = 0.1e-12
+ROUGH_STEPS   = 500
+SEGMENTS      = 16
+
 
 @dataclasses.dataclass(frozen=True)
 class Point:
@@ -45,6 +55,28 @@ class Arc:
 
 
 @dataclasses.dataclass(frozen=True)
+class Expected:
+    """Delay and output slew of one arc at the four corners of its index, by input sense."""
+    slews:  tuple
+    loads:  tuple
+    values: dict
+
+    def at(self, point):
+        """{figure: value} that a point can expect, bilinear between the corners and held at their edges."""
+        (least_slew, greatest_slew), (least_load, greatest_load) = self.slews, self.loads
+        across = min(max((point.slew - least_slew) / (greatest_slew - least_slew), 0.0), 1.0)
+        down = min(max((point.load - least_load) / (greatest_load - least_load), 0.0), 1.0)
+        found = {}
+        for figure, by_sense in self.values.items():
+            if point.sense not in by_sense:
+                raise VulpineError(f"no expected {figure} for input sense {point.sense}")
+            (low_low, low_high), (high_low, high_high) = by_sense[point.sense]
+            found[figure] = ((1 - across) * ((1 - down) * low_low + down * low_high)
+                             + across * ((1 - down) * high_low + down * high_high))
+        return found
+
+
+@dataclasses.dataclass(frozen=True)
 class Setup:
     """What every deck of one cell at one corner shares."""
     cell:       str
@@ -62,23 +94,55 @@ class Setup:
     thresholds: measure.Thresholds
     settle:     float
 
-    def stop(self, point, attempt):
-        """Run length: the ramp, then a settling time that grows with load and doubles each attempt."""
-        ramp = self.thresholds.ramp(point.slew)
-        return DELAY + ramp + (2 ** attempt) * (0.2e-9 + ramp + self.settle * point.load)
+    def stop(self, point, attempt, expected=None, kind="delay"):
+        """Run length, with a settling time that doubles each attempt.
 
-    def step(self, point):
-        return min(max(self.thresholds.ramp(point.slew) / 40, 0.1e-12), 2e-12)
+        Without expected figures the run holds the whole ramp and a settling
+        time that grows with load, as the rough runs that find those figures
+        need. With them the last crossing that the run measures is expected
+        within 80% of the run, and the settling time is twice the output's
+        expected edge. A delay run may end before its input ramp does, since
+        nothing after the end of a run moves a crossing before it.
+        """
+        ramp = self.thresholds.ramp(point.slew)
+        if expected is None:
+            return DELAY + ramp + (2 ** attempt) * (0.2e-9 + ramp + self.settle * point.load)
+        if kind == "delay":
+            last = DELAY + self.thresholds.input * ramp + max(expected["delay"], 0.0)
+        else:
+            last = DELAY + max(self.thresholds.upper, 1 - self.thresholds.lower) * ramp
+        return last / measure.USABLE + (2 ** attempt) * (0.2e-9 + 2 * self.thresholds.ramp(expected["transition"]))
+
+    def step(self, point, stop, expected=None):
+        """Longest time step: a share of the output's expected edge, or of the whole run without one."""
+        if expected is None:
+            return stop / ROUGH_STEPS
+        edge = self.thresholds.ramp(expected["transition"])
+        return min(max(edge / EDGE_STEPS, SHORTEST_STEP), LONGEST_STEP)
 
 
 @dataclasses.dataclass
 class Batch:
-    kind:   str
-    setup:  Setup
-    arc:    Arc
-    folder: Path
-    points: list
-    stops:  list
+    kind:     str
+    setup:    Setup
+    arc:      Arc
+    folder:   Path
+    points:   list
+    stops:    list
+    expected: Expected = None
+    share:    float = 1.0
+
+    def steps(self):
+        """The longest time step of each run, a share of the rule's step."""
+        found = []
+        for point, stop in zip(self.points, self.stops):
+            figures = self.expected.at(point) if self.expected else None
+            found.append(self.share * self.setup.step(point, stop, figures))
+        return found
+
+    def cost(self):
+        """Time steps of all its runs at their longest step."""
+        return sum(stop / step for stop, step in zip(self.stops, self.steps()))
 
 
 # ----------------------------------------------------------------------------
@@ -91,12 +155,20 @@ def _sources(setup, arc):
     return "\n".join(lines)
 
 
+def _corners():
+    """Corners of the ramp as equal straight segments, each an ngspice breakpoint."""
+    corners = []
+    for number in range(1, SEGMENTS + 1):
+        share = f"{number}/{SEGMENTS}"
+        corners.append(f"{{{DELAY:g}+ramp*{share}}} {{start+(finish-start)*{share}}}")
+    return " ".join(corners)
+
+
 def _runs(batch, probes):
     lines = []
-    for number, (point, stop) in enumerate(zip(batch.points, batch.stops)):
+    for number, (point, stop, step) in enumerate(zip(batch.points, batch.stops, batch.steps())):
         ramp = batch.setup.thresholds.ramp(point.slew)
         start, finish = (0.0, batch.setup.vdd) if point.sense == RISE else (batch.setup.vdd, 0.0)
-        step = batch.setup.step(point)
         lines += [f"alterparam ramp={ramp:.6e}",
                   f"alterparam load={point.load:.6e}",
                   f"alterparam start={start:.6g}",
@@ -112,7 +184,7 @@ def deck(batch):
     setup, arc = batch.setup, batch.arc
     fields = dict(cell=setup.cell, pin=arc.pin, output=arc.output, corner=setup.corner, models=setup.models,
                   process=setup.process, netlist=setup.netlist, temp=f"{setup.temp:g}", vdd=f"{setup.vdd:g}",
-                  sources=_sources(setup, arc), delay=f"{DELAY:g}",
+                  sources=_sources(setup, arc), delay=f"{DELAY:g}", corners=_corners(), segments=SEGMENTS,
                   instance=f"xdut {' '.join(setup.ports)} {setup.cell}")
     if batch.kind == "delay":
         template = DECKS / "delay_sweep.sp"
@@ -162,23 +234,29 @@ def _delay_figures(waves, setup, arc, point, what):
 
 
 def _charge_figures(waves, setup, arc, point, what):
+    """Pin capacitance of one edge: the charge between the input's slew thresholds over that step."""
     time, vin, current = waves["time"], waves[f"v({arc.pin})"], waves["i(vin)"]
-    measure.last_crossing(time, vin, setup.thresholds.input * setup.vdd, point.sense, f"{what} input")
+    thresholds = setup.thresholds
+    lower = measure.last_crossing(time, vin, thresholds.lower * setup.vdd, point.sense, f"{what} input")
+    upper = measure.last_crossing(time, vin, thresholds.upper * setup.vdd, point.sense, f"{what} input")
+
     # ngspice gives a source's current from its + node through the source, so
     # the charge into the pin is minus its integral.
-    into_pin = -measure.charge(time, current, what)
+    into_pin = -measure.charge(time, current, what, min(lower, upper), max(lower, upper))
     if into_pin * point.sense <= 0:
         raise VulpineError(f"{what}: pin charge {into_pin:.4g} C has the wrong sign for the edge")
-    return {"capacitance": abs(into_pin) / setup.vdd}
+    return {"capacitance": abs(into_pin) / ((thresholds.upper - thresholds.lower) * setup.vdd)}
 
 
 @dataclasses.dataclass
 class Request:
-    kind:   str
-    setup:  Setup
-    arc:    Arc
-    points: list
-    folder: Path
+    kind:     str
+    setup:    Setup
+    arc:      Arc
+    points:   list
+    folder:   Path
+    expected: Expected = None
+    share:    float = 1.0
 
 
 def chunk_size(total, workers):
@@ -194,14 +272,24 @@ def sweep(requests, run_all, workers=1, title=None):
         batches, owners = [], []
         size = chunk_size(sum(map(len, waiting)), workers)
         for number, (request, points) in enumerate(zip(requests, waiting)):
-            for start in range(0, len(points), size):
-                chunk = points[start:start + size]
-                folder = Path(request.folder) / f"{request.kind}-a{attempt}-c{start // size:02d}"
-                batches.append(Batch(request.kind, request.setup, request.arc, folder, chunk,
-                                     [request.setup.stop(point, attempt) for point in chunk]))
+            # Every count-th point goes to one batch, so that the slow corner of
+            # a grid is shared out rather than left to one batch.
+            count = -(-len(points) // size)
+            for part in range(count):
+                chunk = points[part::count]
+                folder = Path(request.folder) / f"{request.kind}-a{attempt}-c{part:02d}"
+                stops = [request.setup.stop(point, attempt, request.expected.at(point) if request.expected else None,
+                                            request.kind)
+                         for point in chunk]
+                batches.append(Batch(request.kind, request.setup, request.arc, folder, chunk, stops,
+                                     request.expected, request.share))
                 owners.append(number)
         if not batches:
             break
+
+        # Longest batches first, so that the pool does not end on one of them
+        order = sorted(range(len(batches)), key=lambda number: -batches[number].cost())
+        batches, owners = [batches[number] for number in order], [owners[number] for number in order]
         waiting = [[] for _ in requests]
         named = title and (f"{title}, rerun {attempt}" if attempt else title)
         for owner, outcomes in zip(owners, run_all(run_batch, batches, title=named)):
