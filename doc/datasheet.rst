@@ -96,9 +96,9 @@ Netlists go under the corner's name, because signoff fills ``{corner}`` from it.
 4.1 Decks
 ---------
 
-The sweep deck ``decks/delay_sweep.sp`` loads the tt section of libs.tech/combined/sky130.lib.spice and the extracted netlist once. It then steps its points with ``alterparam`` and ``reset``, because loading the whole model section costs as much as many runs (the plan, vulpine-coupler architecture section 9.1, gives 7.2 s on this machine). The switching input is a straight rail-to-rail ramp that lasts the table slew divided by 0.6, by the kit's thresholds (50% delay, 20% to 80% slew, derate 1.0). The output carries a capacitor of the table load. Each batch has its own folder and one ngspice thread.
+The sweep deck ``decks/delay_sweep.sp`` loads the tt section of libs.tech/combined/sky130.lib.spice and the extracted netlist once. It then steps its points with ``alterparam`` and ``reset``, because loading the whole model section costs as much as many runs (the plan, vulpine-coupler architecture section 9.1, gives 7.2 s on this machine). The switching input is a straight rail-to-rail ramp that lasts the table slew divided by 0.6, by the kit's thresholds (50% delay, 20% to 80% slew, derate 1.0). It is written as 16 equal straight segments, for the step control of section 4.4. The output carries a capacitor of the table load. Each batch has its own folder and one ngspice thread.
 
-The pin capacitance deck ``decks/pin_capacitance.sp`` drives one input through a full swing at the middle slew of the index, with the smallest load on the output. The capacitance is the charge that the source delivers over the whole run divided by vdd, for each edge, and the largest over the sensitising side states.
+The pin capacitance deck ``decks/pin_capacitance.sp`` drives one input through a full swing at the middle slew of the index, with the smallest load on the output. Section 4.5 gives how it measures each edge.
 
 4.2 Measurement
 ---------------
@@ -111,6 +111,50 @@ Where several side states sensitise an arc, the table holds the slowest state's 
 ----------------
 
 The index starts from the kit's own slew and load points of each cell at that corner. Each cell centre (the mean of two neighbouring slews and of two neighbouring loads) is simulated as well and compared with the table's bilinear value there. An interval whose centre misses half of the specification's bound (5% or 2 ps, whichever is larger) is split at its centre, and the round repeats up to four times. A cell whose final tables miss the full bound at any centre is left out of the Liberty file and listed by name with its error.
+
+4.4 Time step and run length
+----------------------------
+
+Before the first round, every arc is run at the four corners of its kit index for both edges. These rough runs hold the whole ramp and a settling time that grows with load, with a longest step of a five-hundredth of the run. Their delays and output slews, interpolated bilinearly between the corners, give each later run of the arc its expected delay and its expected output edge, which is the expected slew divided by 0.6.
+
+Every later run takes a longest step of one eightieth of its expected output edge, held between 0.1 ps and 20 ps. The ceiling of 20 ps serves buffers, whose first stage switches in tens of picoseconds while the output under a heavy load takes nanoseconds. The 16 corners of the input ramp are ngspice breakpoints, at which ngspice shortens its step, so the ramp is resolved without holding the step short over the whole run. A delay run is long enough that its expected output crossing falls within 80% of it, plus a settling time of twice the expected output edge, and so it may end before a slow input ramp does. A pin capacitance run holds the input's far slew threshold in the same way. A run that still ends too early is rerun as section 4.2 says.
+
+Batches go to the pool longest first, by their count of time steps at the longest step, and each request's points are dealt to its batches in turn, so that a round does not end on one batch of slow points.
+
+``tests/test_sweep_cells.py`` halves the step at the fastest and the slowest corner of the kit index of inv_2 and of buf_8, for both edges, and fails when a delay or slew moves by more than 0.1 ps or 0.1%, whichever is larger. In its run at commit 5880ad0 the largest move was 0.15 of that limit on inv_2 (a slew, +0.131 ps) and 0.02 of it on buf_8 (a slew, +0.002 ps).
+
+4.5 Pin capacitance
+-------------------
+
+An input pin's rise and fall capacitances are each the charge that the source delivers between the input's 20% and 80% crossings, divided by the voltage between them, and the largest over the sensitising side states. The pin's ``capacitance`` is the mean of the two printed figures. A charge over the whole swing cannot tell the edges apart, since it is the same for both by conservation (4.701 fF for inv_2 A in the run of section 5).
+
+``tests/test_sweep_cells.py`` checks inv_2 A against a delay-equivalent run. A step through a resistor charges the pin, and the capacitance is the pin's 20% to 80% time divided by R ln 4. The resistance is chosen for each edge so that a capacitor of the measured value would take the ramp's own 20% to 80% time, 122.5 ps. The table below gives both beside the kit's figures, from that test's run at commit 5880ad0 and the kit's tt Liberty file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin and edge
+     - charge between thresholds
+     - delay-equivalent run
+     - kit
+   * - inv_2 A, rise
+     - 5.241 fF
+     - 5.264 fF
+     - 4.642 fF
+   * - inv_2 A, fall
+     - 4.548 fF
+     - 5.800 fF
+     - 4.276 fF
+   * - buf_8 A, rise
+     - 7.700 fF
+     - not run
+     - 7.337 fF
+   * - buf_8 A, fall
+     - 6.489 fF
+     - not run
+     - 6.676 fF
+
+The rising edge agrees within 0.5%, and the test holds it to 3%. The falling edge does not agree. Under the resistor the falling pin took 156 ps between its thresholds against the ramp's 122.5 ps, so the charge that the rising output couples back into the pin slowed it there, while the ideal ramp of the charge run leaves its thresholds before the weaker pull-up has finished. The falling case stays in the test as a listed miss. The Liberty file keeps the charge between thresholds for both edges, as the measurement of the input's own transition.
 
 5 Results at tt
 ===============

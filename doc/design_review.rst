@@ -206,3 +206,43 @@ The seven findings below came from trying the first slice as a new user would on
      - low
      - A line after each finished batch gives the batches done, the batches planned and the seconds since the step began.
      - ``tests/test_executor.py::test_progress_line_after_each_batch`` and ``::test_no_progress_without_a_title``
+
+6 Findings on the sweeps
+========================
+
+The first two findings below came from the first slice's review of the characterised cells. The others came up while they were fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 9.1
+     - The sweep decks held every run to a 2 ps longest step, even over runs of 17 ns, so a slow-slew point of buf_8 cost about 0.5 s. On the kit grid of inv_2 and buf_8 that rule also moved an inv_2 slew by 0.109 ps from a reference with a much shorter step, past the limit of 0.1 ps or 0.1%.
+     - medium
+     - Rough runs at each arc's index corners give every later run an expected delay and output edge. The longest step is an eightieth of that edge, within 0.1 ps and 20 ps, the ramp is written as 16 segments whose corners are ngspice breakpoints, and each run ends a settling time after its expected last crossing. Batches go to the pool longest first.
+     - ``tests/test_sweep_cells.py::test_halving_the_step_moves_no_figure_past_the_limit``, the step, run-length and expectation tests of ``tests/test_sweep.py``, and the run of ``bench/step_rule.py`` in the datasheet, section 4.4
+   * - 9.2
+     - The pin capacitance was the charge over a full swing divided by vdd, which is the same for both edges by conservation (4.701 fF on inv_2 A), while the kit's file gives 4.64 fF rising and 4.28 fF falling.
+     - medium
+     - Each edge's capacitance is the charge between the input's 20% and 80% crossings divided by the voltage between them. ``capacitance`` stays the mean of the two.
+     - ``tests/test_sweep_cells.py::test_rising_pin_capacitance_matches_a_delay_equivalent_run`` and ``tests/test_measure.py::test_charge_between_times_off_the_samples``
+   * - 9.3
+     - Every ``pytest.approx`` in the tests kept pytest's default absolute tolerance of 1e-12, so a check of a 60 ps slew at a relative 1e-9 passed anything within 1 ps, and the 5 fF pin charge check passed anything within 1 pF. A new test with a wrong expected charge passed.
+     - high
+     - Every ``pytest.approx`` now states an absolute tolerance of zero beside its relative one. All earlier assertions still held, and the wrong expected charge then failed and was corrected.
+     - the whole test suite
+   * - 9.4
+     - For the falling edge of inv_2 A the charge between thresholds (4.548 fF) and a delay-equivalent run through a resistor (5.800 fF) differ by 28%. Under the resistor the rising output's coupled charge slows the pin, while the ideal ramp leaves its thresholds before the output has finished.
+     - low
+     - None. The Liberty file keeps the charge between thresholds, the measurement of the input's own transition that the finding asked for, and the datasheet gives both figures beside the kit's.
+     - ``tests/test_sweep_cells.py::test_falling_pin_capacitance_matches_a_delay_equivalent_run``, a listed miss
+   * - 9.5
+     - With the new step, a round still ended on one batch that held the slow corner of buf_8's grid, while the other worker stood idle.
+     - low
+     - Each request's points are dealt to its batches in turn, and batches go to the pool longest first by their count of time steps.
+     - ``tests/test_sweep.py::test_longest_batches_go_first_and_results_keep_their_requests`` and ``::test_batch_cost_counts_the_steps_of_its_runs``

@@ -150,3 +150,30 @@ def test_refine_from_checks_between_a_perturbed_grid():
     assert changed
     assert slews == pytest.approx([10 * PS, 25 * PS, 40 * PS, 150 * PS], rel=1e-6, abs=0)
     assert loads == pytest.approx([1 * FF, 4 * FF, 12 * FF, 20 * FF], rel=1e-6, abs=0)
+
+
+# Expected figures
+def corner_figures(slews, loads):
+    return {point: {"delay": 10 * PS + point.slew / 2 + 1000 * point.load * (1 if point.sense == RISE else 2),
+                    "transition": 5 * PS + point.slew / 3 + 3000 * point.load}
+            for point in characterise.index_corners(slews, loads)}
+
+
+def test_expectation_takes_each_corner_and_edge_apart():
+    slews, loads = [10 * PS, 100 * PS, 1500 * PS], [0.5 * FF, 5 * FF, 50 * FF]
+    expected = characterise.expectation(slews, loads, corner_figures(slews, loads))
+    for point, figures in corner_figures(slews, loads).items():
+        assert expected.at(point) == pytest.approx(figures, rel=1e-12, abs=0)
+
+
+def test_expectation_without_a_corner_run_fails():
+    slews, loads = [10 * PS, 1500 * PS], [0.5 * FF, 50 * FF]
+    figures = corner_figures(slews, loads)
+    del figures[Point(1500 * PS, 50 * FF, FALL)]
+    with pytest.raises(VulpineError, match="no rough run at slew 1.5e-09 s, load 5e-14 F"):
+        characterise.expectation(slews, loads, figures)
+
+
+def test_expectation_of_a_one_point_index_fails():
+    with pytest.raises(VulpineError, match="one slew or one load"):
+        characterise.expectation([10 * PS, 10 * PS], [0.5 * FF, 50 * FF], {})

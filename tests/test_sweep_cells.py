@@ -86,6 +86,11 @@ def test_halving_the_step_moves_no_figure_past_the_limit(works, run_all, cell, t
 
     whole, halved = sweep(requests, run_all)
 
+    share, moved, figure = max((abs(figures[figure] - halved[point][figure])
+                                / max(HALVING_PS * 1e-12, HALVING_SHARE * abs(halved[point][figure])),
+                                figures[figure] - halved[point][figure], figure)
+                               for point, figures in whole.items() for figure in ("delay", "transition"))
+    print(f"{cell}: halving the step moved {figure} by {moved * 1e12:+.4f} ps, {share:.2f} of the limit")
     assert moved_past_limit(whole, halved) == []
 
 

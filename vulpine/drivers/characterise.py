@@ -181,6 +181,8 @@ def index_corners(slews, loads):
 
 def expectation(slews, loads, figures):
     """The Expected delays and output slews of one arc from its runs at the four index corners."""
+    if not (slews[0] < slews[-1] and loads[0] < loads[-1]):
+        raise VulpineError("an index of one slew or one load has no corners to expect figures between")
     values = {"delay": {}, "transition": {}}
     for sense in (RISE, FALL):
         rows = []
