@@ -31,7 +31,7 @@ The table below lists what a run of the sample writes.
    * - ``build/lib/tt/vulpine_hd.lib``
      - delay and slew tables, pin capacitances, functions and areas of the cells that meet the bound
    * - ``build/lib/tt/characterisation.json``
-     - per cell the index sizes, the refinement rounds, the worst cell-centre error, the pin capacitances, the time of its run and its netlist's SHA-256, and which cells were run, kept or left out
+     - per cell the index sizes, the refinement rounds, the worst cell-centre error, the pin capacitances at each slew of the kit's index, the time of its run and its netlist's SHA-256, and which cells were run, kept or left out
    * - ``build/runs/tt/CELL/``
      - each ngspice batch's deck and log, one folder a batch
 
@@ -126,9 +126,11 @@ Batches go to the pool longest first, by their count of time steps at the longes
 4.5 Pin capacitance
 -------------------
 
-An input pin's rise and fall capacitances are each the charge that the source delivers between the input's 20% and 80% crossings, divided by the voltage between them, and the largest over the sensitising side states. The pin's ``capacitance`` is the mean of the two printed figures. A charge over the whole swing cannot tell the edges apart, since it is the same for both by conservation (4.701 fF for inv_2 A in the run of section 5).
+An input pin's rise and fall capacitances are each the charge that the source delivers between the input's 20% and 80% crossings, divided by the voltage between them, and the largest over the sensitising side states. A charge over the whole swing cannot tell the edges apart, since it is the same for both by conservation (4.701 fF for inv_2 A before this method).
 
-``tests/test_sweep_cells.py`` checks inv_2 A against a delay-equivalent run. A step through a resistor charges the pin, and the capacitance is the pin's 20% to 80% time divided by R ln 4. The resistance is chosen for each edge so that a capacitor of the measured value would take the ramp's own 20% to 80% time, 122.5 ps. The table below gives both beside the kit's figures, from that test's run at commit 5880ad0 and the kit's tt Liberty file.
+The charge runs take every slew of the kit's index, before the index is refined, with the smallest load on the output. The figure between the thresholds grows with the input slew, because a slower input leaves the output time to move within the window and couple charge back into the pin. ``rise_capacitance`` and ``fall_capacitance`` are therefore stated at the middle slew of the kit's index, ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and largest over all of its slews, and ``capacitance`` is the mean of the two stated figures. OpenSTA 3.1.0 and signoff read the ranges without a warning.
+
+``tests/test_sweep_cells.py`` checks inv_2 A against a delay-equivalent run. A step through a resistor charges the pin, and the capacitance is the pin's 20% to 80% time divided by R ln 4. The resistance is chosen for each edge so that a capacitor of the measured value would take the ramp's own 20% to 80% time at the middle slew, 122.5 ps. The table below gives both beside the kit's figures, from that test's run at commit 447ef18 and the kit's tt Liberty file.
 
 .. list-table::
    :header-rows: 1
@@ -145,14 +147,6 @@ An input pin's rise and fall capacitances are each the charge that the source de
      - 4.548 fF
      - 5.800 fF
      - 4.276 fF
-   * - buf_8 A, rise
-     - 7.700 fF
-     - not run
-     - 7.337 fF
-   * - buf_8 A, fall
-     - 6.489 fF
-     - not run
-     - 6.676 fF
 
 The rising edge agrees within 0.5%, and the test holds it to 3%. The falling edge does not agree. Under the resistor the falling pin took 156 ps between its thresholds against the ramp's 122.5 ps, so the charge that the rising output couples back into the pin slowed it there, while the ideal ramp of the charge run leaves its thresholds before the weaker pull-up has finished. The falling case stays in the test as a listed miss. The Liberty file keeps the charge between thresholds for both edges, as the measurement of the input's own transition.
 

@@ -17,6 +17,7 @@ from vulpine.solver.measure import FALL, RISE
 from conftest import interrupted, ngspice_under
 
 CELL = "sky130_fd_sc_hd__inv_2"
+PS, FF = 1e-12, 1e-15
 
 
 @pytest.fixture
@@ -66,6 +67,20 @@ def test_pin_capacitance_takes_the_larger_of_each_edge_in_either_order(first, se
     assert pair == (5e-15, 3e-15)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_figures_take_the_middle_slew_and_the_span_of_each_edge(order):
+    by_slew = dict(list({10 * PS: (3.0 * FF, 4.5 * FF), 100 * PS: (4.0 * FF, 4.2 * FF),
+                         1500 * PS: (4.4 * FF, 3.9 * FF)}.items())[::order])
+    rise, fall, rise_range, fall_range = characterise.pin_figures(by_slew)
+    assert (rise, fall) == (4.0 * FF, 4.2 * FF)
+    assert (rise_range, fall_range) == ((3.0 * FF, 4.4 * FF), (3.9 * FF, 4.5 * FF))
+
+
+def test_pin_figures_of_no_runs_fail():
+    with pytest.raises(VulpineError, match="no pin charge runs"):
+        characterise.pin_figures({})
+
+
 def test_pin_capacitance_without_a_falling_run_fails():
     with pytest.raises(VulpineError, match="falling"):
         characterise.largest(None, {Point(1e-11, 1e-15, RISE): {"capacitance": 1e-15}})
@@ -86,7 +101,6 @@ def test_worst_centre_of_nothing_fails():
 # Partial runs
 # ----------------------------------------------------------------------------
 BUF = "sky130_fd_sc_hd__buf_8"
-PS, FF = 1e-12, 1e-15
 
 
 def figures(point, offset=0.0):
@@ -115,7 +129,8 @@ def no_rough_runs(works, run_all, title="expected figures"):
 
 
 def fake_capacitances(works, run_all, title="pin capacitance"):
-    return {work.cell.name: {"A": (4.0 * FF, 4.2 * FF)} for work in works}
+    return {work.cell.name: {"A": {10 * PS: (3.0 * FF, 3.9 * FF), 100 * PS: (4.0 * FF, 4.2 * FF),
+                                   1500 * PS: (4.4 * FF, 4.3 * FF)}} for work in works}
 
 
 def earlier_view(cell, function, scale):

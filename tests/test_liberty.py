@@ -25,7 +25,8 @@ VALUES   = {"cell_rise":       np.array([[12, 30, 180], [20, 41, 190], [ 90, 110
 def one_cell():
     tables = {kind: liberty.Table(SLEWS, LOADS, values) for kind, values in VALUES.items()}
     output = liberty.OutputPin("Y", "!A", 50 * FF, [liberty.Timing("A", "negative_unate", tables)])
-    return liberty.CellView("test_inv", 3.7536, [liberty.InputPin("A", 2.1 * FF, 2.3 * FF, 1500 * PS)], [output])
+    pin = liberty.InputPin("A", 2.1 * FF, 2.3 * FF, 1500 * PS, (1.7 * FF, 2.4 * FF), (1.9 * FF, 2.5 * FF))
+    return liberty.CellView("test_inv", 3.7536, [pin], [output])
 
 
 @pytest.fixture
@@ -71,6 +72,8 @@ def test_cell_and_pins_read_back(written):
     assert float(pin_a.attributes["rise_capacitance"]) == pytest.approx(0.0021, rel=1e-6, abs=0)
     assert float(pin_a.attributes["fall_capacitance"]) == pytest.approx(0.0023, rel=1e-6, abs=0)
     assert float(pin_a.attributes["max_transition"])   == pytest.approx(1.5, rel=1e-6, abs=0)
+    assert pin_a.numbers("rise_capacitance_range")     == pytest.approx([0.0017, 0.0024], rel=1e-6, abs=0)
+    assert pin_a.numbers("fall_capacitance_range")     == pytest.approx([0.0019, 0.0025], rel=1e-6, abs=0)
     assert float(pin_y.attributes["max_capacitance"])  == pytest.approx(0.05, rel=1e-6, abs=0)
     assert pin_y.attributes["function"]                == "!A"
     assert timing.attributes["timing_sense"]           == "negative_unate"
@@ -211,6 +214,8 @@ def test_view_read_back_is_in_seconds_and_farads(written):
     view = liberty.cell_view(liberty.read(written), "test_inv", written)
     table = view.outputs[0].timings[0].tables["cell_fall"]
     assert (view.inputs[0].rise, view.inputs[0].fall) == pytest.approx((2.1 * FF, 2.3 * FF), rel=1e-6, abs=0)
+    assert view.inputs[0].rise_range == pytest.approx((1.7 * FF, 2.4 * FF), rel=1e-6, abs=0)
+    assert view.inputs[0].fall_range == pytest.approx((1.9 * FF, 2.5 * FF), rel=1e-6, abs=0)
     assert table.slews == pytest.approx(SLEWS, rel=1e-6, abs=0)
     assert table.loads == pytest.approx(LOADS, rel=1e-6, abs=0)
     assert table.values == pytest.approx(VALUES["cell_fall"], rel=1e-6, abs=0)
@@ -222,6 +227,9 @@ def test_view_read_back_is_in_seconds_and_farads(written):
     ("area : 3.7536", "area : wide", "area 'wide' is not a number"),
     ("direction : input", "direction : inout", "direction 'inout'"),
     ('"0.009, 0.022, 0.14"', '"0.009, 0.022"', "cell_fall holds 8 values for a 3 by 3 index"),
+    ("rise_capacitance_range (0.0017, 0.0024)", "rise_capacitance_range (0.0017)", "rise_capacitance_range is not two numbers"),
+    ("fall_capacitance_range (0.0019, 0.0025)", "fall_capacitance_range (0.0025, 0.0019)", "runs from 0.0025 down to 0.0019"),
+    ("fall_capacitance_range (0.0019, 0.0025)", "fall_capacitance_range (0.0019, wide)", "fall_capacitance_range is not two numbers"),
 ])
 def test_garbled_view_fails_naming_the_file(written, old, new, message):
     text = written.read_text()
@@ -229,6 +237,15 @@ def test_garbled_view_fails_naming_the_file(written, old, new, message):
     written.write_text(text.replace(old, new, 1))
     with pytest.raises(VulpineError, match=f"test.lib: .*{message}"):
         liberty.cell_view(liberty.read(written), "test_inv", written)
+
+
+def test_view_without_capacitance_ranges_writes_none(tmp_path, written):
+    text = written.read_text()
+    written.write_text("".join(line for line in text.splitlines(keepends=True) if "capacitance_range" not in line))
+    view = liberty.cell_view(liberty.read(written), "test_inv", written)
+    again = liberty.write(tmp_path / "again.lib", "test_lib", CORNER, Thresholds(), SUPPLIES, [view])
+    assert (view.inputs[0].rise_range, view.inputs[0].fall_range) == (None, None)
+    assert again.read_text() == written.read_text()
 
 
 def test_view_of_an_absent_cell_fails(written):

@@ -123,8 +123,9 @@ def inverter_pin(works, run_all, tmp_path_factory):
     """
     work = works["sky130_fd_sc_hd__inv_2"]
     slew = float(work.slews[len(work.slews) // 2])
+    by_slew = characterise.pin_capacitances([work], run_all)[work.cell.name]["A"]
     found = {}
-    for sense, charged in zip((RISE, FALL), characterise.pin_capacitances([work], run_all)[work.cell.name]["A"]):
+    for sense, charged in zip((RISE, FALL), characterise.pin_figures(by_slew)[:2]):
         folder = tmp_path_factory.mktemp(f"resistor{sense}")
         found[sense] = (charged, through_resistor(work, work.arcs[0], sense, slew / (charged * math.log(4)), folder))
     return found

@@ -31,6 +31,7 @@ ROUNDS = 4
 TARGET = 0.5
 
 REPORT = "characterisation.json"
+PS, PF = 1e-12, 1e-12
 
 KINDS = {("delay", RISE): "cell_rise", ("transition", RISE): "rise_transition",
          ("delay", FALL): "cell_fall", ("transition", FALL): "fall_transition"}
@@ -246,19 +247,20 @@ def run_rounds(works, run_all, title="round"):
 
 
 def pin_capacitances(works, run_all, title="pin capacitance"):
-    """{cell: {pin: (rise, fall)}}, the largest over sensitising side states, by charge between thresholds."""
+    """{cell: {pin: {slew: (rise, fall)}}} at each slew of the index, the largest over sensitising side states."""
     requests = []
     for work in works:
         for arc in work.arcs:
-            point_slew = float(work.slews[len(work.slews) // 2])
-            points = [Point(point_slew, float(work.loads[0]), sense) for sense in (RISE, FALL)]
+            points = [Point(float(slew), float(work.loads[0]), sense) for slew in work.slews for sense in (RISE, FALL)]
             requests.append(Request("charge", work.setup, arc, points, work.folder / "pin" / _safe(arc.label),
                                     work.expected[arc]))
     found = sweep(requests, run_all, executors.default_jobs(), title)
     capacitances = {}
     for request, figures in zip(requests, found):
-        pins = capacitances.setdefault(request.setup.cell, {})
-        pins[request.arc.pin] = largest(pins.get(request.arc.pin), figures)
+        by_slew = capacitances.setdefault(request.setup.cell, {}).setdefault(request.arc.pin, {})
+        for slew in sorted({point.slew for point in figures}):
+            at_slew = {point: value for point, value in figures.items() if point.slew == slew}
+            by_slew[slew] = largest(by_slew.get(slew), at_slew)
     return capacitances
 
 
@@ -271,6 +273,17 @@ def largest(earlier, figures):
             raise VulpineError(f"no pin charge run for the {'rising' if sense == RISE else 'falling'} edge")
         pair.append(max(values + ([earlier[edge]] if earlier else [])))
     return tuple(pair)
+
+
+def pin_figures(by_slew):
+    """(rise, fall) at the middle slew of the index, and the (least, largest) of each edge over all slews."""
+    if not by_slew:
+        raise VulpineError("no pin charge runs to state a capacitance from")
+    slews = sorted(by_slew)
+    rise, fall = by_slew[slews[len(slews) // 2]]
+    spans = [(min(pair[edge] for pair in by_slew.values()), max(pair[edge] for pair in by_slew.values()))
+             for edge in (0, 1)]
+    return rise, fall, spans[0], spans[1]
 
 
 def worst_centre(checks):
@@ -310,8 +323,8 @@ def characterise(kit, corner_name, cell_names, root=".", executor=None, name="vu
     run_all = functools.partial(executors.run_all, executor=executor or pool, started=started)
     try:
         expect_figures(works, run_all, f"{corner.name} expected figures")
-        run_rounds(works, run_all, f"{corner.name} round")
         capacitances = pin_capacitances(works, run_all, f"{corner.name} pin capacitance")
+        run_rounds(works, run_all, f"{corner.name} round")
     except (executors.Interrupted, KeyboardInterrupt) as error:
         where = f" ({error})" if isinstance(error, executors.Interrupted) else ""
         raise executors.Interrupted(f"characterisation at {corner.name} left unfinished{where}; "
@@ -391,11 +404,19 @@ def view(kit, work, capacitances):
             if out == output:
                 timings.append(liberty.Timing(pin, group[0].sense, tables_of(group, work.results, work.slews, work.loads)))
         outputs.append(liberty.OutputPin(output, cell.functions[output].text, float(work.loads[-1]), timings))
-    inputs = [liberty.InputPin(pin, *capacitances[pin], float(work.slews[-1])) for pin in cell.inputs(kit)]
+    inputs, stated = [], {}
+    for pin in cell.inputs(kit):
+        rise, fall, rise_range, fall_range = pin_figures(capacitances[pin])
+        inputs.append(liberty.InputPin(pin, rise, fall, float(work.slews[-1]), rise_range, fall_range))
+        slews = sorted(capacitances[pin])
+        stated[pin] = {"middle_slew_ps": slews[len(slews) // 2] / PS, "rise": rise / PF, "fall": fall / PF,
+                       "rise_range": [value / PF for value in rise_range],
+                       "fall_range": [value / PF for value in fall_range],
+                       "by_slew_ps": [[slew / PS, *(value / PF for value in capacitances[pin][slew])] for slew in slews]}
     every = [check for checks in work.checks.values() for check in checks]
     worst = worst_centre(every)
     summary = {"rounds": work.rounds, "slews": len(work.slews), "loads": len(work.loads),
                "centres_checked": len(every), "meets_bound": all(check["error"] <= check["bound"] for check in every),
                "worst": {key: worst[key] for key in ("table", "slew", "load", "stated", "measured", "error", "bound")},
-               "pin_capacitance_pf": {pin: [value / 1e-12 for value in pair] for pin, pair in capacitances.items()}}
+               "pin_capacitance_pf": stated}
     return liberty.CellView(cell.name, kit.area(cell.name), inputs, outputs), summary

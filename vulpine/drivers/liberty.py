@@ -199,6 +199,8 @@ class InputPin:
     rise:           float
     fall:           float
     max_transition: float
+    rise_range:     tuple = None
+    fall_range:     tuple = None
 
 
 @dataclasses.dataclass
@@ -295,8 +297,11 @@ def _cell(cell, supplies):
                   '      related_ground_pin : "VGND";',
                   f"      capacitance : {(float(rise) + float(fall)) / 2:.6g};",
                   f"      rise_capacitance : {rise};",
-                  f"      fall_capacitance : {fall};",
-                  f"      max_transition : {pin.max_transition / NS:.6g};",
+                  f"      fall_capacitance : {fall};"]
+        for edge, span in (("rise", pin.rise_range), ("fall", pin.fall_range)):
+            if span:
+                lines.append(f"      {edge}_capacitance_range ({span[0] / PF:.6g}, {span[1] / PF:.6g});")
+        lines += [f"      max_transition : {pin.max_transition / NS:.6g};",
                   "    }"]
     for pin in cell.outputs:
         lines += [f"    pin ({pin.name}) {{",
@@ -340,6 +345,19 @@ def _attribute(group, key, where, number=True):
         raise VulpineError(f"{where}: {group.kind} ({group.name}) {key} {text!r} is not a number") from error
 
 
+def _range(group, key, scale, where):
+    """(least, largest) of a range attribute in SI units, or None when the group has none."""
+    if key not in group.complex:
+        return None
+    try:
+        least, largest = group.numbers(key)
+    except (VulpineError, ValueError) as error:
+        raise VulpineError(f"{where}: {group.kind} ({group.name}) {key} is not two numbers") from error
+    if not least <= largest:
+        raise VulpineError(f"{where}: {group.kind} ({group.name}) {key} runs from {least:g} down to {largest:g}")
+    return least * scale, largest * scale
+
+
 def cell_view(library, cell, where):
     """The CellView of one cell of a library that write() made, in seconds and farads."""
     group = library.find("cell", cell)
@@ -352,7 +370,9 @@ def cell_view(library, cell, where):
         if direction == "input":
             inputs.append(InputPin(pin.name, _attribute(pin, "rise_capacitance", where) * load,
                                    _attribute(pin, "fall_capacitance", where) * load,
-                                   _attribute(pin, "max_transition", where) * time))
+                                   _attribute(pin, "max_transition", where) * time,
+                                   _range(pin, "rise_capacitance_range", load, where),
+                                   _range(pin, "fall_capacitance_range", load, where)))
             continue
         if direction != "output":
             raise VulpineError(f"{where}: {cell} pin {pin.name} has direction {direction!r}")
