@@ -40,8 +40,15 @@ def counted(batch):
     """Outcomes of one batch and the time points of each run, from the ngspice log."""
     started = time.monotonic()
     outcomes = sweeps.run_batch(batch)
-    rows = [int(found) for found in re.findall(r"No\. of Data Rows : (\d+)", (batch.folder / "ngspice.log").read_text())]
-    return outcomes, rows, time.monotonic() - started
+    return outcomes, rows_of(batch.folder / "ngspice.log", len(batch.points)), time.monotonic() - started
+
+
+def rows_of(log, runs):
+    """Time points of each run that an ngspice log reports, one count a run."""
+    rows = [int(found) for found in re.findall(r"No\. of Data Rows : (\d+)", Path(log).read_text())]
+    if len(rows) != runs:
+        raise SystemExit(f"{log}: {len(rows)} counts of time points for {runs} runs")
+    return rows
 
 
 def run_rule(name, rule, share, works, run_all, folder):

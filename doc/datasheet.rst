@@ -121,7 +121,55 @@ Every later run takes a longest step of one eightieth of its expected output edg
 
 Batches go to the pool longest first, by their count of time steps at the longest step, and each request's points are dealt to its batches in turn, so that a round does not end on one batch of slow points.
 
-``tests/test_sweep_cells.py`` halves the step at the fastest and the slowest corner of the kit index of inv_2 and of buf_8, for both edges, and fails when a delay or slew moves by more than 0.1 ps or 0.1%, whichever is larger. In its run at commit 5880ad0 the largest move was 0.15 of that limit on inv_2 (a slew, +0.131 ps) and 0.02 of it on buf_8 (a slew, +0.002 ps).
+``tests/test_sweep_cells.py`` halves the step at the fastest and the slowest corner of the kit index of inv_2 and of buf_8, for both edges, and fails when a delay or slew moves by more than 0.1 ps or 0.1%, whichever is larger. In its run at commit 420e2bf the largest move was 0.15 of that limit on inv_2 (a slew, +0.131 ps) and 0.02 of it on buf_8 (a slew, +0.002 ps).
+
+``bench/step_rule.py`` runs the whole kit grid of both cells (7 slews by 7 loads, both edges, 196 runs) under several step rules and compares each with a reference run at an eighth of the project's step. The ngspice rules give the longest step as a share of the run, which is what ngspice's own step control does with that print step, on the project's run lengths. The fixed rule is the one that this section replaces, on its own run lengths. The table below gives two runs of it on 2026-12-20, at commits 447ef18 and 420e2bf, whose step rules are the same, each on four cores with ``VULPINE_JOBS=4``. Time points are those that ngspice wrote, and both runs wrote the same counts and differences. Batch seconds add up each batch's time, 4 batches a rule, each of which loads the models once. The last column gives the largest difference from the reference as a share of the limit of 0.1 ps or 0.1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - time points
+     - batch seconds, 447ef18
+     - batch seconds, 420e2bf
+     - largest difference
+   * - reference, an eighth of the step
+     - 1,420,431
+     - 140.4
+     - 172.2
+     - (reference)
+   * - the project's step
+     - 188,273
+     - 37.2
+     - 61.1
+     - 0.32, a buf_8 delay at 10 ps and 1077 fF
+   * - half the project's step
+     - 364,113
+     - 54.5
+     - 87.2
+     - 0.17, a buf_8 delay at 5 ns and 50 fF
+   * - fixed 2 ps, the earlier rule
+     - 578,001
+     - 81.2
+     - 121.9
+     - 1.09, an inv_2 slew at 53 ps and 0.5 fF
+   * - ngspice, a 500th of the run
+     - 110,174
+     - 36.9
+     - 52.1
+     - 2.74, a buf_8 slew at 5 ns and 0.5 fF
+   * - ngspice, a 2000th of the run
+     - 403,726
+     - 64.7
+     - 81.1
+     - 0.21, a buf_8 slew at 5 ns and 10.8 fF
+   * - ngspice, an 8000th of the run
+     - 1,579,578
+     - 147.2
+     - 171.7
+     - 0.35, a buf_8 delay at 5 ns and 0.5 fF
+
+The earlier fixed rule misses the limit against the reference. ngspice's own step control meets it from a 2000th of the run, with 2.1 times the project's time points and 1.3 to 1.7 times its batch seconds in these two runs. The reference has a finite step as well, so differences below about a third of the limit do not rank the finer rules.
 
 4.5 Pin capacitance
 -------------------
@@ -130,35 +178,70 @@ An input pin's rise and fall capacitances are each the charge that the source de
 
 The charge runs take every slew of the kit's index, before the index is refined, with the smallest load on the output. The figure between the thresholds grows with the input slew, because a slower input leaves the output time to move within the window and couple charge back into the pin. ``rise_capacitance`` and ``fall_capacitance`` are therefore stated at the middle slew of the kit's index, ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and largest over all of its slews, and ``capacitance`` is the mean of the two stated figures. OpenSTA 3.1.0 and signoff read the ranges without a warning.
 
-``tests/test_sweep_cells.py`` checks inv_2 A against a delay-equivalent run. A step through a resistor charges the pin, and the capacitance is the pin's 20% to 80% time divided by R ln 4. The resistance is chosen for each edge so that a capacitor of the measured value would take the ramp's own 20% to 80% time at the middle slew, 122.5 ps. The table below gives both beside the kit's figures, from that test's run at commit 447ef18 and the kit's tt Liberty file.
+The table below gives the figures at each slew of the kit's index, from the ``.ci/run`` of commit 420e2bf (section 5).
 
 .. list-table::
    :header-rows: 1
 
-   * - pin and edge
-     - charge between thresholds
-     - delay-equivalent run
-     - kit
-   * - inv_2 A, rise
+   * - input slew
+     - inv_2 A rise
+     - inv_2 A fall
+     - buf_8 A rise
+     - buf_8 A fall
+   * - 10 ps
+     - 4.133 fF
+     - 3.852 fF
+     - 6.215 fF
+     - 5.966 fF
+   * - 23.1 ps (inv_2), 28.2 ps (buf_8)
+     - 4.476 fF
+     - 3.995 fF
+     - 6.380 fF
+     - 6.053 fF
+   * - 53.1 ps, 79.4 ps
+     - 5.026 fF
+     - 4.183 fF
+     - 6.822 fF
+     - 6.186 fF
+   * - 122.5 ps, 223.6 ps (middle, stated)
      - 5.241 fF
-     - 5.264 fF
-     - 4.642 fF
-   * - inv_2 A, fall
      - 4.548 fF
-     - 5.800 fF
+     - 7.700 fF
+     - 6.489 fF
+   * - 282.3 ps, 630.0 ps
+     - 5.215 fF
+     - 5.086 fF
+     - 8.254 fF
+     - 7.059 fF
+   * - 650.7 ps, 1774.8 ps
+     - 5.203 fF
+     - 5.179 fF
+     - 8.244 fF
+     - 8.210 fF
+   * - 1500 ps, 5000 ps
+     - 5.197 fF
+     - 5.187 fF
+     - 8.240 fF
+     - 8.234 fF
+   * - kit, tt
+     - 4.642 fF
      - 4.276 fF
+     - 7.337 fF
+     - 6.676 fF
+
+``tests/test_sweep_cells.py`` checks inv_2 A against a delay-equivalent run. A step through a resistor charges the pin, and the capacitance is the pin's 20% to 80% time divided by R ln 4. The resistance is chosen for each edge so that a capacitor of the stated value would take the ramp's own 20% to 80% time at the middle slew, 122.5 ps. In that test's run at commit 420e2bf the delay-equivalent run gave 5.264 fF rising, against 5.241 fF stated, and 5.800 fF falling, against 4.548 fF.
 
 The rising edge agrees within 0.5%, and the test holds it to 3%. The falling edge does not agree. Under the resistor the falling pin took 156 ps between its thresholds against the ramp's 122.5 ps, so the charge that the rising output couples back into the pin slowed it there, while the ideal ramp of the charge run leaves its thresholds before the weaker pull-up has finished. The falling case stays in the test as a listed miss. The Liberty file keeps the charge between thresholds for both edges, as the measurement of the input's own transition.
 
 5 Results at tt
 ===============
 
-The figures in this section come from the ``.ci/run`` of commit b8fe520 on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME, on 2026-12-19.
+The figures in this section come from the ``.ci/run`` of commit 420e2bf on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME, on 2026-12-20.
 
 5.1 Tables
 ----------
 
-The table below gives each cell's index after refinement and its worst cell centre, as a share of the bound there.
+The table below gives each cell's index after refinement, its worst cell centre as a share of the bound there, and its input pin's stated capacitances.
 
 .. list-table::
    :header-rows: 1
@@ -174,13 +257,15 @@ The table below gives each cell's index after refinement and its worst cell cent
      - 14 by 18
      - 884
      - rise_transition 0.76 ps of 2.0 ps allowed, at 38.1 ps and 2.56 fF
-     - 4.701 fF, 4.701 fF
+     - 5.241 fF, 4.548 fF
    * - sky130_fd_sc_hd__buf_8
      - 3
      - 13 by 19
      - 864
      - fall_transition 6.0 ps of 14.1 ps allowed, at 3.79 ns and 443 fF
-     - 7.343 fF, 7.343 fF
+     - 7.700 fF, 6.489 fF
+
+The indices and worst centres are those of the fixed-step build (commit 63e5cb7). Its delay and slew tables and this run's differ by at most 0.35 ps at any entry.
 
 5.2 Sign-off
 ------------
@@ -197,25 +282,43 @@ signoff's arcs check simulated each arc again at one grid point and one cell cen
      - error
    * - sky130_fd_sc_hd__inv_2
      - slew A to Y, fall, between grid points
-     - 12.96 ps
+     - 12.95 ps
      - 12.67 ps
-     - +2.29% (0.29 ps, within 2 ps)
+     - +2.19% (0.28 ps, within 2 ps)
    * - sky130_fd_sc_hd__buf_8
      - slew A to X, rise, between grid points
      - 133.6 ps
      - 134.6 ps
-     - -0.75%
+     - -0.74%
 
-The median error of the delay and slew tables against the kit's tt tables was 6.31% over 1996 entries, against a bound of 10% for extracted netlists (figure ``kit_median_error_tt_extracted_pct`` of signoff's report.json). inv_2 lay furthest at 6.76%. signoff's verdict was SIGNOFF PASS. Its lock check was not applicable in that clone, because the clone had no shared lock folder beside it.
+The median error of the delay and slew tables against the kit's tt tables was 6.30% over 1996 entries, against a bound of 10% for extracted netlists (figure ``kit_median_error_tt_extracted_pct`` of signoff's report.json). inv_2 lay furthest at 6.72%. signoff noted that it compares pin capacitance only roughly, which section 4.5's check against a delay-equivalent run covers at one pin. signoff's verdict was SIGNOFF PASS. Its lock check was not applicable in that clone, because the clone had no shared lock folder beside it.
 
 6 Run time
 ==========
 
-The whole ``.ci/run`` of section 5 took 260 s on two cores. Of this, the tests took 6 s, the extraction 4 s, the characterisation 223 s and the sign-off about 4 s. The plan's budget for CI is 60 minutes on two cores.
+The whole ``.ci/run`` of section 5 took 347 s on two cores. Of this, the tests took 68 s, the extraction 7 s, the characterisation 242 s and the sign-off about 6 s. The plan's budget for CI is 60 minutes on two cores.
 
-The ``.ci/run`` of commit 9dfb743 on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME on 2026-12-20, took 377 s. Of this, the tests took 25 s, the extraction 5 s, the characterisation 319 s and the sign-off about 6 s. It wrote the same Liberty file, byte for byte, and signoff gave the same figures and verdict as the run of section 5. The machine was slower that day. The sample of commit a9e2db9 and that of commit 9dfb743, run side by side on two cores each, characterised in 372 s and 373 s, so the added progress lines, stop checks and library merge cost no measurable time.
+The characterisation of inv_2 and buf_8 by the fixed-step build (commit 63e5cb7) and by the build of section 4.4 (commit 420e2bf) ran side by side on 2026-12-20, each on copies of the same extracted netlists and held to two cores of its own with ``VULPINE_JOBS=2``, while the ``.ci/run`` of section 5 ran on two further cores. The table below gives both.
 
-Since commit 3d48c16 an input pin's ``capacitance`` is the mean of the printed rise and fall figures, so that a cell kept from an earlier file is written again with the same text. This moved inv_2's A capacitance from 0.00470087 pF to 0.00470088 pF and left every other figure as it was.
+.. list-table::
+   :header-rows: 1
+
+   * - build
+     - elapsed
+     - processor time
+     - time points that ngspice wrote
+   * - fixed 2 ps step, commit 63e5cb7
+     - 345 s
+     - 600 s
+     - 4,711,837
+   * - step from the expected edge, commit 420e2bf
+     - 238 s
+     - 424 s
+     - 2,366,731
+
+The new build was 1.45 times faster. It wrote half as many time points, but a time point costs more at the longer steps, so the gain in time is smaller than the gain in points. Its pin capacitance runs cover the seven slews of the kit's index in place of one.
+
+Earlier runs of the sample, before these changes, are recorded here for their run times. The ``.ci/run`` of commit b8fe520 took 260 s, 223 s of it characterisation, and that of commit 9dfb743 took 377 s, 319 s of it characterisation, on a slower day. The samples of commits a9e2db9 and 9dfb743, run side by side on two cores each, characterised in 372 s and 373 s, so the progress lines, stop checks and library merge added then cost no measurable time.
 
 7 Unmet items
 =============

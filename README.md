@@ -28,13 +28,13 @@ make signoff    # make sample, then signoff run signoff/vulpine.toml
 
 Each command sets up the machine first. `scripts/install-system` installs make, ngspice, magic and python3-venv from Debian's packages where a command is missing (as root, or through sudo), and then a virtual environment in `.venv` gets the package and its Python dependencies. Nothing is installed when everything is there.
 
-The sample is inv_2 and buf_8 at tt. On two cores `make sample` took about 325 s in the `.ci/run` of commit 9dfb743 (datasheet, section 6), 5 s of it in Magic and 319 s in the ngspice sweeps. The table below gives what it writes.
+The sample is inv_2 and buf_8 at tt. On two cores `make sample` took about 250 s in the `.ci/run` of commit 420e2bf (datasheet, section 6), 7 s of it in Magic and 242 s in the ngspice sweeps. The table below gives what it writes.
 
 | path | contents |
 |---|---|
 | `build/extracted/CORNER/CELL.spice` | the cell as Magic extracted it, capacitance only, in the kit's port order |
 | `build/lib/CORNER/vulpine_hd.lib` | the corner's Liberty file, with the delay and slew tables, pin capacitances, functions and areas of every cell that meets the bound |
-| `build/lib/CORNER/characterisation.json` | the characterisation report, with each cell's index, refinement rounds, worst cell-centre error and pin capacitances, and which cells were run, kept or left out |
+| `build/lib/CORNER/characterisation.json` | the characterisation report, with each cell's index, refinement rounds, worst cell-centre error and pin capacitances at each slew of the kit's index, and which cells were run, kept or left out |
 | `build/runs/CORNER/CELL/` | the deck and ngspice log of each batch of the last run, one folder a batch |
 | `build/signoff/vulpine/` | signoff's report.json and its tools' logs, written by `make signoff` |
 
@@ -51,3 +51,7 @@ Every input is checked before the run folders of the last run are replaced. The 
 The environment variable `VULPINE_JOBS` sets the number of ngspice processes that run at once (default: one a core that the process may use). A value that is not a whole number of 1 or more stops the command before any work, with one line that names it.
 
 An interrupt (Ctrl-C, or SIGINT to the main process) cancels the batches not yet started, ends the running ngspice processes by their process ids and prints one line that says what was left unfinished. The Liberty file and report stay as they were, and the command exits with status 130.
+
+## 4 Step rule benchmark
+
+`.venv/bin/python bench/step_rule.py` runs the kit grid of the sample's cells under the sweep's step rule, half of it, the earlier fixed 2 ps rule and ngspice's own step control at three print steps, and compares each with a run at an eighth of the rule's step. It prints each rule's time points, batch seconds and largest difference from that reference, and writes its runs under `build/bench/step_rule/`. It needs the netlists that `make sample` extracts. The datasheet, section 4.4, gives a run of it.
