@@ -250,4 +250,4 @@ The first two findings below came from the first slice's review of the character
      - The first by-edge pin capacitance was measured at the middle slew of the refined index, which moves as intervals are split. In the ``.ci/run`` of commit 447ef18 inv_2 A fell at 5.155 fF there, against 4.548 fF at the middle slew of the kit's index, because the charge between the thresholds grows with the input slew (datasheet, section 4.5).
      - medium
      - The charge runs take every slew of the kit's index before refinement. The Liberty file states each edge at the kit's middle slew and gives ``rise_capacitance_range`` and ``fall_capacitance_range`` over all of its slews, and the report keeps the figure at each slew.
-     - ``tests/test_characterise.py::test_pin_figures_take_the_middle_slew_and_the_span_of_each_edge``, ``::test_pin_figures_of_no_runs_fail``, and the range cases of ``tests/test_liberty.py``
+     - ``tests/test_characterise.py::test_pin_figures_take_the_middle_slew_and_the_span_of_each_edge``, ``::test_pin_figures_of_no_runs_fail``, ``::test_pin_charges_run_on_the_kit_index_before_it_is_refined``, and the range cases of ``tests/test_liberty.py``

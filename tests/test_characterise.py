@@ -314,3 +314,28 @@ def test_interrupt_stops_ngspice_and_keeps_the_library(earlier):
     assert "Traceback" not in output
     assert ngspice_under(root) == []
     assert path.read_text() == before
+
+
+# Order of the sweeps
+def test_pin_charges_run_on_the_kit_index_before_it_is_refined(earlier, monkeypatch):
+    root, _ = earlier
+    seen = []
+
+    def recorded(step, function):
+        def run(works, run_all, title=None):
+            seen.append((step, [len(work.slews) for work in works]))
+            return function(works, run_all, title)
+        return run
+
+    def refining(works, run_all, title=None):
+        for work in works:
+            work.slews = np.sort(np.concatenate([work.slews, characterise.midpoints(work.slews)]))
+        fake_rounds(0.0)(works, run_all, title)
+
+    monkeypatch.setattr(characterise, "expect_figures", recorded("expected", no_rough_runs))
+    monkeypatch.setattr(characterise, "pin_capacitances", recorded("pin", fake_capacitances))
+    monkeypatch.setattr(characterise, "run_rounds", recorded("rounds", refining))
+
+    report = characterise.characterise(kits.load(), "tt", [CELL], root)
+    assert seen == [("expected", [7]), ("pin", [7]), ("rounds", [7])]
+    assert report["cells"][CELL]["slews"] == 13
