@@ -54,15 +54,20 @@ def works(tmp_path_factory, run_all):
 # ----------------------------------------------------------------------------
 # Step halving
 # ----------------------------------------------------------------------------
-def moved_past_limit(whole, halved):
-    """[(point, figure, moved)] wherever halving the step moved a figure past the limit."""
+def moves(whole, halved):
+    """[(share of the limit, moved, figure, point)] of every figure on halving the step."""
     found = []
     for point, figures in whole.items():
         for figure in ("delay", "transition"):
             moved = figures[figure] - halved[point][figure]
-            if abs(moved) > max(HALVING_PS * 1e-12, HALVING_SHARE * abs(halved[point][figure])):
-                found.append((point, figure, moved))
+            limit = max(HALVING_PS * 1e-12, HALVING_SHARE * abs(halved[point][figure]))
+            found.append((abs(moved) / limit, moved, figure, point))
     return found
+
+
+def moved_past_limit(whole, halved):
+    """[(point, figure, moved)] wherever halving the step moved a figure past the limit."""
+    return [(point, figure, moved) for share, moved, figure, point in moves(whole, halved) if share > 1]
 
 
 @pytest.mark.parametrize("pick", ["larger first", "smaller first"])
@@ -86,10 +91,7 @@ def test_halving_the_step_moves_no_figure_past_the_limit(works, run_all, cell, t
 
     whole, halved = sweep(requests, run_all)
 
-    share, moved, figure = max((abs(figures[figure] - halved[point][figure])
-                                / max(HALVING_PS * 1e-12, HALVING_SHARE * abs(halved[point][figure])),
-                                figures[figure] - halved[point][figure], figure)
-                               for point, figures in whole.items() for figure in ("delay", "transition"))
+    share, moved, figure, _ = max(moves(whole, halved), key=lambda found: found[0])
     print(f"{cell}: halving the step moved {figure} by {moved * 1e12:+.4f} ps, {share:.2f} of the limit")
     assert moved_past_limit(whole, halved) == []
 
