@@ -52,10 +52,11 @@ def rows_of(log, runs):
 
 
 def run_rule(name, rule, share, works, run_all, folder):
-    """{(cell, point): figures} and the time points of every run, rerun longer where one ended early."""
+    """{(arc, point): figures} and the time points of every run, rerun longer where one ended early."""
     results, rows, seconds = {}, 0, 0.0
     cells = {work.cell.name: work for work in works}
-    waiting = {(work.cell.name, arc): characterise.grid_points(work.slews, work.loads) for work in works for arc in work.arcs}
+    waiting = {(work.cell.name, arc): characterise.grid_points(work.slews, work.loads, arc.inputs)
+               for work in works for arc in work.arcs}
     for attempt in range(sweeps.ATTEMPTS):
         batches, keys = [], []
         for (cell, arc), points in waiting.items():
@@ -64,9 +65,9 @@ def run_rule(name, rule, share, works, run_all, folder):
             for start in range(0, len(points), CHUNK):
                 chunk = points[start:start + CHUNK]
                 settle = None if rule == "fixed 2 ps" else expected
-                stops = [work.setup.stop(point, attempt, settle and settle.at(point)) for point in chunk]
-                batches.append(RuleBatch("delay", work.setup, arc, folder / name / work.cell.name / f"a{attempt}-{start:03d}",
-                                         chunk, stops, expected, share, rule))
+                stops = [work.setup.stop(point, attempt, settle and settle.at(point), "delay", arc.lead) for point in chunk]
+                where = folder / name / characterise._safe(arc.label) / f"a{attempt}-{start:03d}"
+                batches.append(RuleBatch("delay", work.setup, arc, where, chunk, stops, expected, share, rule))
                 keys.append((cell, arc))
         if not batches:
             break
@@ -77,14 +78,14 @@ def run_rule(name, rule, share, works, run_all, folder):
                 if figures is None:
                     waiting.setdefault(key, []).append(point)
                 else:
-                    results[(batch.setup.cell, point)] = figures
+                    results[(batch.arc.label, point)] = figures
     if waiting:
         raise SystemExit(f"{name}: {sum(map(len, waiting.values()))} runs had not settled")
     return results, rows, seconds
 
 
 def worst(results, reference):
-    """(share of the limit, figure, cell, point, moved) furthest from the reference."""
+    """(share of the limit, figure, arc, point, moved) furthest from the reference."""
     found = (0.0, None, None, None, 0.0)
     for key, figures in reference.items():
         for figure in ("delay", "transition"):
@@ -122,8 +123,8 @@ def main():
     reference = found["reference"][0]
     print(f"{'rule':18s} {'time points':>12s} {'batch seconds':>14s} {'worst':>7s}  where")
     for name, (results, rows, seconds) in found.items():
-        share, figure, cell, point, moved = worst(results, reference)
-        where = (f"{figure} {moved * 1e12:+.3f} ps, {cell} slew {point.slew * 1e12:.0f} ps load {point.load * 1e15:.1f} fF "
+        share, figure, arc, point, moved = worst(results, reference)
+        where = (f"{figure} {moved * 1e12:+.3f} ps, {arc} slew {point.slew * 1e12:.0f} ps load {point.load * 1e15:.1f} fF "
                  f"{'rise' if point.sense > 0 else 'fall'}") if figure else "-"
         print(f"{name:18s} {rows:12d} {seconds:14.1f} {share:6.2f}x  {where}")
 

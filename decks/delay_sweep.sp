@@ -18,6 +18,9 @@ vin $pin 0 pwl(0 {start} $delay {start} $corners)
 cload $output 0 {load}
 $instance
 
+* Output state
+$output_state
+
 .control
 set filetype=binary
 $runs

@@ -12,7 +12,7 @@ vulpine-coupler datasheet
 
 vulpine-coupler states the crosstalk glitch and delay push-out of sky130_fd_sc_hd cells on coupled met1 and met2 routes. Its flow runs in eight steps, from drawing the line sets to the crosstalk figures, and every number it states comes from its own ngspice runs on netlists that Magic extracted from the kit's layouts.
 
-This release builds the cell half of the first two steps and of the seventh. Magic extracts sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__buf_8 from the kit GDS, and ngspice sweeps them into an NLDM Liberty file at the typical corner. Everything else stands in ``signoff/pending`` with its reason.
+This release builds the cell half of the first two steps and of the seventh. Magic extracts the six cells of the specification from the kit GDS, and ngspice sweeps them into an NLDM Liberty file at the typical corner. These are sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4. Everything else stands in ``signoff/pending`` with its reason.
 
 2 Operation
 ===========
@@ -31,7 +31,7 @@ The table below lists what a run of the sample writes.
    * - ``build/lib/tt/vulpine_hd.lib``
      - delay and slew tables, pin capacitances, functions and areas of the cells that meet the bound
    * - ``build/lib/tt/characterisation.json``
-     - per cell the index sizes, the refinement rounds, the worst cell-centre error, the pin capacitances at each slew of the kit's index, the time of its run and its netlist's SHA-256, and which cells were run, kept or left out
+     - per cell the index sizes, the refinement rounds, the worst cell-centre error, the pin capacitances at each slew of the kit's index, the side states of each arc with the state that sets each table entry, the time of its run and its netlist's SHA-256, and which cells were run, kept or left out
    * - ``build/runs/tt/CELL/``
      - each ngspice batch's deck and log, one folder a batch
 
@@ -98,14 +98,16 @@ Netlists go under the corner's name, because signoff fills ``{corner}`` from it.
 
 The sweep deck ``decks/delay_sweep.sp`` loads the tt section of libs.tech/combined/sky130.lib.spice and the extracted netlist once. It then steps its points with ``alterparam`` and ``reset``, because loading the whole model section costs as much as many runs (the plan, vulpine-coupler architecture section 9.1, gives 7.2 s on this machine). The switching input is a straight rail-to-rail ramp that lasts the table slew divided by 0.6, by the kit's thresholds (50% delay, 20% to 80% slew, derate 1.0). It is written as 16 equal straight segments, for the step control of section 4.4. The output carries a capacitor of the table load. Each batch has its own folder and one ngspice thread.
 
-The pin capacitance deck ``decks/pin_capacitance.sp`` drives one input through a full swing at the middle slew of the index, with the smallest load on the output. Section 4.5 gives how it measures each edge.
+A three-state arc adds lines after the cell. An enable run starts the output at the other rail by ``.ic``, as a bus that another driver held. A disable run ties the output to the other rail through a pull resistor of 10 kohm. Section 4.6 gives both measurements.
+
+The pin capacitance deck ``decks/pin_capacitance.sp`` drives one pin through a full swing at each slew of the kit's index, with the smallest load on every other output. Section 4.5 gives how it measures each edge.
 
 4.2 Measurement
 ---------------
 
 Delay runs from the input's 50% crossing to the output's last 50% crossing in its final direction. Slew runs between the output's last 20% and 80% crossings in the final direction. A measurement fails when its crossing lies beyond 80% of the run. Such a point is rerun with a doubled settling time, at most four times in all, and a point that has not settled by then stops the run with an error that names its batch folder. Every other failed run or measurement is an error as well, never a default value.
 
-Where several side states sensitise an arc, the table holds the slowest state's delay and that state's slew at each entry.
+Where several side states sensitise an arc, the table holds the largest delay over the states at each entry and, apart from it, the largest slew. A slew that followed the slowest state would step where two states' delays cross. Section 4.6 gives the side states of each cell.
 
 4.3 Index points
 ----------------
@@ -232,6 +234,86 @@ The table below gives the figures at each slew of the kit's index, from the ``.c
 ``tests/test_sweep_cells.py`` checks inv_2 A against a delay-equivalent run. A step through a resistor charges the pin, and the capacitance is the pin's 20% to 80% time divided by R ln 4. The resistance is chosen for each edge so that a capacitor of the stated value would take the ramp's own 20% to 80% time at the middle slew, 122.5 ps. In that test's run at commit 420e2bf the delay-equivalent run gave 5.264 fF rising, against 5.241 fF stated, and 5.800 fF falling, against 4.548 fF.
 
 The rising edge agrees within 0.5%, and the test holds it to 3%. The falling edge does not agree. Under the resistor the falling pin took 156 ps between its thresholds against the ramp's 122.5 ps, so the charge that the rising output couples back into the pin slowed it there, while the ideal ramp of the charge run leaves its thresholds before the weaker pull-up has finished. The falling case stays in the test as a listed miss. The Liberty file keeps the charge between thresholds for both edges, as the measurement of the input's own transition.
+
+4.6 Side states and arc kinds
+-----------------------------
+
+Each input-to-output arc runs under every side state that sensitises it, that is, every level of the function's other inputs under which the input switches the output. Inputs that the function does not read take levels that keep a three-state output enabled. The table below gives the states of the cells of this release that have more than one input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - side states
+   * - nand3_1
+     - A, B and C to Y
+     - the other two inputs high
+   * - a21oi_2
+     - A1 to Y, A2 to Y
+     - the other input of the pair high, B1 low
+   * - a21oi_2
+     - B1 to Y
+     - A1 and A2 at 00, 01 and 10
+   * - mux2_1
+     - A0 to X
+     - S low, A1 low or high
+   * - mux2_1
+     - A1 to X
+     - S high, A0 low or high
+   * - mux2_1
+     - S to X
+     - A0 high with A1 low, and A0 low with A1 high
+   * - ebufn_4
+     - A to Z
+     - TE_B low
+   * - ebufn_4
+     - TE_B to Z
+     - A low or high
+
+A timing group without a ``when`` condition states the largest delay and the largest slew over its states at each entry (section 4.2). The characterisation report gives, for each group of two or more states, its states and, for each of its four tables, the number of the state that sets each entry, one row a slew.
+
+mux2_1's S arc is non-unate. Under A0 high with A1 low, X falls when S rises, and under the reverse X rises. The Liberty file states the arc as two timing groups with ``when`` and ``sdf_cond``, a negative_unate group under ``A0&!A1`` and a positive_unate group under ``!A0&A1``. A probe on this machine wrote the arc both ways, once as these two groups and once as a single non_unate group, and OpenSTA 3.1.0 and signoff read both with no complaint. The conditional groups were chosen because each holds its own state's delay and slew. A single non_unate group holds the worse of the two states at each entry, lets static timing pair either edge of S with either edge of X, and in that probe signoff compared its slew with one state and its delay with the other. signoff simulates each conditional group under its own state.
+
+ebufn_4's A to Z arc runs with TE_B low. TE_B to Z is written as a ``three_state_enable`` group (negative_unate, TE_B falling) and a ``three_state_disable`` group (positive_unate, TE_B rising), as the kit's own Liberty file names them, and Z carries ``three_state : "TE_B"``. Both groups take cell_rise from the runs with A high for an enable and A low for a disable, and cell_fall from the others, as Liberty's timing types define them (Z to 1 and Z to 0 for an enable, 0 to Z and 1 to Z for a disable).
+
+An enable run plays a bus handoff. The output starts at the other rail and a 1 kohm switch holds it there while A moves from the other level to its own, 1 ns before TE_B starts to fall. The switch lets go 0.1 ns before that edge. Delay and slew are then measured as for any other arc. The handoff matters because the node between the TE_B and A transistors of the output stack keeps charge. On a 466.5 ps input slew and a 5.7 fF load, that node stood at 0.478 V in the operating point of an output held at 0 V for good, and the output's slew was 100.2 ps. After the handoff it stood near 0.83 V and the slew was 106.3 ps, while the delay fell from 214.4 ps to 205.2 ps. Those probe runs were made on this machine during this work. The earlier build, which started the output at the other rail by ``.ic`` alone, missed signoff's slew at that point by 5.2% (105.7 ps in signoff's run, against a bound of 5.29 ps).
+
+The disable delay is the output's departure from its driven level into a stated pull load. Z carries the table's load capacitance and a 10 kohm pull resistor to the other rail. The delay runs from TE_B's 50% crossing to the time at which Z has left the level that it held before the edge by 10% of the supply. With A low, Z is held near 0 V and departs upward, which gives cell_rise. With A high it departs downward, which gives cell_fall. The pull resistor holds Z off the rail before the edge (0.125 V with A low and 1.417 V with A high at tt), so the departure is measured from the held level. The delay includes the time that the pull resistor takes to move the load by 10% of the supply, so it grows with the load. Some entries at slow slews are negative, because the output leaves its level before TE_B reaches 50%. The group's slews are the released output's 20% to 80% edge from its held level to the pull's rail, because OpenSTA 3.1.0 warns of a disable group without them.
+
+signoff does not simulate ``three_state_disable`` groups (its arcs check notes them as not simulated), and it does not compare an output pin's capacitance. ``tests/test_three_state_cells.py`` therefore checks both at one point, a 100 ps slew and a 20 fF load, against second ngspice decks that measure the same quantities with ngspice's own ``meas`` statements. The table below gives its run at commit COMMIT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sweep
+     - second deck
+   * - disable delay, A low (cell_rise)
+     - 101.935 ps
+     - 101.962 ps
+   * - disable delay, A high (cell_fall)
+     - 28.819 ps
+     - 28.831 ps
+   * - disable slew, A low
+     - 376.908 ps
+     - 376.950 ps
+   * - disable slew, A high
+     - 361.979 ps
+     - 361.989 ps
+   * - enable delay, A high, after the handoff
+     - 159.252 ps
+     - 159.244 ps
+   * - Z capacitance with TE_B high and A low, rising
+     - 8.4391 fF
+     - 8.4399 fF
+   * - Z capacitance with TE_B high and A low, falling
+     - 8.2971 fF
+     - 8.2960 fF
+
+The test holds the delays and slews to 0.5 ps or 0.5% and the capacitance to 1%. The disable slew also agrees with a hand calculation. Once the driver is off, Z charges through the pull resistor, and its 20% to 80% edge takes R C ln 4, which is 394 ps for 10 kohm on the 20 fF load plus Z's own 8.4 fF, against 377 ps simulated with A low. Z's own capacitance is not constant over the swing, which accounts for the rest.
+
+Z's capacitance is measured with the driver off (TE_B high), for A low and A high, in the same way as an input pin's (section 4.5), and the larger is stated on the output pin.
 
 5 Results at tt
 ===============

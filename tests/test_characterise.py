@@ -46,7 +46,7 @@ def test_missing_netlist_names_the_file(root):
 
 
 def test_command_line_reports_an_unknown_cell(root, capsys):
-    assert main(["--root", str(root), "characterise", "--corner", "tt", "sky130_fd_sc_hd__inv_99"]) == 1
+    assert main(["--root", str(root), "characterise", "--corner", "tt", "nokit"]) == 1
     assert "kit.toml" in capsys.readouterr().err
     assert (root / "build" / "lib" / "tt" / "vulpine_hd.lib").read_text() == "earlier library\n"
 

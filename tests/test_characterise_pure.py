@@ -76,7 +76,8 @@ def test_midpoints():
     assert midpoints([1, 3, 10]) == pytest.approx([2, 6.5], rel=1e-6, abs=0)
 
 
-def test_tables_of_take_the_slowest_side_state_at_each_entry():
+@pytest.mark.parametrize("order", [1, -1], ids=["slow state last", "slow state first"])
+def test_tables_of_take_the_largest_delay_and_the_largest_slew_at_each_entry(order):
     def doubled(slew, load, sense):
         return {"delay": 2 * bilinear(slew, load, sense)["delay"], "transition": 1 * PS}
 
@@ -84,10 +85,11 @@ def test_tables_of_take_the_slowest_side_state_at_each_entry():
     slow    = Arc("test_a21", "A1", "Y", (("A2", 1),), "positive_unate")
     results = results_of(fast) | results_of(slow, doubled)
 
-    tables = tables_of([fast, slow], results, SLEWS, LOADS)
+    tables = tables_of([fast, slow][::order], results, SLEWS, LOADS)
 
+    # The slower state's edge is the sharper one here, so the slew comes from the other state.
     assert tables["cell_rise"].values[2, 1]       == pytest.approx(2 * bilinear(SLEWS[2], LOADS[1], RISE)["delay"], rel=1e-6, abs=0)
-    assert tables["rise_transition"].values[2, 1] == pytest.approx(1 * PS, rel=1e-6, abs=0)
+    assert tables["rise_transition"].values[2, 1] == pytest.approx(bilinear(SLEWS[2], LOADS[1], RISE)["transition"], rel=1e-6, abs=0)
     assert set(tables) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
 
 

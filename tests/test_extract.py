@@ -38,8 +38,8 @@ def test_missing_gds_names_the_file_and_keeps_the_earlier_netlist(kit, tmp_path)
 
 
 def test_unknown_cell_fails_before_magic(kit, tmp_path):
-    with pytest.raises(VulpineError, match="sky130_fd_sc_hd__inv_99"):
-        cells.extract(kit, "tt", "sky130_fd_sc_hd__inv_99", tmp_path)
+    with pytest.raises(VulpineError, match="nokit"):
+        cells.extract(kit, "tt", "nokit", tmp_path)
     assert not (tmp_path / "build").exists()
 
 

@@ -43,8 +43,8 @@ def test_unknown_kit_fails():
 
 
 def test_unknown_cell_names_the_table(kit):
-    with pytest.raises(VulpineError, match="kit.toml.*sky130_fd_sc_hd__inv_99"):
-        kit.cell("sky130_fd_sc_hd__inv_99")
+    with pytest.raises(VulpineError, match="kit.toml.*nokit"):
+        kit.cell("nokit")
 
 
 def test_unknown_corner_fails(kit):

@@ -251,3 +251,114 @@ def test_view_without_capacitance_ranges_writes_none(tmp_path, written):
 def test_view_of_an_absent_cell_fails(written):
     with pytest.raises(VulpineError, match="no cell test_buf"):
         liberty.cell_view(liberty.read(written), "test_buf", written)
+
+
+# Three-state outputs and conditions
+def three_state_cell(enable=tuple(VALUES), disable=tuple(VALUES)):
+    tables = {kind: liberty.Table(SLEWS, LOADS, values) for kind, values in VALUES.items()}
+    timings = [liberty.Timing("A", "positive_unate", tables),
+               liberty.Timing("TE_B", "negative_unate", {kind: tables[kind] for kind in enable}, "three_state_enable"),
+               liberty.Timing("TE_B", "positive_unate", {kind: tables[kind] for kind in disable}, "three_state_disable")]
+    output = liberty.OutputPin("Z", "A", 50 * FF, timings, "TE_B", 4.1 * FF, 4.4 * FF, (3.9 * FF, 4.2 * FF),
+                               (4.3 * FF, 4.6 * FF))
+    pins = [liberty.InputPin("A", 2.1 * FF, 2.3 * FF, 1500 * PS), liberty.InputPin("TE_B", 3.1 * FF, 3.2 * FF, 1500 * PS)]
+    return liberty.CellView("test_ebufn", 16.2656, pins, [output])
+
+
+def conditional_cell():
+    tables = {kind: liberty.Table(SLEWS, LOADS, values) for kind, values in VALUES.items()}
+    later = {kind: liberty.Table(SLEWS, LOADS, 1.5 * values) for kind, values in VALUES.items()}
+    timings = [liberty.Timing("S", "negative_unate", tables, "combinational", "A0&!A1", "A0 == 1'b1 && A1 == 1'b0"),
+               liberty.Timing("S", "positive_unate", later, "combinational", "!A0&A1", "A0 == 1'b0 && A1 == 1'b1")]
+    output = liberty.OutputPin("X", "(A0 & !S) | (A1 & S)", 50 * FF, timings)
+    pins = [liberty.InputPin(name, 2.1 * FF, 2.3 * FF, 1500 * PS) for name in ("A0", "A1", "S")]
+    return liberty.CellView("test_mux", 11.2608, pins, [output])
+
+
+@pytest.fixture
+def kinds(tmp_path):
+    return liberty.write(tmp_path / "kinds.lib", "test_lib", CORNER, Thresholds(), SUPPLIES,
+                         [three_state_cell(), conditional_cell()])
+
+
+def test_three_state_output_reads_back(kinds):
+    pin = liberty.read(kinds).find("cell", "test_ebufn").find("pin", "Z")
+    output = liberty.cell_view(liberty.read(kinds), "test_ebufn", kinds).outputs[0]
+
+    assert pin.attributes["three_state"]                 == "TE_B"
+    assert float(pin.attributes["capacitance"])          == pytest.approx(0.00425, rel=1e-6, abs=0)
+    assert output.three_state                            == "TE_B"
+    assert (output.rise, output.fall)                    == pytest.approx((4.1 * FF, 4.4 * FF), rel=1e-6, abs=0)
+    assert output.rise_range                             == pytest.approx((3.9 * FF, 4.2 * FF), rel=1e-6, abs=0)
+    assert output.fall_range                             == pytest.approx((4.3 * FF, 4.6 * FF), rel=1e-6, abs=0)
+    assert output.max_capacitance                        == pytest.approx(50 * FF, rel=1e-6, abs=0)
+
+
+def test_three_state_timings_read_back_with_their_kinds(kinds):
+    timings = liberty.cell_view(liberty.read(kinds), "test_ebufn", kinds).outputs[0].timings
+
+    assert [(timing.related, timing.sense, timing.kind) for timing in timings] == [
+        ("A",    "positive_unate", "combinational"),
+        ("TE_B", "negative_unate", "three_state_enable"),
+        ("TE_B", "positive_unate", "three_state_disable")]
+    assert set(timings[1].tables) == set(VALUES)
+    assert set(timings[2].tables) == set(VALUES)
+    assert timings[2].tables["cell_fall"].values == pytest.approx(VALUES["cell_fall"], rel=1e-6, abs=0)
+    assert all(timing.when is None and timing.sdf_cond is None for timing in timings)
+
+
+def test_disable_timing_is_written_with_all_four_tables(kinds):
+    timing = liberty.read(kinds).find("cell", "test_ebufn").find("pin", "Z").all("timing")[2]
+
+    assert timing.attributes["timing_type"] == "three_state_disable"
+    assert [table.kind for table in timing.groups] == ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+
+
+def test_when_and_sdf_cond_read_back(kinds):
+    timings = liberty.cell_view(liberty.read(kinds), "test_mux", kinds).outputs[0].timings
+
+    assert [(timing.sense, timing.when, timing.sdf_cond) for timing in timings] == [
+        ("negative_unate", "A0&!A1", "A0 == 1'b1 && A1 == 1'b0"),
+        ("positive_unate", "!A0&A1", "A0 == 1'b0 && A1 == 1'b1")]
+    assert timings[1].tables["cell_rise"].values == pytest.approx(1.5 * VALUES["cell_rise"], rel=1e-6, abs=0)
+
+
+def test_three_state_view_read_back_writes_the_same_text(kinds, tmp_path):
+    library = liberty.read(kinds)
+    views = [liberty.cell_view(library, name, kinds) for name in ("test_ebufn", "test_mux")]
+    again = liberty.write(tmp_path / "again.lib", "test_lib", CORNER, Thresholds(), SUPPLIES, views)
+
+    assert again.read_text() == kinds.read_text()
+
+
+def without_table(text, kind, table):
+    """The Liberty text with one table taken out of the first timing group of that kind."""
+    group = text.index(f"timing_type : {kind};")
+    start = text.index(f"        {table} (", group)
+    end = text.index("        }\n", start) + len("        }\n")
+    return text[:start] + text[end:]
+
+
+@pytest.mark.parametrize("kind, table, message", [
+    ("three_state_disable", "cell_rise",       "test_ebufn pin Z has a three_state_disable timing group without cell_rise"),
+    ("three_state_disable", "fall_transition", "test_ebufn pin Z has a three_state_disable timing group without fall_transition"),
+    ("three_state_enable",  "rise_transition", "test_ebufn pin Z has a three_state_enable timing group without rise_transition"),
+], ids=["disable without cell_rise", "disable without fall_transition", "enable without rise_transition"])
+def test_three_state_timing_without_a_table_it_needs_fails_naming_the_file(tmp_path, kind, table, message):
+    path = liberty.write(tmp_path / "short.lib", "test_lib", CORNER, Thresholds(), SUPPLIES, [three_state_cell()])
+    path.write_text(without_table(path.read_text(), kind, table))
+
+    with pytest.raises(VulpineError, match=f"short.lib: {message}"):
+        liberty.cell_view(liberty.read(path), "test_ebufn", path)
+
+
+@pytest.mark.parametrize("enable, disable, message", [
+    (tuple(VALUES), ("cell_fall", "rise_transition", "fall_transition"),
+     "test_ebufn pin Z: a three_state_disable timing group from TE_B has no cell_rise"),
+    (("cell_rise", "cell_fall", "fall_transition"), tuple(VALUES),
+     "test_ebufn pin Z: a three_state_enable timing group from TE_B has no rise_transition"),
+], ids=["disable without cell_rise", "enable without rise_transition"])
+def test_writer_refuses_a_three_state_timing_without_a_table_it_needs(tmp_path, enable, disable, message):
+    with pytest.raises(VulpineError, match=message):
+        liberty.write(tmp_path / "short.lib", "test_lib", CORNER, Thresholds(), SUPPLIES, [three_state_cell(enable, disable)])
+    assert not (tmp_path / "short.lib").exists()

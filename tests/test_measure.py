@@ -99,6 +99,66 @@ def test_an_output_still_on_its_way_is_late():
     assert error.value.late
 
 
+# Departure
+@pytest.mark.parametrize("sense_in, sense_out, volts_out, expected", [
+    # Held at 1.70 V, falling 5 mV/ps from 100 ps: 0.18 V below at 136 ps
+    (RISE, FALL, [(100 * PS, 1.70), (400 * PS, 0.20)], 136 * PS - 10 * PS),
+    # Held at 0.06 V, rising 6 mV/ps from 150 ps: 0.18 V above at 180 ps
+    (FALL, RISE, [(150 * PS, 0.06), (400 * PS, 1.56)], 180 * PS - 10 * PS),
+], ids=["falling from a driven 1", "rising from a driven 0"])
+def test_departure_from_a_level_held_off_the_rail(sense_in, sense_out, volts_out, expected):
+    time      = run()
+    volts_in  = piecewise(time, [(0, 0 if sense_in == RISE else VDD), (20 * PS, VDD if sense_in == RISE else 0)])
+    volts_out = piecewise(time, volts_out)
+
+    found = measure.departure(time, volts_in, volts_out, VDD, sense_in, sense_out, 0.1)
+
+    assert found == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def departing_through(crossing):
+    """Input rising through 0.9 V at 10 ps, output leaving 1.70 V at 5 mV/ps to pass 1.52 V at the crossing."""
+    time      = run()
+    volts_in  = piecewise(time, [(0, 0), (20 * PS, VDD)])
+    volts_out = piecewise(time, [(crossing - 36 * PS, 1.70), (crossing + 264 * PS, 0.20)])
+    return time, volts_in, volts_out
+
+
+def test_departure_rejects_a_crossing_just_past_the_usable_share_of_the_run():
+    time, volts_in, volts_out = departing_through(801 * PS)
+
+    with pytest.raises(MeasureError) as error:
+        measure.departure(time, volts_in, volts_out, VDD, RISE, FALL, 0.1)
+
+    assert error.value.late
+
+
+def test_departure_accepts_a_crossing_just_inside_the_usable_share_of_the_run():
+    time, volts_in, volts_out = departing_through(799 * PS)
+
+    found = measure.departure(time, volts_in, volts_out, VDD, RISE, FALL, 0.1)
+
+    assert found == pytest.approx(799 * PS - 10 * PS, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0, -0.1, 1.5])
+def test_departure_share_outside_zero_to_one_fails(share):
+    time, volts_in, volts_out = departing_through(300 * PS)
+
+    with pytest.raises(MeasureError, match="not a share within"):
+        measure.departure(time, volts_in, volts_out, VDD, RISE, FALL, share)
+
+
+@pytest.mark.parametrize("garbled", ["input", "output"])
+def test_departure_of_a_garbled_waveform_fails(garbled):
+    time, volts_in, volts_out = departing_through(300 * PS)
+    waves = {"input": volts_in, "output": volts_out}
+    waves[garbled][50] = np.nan
+
+    with pytest.raises(MeasureError, match=f"ramp {garbled}: the waveform holds a value that is not finite"):
+        measure.departure(time, waves["input"], waves["output"], VDD, RISE, FALL, 0.1, what="ramp")
+
+
 # Garbled waveforms
 @pytest.mark.parametrize("time, volts", [
     ([0, 1, 2],      [0, np.nan, 1]),
@@ -139,6 +199,28 @@ def test_transition_of_a_ramp_built_for_a_table_slew_returns_that_slew(threshold
     rise = piecewise(time, [(10 * PS, 0), (10 * PS + thresholds.ramp(slew), VDD)])
 
     assert measure.transition(time, rise, VDD, RISE, thresholds) == pytest.approx(slew, rel=1e-9, abs=0)
+
+
+def test_transition_from_a_start_level():
+    # A 1.7 V swing over 170 ps passes 20% and 80% of it 102 ps apart, and
+    # 20% and 80% of the supply 108 ps apart.
+    time = run()
+    fall = piecewise(time, [(100 * PS, 1.70), (270 * PS, 0)])
+    rise = piecewise(time, [(100 * PS, 0.10), (270 * PS, VDD)])
+
+    assert measure.transition(time, fall, VDD, FALL, start=1.70) == pytest.approx(102 * PS, rel=1e-9, abs=0)
+    assert measure.transition(time, rise, VDD, RISE, start=0.10) == pytest.approx(102 * PS, rel=1e-9, abs=0)
+    assert measure.transition(time, fall, VDD, FALL)             == pytest.approx(108 * PS, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("start, sense", [(VDD, RISE), (VDD + 0.01, RISE), (0.0, FALL), (-0.01, FALL)],
+                         ids=["no swing up", "down from above the supply", "no swing down", "up from below ground"])
+def test_transition_from_a_start_that_runs_the_wrong_way_fails(start, sense):
+    time  = run()
+    volts = piecewise(time, [(100 * PS, 0), (270 * PS, VDD)])
+
+    with pytest.raises(MeasureError, match="does not run"):
+        measure.transition(time, volts, VDD, sense, start=start)
 
 
 # Thresholds

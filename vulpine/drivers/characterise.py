@@ -5,6 +5,7 @@ import dataclasses
 import datetime
 import functools
 import hashlib
+import itertools
 import json
 import re
 import shutil
@@ -50,23 +51,78 @@ def arcs(kit, cell):
     found = []
     inputs = cell.inputs(kit)
     for output, function in cell.functions.items():
-        if output in cell.three_state:
-            raise VulpineError(f"{cell.name}: three-state outputs are not characterised yet")
+        enable = cell.three_state.get(output)
         for pin in function.inputs:
-            sense = logic.sense(function, pin, function.inputs)
-            for state in logic.side_states(function, pin, function.inputs):
-                unused = {name: 0 for name in inputs if name not in function.inputs and name != pin}
-                found.append(Arc(cell.name, pin, output, tuple(sorted((state | unused).items())), sense))
+            states = logic.side_states(function, pin, function.inputs)
+            if not states:
+                raise VulpineError(f"{cell.name}: {output} = {function.text} does not depend on {pin}, "
+                                   f"so no arc from {pin} can be sensitised")
+            for state in states:
+                side = state | driving(cell, output, enable, inputs, state, pin)
+                sense = "positive_unate" if function(side | {pin: 1}) else "negative_unate"
+                found.append(Arc(cell.name, pin, output, tuple(sorted(side.items())), sense))
+        if enable:
+            found += three_state_arcs(cell, output, function, enable, inputs)
     return found
 
 
-def slowest(figures_by_state):
-    """The figures of the side state with the largest delay; the first such state on a tie."""
+def driving(cell, output, enable, inputs, state, pin):
+    """Levels of the inputs outside the function that keep the output driven while the pin switches it."""
+    others = [name for name in inputs if name not in state and name != pin]
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        rest = dict(zip(others, levels))
+        if enable is None or not any(enable(state | rest | {pin: level}) for level in (0, 1)):
+            return rest
+    raise VulpineError(f"{cell.name}: no levels of {', '.join(others) or 'the other inputs'} keep {output} "
+                       f"enabled while {pin} switches it, so that arc cannot be sensitised")
+
+
+def three_state_arcs(cell, output, function, enable, inputs):
+    """Enable and disable arcs of a three-state output, one for each driven level and side state."""
+    found = []
+    for pin in enable.inputs:
+        for state in logic.side_states(enable, pin, inputs):
+            on = 0 if enable(state | {pin: 1}) else 1
+            level = int(function(state | {pin: on}))
+            side = tuple(sorted(state.items()))
+            enabling = "positive_unate" if on else "negative_unate"
+            disabling = "negative_unate" if on else "positive_unate"
+            found.append(Arc(cell.name, pin, output, side, enabling, "three_state_enable", level,
+                             handed_over(function, state | {pin: on}, level)))
+            found.append(Arc(cell.name, pin, output, side, disabling, "three_state_disable", level))
+        if len({arc.sense for arc in found if arc.pin == pin and arc.kind == "three_state_enable"}) > 1:
+            raise VulpineError(f"{cell.name}: {pin} enables {output} on a rising edge under some side states and on "
+                               f"a falling one under others, and such a three-state arc is not characterised")
+    return found
+
+
+def handed_over(function, state, level):
+    """Levels of the function's inputs that drive the other level, from which they move before an enable edge."""
+    names = [name for name in function.inputs if name in state]
+    for levels in itertools.product((0, 1), repeat=len(names)):
+        before = state | dict(zip(names, levels))
+        if int(function(before)) != level:
+            return tuple(sorted((name, before[name]) for name in names if before[name] != state[name]))
+    return ()
+
+
+def off_states(cell, output, inputs):
+    """Every level of the inputs under which the three-state output is not driven."""
+    enable = cell.three_state[output]
+    states = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+    found = [tuple(sorted(state.items())) for state in states if enable(state)]
+    if not found:
+        raise VulpineError(f"{cell.name}: no input levels turn {output} off")
+    return found
+
+
+def slowest(figures_by_state, figure="delay"):
+    """The side state with the largest figure, and its figures; the first such state on a tie."""
     if not figures_by_state:
         raise VulpineError("no side state to choose from")
     best = None
     for state, figures in figures_by_state.items():
-        if best is None or figures["delay"] > figures_by_state[best]["delay"]:
+        if best is None or figures[figure] > figures_by_state[best][figure]:
             best = state
     return best, figures_by_state[best]
 
@@ -79,40 +135,65 @@ def midpoints(axis):
     return (axis[:-1] + axis[1:]) / 2
 
 
-def grid_points(slews, loads):
-    return [Point(float(slew), float(load), sense) for slew in slews for load in loads for sense in (RISE, FALL)]
+def grid_points(slews, loads, senses=(RISE, FALL)):
+    return [Point(float(slew), float(load), sense) for slew in slews for load in loads for sense in senses]
+
+
+def written(group):
+    """[(Liberty table, figure, output sense)] that a timing group states."""
+    return [(kind, figure, sense) for (figure, sense), kind in KINDS.items()]
 
 
 def tables_of(group, results, slews, loads):
-    """{Liberty table name: Table} of one pin-to-output group, the slowest side state at each entry."""
+    """{Liberty table name: Table} of one timing group, the slowest side state at each entry."""
     tables = {}
-    for (figure, out_sense), kind in KINDS.items():
+    for kind, figure, out_sense in written(group):
         values = np.empty((len(slews), len(loads)))
         for row, slew in enumerate(slews):
             for column, load in enumerate(loads):
-                values[row, column] = entry(group, results, slew, load, out_sense)[figure]
+                values[row, column] = entry(group, results, slew, load, out_sense, figure)[1][figure]
         tables[kind] = liberty.Table(slews, loads, values)
     return tables
 
 
-def entry(group, results, slew, load, out_sense):
+def entry(group, results, slew, load, out_sense, figure="delay"):
+    """(side state, figures) of the side state with the largest figure that drives the output edge at one point.
+
+    A table without a when condition holds the largest delay and, apart from
+    it, the largest slew over the side states. A slew that followed the
+    slowest state would step where two states' delays cross.
+    """
     by_state = {}
     for arc in group:
-        in_sense = out_sense if arc.output_sense(RISE) == RISE else -out_sense
-        point = Point(float(slew), float(load), in_sense)
-        if point not in results[arc]:
-            raise VulpineError(f"{arc.label}: no run at slew {slew:.4g} s, load {load:.4g} F")
-        by_state[arc.side] = results[arc][point]
-    return slowest(by_state)[1]
+        for in_sense, out in arc.edges:
+            if out != out_sense:
+                continue
+            point = Point(float(slew), float(load), in_sense)
+            if point not in results.get(arc, {}):
+                raise VulpineError(f"{arc.label}: no run at slew {slew:.4g} s, load {load:.4g} F")
+            by_state[arc.side] = results[arc][point]
+    if not by_state:
+        raise VulpineError(f"{group[0].label}: no side state drives a {'rising' if out_sense == RISE else 'falling'} output")
+    return slowest(by_state, figure)
+
+
+def slowest_states(group, results, slews, loads):
+    """{table: rows of the number of the side state that sets each entry} of a group of two or more states."""
+    states = [arc.side for arc in group]
+    found = {}
+    for kind, figure, out_sense in written(group):
+        found[kind] = ["".join(str(states.index(entry(group, results, slew, load, out_sense, figure)[0])) for load in loads)
+                       for slew in slews]
+    return found
 
 
 def check_between(group, results, tables, slews, loads):
     """[(table, slew, load, table value, ngspice value, error, bound)] at every cell's centre."""
     found = []
-    for (figure, out_sense), kind in KINDS.items():
+    for kind, figure, out_sense in written(group):
         for row, slew in enumerate(midpoints(slews)):
             for column, load in enumerate(midpoints(loads)):
-                measured = entry(group, results, slew, load, out_sense)[figure]
+                measured = entry(group, results, slew, load, out_sense, figure)[1][figure]
                 stated = tables[kind].at(slew, load)
                 found.append(dict(table=kind, row=row, column=column, slew=float(slew), load=float(load),
                                   stated=stated, measured=measured, error=abs(stated - measured),
@@ -147,10 +228,30 @@ class Work:
     done:     bool = False
 
     def groups(self):
+        """{(pin, output, kind, state): arcs} of the timing groups.
+
+        A pin whose side states drive the output in one sense is one group,
+        stated by its slowest state, and its state is None. A pin whose side
+        states differ in sense gets a group for each state.
+        """
         grouped = {}
         for arc in self.arcs:
-            grouped.setdefault((arc.pin, arc.output), []).append(arc)
-        return grouped
+            grouped.setdefault((arc.pin, arc.output, arc.kind), []).append(arc)
+        found = {}
+        for (pin, output, kind), members in grouped.items():
+            if len({arc.sense for arc in members}) == 1:
+                found[(pin, output, kind, None)] = members
+                continue
+            for arc in members:
+                found[(pin, output, kind, arc.side)] = [arc]
+        return found
+
+
+def when(side):
+    """The Liberty when and sdf_cond of a side state."""
+    condition = "&".join(pin if level else f"!{pin}" for pin, level in side)
+    sdf = " && ".join(f"{pin} == 1'b{level}" for pin, level in side)
+    return condition, sdf
 
 
 def _safe(text):
@@ -175,17 +276,17 @@ def prepare(kit, corner, cell_name, root, kit_library, thresholds):
     return Work(cell, setup, arcs(kit, cell), slews, loads, folder)
 
 
-def index_corners(slews, loads):
+def index_corners(slews, loads, senses=(RISE, FALL)):
     return [Point(float(slew), float(load), sense) for slew in (slews[0], slews[-1])
-            for load in (loads[0], loads[-1]) for sense in (RISE, FALL)]
+            for load in (loads[0], loads[-1]) for sense in senses]
 
 
-def expectation(slews, loads, figures):
+def expectation(slews, loads, figures, senses=(RISE, FALL)):
     """The Expected delays and output slews of one arc from its runs at the four index corners."""
     if not (slews[0] < slews[-1] and loads[0] < loads[-1]):
         raise VulpineError("an index of one slew or one load has no corners to expect figures between")
     values = {"delay": {}, "transition": {}}
-    for sense in (RISE, FALL):
+    for sense in senses:
         rows = []
         for slew in (slews[0], slews[-1]):
             row = []
@@ -200,17 +301,38 @@ def expectation(slews, loads, figures):
     return Expected((float(slews[0]), float(slews[-1])), (float(loads[0]), float(loads[-1])), values)
 
 
+def driven(slews, loads):
+    """The Expected figures of a pin that a source drives: no delay, and the source's own slew."""
+    slews, loads = (float(slews[0]), float(slews[-1])), (float(loads[0]), float(loads[-1]))
+    values = {"delay": {sense: ((0.0, 0.0), (0.0, 0.0)) for sense in (RISE, FALL)},
+              "transition": {sense: ((slews[0], slews[0]), (slews[1], slews[1])) for sense in (RISE, FALL)}}
+    return Expected(slews, loads, values)
+
+
+def merged(expected):
+    """One Expected holding the input senses of several arcs over the same index."""
+    if not expected:
+        raise VulpineError("no expected figures to merge")
+    values = {}
+    for each in expected:
+        if (each.slews, each.loads) != (expected[0].slews, expected[0].loads):
+            raise VulpineError("expected figures over different index corners cannot be merged")
+        for figure, by_sense in each.values.items():
+            values.setdefault(figure, {}).update(by_sense)
+    return Expected(expected[0].slews, expected[0].loads, values)
+
+
 def expect_figures(works, run_all, title="expected figures"):
     """Rough runs at each arc's index corners, which set the step and length of every later run."""
     requests = []
     for work in works:
         for arc in work.arcs:
-            requests.append(Request("delay", work.setup, arc, index_corners(work.slews, work.loads),
+            requests.append(Request("delay", work.setup, arc, index_corners(work.slews, work.loads, arc.inputs),
                                     work.folder / "expected" / _safe(arc.label)))
     found = sweep(requests, run_all, executors.default_jobs(), title)
     for request, figures in zip(requests, found):
         work = next(work for work in works if work.setup is request.setup)
-        work.expected[request.arc] = expectation(work.slews, work.loads, figures)
+        work.expected[request.arc] = expectation(work.slews, work.loads, figures, request.arc.inputs)
 
 
 def run_rounds(works, run_all, title="round"):
@@ -222,8 +344,9 @@ def run_rounds(works, run_all, title="round"):
         requests = []
         for work in active:
             work.rounds = round_number
-            wanted = grid_points(work.slews, work.loads) + grid_points(midpoints(work.slews), midpoints(work.loads))
             for arc in work.arcs:
+                wanted = (grid_points(work.slews, work.loads, arc.inputs)
+                          + grid_points(midpoints(work.slews), midpoints(work.loads), arc.inputs))
                 have = work.results.setdefault(arc, {})
                 points = [point for point in wanted if point not in have]
                 if points:
@@ -246,14 +369,29 @@ def run_rounds(works, run_all, title="round"):
             work.slews, work.loads, work.done = slews, loads, not changed
 
 
+def charge_runs(work):
+    """[(arc, expected)] of the pin charge runs: each input under each of its side states, and each
+    three-state output with its driver off."""
+    found, seen = [], {}
+    for arc in work.arcs:
+        seen.setdefault((arc.pin, arc.side), []).append(arc)
+    for (pin, side), members in seen.items():
+        charge = Arc(work.cell.name, pin, pin, side, "positive_unate", "capacitance")
+        found.append((charge, merged([work.expected[arc] for arc in members])))
+    for output in work.cell.three_state:
+        for side in off_states(work.cell, output, work.setup.inputs):
+            charge = Arc(work.cell.name, output, output, side, "positive_unate", "capacitance")
+            found.append((charge, driven(work.slews, work.loads)))
+    return found
+
+
 def pin_capacitances(works, run_all, title="pin capacitance"):
-    """{cell: {pin: {slew: (rise, fall)}}} at each slew of the index, the largest over sensitising side states."""
+    """{cell: {pin: {slew: (rise, fall)}}} at each slew of the index, the largest over the pin's side states."""
     requests = []
     for work in works:
-        for arc in work.arcs:
+        for arc, expected in charge_runs(work):
             points = [Point(float(slew), float(work.loads[0]), sense) for slew in work.slews for sense in (RISE, FALL)]
-            requests.append(Request("charge", work.setup, arc, points, work.folder / "pin" / _safe(arc.label),
-                                    work.expected[arc]))
+            requests.append(Request("charge", work.setup, arc, points, work.folder / "pin" / _safe(arc.label), expected))
     found = sweep(requests, run_all, executors.default_jobs(), title)
     capacitances = {}
     for request, figures in zip(requests, found):
@@ -397,26 +535,42 @@ def kept_state(summary, netlist):
 
 def view(kit, work, capacitances):
     """The cell's Liberty view and its summary, with the worst cell-centre error against the bound."""
-    cell, outputs = work.cell, []
+    cell, outputs, side_states = work.cell, [], {}
     for output in cell.outputs:
         timings = []
-        for (pin, out), group in work.groups().items():
-            if out == output:
-                timings.append(liberty.Timing(pin, group[0].sense, tables_of(group, work.results, work.slews, work.loads)))
-        outputs.append(liberty.OutputPin(output, cell.functions[output].text, float(work.loads[-1]), timings))
-    inputs, stated = [], {}
+        for (pin, out, kind, state), group in work.groups().items():
+            if out != output:
+                continue
+            condition, sdf = when(state) if state else (None, None)
+            timings.append(liberty.Timing(pin, group[0].sense, tables_of(group, work.results, work.slews, work.loads),
+                                          kind, condition, sdf))
+            if len(group) > 1:
+                label = f"{pin}->{out}" + ("" if kind == "combinational" else f" {kind}")
+                side_states[label] = {"states": [",".join(f"{name}={level}" for name, level in arc.side) for arc in group],
+                                      "slowest": slowest_states(group, work.results, work.slews, work.loads)}
+        pin_view = liberty.OutputPin(output, cell.functions[output].text, float(work.loads[-1]), timings)
+        if output in cell.three_state:
+            pin_view.three_state = cell.three_state[output].text
+            pin_view.rise, pin_view.fall, pin_view.rise_range, pin_view.fall_range = pin_figures(capacitances[output])
+        outputs.append(pin_view)
+    inputs = []
     for pin in cell.inputs(kit):
         rise, fall, rise_range, fall_range = pin_figures(capacitances[pin])
         inputs.append(liberty.InputPin(pin, rise, fall, float(work.slews[-1]), rise_range, fall_range))
-        slews = sorted(capacitances[pin])
-        stated[pin] = {"middle_slew_ps": slews[len(slews) // 2] / PS, "rise": rise / PF, "fall": fall / PF,
-                       "rise_range": [value / PF for value in rise_range],
-                       "fall_range": [value / PF for value in fall_range],
-                       "by_slew_ps": [[slew / PS, *(value / PF for value in capacitances[pin][slew])] for slew in slews]}
+    stated = {pin: stated_capacitance(capacitances[pin]) for pin in [*cell.inputs(kit), *cell.three_state]}
     every = [check for checks in work.checks.values() for check in checks]
     worst = worst_centre(every)
     summary = {"rounds": work.rounds, "slews": len(work.slews), "loads": len(work.loads),
                "centres_checked": len(every), "meets_bound": all(check["error"] <= check["bound"] for check in every),
                "worst": {key: worst[key] for key in ("table", "slew", "load", "stated", "measured", "error", "bound")},
-               "pin_capacitance_pf": stated}
+               "pin_capacitance_pf": stated, "side_states": side_states}
     return liberty.CellView(cell.name, kit.area(cell.name), inputs, outputs), summary
+
+
+def stated_capacitance(by_slew):
+    """The report's figures of one pin's capacitance, in picofarads."""
+    rise, fall, rise_range, fall_range = pin_figures(by_slew)
+    slews = sorted(by_slew)
+    return {"middle_slew_ps": slews[len(slews) // 2] / PS, "rise": rise / PF, "fall": fall / PF,
+            "rise_range": [value / PF for value in rise_range], "fall_range": [value / PF for value in fall_range],
+            "by_slew_ps": [[slew / PS, *(value / PF for value in by_slew[slew])] for slew in slews]}

@@ -188,9 +188,12 @@ class Table:
 
 @dataclasses.dataclass
 class Timing:
-    related: str
-    sense:   str
-    tables:  dict
+    related:  str
+    sense:    str
+    tables:   dict
+    kind:     str = "combinational"
+    when:     str = None
+    sdf_cond: str = None
 
 
 @dataclasses.dataclass
@@ -209,6 +212,11 @@ class OutputPin:
     function:        str
     max_capacitance: float
     timings:         list
+    three_state:     str = None
+    rise:            float = None
+    fall:            float = None
+    rise_range:      tuple = None
+    fall_range:      tuple = None
 
 
 @dataclasses.dataclass
@@ -288,34 +296,35 @@ def _cell(cell, supplies):
     for supply in supplies:
         lines += [f"    pg_pin ({supply}) {{", f"      pg_type : {kinds[supply]};", f"      voltage_name : {supply};", "    }"]
     for pin in cell.inputs:
-        # The mean of the printed figures, so that a view read back from this
-        # file writes the same text again.
-        rise, fall = f"{pin.rise / PF:.6g}", f"{pin.fall / PF:.6g}"
         lines += [f"    pin ({pin.name}) {{",
                   "      direction : input;",
                   '      related_power_pin : "VPWR";',
                   '      related_ground_pin : "VGND";',
-                  f"      capacitance : {(float(rise) + float(fall)) / 2:.6g};",
-                  f"      rise_capacitance : {rise};",
-                  f"      fall_capacitance : {fall};"]
-        for edge, span in (("rise", pin.rise_range), ("fall", pin.fall_range)):
-            if span:
-                lines.append(f"      {edge}_capacitance_range ({span[0] / PF:.6g}, {span[1] / PF:.6g});")
-        lines += [f"      max_transition : {pin.max_transition / NS:.6g};",
+                  *_capacitance(pin),
+                  f"      max_transition : {pin.max_transition / NS:.6g};",
                   "    }"]
     for pin in cell.outputs:
         lines += [f"    pin ({pin.name}) {{",
                   "      direction : output;",
                   '      related_power_pin : "VPWR";',
                   '      related_ground_pin : "VGND";',
-                  f'      function : "{pin.function}";',
-                  f"      max_capacitance : {pin.max_capacitance / PF:.6g};"]
+                  f'      function : "{pin.function}";']
+        if pin.three_state:
+            lines += [f'      three_state : "{pin.three_state}";', *_capacitance(pin)]
+        lines.append(f"      max_capacitance : {pin.max_capacitance / PF:.6g};")
         for timing in pin.timings:
             lines += ["      timing () {",
                       f'        related_pin : "{timing.related}";',
                       f"        timing_sense : {timing.sense};",
-                      "        timing_type : combinational;"]
+                      f"        timing_type : {timing.kind};"]
+            if timing.when:
+                lines.append(f'        when : "{timing.when}";')
+            if timing.sdf_cond:
+                lines.append(f'        sdf_cond : "{timing.sdf_cond}";')
             for kind in TABLES:
+                if kind not in timing.tables:
+                    raise VulpineError(f"{cell.name} pin {pin.name}: a {timing.kind} timing group from "
+                                       f"{timing.related} has no {kind}")
                 table = timing.tables[kind]
                 rows = ", \\\n            ".join(f'"{_numbers(row, NS)}"' for row in table.values)
                 lines += [f"        {kind} ({_template(table)}) {{",
@@ -328,6 +337,18 @@ def _cell(cell, supplies):
     lines.append("  }")
     return lines
 
+
+def _capacitance(pin):
+    # The mean of the printed figures, so that a view read back from this
+    # file writes the same text again.
+    rise, fall = f"{pin.rise / PF:.6g}", f"{pin.fall / PF:.6g}"
+    lines = [f"      capacitance : {(float(rise) + float(fall)) / 2:.6g};",
+             f"      rise_capacitance : {rise};",
+             f"      fall_capacitance : {fall};"]
+    for edge, span in (("rise", pin.rise_range), ("fall", pin.fall_range)):
+        if span:
+            lines.append(f"      {edge}_capacitance_range ({span[0] / PF:.6g}, {span[1] / PF:.6g});")
+    return lines
 
 # ----------------------------------------------------------------------------
 # Views read back
@@ -378,18 +399,27 @@ def cell_view(library, cell, where):
             raise VulpineError(f"{where}: {cell} pin {pin.name} has direction {direction!r}")
         timings = []
         for timing in pin.all("timing"):
+            kind = timing.attributes.get("timing_type", "combinational")
             tables = {}
-            for kind in TABLES:
-                table = timing.find(kind)
+            for name in TABLES:
+                table = timing.find(name)
                 if table is None:
-                    raise VulpineError(f"{where}: {cell} pin {pin.name} has a timing group without {kind}")
+                    raise VulpineError(f"{where}: {cell} pin {pin.name} has a {kind} timing group without {name}")
                 slews, loads, values = table.numbers("index_1"), table.numbers("index_2"), table.numbers("values")
                 if values.size != slews.size * loads.size:
-                    raise VulpineError(f"{where}: {cell} {kind} holds {values.size} values for a "
+                    raise VulpineError(f"{where}: {cell} {name} holds {values.size} values for a "
                                        f"{slews.size} by {loads.size} index")
-                tables[kind] = Table(slews * time, loads * load, values.reshape(slews.size, loads.size) * time)
+                tables[name] = Table(slews * time, loads * load, values.reshape(slews.size, loads.size) * time)
             timings.append(Timing(_attribute(timing, "related_pin", where, number=False),
-                                  _attribute(timing, "timing_sense", where, number=False), tables))
-        outputs.append(OutputPin(pin.name, _attribute(pin, "function", where, number=False),
-                                 _attribute(pin, "max_capacitance", where) * load, timings))
+                                  _attribute(timing, "timing_sense", where, number=False), tables, kind,
+                                  timing.attributes.get("when"), timing.attributes.get("sdf_cond")))
+        output = OutputPin(pin.name, _attribute(pin, "function", where, number=False),
+                           _attribute(pin, "max_capacitance", where) * load, timings)
+        if "three_state" in pin.attributes:
+            output.three_state = pin.attributes["three_state"]
+            output.rise = _attribute(pin, "rise_capacitance", where) * load
+            output.fall = _attribute(pin, "fall_capacitance", where) * load
+            output.rise_range = _range(pin, "rise_capacitance_range", load, where)
+            output.fall_range = _range(pin, "fall_capacitance_range", load, where)
+        outputs.append(output)
     return CellView(cell, _attribute(group, "area", where), inputs, outputs)

@@ -25,6 +25,21 @@ SHORTEST_STEP = 0.1e-12
 ROUGH_STEPS   = 500
 SEGMENTS      = 16
 
+# Three-state disable
+# A disabled output is pulled towards the other rail through this resistance,
+# and its disable delay ends where it has left its driven level by this share
+# of the supply.
+PULL_RESISTANCE = 10e3
+DEPARTURE       = 0.1
+
+# Three-state enable
+# The data inputs take their levels this long before the enable edge while a
+# switch holds the output at the other rail, and the switch lets go a little
+# before the edge begins.
+HANDOFF         = 1e-9
+HOLD_RESISTANCE = 1e3
+RELEASE         = 0.1e-9
+
 
 @dataclasses.dataclass(frozen=True)
 class Point:
@@ -35,23 +50,60 @@ class Point:
 
 @dataclasses.dataclass(frozen=True)
 class Arc:
+    """One input to output arc under one side state.
+
+    A combinational arc runs both input edges. A three-state arc runs the one
+    edge that enables or disables the output, and its level is the one that
+    the enabled output drives. Before an enable edge the inputs of the before
+    levels move to their side levels. Kind capacitance drives an output pin
+    whose driver is off, to measure its charge.
+    """
     cell:   str
     pin:    str
     output: str
     side:   tuple
     sense:  str
+    kind:   str = "combinational"
+    level:  int = None
+    before: tuple = ()
+
+    @property
+    def edges(self):
+        """((input sense, output sense), ...) of the runs; a disable arc's output sense names its table."""
+        if self.sense not in ("positive_unate", "negative_unate"):
+            raise VulpineError(f"{self.label}: an arc under one side state is positive or negative unate, not {self.sense}")
+        flip = 1 if self.sense == "positive_unate" else -1
+        if self.kind in ("combinational", "capacitance"):
+            return ((RISE, flip * RISE), (FALL, flip * FALL))
+        if self.kind not in ("three_state_enable", "three_state_disable"):
+            raise VulpineError(f"{self.label}: arc kind {self.kind!r} is not known")
+        if self.level not in (0, 1):
+            raise VulpineError(f"{self.label}: a three-state arc needs the level that its output drives")
+        if self.kind == "three_state_enable":
+            return ((flip * RISE, RISE if self.level else FALL),)
+        return ((flip * RISE, FALL if self.level else RISE),)
+
+    @property
+    def inputs(self):
+        return tuple(sense for sense, _ in self.edges)
+
+    @property
+    def lead(self):
+        """Time from the start of a run to the start of its input ramp."""
+        return DELAY + HANDOFF if self.kind == "three_state_enable" else DELAY
 
     def output_sense(self, sense):
-        if self.sense == "positive_unate":
-            return sense
-        if self.sense == "negative_unate":
-            return -sense
-        raise VulpineError(f"{self.cell} {self.pin} to {self.output}: {self.sense} arcs are not characterised yet")
+        for edge, out in self.edges:
+            if edge == sense:
+                return out
+        raise VulpineError(f"{self.label}: runs no {'rising' if sense == RISE else 'falling'} input edge")
 
     @property
     def label(self):
         side = ",".join(f"{pin}={level}" for pin, level in self.side)
-        return f"{self.cell}:{self.pin}->{self.output}" + (f"[{side}]" if side else "")
+        kind = "" if self.kind == "combinational" else f" {self.kind}"
+        target = "" if self.kind == "capacitance" else f"->{self.output}"
+        return f"{self.cell}:{self.pin}{target}{kind}" + (f"[{side}]" if side else "")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -94,7 +146,7 @@ class Setup:
     thresholds: measure.Thresholds
     settle:     float
 
-    def stop(self, point, attempt, expected=None, kind="delay"):
+    def stop(self, point, attempt, expected=None, kind="delay", lead=DELAY):
         """Run length, with a settling time that doubles each attempt.
 
         Without expected figures the run holds the whole ramp and a settling
@@ -106,11 +158,11 @@ class Setup:
         """
         ramp = self.thresholds.ramp(point.slew)
         if expected is None:
-            return DELAY + ramp + (2 ** attempt) * (0.2e-9 + ramp + self.settle * point.load)
+            return lead + ramp + (2 ** attempt) * (0.2e-9 + ramp + self.settle * point.load)
         if kind == "delay":
-            last = DELAY + self.thresholds.input * ramp + max(expected["delay"], 0.0)
+            last = lead + self.thresholds.input * ramp + max(expected["delay"], 0.0)
         else:
-            last = DELAY + max(self.thresholds.upper, 1 - self.thresholds.lower) * ramp
+            last = lead + max(self.thresholds.upper, 1 - self.thresholds.lower) * ramp
         return last / measure.USABLE + (2 ** attempt) * (0.2e-9 + 2 * self.thresholds.ramp(expected["transition"]))
 
     def step(self, point, stop, expected=None):
@@ -149,18 +201,24 @@ class Batch:
 # Decks
 # ----------------------------------------------------------------------------
 def _sources(setup, arc):
+    level = lambda high: "{vdd}" if high else "0"
+    before = dict(arc.before)
     lines = [f"v{name.lower()} {name} 0 {{vdd}}" for name in setup.power]
     lines += [f"v{name.lower()} {name} 0 0" for name in setup.ground]
-    lines += [f"v{pin.lower()} {pin} 0 {{{'vdd' if level else '0'}}}" for pin, level in arc.side]
+    for pin, high in arc.side:
+        if pin in before:
+            lines.append(f"v{pin.lower()} {pin} 0 pwl(0 {level(before[pin])} {DELAY:g} {level(high)})")
+        else:
+            lines.append(f"v{pin.lower()} {pin} 0 {level(high)}")
     return "\n".join(lines)
 
 
-def _corners():
+def _corners(lead):
     """Corners of the ramp as equal straight segments, each an ngspice breakpoint."""
     corners = []
     for number in range(1, SEGMENTS + 1):
         share = f"{number}/{SEGMENTS}"
-        corners.append(f"{{{DELAY:g}+ramp*{share}}} {{start+(finish-start)*{share}}}")
+        corners.append(f"{{{lead:g}+ramp*{share}}} {{start+(finish-start)*{share}}}")
     return " ".join(corners)
 
 
@@ -180,18 +238,39 @@ def _runs(batch, probes):
     return "\n".join(lines)
 
 
+def _output_state(setup, arc):
+    """Deck lines that set where a three-state output starts or what pulls it once disabled."""
+    if arc.kind == "three_state_enable":
+        start = 0.0 if arc.level else setup.vdd
+        release = arc.lead - RELEASE
+        return (f"* Bus handoff. The output starts at the other rail and a switch holds it\n"
+                f"* there while the data inputs take their levels, then lets go.\n"
+                f".ic v({arc.output})={start:g}\n"
+                f"vpull pull 0 {'0' if arc.level else '{vdd}'}\n"
+                f"vhold hold 0 pwl(0 1 {release:g} 1 {release + DELAY:g} 0)\n"
+                f"shold {arc.output} pull hold 0 handoff\n"
+                f".model handoff sw vt=0.5 vh=0.1 ron={HOLD_RESISTANCE:g} roff=1e12")
+    if arc.kind == "three_state_disable":
+        rail = "{vdd}" if arc.level == 0 else "0"
+        return (f"* Pull load towards the other rail, which the output follows once disabled\n"
+                f"rpull {arc.output} pull {PULL_RESISTANCE:g}\n"
+                f"vpull pull 0 {rail}")
+    return "* The output starts where the cell drives it."
+
+
 def deck(batch):
     setup, arc = batch.setup, batch.arc
     fields = dict(cell=setup.cell, pin=arc.pin, output=arc.output, corner=setup.corner, models=setup.models,
                   process=setup.process, netlist=setup.netlist, temp=f"{setup.temp:g}", vdd=f"{setup.vdd:g}",
-                  sources=_sources(setup, arc), delay=f"{DELAY:g}", corners=_corners(), segments=SEGMENTS,
+                  sources=_sources(setup, arc), delay=f"{arc.lead:g}", corners=_corners(arc.lead), segments=SEGMENTS,
                   instance=f"xdut {' '.join(setup.ports)} {setup.cell}")
     if batch.kind == "delay":
         template = DECKS / "delay_sweep.sp"
+        fields["output_state"] = _output_state(setup, arc)
         fields["runs"] = _runs(batch, [f"v({arc.pin})", f"v({arc.output})"])
     else:
         template = DECKS / "pin_capacitance.sp"
-        fields["loads"] = "\n".join(f"c{pin.lower()} {pin} 0 {{load}}" for pin in setup.outputs)
+        fields["loads"] = "\n".join(f"c{pin.lower()} {pin} 0 {{load}}" for pin in setup.outputs if pin != arc.pin)
         fields["runs"] = _runs(batch, [f"v({arc.pin})", "i(vin)"])
     try:
         return string.Template(template.read_text()).substitute(fields)
@@ -228,9 +307,16 @@ def run_batch(batch):
 def _delay_figures(waves, setup, arc, point, what):
     time, vin, vout = waves["time"], waves[f"v({arc.pin})"], waves[f"v({arc.output})"]
     out = arc.output_sense(point.sense)
-    return {"delay": measure.delay(time, vin, vout, setup.vdd, point.sense, out, setup.thresholds, what),
-            "transition": measure.transition(time, vout, setup.vdd, out, setup.thresholds, what),
-            "output_sense": out}
+    if arc.kind == "three_state_disable":
+        # The output leaves its driven level in the direction of the pull, so
+        # it rises away from a driven 0 (the 0 to Z table) and falls from a 1.
+        # Its slew runs from that level to the pull's rail.
+        delay = measure.departure(time, vin, vout, setup.vdd, point.sense, out, DEPARTURE, setup.thresholds, what)
+        edge = measure.transition(time, vout, setup.vdd, out, setup.thresholds, what, start=float(vout[0]))
+    else:
+        delay = measure.delay(time, vin, vout, setup.vdd, point.sense, out, setup.thresholds, what)
+        edge = measure.transition(time, vout, setup.vdd, out, setup.thresholds, what)
+    return {"delay": delay, "transition": edge, "output_sense": out}
 
 
 def _charge_figures(waves, setup, arc, point, what):
@@ -279,7 +365,7 @@ def sweep(requests, run_all, workers=1, title=None):
                 chunk = points[part::count]
                 folder = Path(request.folder) / f"{request.kind}-a{attempt}-c{part:02d}"
                 stops = [request.setup.stop(point, attempt, request.expected.at(point) if request.expected else None,
-                                            request.kind)
+                                            request.kind, request.arc.lead)
                          for point in chunk]
                 batches.append(Batch(request.kind, request.setup, request.arc, folder, chunk, stops,
                                      request.expected, request.share))

@@ -82,10 +82,29 @@ def delay(time, volts_in, volts_out, vdd, sense_in, sense_out, thresholds=Thresh
     return end - start
 
 
-def transition(time, volts, vdd, sense, thresholds=Thresholds(), what="arc"):
-    """Lower to upper slew threshold by the last crossings, as a table slew."""
-    lower = last_crossing(time, volts, thresholds.lower * vdd, sense, f"{what} output")
-    upper = last_crossing(time, volts, thresholds.upper * vdd, sense, f"{what} output")
+def departure(time, volts_in, volts_out, vdd, sense_in, sense_out, share, thresholds=Thresholds(), what="arc"):
+    """Input threshold to where the output has left the level that it held at the start by a share of the supply."""
+    if not 0 < share < 1:
+        raise MeasureError(f"{what}: a departure of {share:g} of the supply is not a share within (0, 1)")
+    time, volts_out = _waveform(time, volts_out, f"{what} output")
+    start = last_crossing(time, volts_in, thresholds.input * vdd, sense_in, f"{what} input")
+    held = float(volts_out[0])
+    end = last_crossing(time, volts_out, held + sense_out * share * vdd, sense_out, f"{what} output")
+    return end - start
+
+
+def transition(time, volts, vdd, sense, thresholds=Thresholds(), what="arc", start=None):
+    """Lower to upper slew threshold by the last crossings, as a table slew.
+
+    The swing runs from the other rail to the rail of the sense, or from the
+    start level when one is given.
+    """
+    end = vdd if sense == RISE else 0.0
+    start = vdd - end if start is None else start
+    if (end - start) * sense <= 0:
+        raise MeasureError(f"{what}: a swing from {start:.4g} V to {end:.4g} V does not run {'up' if sense == RISE else 'down'}")
+    lower = last_crossing(time, volts, start + thresholds.lower * (end - start), sense, f"{what} output")
+    upper = last_crossing(time, volts, start + thresholds.upper * (end - start), sense, f"{what} output")
     return abs(upper - lower) / thresholds.derate
 
 

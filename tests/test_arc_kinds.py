@@ -1,0 +1,521 @@
+# ----------------------------------------------------------------------------
+# test_arc_kinds.py  three-state and non-unate arcs without ngspice
+# ----------------------------------------------------------------------------
+import copy
+import dataclasses
+import re
+import types
+
+import numpy as np
+import pytest
+
+from vulpine import VulpineError, kit as kits
+from vulpine.drivers import characterise, liberty
+from vulpine.drivers.characterise import Work, midpoints
+from vulpine.drivers.logic import Function
+from vulpine.drivers.sweep import Arc, Point
+from vulpine.solver.measure import FALL, RISE, Thresholds
+
+PS, FF = 1e-12, 1e-15
+
+MUX   = "sky130_fd_sc_hd__mux2_1"
+EBUF  = "sky130_fd_sc_hd__ebufn_4"
+SLEWS = np.array([10, 40, 150]) * PS
+LOADS = np.array([1, 4, 20]) * FF
+
+# Side states of the mux select arc
+A0_HIGH = (("A0", 1), ("A1", 0))
+A1_HIGH = (("A0", 0), ("A1", 1))
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kits.load()
+
+
+@pytest.fixture(scope="module")
+def mux(kit):
+    cell = kit.cell(MUX)
+    return work_of(kit, cell, characterise.arcs(kit, cell))
+
+
+@pytest.fixture(scope="module")
+def ebuf(kit):
+    cell = kit.cell(EBUF)
+    return work_of(kit, cell, characterise.arcs(kit, cell))
+
+
+def work_of(kit, cell, arcs):
+    # Only the input names of the setup are read without ngspice.
+    return Work(cell, types.SimpleNamespace(inputs=cell.inputs(kit)), arcs, SLEWS, LOADS, None)
+
+
+def figures(point, scale=1.0):
+    """Delay and transition that bilinear interpolation reproduces exactly."""
+    delay      = 5 * PS + 0.05 * point.slew + 400 * point.load + 2e13 * point.slew * point.load
+    transition = 8 * PS + 0.02 * point.slew + 900 * point.load + 1e13 * point.slew * point.load
+    return {"delay": scale * (delay + (1 * PS if point.sense == RISE else 0)), "transition": transition}
+
+
+def results_of(arc, scale=1.0):
+    """Figures of an arc at every grid point and cell centre, on the input edges that it runs."""
+    points = (characterise.grid_points(SLEWS, LOADS, arc.inputs)
+              + characterise.grid_points(midpoints(SLEWS), midpoints(LOADS), arc.inputs))
+    return {arc: {point: figures(point, scale) for point in points}}
+
+
+def finished(work, scale):
+    """A copy of the work with fake results of each arc, scaled by the arc, and its checks."""
+    work = dataclasses.replace(work, results={}, checks={})
+    for arc in work.arcs:
+        work.results |= results_of(arc, scale(arc))
+    work.checks = {key: characterise.check_between(group, work.results,
+                                                   characterise.tables_of(group, work.results, SLEWS, LOADS), SLEWS, LOADS)
+                   for key, group in work.groups().items()}
+    return work
+
+
+def one(arcs, **fields):
+    found = [arc for arc in arcs if all(getattr(arc, key) == value for key, value in fields.items())]
+    assert len(found) == 1, found
+    return found[0]
+
+
+def made_up(functions, three_state=None, extra=()):
+    """A cell outside the kit table, named nokit, on ports of its own."""
+    outputs = tuple(functions)
+    ports = ("A", *extra, "VGND", "VNB", "VPB", "VPWR", *outputs)
+    return kits.Cell("nokit", ports, {pin: Function(text, f"nokit pin {pin}") for pin, text in functions.items()},
+                     {pin: Function(text, f"nokit pin {pin}") for pin, text in (three_state or {}).items()})
+
+
+# ----------------------------------------------------------------------------
+# Mux side states
+# ----------------------------------------------------------------------------
+def senses(arcs, pin):
+    return {arc.side: arc.sense for arc in arcs if arc.pin == pin}
+
+
+def test_mux_data_arcs_are_positive_unate_over_two_side_states(mux):
+    assert senses(mux.arcs, "A0") == {(("A1", 0), ("S", 0)): "positive_unate", (("A1", 1), ("S", 0)): "positive_unate"}
+    assert senses(mux.arcs, "A1") == {(("A0", 0), ("S", 1)): "positive_unate", (("A0", 1), ("S", 1)): "positive_unate"}
+
+
+def test_mux_select_arc_changes_sense_with_its_side_state(mux):
+    assert senses(mux.arcs, "S") == {A0_HIGH: "negative_unate", A1_HIGH: "positive_unate"}
+    assert {arc.kind for arc in mux.arcs} == {"combinational"}
+
+
+def test_mux_groups_split_the_select_pin_by_state(mux):
+    groups = mux.groups()
+
+    assert set(groups) == {("A0", "X", "combinational", None), ("A1", "X", "combinational", None),
+                           ("S", "X", "combinational", A0_HIGH), ("S", "X", "combinational", A1_HIGH)}
+    assert [arc.side for arc in groups[("A0", "X", "combinational", None)]] == [(("A1", 0), ("S", 0)), (("A1", 1), ("S", 0))]
+    assert [arc.side for arc in groups[("S", "X", "combinational", A0_HIGH)]] == [A0_HIGH]
+    assert [arc.side for arc in groups[("S", "X", "combinational", A1_HIGH)]] == [A1_HIGH]
+
+
+@pytest.mark.parametrize("side, condition, sdf", [
+    (A0_HIGH, "A0&!A1", "A0 == 1'b1 && A1 == 1'b0"),
+    (A1_HIGH, "!A0&A1", "A0 == 1'b0 && A1 == 1'b1"),
+])
+def test_when_of_a_side_state(side, condition, sdf):
+    assert characterise.when(side) == (condition, sdf)
+
+
+# ----------------------------------------------------------------------------
+# Non-unate arc written with both senses
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def mux_library(kit, mux, tmp_path):
+    work = finished(mux, lambda arc: 1.5 if arc.side == A1_HIGH else 1.0)
+    capacitances = {pin: {slew: (1.6 * FF, 1.7 * FF) for slew in SLEWS} for pin in ("A0", "A1", "S")}
+    view, summary = characterise.view(kit, work, capacitances)
+    corner = kit.corner("tt")
+    path = liberty.write(tmp_path / "mux.lib", "test_lib", corner, Thresholds(),
+                         {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}, [view])
+    return liberty.cell_view(liberty.read(path), MUX, path), summary
+
+
+def test_select_arc_is_written_as_one_timing_group_for_each_sense(mux_library):
+    view, _ = mux_library
+    timings = {timing.sense: timing for timing in view.outputs[0].timings if timing.related == "S"}
+
+    assert len([timing for timing in view.outputs[0].timings if timing.related == "S"]) == 2
+    assert (timings["negative_unate"].when, timings["negative_unate"].sdf_cond) == ("A0&!A1", "A0 == 1'b1 && A1 == 1'b0")
+    assert (timings["positive_unate"].when, timings["positive_unate"].sdf_cond) == ("!A0&A1", "A0 == 1'b0 && A1 == 1'b1")
+    assert {timing.kind for timing in timings.values()} == {"combinational"}
+
+
+def test_select_timing_groups_hold_the_tables_of_their_own_state(mux_library):
+    view, _ = mux_library
+    timings = {timing.sense: timing for timing in view.outputs[0].timings if timing.related == "S"}
+    falling = figures(Point(float(SLEWS[2]), float(LOADS[1]), FALL))["delay"]
+    rising  = figures(Point(float(SLEWS[2]), float(LOADS[1]), RISE), 1.5)["delay"]
+
+    # The negative-unate group's output rises on a falling select.
+    assert timings["negative_unate"].tables["cell_rise"].values[2, 1] == pytest.approx(falling, rel=1e-6, abs=0)
+    assert timings["positive_unate"].tables["cell_rise"].values[2, 1] == pytest.approx(rising, rel=1e-6, abs=0)
+    assert set(timings["negative_unate"].tables) == set(liberty.TABLES)
+    assert set(timings["positive_unate"].tables) == set(liberty.TABLES)
+
+
+def test_data_arcs_keep_one_timing_group_without_a_condition(mux_library):
+    view, summary = mux_library
+    data = [timing for timing in view.outputs[0].timings if timing.related in ("A0", "A1")]
+
+    assert [(timing.related, timing.sense, timing.when, timing.sdf_cond) for timing in data] == \
+           [("A0", "positive_unate", None, None), ("A1", "positive_unate", None, None)]
+    assert set(summary["side_states"]) == {"A0->X", "A1->X"}
+
+
+# ----------------------------------------------------------------------------
+# Three-state buffer arcs
+# ----------------------------------------------------------------------------
+def test_ebufn_data_arc_runs_with_the_output_enabled(ebuf):
+    combinational = [arc for arc in ebuf.arcs if arc.kind == "combinational"]
+
+    assert [(arc.pin, arc.output, arc.side, arc.sense) for arc in combinational] == \
+           [("A", "Z", (("TE_B", 0),), "positive_unate")]
+
+
+def test_ebufn_enable_and_disable_arcs_for_each_driven_level(ebuf):
+    found = {(arc.kind, arc.side, arc.level): arc.sense for arc in ebuf.arcs if arc.pin == "TE_B"}
+
+    assert found == {("three_state_enable",  (("A", 0),), 0): "negative_unate",
+                     ("three_state_enable",  (("A", 1),), 1): "negative_unate",
+                     ("three_state_disable", (("A", 0),), 0): "positive_unate",
+                     ("three_state_disable", (("A", 1),), 1): "positive_unate"}
+    assert {arc.output for arc in ebuf.arcs} == {"Z"}
+
+
+@pytest.mark.parametrize("kind, level, edges", [
+    ("three_state_enable",  1, ((FALL, RISE),)),
+    ("three_state_enable",  0, ((FALL, FALL),)),
+    ("three_state_disable", 0, ((RISE, RISE),)),
+    ("three_state_disable", 1, ((RISE, FALL),)),
+])
+def test_ebufn_three_state_arc_runs_one_edge(ebuf, kind, level, edges):
+    arc = one(ebuf.arcs, kind=kind, level=level)
+
+    assert arc.edges == edges
+    assert arc.inputs == (edges[0][0],)
+    assert arc.output_sense(edges[0][0]) == edges[0][1]
+
+
+def test_ebufn_groups_are_one_for_each_kind(ebuf):
+    assert {key: len(group) for key, group in ebuf.groups().items()} == {
+        ("A",    "Z", "combinational",       None): 1,
+        ("TE_B", "Z", "three_state_enable",  None): 2,
+        ("TE_B", "Z", "three_state_disable", None): 2}
+
+
+def test_ebufn_output_is_off_whenever_te_b_is_high(kit, ebuf):
+    assert characterise.off_states(ebuf.cell, "Z", ebuf.setup.inputs) == [(("A", 0), ("TE_B", 1)), (("A", 1), ("TE_B", 1))]
+
+
+def test_output_never_turned_off_fails_naming_the_cell(kit):
+    cell = made_up({"Z": "A"}, {"Z": "B & !B"}, extra=("B",))
+
+    with pytest.raises(VulpineError, match="nokit: no input levels turn Z off"):
+        characterise.off_states(cell, "Z", cell.inputs(kit))
+
+
+# ----------------------------------------------------------------------------
+# Cells that cannot be characterised
+# ----------------------------------------------------------------------------
+def test_function_reading_a_pin_the_subcircuit_lacks_fails_naming_the_cell(kit):
+    table = copy.deepcopy(kit.table)
+    table["cell"]["sky130_fd_sc_hd__inv_2"]["function"] = {"Y": "!Q"}
+    spoiled = dataclasses.replace(kit, table=table)
+
+    with pytest.raises(VulpineError, match="sky130_fd_sc_hd__inv_2 pin Y reads Q, which are not inputs"):
+        spoiled.cell("sky130_fd_sc_hd__inv_2")
+
+
+def test_output_that_ignores_its_input_fails_naming_the_cell(kit):
+    with pytest.raises(VulpineError, match=re.escape("nokit: Y = A | !A does not depend on A")):
+        characterise.arcs(kit, made_up({"Y": "A | !A"}))
+
+
+def test_three_state_output_enabled_only_while_its_input_is_low_fails_naming_the_cell(kit):
+    with pytest.raises(VulpineError, match="nokit: no levels of the other inputs keep Z enabled while A switches it"):
+        characterise.arcs(kit, made_up({"Z": "A"}, {"Z": "A"}))
+
+
+def test_three_state_output_that_another_input_keeps_enabled_is_characterised(kit):
+    arcs = characterise.arcs(kit, made_up({"Z": "A"}, {"Z": "A & B"}, extra=("B",)))
+
+    # A both drives Z and, while B is high, turns it off from a driven 0.
+    assert [(arc.pin, arc.kind, arc.side, arc.sense, arc.level) for arc in arcs] == [
+        ("A", "combinational",       (("B", 0),), "positive_unate", None),
+        ("A", "three_state_enable",  (("B", 1),), "negative_unate", 0),
+        ("A", "three_state_disable", (("B", 1),), "positive_unate", 0),
+        ("B", "three_state_enable",  (("A", 1),), "negative_unate", 1),
+        ("B", "three_state_disable", (("A", 1),), "positive_unate", 1)]
+
+
+def test_enable_whose_edge_turns_with_a_side_state_fails_naming_the_cell(kit):
+    with pytest.raises(VulpineError, match="nokit: TE_B enables Z on a rising edge under some side states"):
+        characterise.arcs(kit, made_up({"Z": "A"}, {"Z": "TE_B ^ C"}, extra=("TE_B", "C")))
+
+
+def test_cell_missing_from_the_kit_table_fails(kit):
+    with pytest.raises(VulpineError, match="no cell named 'nokit'"):
+        kit.cell("nokit")
+
+
+# ----------------------------------------------------------------------------
+# Slowest state over an enable group
+# ----------------------------------------------------------------------------
+def enable_group(ebuf):
+    return ebuf.groups()[("TE_B", "Z", "three_state_enable", None)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_enable_tables_take_each_edge_from_the_arc_that_drives_it(ebuf, order):
+    group = enable_group(ebuf)[::order]
+    results = {}
+    for arc in group:
+        results |= results_of(arc, 2.0 if arc.level else 1.0)
+
+    tables = characterise.tables_of(group, results, SLEWS, LOADS)
+    rising = characterise.entry(group, results, SLEWS[1], LOADS[2], RISE)
+    falling = characterise.entry(group, results, SLEWS[1], LOADS[2], FALL)
+
+    assert rising == ((("A", 1),), figures(Point(float(SLEWS[1]), float(LOADS[2]), FALL), 2.0))
+    assert falling == ((("A", 0),), figures(Point(float(SLEWS[1]), float(LOADS[2]), FALL), 1.0))
+    assert tables["cell_rise"].values[1, 2] == pytest.approx(rising[1]["delay"], rel=1e-12, abs=0)
+    assert tables["cell_fall"].values[1, 2] == pytest.approx(falling[1]["delay"], rel=1e-12, abs=0)
+
+
+# Two made-up enable arcs that both drive the output high
+RISING_ENABLES = [Arc("nokit", "TE_B", "Z", (("A", 1), ("C", level)), "negative_unate", "three_state_enable", 1)
+                  for level in (0, 1)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_entry_picks_the_slower_of_two_states_that_drive_one_edge_in_either_order(order):
+    group = RISING_ENABLES[::order]
+    results = results_of(RISING_ENABLES[0], 1.0) | results_of(RISING_ENABLES[1], 1.3)
+
+    state, found = characterise.entry(group, results, SLEWS[0], LOADS[0], RISE)
+
+    assert state == (("A", 1), ("C", 1))
+    assert found == figures(Point(float(SLEWS[0]), float(LOADS[0]), FALL), 1.3)
+
+
+def test_entry_without_a_state_that_drives_the_edge_fails():
+    with pytest.raises(VulpineError, match="no side state drives a falling output"):
+        characterise.entry(RISING_ENABLES, results_of(RISING_ENABLES[0]), SLEWS[0], LOADS[0], FALL)
+
+
+def test_entry_without_a_run_at_the_point_fails():
+    results = results_of(RISING_ENABLES[0]) | {RISING_ENABLES[1]: {}}
+
+    with pytest.raises(VulpineError, match=re.escape("nokit:TE_B->Z three_state_enable[A=1,C=1]: no run at slew")):
+        characterise.entry(RISING_ENABLES, results, SLEWS[0], LOADS[0], RISE)
+
+
+def crossing_delay(arc, point):
+    """State C=0 grows faster with slew and load, so each state is slowest somewhere on the grid."""
+    slew_ps, load_ff = point.slew / PS, point.load / FF
+    if dict(arc.side)["C"] == 0:
+        return (20 + 0.1 * slew_ps + load_ff) * PS
+    return (26.2 + 0.5 * load_ff) * PS
+
+
+@pytest.mark.parametrize("order, rows", [
+    ( 1, {"cell_rise": ["332", "332", "222"], "cell_fall": ["110", "110", "000"],
+          "rise_transition": ["222"] * 3, "fall_transition": ["000"] * 3}),
+    (-1, {"cell_rise": ["001", "001", "111"], "cell_fall": ["223", "223", "333"],
+          "rise_transition": ["000"] * 3, "fall_transition": ["222"] * 3}),
+], ids=["states in order", "states reversed"])
+def test_slowest_states_name_the_slower_state_at_each_entry(order, rows):
+    group = [Arc("nokit", "TE_B", "Z", (("A", level), ("C", side)), "negative_unate", "three_state_enable", level)
+             for level in (0, 1) for side in (0, 1)][::order]
+    results = {}
+    for arc in group:
+        points = characterise.grid_points(SLEWS, LOADS, arc.inputs)
+        results[arc] = {point: {"delay": crossing_delay(arc, point), "transition": 10 * PS} for point in points}
+
+    # C=0 against C=1 in ps: 22/26.7, 25/28.2, 41/36.2 at 10 ps; 25/26.7, 28/28.2, 44/36.2 at 40 ps;
+    # 36/26.7, 39/28.2, 55/36.2 at 150 ps.
+    assert characterise.slowest_states(group, results, SLEWS, LOADS) == rows
+
+
+def test_slowest_states_of_the_ebufn_enable_group(ebuf):
+    group = enable_group(ebuf)
+    results = {}
+    for arc in group:
+        results |= results_of(arc)
+
+    assert characterise.slowest_states(group, results, SLEWS, LOADS) == {
+        "cell_rise": ["111"] * 3, "cell_fall": ["000"] * 3, "rise_transition": ["111"] * 3, "fall_transition": ["000"] * 3}
+
+
+# ----------------------------------------------------------------------------
+# Disable groups state delays only
+# ----------------------------------------------------------------------------
+def disable_group(ebuf):
+    return ebuf.groups()[("TE_B", "Z", "three_state_disable", None)]
+
+
+def test_written_tables_of_each_kind(ebuf):
+    every = [("cell_rise", "delay", RISE), ("rise_transition", "transition", RISE),
+             ("cell_fall", "delay", FALL), ("fall_transition", "transition", FALL)]
+
+    assert characterise.written(disable_group(ebuf)) == every
+    assert characterise.written(enable_group(ebuf)) == every
+    assert characterise.written(ebuf.groups()[("A", "Z", "combinational", None)]) == every
+
+
+def test_disable_tables_take_each_table_from_its_driven_level(ebuf):
+    group = disable_group(ebuf)
+    results = {}
+    for arc in group:
+        results |= results_of(arc, 3.0 if arc.level else 1.0)
+
+    tables = characterise.tables_of(group, results, SLEWS, LOADS)
+    checks = characterise.check_between(group, results, tables, SLEWS, LOADS)
+    corner = Point(float(SLEWS[2]), float(LOADS[0]), RISE)
+
+    assert set(tables) == set(liberty.TABLES)
+    assert tables["cell_rise"].values[2, 0] == pytest.approx(figures(corner, 1.0)["delay"], rel=1e-12, abs=0)
+    assert tables["cell_fall"].values[2, 0] == pytest.approx(figures(corner, 3.0)["delay"], rel=1e-12, abs=0)
+    assert tables["fall_transition"].values[2, 0] == pytest.approx(figures(corner, 3.0)["transition"], rel=1e-12, abs=0)
+    assert sorted({check["table"] for check in checks}) == sorted(liberty.TABLES)
+    assert len(checks) == 4 * 2 * 2
+    assert [check["stated"] for check in checks] == pytest.approx([check["measured"] for check in checks], rel=1e-9, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Expected figures
+# ----------------------------------------------------------------------------
+def corner_figures(senses, offset, slews=SLEWS, loads=LOADS):
+    return {point: {"delay": offset + point.slew / 2 + 1000 * point.load * (1 if point.sense == RISE else 2),
+                    "transition": 5 * PS + point.slew / 3 + 3000 * point.load}
+            for point in characterise.index_corners(slews, loads, senses)}
+
+
+def test_merged_holds_the_enable_and_disable_senses():
+    enable = characterise.expectation(SLEWS, LOADS, corner_figures((FALL,), 10 * PS), (FALL,))
+    disable = characterise.expectation(SLEWS, LOADS, corner_figures((RISE,), 30 * PS), (RISE,))
+
+    both = characterise.merged([enable, disable])
+
+    assert set(both.values["delay"]) == set(both.values["transition"]) == {RISE, FALL}
+    for point, found in (corner_figures((FALL,), 10 * PS) | corner_figures((RISE,), 30 * PS)).items():
+        assert both.at(point) == pytest.approx(found, rel=1e-12, abs=0)
+
+
+def test_expectation_of_one_sense_has_no_other():
+    enable = characterise.expectation(SLEWS, LOADS, corner_figures((FALL,), 10 * PS), (FALL,))
+
+    with pytest.raises(VulpineError, match="no expected delay for input sense 1"):
+        enable.at(Point(float(SLEWS[0]), float(LOADS[0]), RISE))
+
+
+def test_merged_over_different_index_corners_fails():
+    enable = characterise.expectation(SLEWS, LOADS, corner_figures((FALL,), 10 * PS), (FALL,))
+    disable = characterise.expectation(SLEWS[:2], LOADS, corner_figures((RISE,), 30 * PS, SLEWS[:2]), (RISE,))
+
+    with pytest.raises(VulpineError, match="different index corners"):
+        characterise.merged([enable, disable])
+
+
+def test_merged_of_nothing_fails():
+    with pytest.raises(VulpineError, match="no expected figures to merge"):
+        characterise.merged([])
+
+
+@pytest.mark.parametrize("sense", [RISE, FALL])
+def test_driven_pin_follows_the_source_slew_without_delay(sense):
+    found = characterise.driven(SLEWS, LOADS).at(Point(97 * PS, 13 * FF, sense))
+
+    assert found["delay"] == 0.0
+    assert found["transition"] == pytest.approx(97 * PS, rel=1e-12, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Pin charge runs
+# ----------------------------------------------------------------------------
+def test_charge_runs_of_ebufn(ebuf):
+    work = dataclasses.replace(ebuf, expected={arc: characterise.expectation(SLEWS, LOADS,
+                                                                             corner_figures(arc.inputs, number * 10 * PS),
+                                                                             arc.inputs)
+                                               for number, arc in enumerate(ebuf.arcs)})
+
+    runs = characterise.charge_runs(work)
+    found = {(arc.pin, arc.side): expected for arc, expected in runs}
+
+    assert [(arc.pin, arc.side) for arc, _ in runs] == [
+        ("A",    (("TE_B", 0),)),
+        ("TE_B", (("A", 0),)),
+        ("TE_B", (("A", 1),)),
+        ("Z",    (("A", 0), ("TE_B", 1))),
+        ("Z",    (("A", 1), ("TE_B", 1)))]
+    assert {(arc.kind, arc.sense) for arc, _ in runs} == {("capacitance", "positive_unate")}
+    assert all(arc.output == arc.pin for arc, _ in runs)
+    for level in (0, 1):
+        enable = one(ebuf.arcs, kind="three_state_enable", level=level)
+        disable = one(ebuf.arcs, kind="three_state_disable", level=level)
+        merged = found[("TE_B", (("A", level),))]
+        assert merged.values["delay"][FALL] == work.expected[enable].values["delay"][FALL]
+        assert merged.values["delay"][RISE] == work.expected[disable].values["delay"][RISE]
+    assert found[("A", (("TE_B", 0),))] == work.expected[one(ebuf.arcs, pin="A")]
+    assert found[("Z", (("A", 0), ("TE_B", 1)))] == characterise.driven(SLEWS, LOADS)
+    assert found[("Z", (("A", 1), ("TE_B", 1)))] == characterise.driven(SLEWS, LOADS)
+
+
+def test_ebufn_view_states_its_three_state_output(kit, ebuf, tmp_path):
+    work = finished(ebuf, lambda arc: 2.0 if arc.level else 1.0)
+    capacitances = {"A":    {slew: (1.6 * FF, 1.7 * FF) for slew in SLEWS},
+                    "TE_B": {slew: (2.6 * FF, 2.7 * FF) for slew in SLEWS},
+                    "Z":    {SLEWS[0]: (4.0 * FF, 4.5 * FF), SLEWS[1]: (4.1 * FF, 4.4 * FF), SLEWS[2]: (4.3 * FF, 4.2 * FF)}}
+
+    view, summary = characterise.view(kit, work, capacitances)
+    path = liberty.write(tmp_path / "ebufn.lib", "test_lib", kit.corner("tt"), Thresholds(),
+                         {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}, [view])
+    output = liberty.cell_view(liberty.read(path), EBUF, path).outputs[0]
+
+    assert output.three_state == "TE_B"
+    assert (output.rise, output.fall) == pytest.approx((4.1 * FF, 4.4 * FF), rel=1e-6, abs=0)
+    assert output.rise_range == pytest.approx((4.0 * FF, 4.3 * FF), rel=1e-6, abs=0)
+    assert output.fall_range == pytest.approx((4.2 * FF, 4.5 * FF), rel=1e-6, abs=0)
+    assert [(timing.related, timing.kind, timing.sense, sorted(timing.tables)) for timing in output.timings] == [
+        ("A",    "combinational",       "positive_unate", sorted(liberty.TABLES)),
+        ("TE_B", "three_state_enable",  "negative_unate", sorted(liberty.TABLES)),
+        ("TE_B", "three_state_disable", "positive_unate", sorted(liberty.TABLES))]
+    assert summary["side_states"] == {
+        "TE_B->Z three_state_enable":  {"states": ["A=0", "A=1"], "slowest": {"cell_rise": ["111"] * 3, "cell_fall": ["000"] * 3,
+                                                                            "rise_transition": ["111"] * 3,
+                                                                            "fall_transition": ["000"] * 3}},
+        "TE_B->Z three_state_disable": {"states": ["A=0", "A=1"], "slowest": {"cell_rise": ["000"] * 3, "cell_fall": ["111"] * 3,
+                                                                            "rise_transition": ["000"] * 3,
+                                                                            "fall_transition": ["111"] * 3}}}
+    assert set(summary["pin_capacitance_pf"]) == {"A", "TE_B", "Z"}
+    assert summary["meets_bound"]
+
+
+# ----------------------------------------------------------------------------
+# Bad arcs
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("arc, message", [
+    (Arc("nokit", "TE_B", "Z", (), "negative_unate", "three_state_hold", 1),    "arc kind 'three_state_hold' is not known"),
+    (Arc("nokit", "TE_B", "Z", (), "negative_unate", "three_state_enable"),     "needs the level that its output drives"),
+    (Arc("nokit", "TE_B", "Z", (), "positive_unate", "three_state_disable", 2), "needs the level that its output drives"),
+    (Arc("nokit", "S",    "X", (), "non_unate"),                                "positive or negative unate, not non_unate"),
+    (Arc("nokit", "A", "Y", (), "positive_unate", "sequential"),                "arc kind 'sequential' is not known"),
+], ids=["unknown kind", "enable without level", "disable at level 2", "non-unate", "unknown kind without level"])
+def test_edges_of_a_bad_arc_fail(arc, message):
+    with pytest.raises(VulpineError, match=message):
+        arc.edges
+
+
+def test_output_sense_of_an_edge_the_arc_does_not_run_fails():
+    arc = Arc("nokit", "TE_B", "Z", (("A", 1),), "negative_unate", "three_state_enable", 1)
+
+    with pytest.raises(VulpineError, match=re.escape("nokit:TE_B->Z three_state_enable[A=1]: runs no rising input edge")):
+        arc.output_sense(RISE)

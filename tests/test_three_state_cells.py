@@ -1,0 +1,279 @@
+# ----------------------------------------------------------------------------
+# test_three_state_cells.py  ebufn_4 three-state figures against .meas decks
+# ----------------------------------------------------------------------------
+import functools
+import re
+import string
+
+import pytest
+
+from vulpine import kit as kits
+from vulpine.drivers import characterise, liberty
+from vulpine.drivers.sweep import (DELAY, DEPARTURE, HANDOFF, HOLD_RESISTANCE, PULL_RESISTANCE, RELEASE, Point,
+                                   Request, sweep)
+from vulpine.sim import executor as executors
+from vulpine.sim import ngspice
+from vulpine.solver.measure import FALL, RISE, Thresholds
+
+from conftest import CASES
+
+pytestmark = pytest.mark.ngspice
+
+CELL = "sky130_fd_sc_hd__ebufn_4"
+CASE = "extracted_ebufn_4.spice"
+
+# Point of every check
+SLEW  = 100e-12
+LOAD  = 20e-15
+LOWER = 0.2
+UPPER = 0.8
+RAMP  = SLEW / (UPPER - LOWER)
+
+# Agreement with the .meas decks
+DELAY_PS          = 0.5
+DELAY_SHARE       = 0.005
+CAPACITANCE_SHARE = 0.01
+
+# Capacitance of a pin
+LEAST_PIN    = 1e-15
+GREATEST_PIN = 30e-15
+
+# Reference runs
+STEP = "0.1p"
+STOP = "2n"
+
+
+# ----------------------------------------------------------------------------
+# Reference decks
+# ----------------------------------------------------------------------------
+HEAD = """\
+* $title
+.lib "$models" $process
+.include "$netlist"
+.temp $temp
+
+vpwr VPWR 0 $vdd
+vpb  VPB  0 $vdd
+vgnd VGND 0 0
+vnb  VNB  0 0
+xdut A TE_B VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_4
+"""
+
+# The measures run in the control block, because a netlist .meas cannot take
+# its level from an earlier measure such as the held level.
+DISABLE = """\
+va    A    0 $level
+vte   TE_B 0 pwl(0 0 $delay 0 $end $vdd)
+rpull Z pull $pull
+vpull pull 0 $rail
+cload Z 0 $load
+
+.control
+tran $step $stop 0 $step
+meas tran held find v(Z) at=0
+let level = held + $departure
+meas tran delay trig v(TE_B) val=$middle rise=1 targ v(Z) val=$$&level $direction=1
+let early = held + $lower * ($rail - held)
+let late = held + $upper * ($rail - held)
+meas tran slew trig v(Z) val=$$&early $direction=1 targ v(Z) val=$$&late $direction=1
+.endc
+.end
+"""
+
+ENABLE = """\
+va    A    0 pwl(0 0 $delay $vdd)
+vte   TE_B 0 pwl(0 $vdd $lead $vdd $ramp_end 0)
+cload Z 0 $load
+.ic v(Z)=0
+
+* Hold of Z at ground until the release
+vhold hold 0 pwl(0 1 $release 1 $released 0)
+shold Z 0 hold 0 hold
+.model hold sw vt=0.5 vh=0.1 ron=$hold roff=1e12
+
+.control
+tran $step $stop 0 $step
+meas tran delay trig v(TE_B) val=$middle fall=1 targ v(Z) val=$middle rise=1
+.endc
+.end
+"""
+
+CHARGE = """\
+va    A    0 0
+vte   TE_B 0 $vdd
+vin   Z    0 pwl(0 $start $delay $start $end $finish)
+
+.control
+tran $step $stop 0 $step
+meas tran early when v(Z)=$early $direction=1
+meas tran late when v(Z)=$late $direction=1
+meas tran charge integ i(vin) from=$$&early to=$$&late
+.endc
+.end
+"""
+
+
+def measured(log, name):
+    """The value of one meas result in an ngspice log."""
+    found = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    if not found:
+        raise ValueError(f"the ngspice log holds no measure named {name}")
+    try:
+        return float(found[1])
+    except ValueError:
+        raise ValueError(f"measure {name} reads {found[1]!r}, which is not a number") from None
+
+
+def reference(setup, body, folder, name, **fields):
+    """One meas result of a reference deck run on the extracted cell."""
+    common = dict(title=f"{CELL} {folder.name}", models=setup.models, process=setup.process,
+                  netlist=setup.netlist, temp=f"{setup.temp:g}", vdd=f"{setup.vdd:g}", delay=f"{DELAY:g}",
+                  end=f"{DELAY + RAMP:.6e}", middle=f"{setup.vdd / 2:g}", step=STEP, stop=STOP)
+    deck = string.Template(HEAD + "\n" + body).substitute(common | fields)
+    return measured(ngspice.run(folder, deck), name)
+
+
+def agrees(found, expected):
+    """Within 0.5 ps or 0.5% of the expected delay, whichever is larger."""
+    return abs(found - expected) <= max(DELAY_PS * 1e-12, DELAY_SHARE * abs(expected))
+
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("expected, found, agreeing", [
+    (50e-12,  50.499e-12,  True),
+    (50e-12,  50.501e-12,  False),
+    (50e-12,  49.499e-12,  False),
+    (200e-12, 200.99e-12,  True),
+    (200e-12, 201.01e-12,  False),
+    (200e-12, 198.99e-12,  False),
+])
+def test_agreement_takes_the_larger_limit(expected, found, agreeing):
+    assert agrees(found, expected) is agreeing
+
+
+def test_measure_reads_its_value():
+    log = "held                =  1.254745e-01\ndelay               =  1.019626e-10 targ=  1.95e-10 trig=  9.33e-11\n"
+    assert measured(log, "delay") == pytest.approx(1.019626e-10, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("log", ["held                =  1.254745e-01\n",
+                                 "delay               =  failed\n",
+                                 ""])
+def test_a_missing_or_garbled_measure_fails(log):
+    with pytest.raises(ValueError):
+        measured(log, "delay")
+
+
+# ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def run_all():
+    with executors.Pool(2) as pool:
+        yield functools.partial(executors.run_all, executor=pool)
+
+
+@pytest.fixture(scope="module")
+def work(tmp_path_factory, run_all):
+    root = tmp_path_factory.mktemp("ebufn")
+    kit = kits.load()
+    netlist = kits.netlist_path("tt", CELL, root)
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text((CASES / CASE).read_text())
+    found = characterise.prepare(kit, kit.corner("tt"), CELL, root, liberty.read(kit.liberty("tt")), Thresholds())
+    characterise.expect_figures([found], run_all)
+    return found
+
+
+def three_state_arc(work, kind, level):
+    return next(arc for arc in work.arcs if arc.kind == kind and arc.level == level)
+
+
+def output_charge_run(work):
+    """The charge arc of Z with its driver off and A low, and its expected figures."""
+    return next((arc, expected) for arc, expected in characterise.charge_runs(work)
+                if arc.pin == "Z" and dict(arc.side) == {"A": 0, "TE_B": 1})
+
+
+@pytest.fixture(scope="module")
+def swept(work, run_all, tmp_path_factory):
+    """{(kind, level or edge): figures} of every sweep run, all in one pool."""
+    folder = tmp_path_factory.mktemp("sweep")
+    keys, requests = [], []
+    for kind, level in (("three_state_disable", 0), ("three_state_disable", 1), ("three_state_enable", 1)):
+        arc = three_state_arc(work, kind, level)
+        (sense,) = arc.inputs
+        keys.append((kind, level))
+        requests.append(Request("delay", work.setup, arc, [Point(SLEW, LOAD, sense)],
+                                folder / f"{kind}{level}", work.expected[arc]))
+    arc, expected = output_charge_run(work)
+    for sense in (RISE, FALL):
+        keys.append(("capacitance", sense))
+        requests.append(Request("charge", work.setup, arc, [Point(SLEW, float(work.loads[0]), sense)],
+                                folder / f"charge{sense}", expected))
+
+    results = sweep(requests, run_all)
+
+    return {key: next(iter(found.values())) for key, found in zip(keys, results)}
+
+
+# ----------------------------------------------------------------------------
+# Disable delay
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("figure", ["delay", "slew"])
+def test_disable_figure_matches_a_meas_deck(work, swept, level, figure, tmp_path):
+    setup = work.setup
+    figures = swept[("three_state_disable", level)]
+    direction = FALL if level else RISE
+    expected = reference(setup, DISABLE, tmp_path / f"disable{level}", figure,
+                         level=f"{setup.vdd * level:g}", rail=f"{setup.vdd * (1 - level):g}",
+                         pull=f"{PULL_RESISTANCE:g}", load=f"{LOAD:g}",
+                         departure=f"{direction * DEPARTURE * setup.vdd:g}", lower=f"{LOWER:g}", upper=f"{UPPER:g}",
+                         direction="rise" if direction == RISE else "fall")
+    found = figures["delay" if figure == "delay" else "transition"]
+    print(f"{CELL} disable A={level} {figure}: sweep {found * 1e12:.3f} ps, .meas {expected * 1e12:.3f} ps")
+    assert agrees(found, expected)
+
+
+def test_disable_delays_feed_the_tables_of_their_levels(swept):
+    assert swept[("three_state_disable", 0)]["output_sense"] == RISE
+    assert swept[("three_state_disable", 1)]["output_sense"] == FALL
+
+
+# ----------------------------------------------------------------------------
+# Enable delay
+# ----------------------------------------------------------------------------
+def test_enable_delay_matches_a_meas_deck(work, swept, tmp_path):
+    figures = swept[("three_state_enable", 1)]
+    lead = DELAY + HANDOFF
+    expected = reference(work.setup, ENABLE, tmp_path / "enable1", "delay", load=f"{LOAD:g}", lead=f"{lead:g}",
+                         ramp_end=f"{lead + RAMP:.6e}", release=f"{lead - RELEASE:g}",
+                         released=f"{lead - RELEASE + DELAY:g}", hold=f"{HOLD_RESISTANCE:g}")
+    print(f"{CELL} enable A=1: sweep {figures['delay'] * 1e12:.3f} ps, .meas {expected * 1e12:.3f} ps")
+    assert figures["output_sense"] == RISE
+    assert agrees(figures["delay"], expected)
+
+
+# ----------------------------------------------------------------------------
+# Output capacitance
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("sense", [RISE, FALL], ids=["rise", "fall"])
+def test_off_output_capacitance_matches_a_meas_deck(work, swept, sense, tmp_path):
+    setup = work.setup
+    found = swept[("capacitance", sense)]["capacitance"]
+    start, finish = (0.0, setup.vdd) if sense == RISE else (setup.vdd, 0.0)
+    charge = reference(setup, CHARGE, tmp_path / f"charge{sense}", "charge",
+                       start=f"{start:g}", finish=f"{finish:g}",
+                       early=f"{start + LOWER * (finish - start):g}", late=f"{start + UPPER * (finish - start):g}",
+                       direction="rise" if sense == RISE else "fall")
+
+    # The source's current runs from Z through it, so the charge into Z is
+    # minus its integral, positive on a rising ramp.
+    expected = -charge / (sense * (UPPER - LOWER) * setup.vdd)
+    print(f"{CELL} Z off, {'rise' if sense == RISE else 'fall'}: sweep {found * 1e15:.4f} fF, "
+          f".meas {expected * 1e15:.4f} fF")
+    assert LEAST_PIN < found < GREATEST_PIN
+    assert found == pytest.approx(expected, rel=CAPACITANCE_SHARE, abs=0)
