@@ -35,7 +35,7 @@ The ten findings below come from the review of the plan against the requirements
      - ebufn_4 with its driver off rests at 0.448 V or 1.344 V and clamps below ground, so a leakage conductance gives -1.47 V where ngspice gives -0.82 to -0.91 V, and the excursion does not end within 1 ns.
      - high
      - Off-state current table, a common operating point for solver and ngspice, A low and A high as separate scenarios, and a victim that is not restored is reported so with its end level.
-     - not built yet (``coupler:cells:sky130_fd_sc_hd__ebufn_4``, ``coupler:drivers:holders``)
+     - not built yet (``coupler:drivers:holders``)
    * - 3
      - The planted fault "holding transistor length doubled" in the one extracted netlist moves the fit, the reference and signoff alike, so nothing fails.
      - high
@@ -105,7 +105,7 @@ The five findings below come from the second round of the plan's review (the pla
      - The rest levels of a disabled ebufn_4 (0.448 V and 1.344 V) are set by ngspice's junction gmin, about 16 pS in all. A model whose common-mode conductance passes a 1e-12 S limit moves the rest by 26 to 79 mV, and a written subcircuit printed to nine digits can do the same.
      - high
      - Fit, enforcement, solver and writer use a basis in which Y(0) is the ladder's exact DC matrix and every pole term vanishes at DC, and the limit is 1e-14 S per line. A disabled victim starts from its last driven level by initial condition in both simulators.
-     - not built yet (``coupler:fit:vector-fitting``, ``coupler:passivity:enforcement``, ``coupler:write:subcircuit``, ``coupler:cells:sky130_fd_sc_hd__ebufn_4``)
+     - not built yet (``coupler:fit:vector-fitting``, ``coupler:passivity:enforcement``, ``coupler:write:subcircuit``, ``coupler:drivers:holders``)
    * - 14
      - A stop time from the Miller-load estimate (4 ns at tt) cuts off the late end of the window, where the last 80% crossing comes near 5 ns, so every late-end slew measurement fails by the 80% rule.
      - medium
@@ -145,7 +145,7 @@ The five cases below come from the second review of the plan and the specificati
      - One holder table per polarity hides the weakest holding state of multi-input cells, such as nand3_1 holding high with one pull-up on.
      - high
      - A holder is characterised for each distinct static input state, such as nand3_1 holding high through three pull-ups with inputs 000 and through one with 011. Each scenario names its state, ngspice runs the quiet victim in that same state, and a cell's glitch is stated from its weakest state (vulpine-coupler architecture, section 9.3).
-     - not built yet (``coupler:drivers:holders``, ``coupler:cells:sky130_fd_sc_hd__nand3_1``, ``coupler:cells:sky130_fd_sc_hd__a21oi_2``)
+     - not built yet (``coupler:drivers:holders``)
    * - 6.4
      - Passivity enforcement that constrains only the violation peaks can leave a small conductance to ground, which moves a floating victim held by ebufn_4 off its operating point.
      - high
@@ -251,3 +251,68 @@ The first two findings below came from the first slice's review of the character
      - medium
      - The charge runs take every slew of the kit's index before refinement. The Liberty file states each edge at the kit's middle slew and gives ``rise_capacitance_range`` and ``fall_capacitance_range`` over all of its slews, and the report keeps the figure at each slew.
      - ``tests/test_characterise.py::test_pin_figures_take_the_middle_slew_and_the_span_of_each_edge``, ``::test_pin_figures_of_no_runs_fail``, ``::test_pin_charges_run_on_the_kit_index_before_it_is_refined``, and the range cases of ``tests/test_liberty.py``
+
+7 Findings on the arc kinds
+===========================
+
+The findings below came up while nand3_1, a21oi_2, mux2_1 and ebufn_4 were added at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 10.1
+     - Each slew table took the slew of the state with the largest delay. Where two states' delays cross, that slew steps from one state's to the other's, and refinement cannot close a step. mux2_1 ran four rounds to 40 slews by 18 loads and still missed at one centre (rise_transition 4.87 ps against 4.44 ps allowed, at 1.45 ns and 4.6 fF).
+     - high
+     - A table without a ``when`` condition holds the largest delay and, apart from it, the largest slew over its states. mux2_1 then met the bound in two rounds on 9 slews by 10 loads.
+     - ``tests/test_characterise_pure.py::test_tables_of_take_the_largest_delay_and_the_largest_slew_at_each_entry``, the ``slowest_states`` cases of ``tests/test_arc_kinds.py``, and the sample's characterisation (datasheet, section 5)
+   * - 10.2
+     - A single non_unate group for mux2_1's S mixes both states in each table, and in a probe signoff compared its slew with one state and its delay with the other.
+     - medium
+     - S is written as two groups with ``when`` and ``sdf_cond``, one for each state, each with its own sense.
+     - ``tests/test_arc_kinds.py::test_select_arc_is_written_as_one_timing_group_for_each_sense`` and ``::test_select_timing_groups_hold_the_tables_of_their_own_state`` and signoff's arcs check of the sample
+   * - 10.3
+     - A disable run measured its output's slew between 20% and 80% of the supply. A 10 kohm pull resistor holds ebufn_4's high output at 1.417 V, below the 80% level, so no crossing was found and the run stopped.
+     - high
+     - The disable delay runs from TE_B's 50% crossing to the output's departure by 10% of the supply from the level that it held at the start, and the slew from that level to the pull's rail.
+     - ``tests/test_measure.py`` departure and start-level cases, and ``tests/test_three_state_cells.py::test_disable_figure_matches_a_meas_deck``
+   * - 10.4
+     - OpenSTA 3.1.0 warned of a ``three_state_disable`` group without ``rise_transition`` and ``fall_transition``.
+     - medium
+     - The disable group states the released output's slew into the pull load.
+     - signoff's liberty check of the sample, and ``tests/test_three_state_cells.py::test_disable_figure_matches_a_meas_deck``
+   * - 10.5
+     - An enable run that started its output at the other rail by ``.ic`` alone found the operating point of an output held there for good, with the node inside the output stack at 0.478 V. After a bus handoff that node stands near 0.83 V, and at a 466.5 ps slew and 5.7 fF the table's slew (100.2 ps) missed signoff's run (105.7 ps) by 5.2%.
+     - high
+     - An enable run plays a bus handoff. A 1 kohm switch holds the output at the other rail while the data input moves to its level 1 ns before the enable edge, and lets go 0.1 ns before it.
+     - ``tests/test_three_state_cells.py::test_enable_delay_matches_a_meas_deck`` and signoff's arcs check of the sample
+   * - 10.6
+     - signoff does not simulate ``three_state_disable`` groups and does not compare an output pin's capacitance, so ebufn_4's disable tables and Z's capacitance had no check against a second measurement.
+     - medium
+     - ``tests/test_three_state_cells.py`` compares both at one point with second ngspice decks that measure them with ngspice's own ``meas`` statements, and the datasheet compares the disable slew with a hand calculation.
+     - ``tests/test_three_state_cells.py``
+   * - 10.7
+     - An arc of an unknown kind without a level was reported as a three-state arc without a level.
+     - low
+     - The kind is checked first.
+     - ``tests/test_arc_kinds.py::test_edges_of_a_bad_arc_fail``
+   * - 10.8
+     - A made-up cell whose enable pin turns the output on by a rising edge under one side state and a falling edge under another was accepted, and its tables failed only after every sweep had run.
+     - low
+     - Such a cell is refused before any run, with a message that names it. No cell of the specification has such a pin.
+     - ``tests/test_arc_kinds.py::test_enable_whose_edge_turns_with_a_side_state_fails_naming_the_cell``
+   * - 10.9
+     - The Liberty writer wrote a timing group without a table that its own reader requires.
+     - low
+     - The writer refuses such a group and writes no file.
+     - ``tests/test_liberty.py::test_writer_refuses_a_three_state_timing_without_a_table_it_needs``
+   * - 10.10
+     - Where one pin has both a combinational arc and a three-state arc under the same side state, the pin charge runs take one arc's expected figures for an edge and drop the other's.
+     - low
+     - None. Expected figures set only a run's step and length, and a run that ends too early is rerun longer. No cell of the specification has such a pin.
+     - ``tests/test_arc_kinds.py`` charge-run cases of ebufn_4

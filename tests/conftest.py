@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # conftest.py  shared fixtures and process helpers
 # ----------------------------------------------------------------------------
+import functools
 import os
 import signal
 import subprocess
@@ -8,6 +9,8 @@ import time
 from pathlib import Path
 
 import pytest
+
+from vulpine.sim import executor as executors
 
 CASES = Path(__file__).with_name("cases")
 ROOT  = Path(__file__).resolve().parents[1]
@@ -20,6 +23,13 @@ def serial(function, batches, **_):
 @pytest.fixture
 def cases():
     return CASES
+
+
+@pytest.fixture(scope="module")
+def run_all():
+    """run_all on a pool of two workers, shared by one module's sweeps."""
+    with executors.Pool(2) as pool:
+        yield functools.partial(executors.run_all, executor=pool)
 
 
 def ngspice_under(folder):

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_sweep_cells.py  step halving and pin capacitance on extracted cells
 # ----------------------------------------------------------------------------
-import functools
 import math
 import string
 
@@ -10,7 +9,6 @@ import pytest
 from vulpine import kit as kits
 from vulpine.drivers import characterise, liberty, sweep as sweeps
 from vulpine.drivers.sweep import Point, Request, sweep
-from vulpine.sim import executor as executors
 from vulpine.sim import ngspice
 from vulpine.solver import measure
 from vulpine.solver.measure import FALL, RISE, Thresholds
@@ -28,12 +26,6 @@ HALVING_SHARE = 0.001
 
 # Delay-equivalent run against the charge between the slew thresholds
 AGREEMENT = 0.03
-
-
-@pytest.fixture(scope="module")
-def run_all():
-    with executors.Pool(2) as pool:
-        yield functools.partial(executors.run_all, executor=pool)
 
 
 @pytest.fixture(scope="module")

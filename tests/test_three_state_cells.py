@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_three_state_cells.py  ebufn_4 three-state figures against .meas decks
 # ----------------------------------------------------------------------------
-import functools
 import re
 import string
 
@@ -11,7 +10,6 @@ from vulpine import kit as kits
 from vulpine.drivers import characterise, liberty
 from vulpine.drivers.sweep import (DELAY, DEPARTURE, HANDOFF, HOLD_RESISTANCE, PULL_RESISTANCE, RELEASE, Point,
                                    Request, sweep)
-from vulpine.sim import executor as executors
 from vulpine.sim import ngspice
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
@@ -169,12 +167,6 @@ def test_a_missing_or_garbled_measure_fails(log):
 # ----------------------------------------------------------------------------
 # Sweep
 # ----------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def run_all():
-    with executors.Pool(2) as pool:
-        yield functools.partial(executors.run_all, executor=pool)
-
-
 @pytest.fixture(scope="module")
 def work(tmp_path_factory, run_all):
     root = tmp_path_factory.mktemp("ebufn")

@@ -1,6 +1,6 @@
 # vulpine-coupler
 
-vulpine-coupler is being built to state the crosstalk glitch and delay push-out that sky130_fd_sc_hd cells suffer and cause on coupled met1 and met2 routes. Today it extracts sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__buf_8 from the kit GDS with Magic and characterises them in ngspice into an NLDM Liberty file at the typical corner (tt). The coupled lines, the admittance sweeps and wire fits, the driver models, the transient solver and the SPEF, SDF and subcircuit writers are not built yet. Each of them stands in `signoff/pending` with the reason why it is open. `doc/datasheet.rst` gives the measured figures and `doc/design_review.rst` the project's review table.
+vulpine-coupler is being built to state the crosstalk glitch and delay push-out that sky130_fd_sc_hd cells suffer and cause on coupled met1 and met2 routes. Today it extracts the six cells of its specification (sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4) from the kit GDS with Magic and characterises them in ngspice into an NLDM Liberty file at the typical corner (tt), with the three-state arcs of ebufn_4. The coupled lines, the admittance sweeps and wire fits, the driver models, the transient solver and the SPEF, SDF and subcircuit writers are not built yet. Each of them stands in `signoff/pending` with the reason why it is open. `doc/datasheet.rst` gives the measured figures and `doc/design_review.rst` the project's review table.
 
 ## 1 Tools
 
@@ -34,7 +34,7 @@ The sample is inv_2 and buf_8 at tt. On two cores `make sample` took about 250 s
 |---|---|
 | `build/extracted/CORNER/CELL.spice` | the cell as Magic extracted it, capacitance only, in the kit's port order |
 | `build/lib/CORNER/vulpine_hd.lib` | the corner's Liberty file, with the delay and slew tables, pin capacitances, functions and areas of every cell that meets the bound |
-| `build/lib/CORNER/characterisation.json` | the characterisation report, with each cell's index, refinement rounds, worst cell-centre error and pin capacitances at each slew of the kit's index, and which cells were run, kept or left out |
+| `build/lib/CORNER/characterisation.json` | the characterisation report, with each cell's index, refinement rounds, worst cell-centre error, pin capacitances at each slew of the kit's index and side states with the state that sets each table entry, and which cells were run, kept or left out |
 | `build/runs/CORNER/CELL/` | the deck and ngspice log of each batch of the last run, one folder a batch |
 | `build/signoff/vulpine/` | signoff's report.json and its tools' logs, written by `make signoff` |
 
