@@ -405,4 +405,4 @@ Earlier runs of the sample, before these changes, are recorded here for their ru
 7 Unmet items
 =============
 
-``signoff/pending`` is the one list of what is unmet or not built yet. It holds the four other cells, the ss and ff corners, the line sets and their checks, the admittance sweeps, the fits, passivity, order reduction, the Thevenin and current-source drivers and holders, the solver and its four figures, the written models, the timed paths, the five planted faults and the next release's pad routes and SRAM bitlines.
+``signoff/pending`` is the one list of what is unmet or not built yet. It holds the ss and ff corners, the line sets and their checks, the admittance sweeps, the fits, passivity, order reduction, the Thevenin and current-source drivers and holders, the solver and its four figures, the written models, the timed paths, the five planted faults and the next release's pad routes and SRAM bitlines.

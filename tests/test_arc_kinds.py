@@ -362,15 +362,6 @@ def disable_group(ebuf):
     return ebuf.groups()[("TE_B", "Z", "three_state_disable", None)]
 
 
-def test_written_tables_of_each_kind(ebuf):
-    every = [("cell_rise", "delay", RISE), ("rise_transition", "transition", RISE),
-             ("cell_fall", "delay", FALL), ("fall_transition", "transition", FALL)]
-
-    assert characterise.written(disable_group(ebuf)) == every
-    assert characterise.written(enable_group(ebuf)) == every
-    assert characterise.written(ebuf.groups()[("A", "Z", "combinational", None)]) == every
-
-
 def test_disable_tables_take_each_table_from_its_driven_level(ebuf):
     group = disable_group(ebuf)
     results = {}

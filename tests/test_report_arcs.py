@@ -25,10 +25,11 @@ def test_worst_item_wins_in_either_order(order):
     assert error == pytest.approx(-4.0, rel=1e-6, abs=0)
 
 
-def test_farthest_ngspice_value_counts():
-    _, _, measured, error = arcs.worst_arcs(report(item("buf/tt/delay/A-X/fall", 100.0, 99.0, 104.0)))["buf"]
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_ngspice_value_of_the_side_states_counts(order):
+    _, _, measured, error = arcs.worst_arcs(report(item("buf/tt/delay/A-X/fall", 110.0, *[99.0, 104.0][::order])))["buf"]
     assert measured == 104.0
-    assert error == pytest.approx(100 * (100 / 104 - 1), rel=1e-6, abs=0)
+    assert error == pytest.approx(100 * (110 / 104 - 1), rel=1e-6, abs=0)
 
 
 def test_cells_are_kept_apart():

@@ -36,6 +36,7 @@ PS, PF = 1e-12, 1e-12
 
 KINDS = {("delay", RISE): "cell_rise", ("transition", RISE): "rise_transition",
          ("delay", FALL): "cell_fall", ("transition", FALL): "fall_transition"}
+WRITTEN = [(kind, figure, sense) for (figure, sense), kind in KINDS.items()]
 
 
 def allowed(measured):
@@ -139,15 +140,10 @@ def grid_points(slews, loads, senses=(RISE, FALL)):
     return [Point(float(slew), float(load), sense) for slew in slews for load in loads for sense in senses]
 
 
-def written(group):
-    """[(Liberty table, figure, output sense)] that a timing group states."""
-    return [(kind, figure, sense) for (figure, sense), kind in KINDS.items()]
-
-
 def tables_of(group, results, slews, loads):
-    """{Liberty table name: Table} of one timing group, the slowest side state at each entry."""
+    """{Liberty table name: Table} of one timing group, the largest figure over its side states at each entry."""
     tables = {}
-    for kind, figure, out_sense in written(group):
+    for kind, figure, out_sense in WRITTEN:
         values = np.empty((len(slews), len(loads)))
         for row, slew in enumerate(slews):
             for column, load in enumerate(loads):
@@ -181,7 +177,7 @@ def slowest_states(group, results, slews, loads):
     """{table: rows of the number of the side state that sets each entry} of a group of two or more states."""
     states = [arc.side for arc in group]
     found = {}
-    for kind, figure, out_sense in written(group):
+    for kind, figure, out_sense in WRITTEN:
         found[kind] = ["".join(str(states.index(entry(group, results, slew, load, out_sense, figure)[0])) for load in loads)
                        for slew in slews]
     return found
@@ -190,7 +186,7 @@ def slowest_states(group, results, slews, loads):
 def check_between(group, results, tables, slews, loads):
     """[(table, slew, load, table value, ngspice value, error, bound)] at every cell's centre."""
     found = []
-    for kind, figure, out_sense in written(group):
+    for kind, figure, out_sense in WRITTEN:
         for row, slew in enumerate(midpoints(slews)):
             for column, load in enumerate(midpoints(loads)):
                 measured = entry(group, results, slew, load, out_sense, figure)[1][figure]
@@ -231,8 +227,8 @@ class Work:
         """{(pin, output, kind, state): arcs} of the timing groups.
 
         A pin whose side states drive the output in one sense is one group,
-        stated by its slowest state, and its state is None. A pin whose side
-        states differ in sense gets a group for each state.
+        stated by the largest figures over its states, and its state is None.
+        A pin whose side states differ in sense gets a group for each state.
         """
         grouped = {}
         for arc in self.arcs:
@@ -370,8 +366,7 @@ def run_rounds(works, run_all, title="round"):
 
 
 def charge_runs(work):
-    """[(arc, expected)] of the pin charge runs: each input under each of its side states, and each
-    three-state output with its driver off."""
+    """[(arc, expected)] of the charge runs of each input's side states and each three-state output turned off."""
     found, seen = [], {}
     for arc in work.arcs:
         seen.setdefault((arc.pin, arc.side), []).append(arc)

@@ -54,9 +54,9 @@ class Arc:
 
     A combinational arc runs both input edges. A three-state arc runs the one
     edge that enables or disables the output, and its level is the one that
-    the enabled output drives. Before an enable edge the inputs of the before
-    levels move to their side levels. Kind capacitance drives an output pin
-    whose driver is off, to measure its charge.
+    the enabled output drives. Before an enable edge, the inputs named in
+    before move from those levels to their side levels. Kind capacitance
+    drives an output pin whose driver is off, to measure its charge.
     """
     cell:   str
     pin:    str

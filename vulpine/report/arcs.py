@@ -11,7 +11,12 @@ REPORT = Path("build/signoff/vulpine/report.json")
 
 
 def worst_arcs(report):
-    """{cell: (item, table ps, ngspice ps, error %)} of the arc item furthest from ngspice, for each cell."""
+    """{cell: (item, table ps, ngspice ps, error %)} of the arc item furthest from ngspice, for each cell.
+
+    signoff gives one ngspice figure for each side state that an item runs.
+    A table states the largest delay and the largest slew over its states, so
+    each item is compared with the largest of them.
+    """
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError) as error:
@@ -24,10 +29,10 @@ def worst_arcs(report):
         measured = item.get("ngspice_ps") or []
         if not measured:
             raise VulpineError(f"arc item {item['name']} has a table figure but no ngspice figure")
-        farthest = max(measured, key=lambda value: abs(item["table_ps"] - value))
-        error = 100 * (item["table_ps"] / farthest - 1)
+        largest = max(measured)
+        error = 100 * (item["table_ps"] / largest - 1)
         if cell not in worst or abs(error) > abs(worst[cell][3]):
-            worst[cell] = (item["name"], item["table_ps"], farthest, error)
+            worst[cell] = (item["name"], item["table_ps"], largest, error)
     if not worst:
         raise VulpineError("the report's arcs check holds no delay or slew item")
     return worst
