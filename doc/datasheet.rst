@@ -98,7 +98,7 @@ Netlists go under the corner's name, because signoff fills ``{corner}`` from it.
 
 The sweep deck ``decks/delay_sweep.sp`` loads the tt section of libs.tech/combined/sky130.lib.spice and the extracted netlist once. It then steps its points with ``alterparam`` and ``reset``, because loading the whole model section costs as much as many runs (the plan, vulpine-coupler architecture section 9.1, gives 7.2 s on this machine). The switching input is a straight rail-to-rail ramp that lasts the table slew divided by 0.6, by the kit's thresholds (50% delay, 20% to 80% slew, derate 1.0). It is written as 16 equal straight segments, for the step control of section 4.4. The output carries a capacitor of the table load. Each batch has its own folder and one ngspice thread.
 
-A three-state arc adds lines after the cell. An enable run starts the output at the other rail by ``.ic``, as a bus that another driver held. A disable run ties the output to the other rail through a pull resistor of 10 kohm. Section 4.6 gives both measurements.
+A three-state arc adds lines after the cell. An enable run starts the output at the other rail by ``.ic`` and holds it there through a switch while the data input takes its level, as in a bus handoff. A disable run ties the output to the other rail through a pull resistor of 10 kohm. Section 4.6 gives both measurements.
 
 The pin capacitance deck ``decks/pin_capacitance.sp`` drives one pin through a full swing at each slew of the kit's index, with the smallest load on every other output. Section 4.5 gives how it measures each edge.
 
@@ -125,7 +125,7 @@ Batches go to the pool longest first, by their count of time steps at the longes
 
 ``tests/test_sweep_cells.py`` halves the step at the fastest and the slowest corner of the kit index of inv_2 and of buf_8, for both edges, and fails when a delay or slew moves by more than 0.1 ps or 0.1%, whichever is larger. In its run at commit 420e2bf the largest move was 0.15 of that limit on inv_2 (a slew, +0.131 ps) and 0.02 of it on buf_8 (a slew, +0.002 ps).
 
-``bench/step_rule.py`` runs the whole kit grid of both cells (7 slews by 7 loads, both edges, 196 runs) under several step rules and compares each with a reference run at an eighth of the project's step. The ngspice rules give the longest step as a share of the run, which is what ngspice's own step control does with that print step, on the project's run lengths. The fixed rule is the one that this section replaces, on its own run lengths. The table below gives two runs of it on 2026-12-20, at commits 447ef18 and 420e2bf, whose step rules are the same, each on four cores with ``VULPINE_JOBS=4``. Time points are those that ngspice wrote, and both runs wrote the same counts and differences. Batch seconds add up each batch's time, 4 batches a rule, each of which loads the models once. The last column gives the largest difference from the reference as a share of the limit of 0.1 ps or 0.1%.
+``bench/step_rule.py`` runs the whole kit grid of the cells that it is given, the sample's by default, under several step rules and compares each with a reference run at an eighth of the project's step. The ngspice rules give the longest step as a share of the run, which is what ngspice's own step control does with that print step, on the project's run lengths. The fixed rule is the one that this section replaces, on its own run lengths. The table below gives two runs of it on 2026-12-20 on inv_2 and buf_8 (7 slews by 7 loads, both edges, 196 runs), at commits 447ef18 and 420e2bf, whose step rules are the same, each on four cores with ``VULPINE_JOBS=4``. Time points are those that ngspice wrote, and both runs wrote the same counts and differences. Batch seconds add up each batch's time, 4 batches a rule, each of which loads the models once. The last column gives the largest difference from the reference as a share of the limit of 0.1 ps or 0.1%.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ An input pin's rise and fall capacitances are each the charge that the source de
 
 The charge runs take every slew of the kit's index, before the index is refined, with the smallest load on the output. The figure between the thresholds grows with the input slew, because a slower input leaves the output time to move within the window and couple charge back into the pin. ``rise_capacitance`` and ``fall_capacitance`` are therefore stated at the middle slew of the kit's index, ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and largest over all of its slews, and ``capacitance`` is the mean of the two stated figures. OpenSTA 3.1.0 and signoff read the ranges without a warning.
 
-The table below gives the figures at each slew of the kit's index, from the ``.ci/run`` of commit 420e2bf (section 5).
+The table below gives the figures at each slew of the kit's index, from the ``.ci/run`` of commit 420e2bf. The run of section 5 gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +273,7 @@ Each input-to-output arc runs under every side state that sensitises it, that is
 
 A timing group without a ``when`` condition states the largest delay and the largest slew over its states at each entry (section 4.2). The characterisation report gives, for each group of two or more states, its states and, for each of its four tables, the number of the state that sets each entry, one row a slew.
 
-mux2_1's S arc is non-unate. Under A0 high with A1 low, X falls when S rises, and under the reverse X rises. The Liberty file states the arc as two timing groups with ``when`` and ``sdf_cond``, a negative_unate group under ``A0&!A1`` and a positive_unate group under ``!A0&A1``. A probe on this machine wrote the arc both ways, once as these two groups and once as a single non_unate group, and OpenSTA 3.1.0 and signoff read both with no complaint. The conditional groups were chosen because each holds its own state's delay and slew. A single non_unate group holds the worse of the two states at each entry, lets static timing pair either edge of S with either edge of X, and in that probe signoff compared its slew with one state and its delay with the other. signoff simulates each conditional group under its own state.
+mux2_1's S arc is non-unate. Under A0 high with A1 low, X falls when S rises, and under the reverse X rises. The Liberty file states the arc as two timing groups with ``when`` and ``sdf_cond``, a negative_unate group under ``A0&!A1`` and a positive_unate group under ``!A0&A1``. A probe on this machine wrote the arc both ways, once as these two groups and once as a single non_unate group, and OpenSTA 3.1.0 and signoff read both with no complaint. The conditional groups were chosen because each holds its own state's delay and slew. A single non_unate group holds the worse of the two states at each entry, lets static timing pair either edge of S with either edge of X, and in that probe signoff's slew and delay items for one entry named different states. signoff simulates each conditional group under its own state.
 
 ebufn_4's A to Z arc runs with TE_B low. TE_B to Z is written as a ``three_state_enable`` group (negative_unate, TE_B falling) and a ``three_state_disable`` group (positive_unate, TE_B rising), as the kit's own Liberty file names them, and Z carries ``three_state : "TE_B"``. Both groups take cell_rise from the runs with A high for an enable and A low for a disable, and cell_fall from the others, as Liberty's timing types define them (Z to 1 and Z to 0 for an enable, 0 to Z and 1 to Z for a disable).
 
@@ -281,7 +281,7 @@ An enable run plays a bus handoff. The output starts at the other rail and a 1 k
 
 The disable delay is the output's departure from its driven level into a stated pull load. Z carries the table's load capacitance and a 10 kohm pull resistor to the other rail. The delay runs from TE_B's 50% crossing to the time at which Z has left the level that it held before the edge by 10% of the supply. With A low, Z is held near 0 V and departs upward, which gives cell_rise. With A high it departs downward, which gives cell_fall. The pull resistor holds Z off the rail before the edge (0.125 V with A low and 1.417 V with A high at tt), so the departure is measured from the held level. The delay includes the time that the pull resistor takes to move the load by 10% of the supply, so it grows with the load. Some entries at slow slews are negative, because the output leaves its level before TE_B reaches 50%. The group's slews are the released output's 20% to 80% edge from its held level to the pull's rail, because OpenSTA 3.1.0 warns of a disable group without them.
 
-signoff does not simulate ``three_state_disable`` groups (its arcs check notes them as not simulated), and it does not compare an output pin's capacitance. ``tests/test_three_state_cells.py`` therefore checks both at one point, a 100 ps slew and a 20 fF load, against second ngspice decks that measure the same quantities with ngspice's own ``meas`` statements. The table below gives its run at commit COMMIT.
+signoff does not simulate ``three_state_disable`` groups (its arcs check notes them as not simulated), and it does not compare an output pin's capacitance. ``tests/test_three_state_cells.py`` therefore checks both at one point, a 100 ps slew and a 20 fF load, against second ngspice decks that measure the same quantities with ngspice's own ``meas`` statements. The table below gives its run at commit 4d28e9d.
 
 .. list-table::
    :header-rows: 1
@@ -318,12 +318,12 @@ Z's capacitance is measured with the driver off (TE_B high), for A low and A hig
 5 Results at tt
 ===============
 
-The figures in this section come from the ``.ci/run`` of commit 420e2bf on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME, on 2026-12-20.
+The figures in this section come from the ``.ci/run`` of commit 6b589fd on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME, on 2026-12-20. The worst arcs of section 5.3 were read from that run's signoff report by ``vulpine.report.arcs`` at commit 4d28e9d.
 
 5.1 Tables
 ----------
 
-The table below gives each cell's index after refinement, its worst cell centre as a share of the bound there, and its input pin's stated capacitances.
+The table below gives each cell's index after refinement and its worst cell centre as a share of the bound there.
 
 .. list-table::
    :header-rows: 1
@@ -333,26 +333,86 @@ The table below gives each cell's index after refinement, its worst cell centre 
      - index (slews by loads)
      - centres checked
      - worst centre
-     - pin capacitance A (rise, fall)
    * - sky130_fd_sc_hd__inv_2
      - 3
      - 14 by 18
      - 884
      - rise_transition 0.76 ps of 2.0 ps allowed, at 38.1 ps and 2.56 fF
-     - 5.241 fF, 4.548 fF
    * - sky130_fd_sc_hd__buf_8
      - 3
      - 13 by 19
      - 864
      - fall_transition 6.0 ps of 14.1 ps allowed, at 3.79 ns and 443 fF
-     - 7.700 fF, 6.489 fF
+   * - sky130_fd_sc_hd__nand3_1
+     - 2
+     - 11 by 13
+     - 1440
+     - cell_fall 6.1 ps of 16.0 ps allowed, at 863 ps and 11.9 fF
+   * - sky130_fd_sc_hd__a21oi_2
+     - 3
+     - 13 by 19
+     - 2592
+     - cell_fall 3.2 ps of 8.2 ps allowed, at 374 ps and 27.8 fF
+   * - sky130_fd_sc_hd__mux2_1
+     - 2
+     - 9 by 10
+     - 1152
+     - cell_rise 2.95 ps of 8.2 ps allowed, at 202 ps and 0.71 fF
+   * - sky130_fd_sc_hd__ebufn_4
+     - 3
+     - 13 by 16
+     - 2160
+     - cell_fall 0.76 ps of 2.0 ps allowed, at 757 ps and 137 fF (the disable group)
 
-The indices and worst centres are those of the fixed-step build (commit 63e5cb7). Its delay and slew tables and this run's differ by at most 0.35 ps at any entry.
+The indices and worst centres of inv_2 and buf_8 are those of the fixed-step build (commit 63e5cb7). Its delay and slew tables and this run's differ by at most 0.35 ps at any entry.
 
-5.2 Sign-off
+The table below gives each pin's stated capacitances, at the middle slew of the kit's index (122.5 ps for all but buf_8, 223.6 ps for buf_8). ebufn_4's Z is measured with its driver off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - rise
+     - fall
+   * - inv_2
+     - A
+     - 5.241 fF
+     - 4.548 fF
+   * - buf_8
+     - A
+     - 7.700 fF
+     - 6.489 fF
+   * - nand3_1
+     - A, B, C
+     - 2.285, 2.416, 2.454 fF
+     - 2.253, 2.272, 2.186 fF
+   * - a21oi_2
+     - A1, A2, B1
+     - 4.441, 5.066, 5.479 fF
+     - 4.120, 4.573, 4.260 fF
+   * - mux2_1
+     - A0, A1, S
+     - 1.650, 1.971, 4.016 fF
+     - 1.555, 1.810, 3.411 fF
+   * - ebufn_4
+     - A, TE_B
+     - 2.479, 7.077 fF
+     - 2.269, 6.631 fF
+   * - ebufn_4
+     - Z, driver off
+     - 8.421 fF
+     - 8.686 fF
+
+5.2 Side states
+---------------
+
+For a21oi_2's B1 arc the state with A1 high and A2 low set every entry of all four tables. For mux2_1's A0 arc the state with A1 low gave the largest rising delay at the light loads and the state with A1 high at the heavy ones, 35 and 55 of the 90 entries, while the largest rising slew came the other way round at those corners. mux2_1's A1 arc splits in the same way. This crossing is the case of section 4.2, in which a slew that followed the slowest state would step.
+
+5.3 Sign-off
 ------------
 
-signoff's arcs check simulated each arc again at one grid point and one cell centre. The table below gives each cell's arc furthest from ngspice in that run.
+signoff's arcs check simulated each arc again at one grid point and one cell centre, under each side state, and passed all 125 items. The table below gives each cell's arc furthest from the largest ngspice figure over its side states.
 
 .. list-table::
    :header-rows: 1
@@ -372,15 +432,35 @@ signoff's arcs check simulated each arc again at one grid point and one cell cen
      - 133.6 ps
      - 134.6 ps
      - -0.74%
+   * - sky130_fd_sc_hd__nand3_1
+     - slew B to Y, rise
+     - 65.57 ps
+     - 65.90 ps
+     - -0.50%
+   * - sky130_fd_sc_hd__a21oi_2
+     - delay A1 to Y, fall, between grid points
+     - 85.06 ps
+     - 86.01 ps
+     - -1.11%
+   * - sky130_fd_sc_hd__mux2_1
+     - slew A0 to X, fall, between grid points
+     - 131.0 ps
+     - 132.9 ps
+     - -1.41%
+   * - sky130_fd_sc_hd__ebufn_4
+     - delay TE_B to Z, enable, rise
+     - 205.2 ps
+     - 206.2 ps
+     - -0.48%
 
-The median error of the delay and slew tables against the kit's tt tables was 6.30% over 1996 entries, against a bound of 10% for extracted netlists (figure ``kit_median_error_tt_extracted_pct`` of signoff's report.json). inv_2 lay furthest at 6.72%. signoff noted that it compares pin capacitance only roughly, which section 4.5's check against a delay-equivalent run covers at one pin. signoff's verdict was SIGNOFF PASS. Its lock check was not applicable in that clone, because the clone had no shared lock folder beside it.
+The median error of the delay and slew tables against the kit's tt tables was 7.19% over 9780 entries, against a bound of 10% for extracted netlists (figure ``kit_median_error_tt_extracted_pct`` of signoff's report.json). By cell the medians were 3.49% for a21oi_2, 5.93% for buf_8, 6.72% for inv_2, 9.00% for mux2_1, 9.26% for nand3_1 and 12.21% for ebufn_4, which lay furthest. signoff compared no disable table with the kit's. Its logic and liberty checks passed for all six cells. It noted that it compares pin capacitance only roughly, which section 4.5's check covers at one input pin and section 4.6's at Z. signoff's verdict was SIGNOFF PASS. Its lock check was not applicable in that clone, because the clone had no shared lock folder beside it.
 
 6 Run time
 ==========
 
-The whole ``.ci/run`` of section 5 took 347 s on two cores. Of this, the tests took 68 s, the extraction 7 s, the characterisation 242 s and the sign-off about 6 s. The plan's budget for CI is 60 minutes on two cores.
+The whole ``.ci/run`` of section 5 took 1559 s on two cores. Of this, the tests took 204 s, the extraction 23 s, the characterisation 1294 s and the sign-off about 7 s. Within the characterisation the rough runs at the index corners took 100 s, the pin charges 100 s, and the three refinement rounds 279 s, 430 s and 382 s. The plan's budget for CI is 60 minutes on two cores, of which this run used 26 minutes.
 
-The characterisation of inv_2 and buf_8 by the fixed-step build (commit 63e5cb7) and by the build of section 4.4 (commit 420e2bf) ran side by side on 2026-12-20, each on copies of the same extracted netlists and held to two cores of its own with ``VULPINE_JOBS=2``, while the ``.ci/run`` of section 5 ran on two further cores. The table below gives both.
+The characterisation of inv_2 and buf_8 by the fixed-step build (commit 63e5cb7) and by the build of section 4.4 (commit 420e2bf) ran side by side on 2026-12-20, each on copies of the same extracted netlists and held to two cores of its own with ``VULPINE_JOBS=2``. The table below gives both.
 
 .. list-table::
    :header-rows: 1
@@ -400,7 +480,7 @@ The characterisation of inv_2 and buf_8 by the fixed-step build (commit 63e5cb7)
 
 The new build was 1.45 times faster. It wrote half as many time points, but a time point costs more at the longer steps, so the gain in time is smaller than the gain in points. Its pin capacitance runs cover the seven slews of the kit's index in place of one.
 
-Earlier runs of the sample, before these changes, are recorded here for their run times. The ``.ci/run`` of commit b8fe520 took 260 s, 223 s of it characterisation, and that of commit 9dfb743 took 377 s, 319 s of it characterisation, on a slower day. The samples of commits a9e2db9 and 9dfb743, run side by side on two cores each, characterised in 372 s and 373 s, so the progress lines, stop checks and library merge added then cost no measurable time.
+Earlier runs of the sample, before these changes, are recorded here for their run times. The ``.ci/run`` of commit 420e2bf, with inv_2 and buf_8 alone, took 347 s, 242 s of it characterisation. That of commit b8fe520 took 260 s, 223 s of it characterisation, and that of commit 9dfb743 took 377 s, 319 s of it characterisation, on a slower day. The samples of commits a9e2db9 and 9dfb743, run side by side on two cores each, characterised in 372 s and 373 s, so the progress lines, stop checks and library merge added then cost no measurable time.
 
 7 Unmet items
 =============
