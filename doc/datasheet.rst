@@ -119,7 +119,7 @@ The index starts from the kit's own slew and load points of each cell at that co
 
 Before the first round, every arc is run at the four corners of its kit index for both edges. These rough runs hold the whole ramp and a settling time that grows with load, with a longest step of a five-hundredth of the run. Their delays and output slews, interpolated bilinearly between the corners, give each later run of the arc its expected delay and its expected output edge, which is the expected slew divided by 0.6.
 
-Every later run takes a longest step of one eightieth of its expected output edge, held between 0.1 ps and 20 ps. The ceiling of 20 ps serves buffers, whose first stage switches in tens of picoseconds while the output under a heavy load takes nanoseconds. The 16 corners of the input ramp are ngspice breakpoints, at which ngspice shortens its step, so the ramp is resolved without holding the step short over the whole run. A delay run is long enough that its expected output crossing falls within 80% of it, plus a settling time of twice the expected output edge, and so it may end before a slow input ramp does. A pin capacitance run holds the input's far slew threshold in the same way. A run that still ends too early is rerun as section 4.2 says.
+Every later run takes a longest step of one eightieth of its expected output edge, held between 0.1 ps and 10 ps. The ceiling serves buffers and muxes, whose first stage switches in tens of picoseconds while the output under a heavy load takes nanoseconds. A disable run of a three-state output takes a tenth of that step, because its delay ends once the released output has left its level by a tenth of the supply, early in an edge that the pull resistor makes slow (section 4.6). The 16 corners of the input ramp are ngspice breakpoints, at which ngspice shortens its step, so the ramp is resolved without holding the step short over the whole run. A delay run is long enough that its expected output crossing falls within 80% of it, plus a settling time of twice the expected output edge, and so it may end before a slow input ramp does. A pin capacitance run holds the input's far slew threshold in the same way. A run that still ends too early is rerun as section 4.2 says.
 
 Batches go to the pool longest first, by their count of time steps at the longest step, and each request's points are dealt to its batches in turn, so that a round does not end on one batch of slow points.
 

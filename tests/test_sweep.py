@@ -141,17 +141,35 @@ def edge_of(slew):
     (None,                                              1e-9 / sweeps.ROUGH_STEPS),
     (edge_of(0.6 * 0.99 * sweeps.EDGE_STEPS * 0.1 * PS), sweeps.SHORTEST_STEP),
     (edge_of(0.6 * 1.01 * sweeps.EDGE_STEPS * 0.1 * PS), 1.01 * sweeps.SHORTEST_STEP),
-    (edge_of(0.6 * 0.99 * sweeps.EDGE_STEPS * 20 * PS),  0.99 * sweeps.LONGEST_STEP),
-    (edge_of(0.6 * 1.01 * sweeps.EDGE_STEPS * 20 * PS),  sweeps.LONGEST_STEP),
+    (edge_of(0.6 * 0.99 * sweeps.EDGE_STEPS * 10 * PS),  0.99 * sweeps.LONGEST_STEP),
+    (edge_of(0.6 * 1.01 * sweeps.EDGE_STEPS * 10 * PS),  sweeps.LONGEST_STEP),
 ], ids=["rough run", "past the shortest", "above the shortest", "below the longest", "past the longest"])
 def test_step_is_a_share_of_the_expected_edge_within_its_limits(figures, step):
     assert setup().step(Point(100 * PS, 1 * FF, RISE), 1e-9, figures) == pytest.approx(step, rel=1e-12, abs=0)
 
 
+BUFFER = Arc("rc_cell", "A", "Y", (), "positive_unate")
+
+
+@pytest.mark.parametrize("kind, span", [
+    ("three_state_disable", sweeps.DEPARTURE),
+    ("three_state_enable",  1.0),
+    ("combinational",       1.0),
+])
+def test_disable_step_spans_the_departure_share_of_the_edge(kind, span):
+    arc = Arc("rc_cell", "A", "Y", (), "positive_unate", kind, 1)
+    point = Point(1000 * PS, 101 * FF, RISE)
+    batch = Batch("delay", setup(), arc, None, [point], [2e-9], CORNERS)
+
+    # 420 ps expected slew: a 700 ps edge, 8.75 ps a step, or 0.875 ps over the departure
+    assert arc.span == span
+    assert batch.steps() == pytest.approx([span * 420 * PS / 0.6 / sweeps.EDGE_STEPS], rel=1e-12, abs=0)
+
+
 def test_halved_batch_halves_every_step():
     points = [Point(10 * PS, 1 * FF, RISE), Point(1000 * PS, 101 * FF, FALL)]
-    whole = Batch("delay", setup(), None, None, points, [1e-9, 2e-9], CORNERS)
-    halved = Batch("delay", setup(), None, None, points, [1e-9, 2e-9], CORNERS, 0.5)
+    whole = Batch("delay", setup(), BUFFER, None, points, [1e-9, 2e-9], CORNERS)
+    halved = Batch("delay", setup(), BUFFER, None, points, [1e-9, 2e-9], CORNERS, 0.5)
     assert halved.steps() == pytest.approx([step / 2 for step in whole.steps()], rel=1e-12, abs=0)
     assert whole.steps() == pytest.approx([20 * PS / 0.6 / sweeps.EDGE_STEPS, 210 * PS / 0.6 / sweeps.EDGE_STEPS],
                                           rel=1e-12, abs=0)
@@ -159,7 +177,7 @@ def test_halved_batch_halves_every_step():
 
 def test_batch_cost_counts_the_steps_of_its_runs():
     points = [Point(10 * PS, 1 * FF, RISE), Point(1000 * PS, 101 * FF, FALL)]
-    batch = Batch("delay", setup(), None, None, points, [1e-9, 2e-9], CORNERS)
+    batch = Batch("delay", setup(), BUFFER, None, points, [1e-9, 2e-9], CORNERS)
     steps = [20 * PS / 0.6 / sweeps.EDGE_STEPS, 210 * PS / 0.6 / sweeps.EDGE_STEPS]
     assert batch.cost() == pytest.approx(1e-9 / steps[0] + 2e-9 / steps[1], rel=1e-12, abs=0)
 

@@ -14,6 +14,7 @@ from vulpine.sim import ngspice
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
 from conftest import CASES
+from test_sweep_cells import moved_past_limit, moves
 
 pytestmark = pytest.mark.ngspice
 
@@ -269,3 +270,26 @@ def test_off_output_capacitance_matches_a_meas_deck(work, swept, sense, tmp_path
           f".meas {expected * 1e15:.4f} fF")
     assert LEAST_PIN < found < GREATEST_PIN
     assert found == pytest.approx(expected, rel=CAPACITANCE_SHARE, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Disable step
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("level", [0, 1])
+def test_halving_the_disable_step_moves_no_figure_past_the_limit(work, run_all, level, tmp_path):
+    arc = three_state_arc(work, "three_state_disable", level)
+    (sense,) = arc.inputs
+
+    # The next to largest load of the kit's index is where a step from the
+    # whole output edge moved a disable delay by 1.5 ps, past the limit.
+    points = [Point(float(work.slews[0]), float(work.loads[0]), sense),
+              Point(float(work.slews[0]), float(work.loads[-2]), sense),
+              Point(float(work.slews[-1]), float(work.loads[-1]), sense)]
+    requests = [Request("delay", work.setup, arc, points, tmp_path / f"share{share}", work.expected[arc], share)
+                for share in (1.0, 0.5)]
+
+    whole, halved = sweep(requests, run_all)
+
+    share, moved, figure, _ = max(moves(whole, halved), key=lambda found: found[0])
+    print(f"{CELL} disable A={level}: halving the step moved {figure} by {moved * 1e12:+.4f} ps, {share:.2f} of the limit")
+    assert moved_past_limit(whole, halved) == []

@@ -16,11 +16,12 @@ ATTEMPTS = 4
 LEAST    = 20
 
 # Step rule
-# The longest step stays at 20 ps even on slow output edges, because the first
-# stage of a buffer switches in tens of picoseconds while its output under a
-# heavy load takes nanoseconds.
+# The longest step stays at 10 ps even on slow output edges, because the first
+# stage of a buffer or a mux switches in tens of picoseconds while its output
+# under a heavy load takes nanoseconds. At 20 ps a mux2_1 delay moved by 1.7
+# times the limit that the step must meet.
 EDGE_STEPS    = 80
-LONGEST_STEP  = 20e-12
+LONGEST_STEP  = 10e-12
 SHORTEST_STEP = 0.1e-12
 ROUGH_STEPS   = 500
 SEGMENTS      = 16
@@ -86,6 +87,15 @@ class Arc:
     @property
     def inputs(self):
         return tuple(sense for sense, _ in self.edges)
+
+    @property
+    def span(self):
+        """Share of the output's edge that a delay spans, which sets the run's step.
+
+        A disable delay ends once the released output has left its level by a
+        tenth of the supply, early in an edge that the pull resistor makes slow.
+        """
+        return DEPARTURE if self.kind == "three_state_disable" else 1.0
 
     @property
     def lead(self):
@@ -165,11 +175,11 @@ class Setup:
             last = lead + max(self.thresholds.upper, 1 - self.thresholds.lower) * ramp
         return last / measure.USABLE + (2 ** attempt) * (0.2e-9 + 2 * self.thresholds.ramp(expected["transition"]))
 
-    def step(self, point, stop, expected=None):
-        """Longest time step: a share of the output's expected edge, or of the whole run without one."""
+    def step(self, point, stop, expected=None, span=1.0):
+        """Longest time step: a share of the span of the output's expected edge, or of the whole run without one."""
         if expected is None:
             return stop / ROUGH_STEPS
-        edge = self.thresholds.ramp(expected["transition"])
+        edge = span * self.thresholds.ramp(expected["transition"])
         return min(max(edge / EDGE_STEPS, SHORTEST_STEP), LONGEST_STEP)
 
 
@@ -189,7 +199,7 @@ class Batch:
         found = []
         for point, stop in zip(self.points, self.stops):
             figures = self.expected.at(point) if self.expected else None
-            found.append(self.share * self.setup.step(point, stop, figures))
+            found.append(self.share * self.setup.step(point, stop, figures, self.arc.span))
         return found
 
     def cost(self):
