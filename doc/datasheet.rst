@@ -123,9 +123,9 @@ Every later run takes a longest step of one eightieth of its expected output edg
 
 Batches go to the pool longest first, by their count of time steps at the longest step, and each request's points are dealt to its batches in turn, so that a round does not end on one batch of slow points.
 
-``tests/test_sweep_cells.py`` halves the step at the fastest and the slowest corner of the kit index of inv_2 and of buf_8, for both edges, and fails when a delay or slew moves by more than 0.1 ps or 0.1%, whichever is larger. In its run at commit 420e2bf the largest move was 0.15 of that limit on inv_2 (a slew, +0.131 ps) and 0.02 of it on buf_8 (a slew, +0.002 ps).
+``tests/test_sweep_cells.py`` halves the step at the fastest and the slowest corner of the kit index of inv_2 and of buf_8, for both edges, and fails when a delay or slew moves by more than 0.1 ps or 0.1%, whichever is larger. In its run at commit cdc9338 the largest move was 0.04 of that limit on inv_2 (a slew, +0.030 ps) and 0.02 of it on buf_8 (a slew, +0.002 ps). ``tests/test_three_state_cells.py`` halves the step of both disable arcs of ebufn_4 at the fastest corner, at the fastest slew with the next to largest load, and at the slowest corner. In its run at commit cdc9338 the largest move was 0.08 of the limit (a slew, -0.015 ps).
 
-``bench/step_rule.py`` runs the whole kit grid of the cells that it is given, the sample's by default, under several step rules and compares each with a reference run at an eighth of the project's step. The ngspice rules give the longest step as a share of the run, which is what ngspice's own step control does with that print step, on the project's run lengths. The fixed rule is the one that this section replaces, on its own run lengths. The table below gives two runs of it on 2026-12-20 on inv_2 and buf_8 (7 slews by 7 loads, both edges, 196 runs), at commits 447ef18 and 420e2bf, whose step rules are the same, each on four cores with ``VULPINE_JOBS=4``. Time points are those that ngspice wrote, and both runs wrote the same counts and differences. Batch seconds add up each batch's time, 4 batches a rule, each of which loads the models once. The last column gives the largest difference from the reference as a share of the limit of 0.1 ps or 0.1%.
+``bench/step_rule.py`` runs the whole kit grid of the cells that it is given, the sample's by default, under several step rules and compares each with a reference run at an eighth of the project's step. The ngspice rules give the longest step as a share of the run, which is what ngspice's own step control does with that print step, on the project's run lengths. The fixed rule is the one that this section replaces, on its own run lengths. The table below gives two runs of it on 2026-12-20 on inv_2 and buf_8 (7 slews by 7 loads, both edges, 196 runs), at commits 447ef18 and 420e2bf, whose step rules are the same, with the ceiling of 20 ps that the step had then, each on four cores with ``VULPINE_JOBS=4``. Time points are those that ngspice wrote, and both runs wrote the same counts and differences. Batch seconds add up each batch's time, 4 batches a rule, each of which loads the models once. The last column gives the largest difference from the reference as a share of the limit of 0.1 ps or 0.1%.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,44 @@ Batches go to the pool longest first, by their count of time steps at the longes
      - 0.35, a buf_8 delay at 5 ns and 0.5 fF
 
 The earlier fixed rule misses the limit against the reference. ngspice's own step control meets it from a 2000th of the run, with 2.1 times the project's time points and 1.3 to 1.7 times its batch seconds in these two runs. The reference has a finite step as well, so differences below about a third of the limit do not rank the finer rules.
+
+The same bench on the four cells that this release adds found two misses of the rule with the ceiling of 20 ps, in runs at commit d8260d7 on four cores each. A disable delay of ebufn_4 took its step from the whole released edge, and at a 10 ps slew and 84.9 fF it lay 1.50 ps from the reference, 9.9 times the limit. mux2_1's S to X delay with A0 high and A1 low, at a 10 ps slew and 173 fF, lay 1.55 ps from it, 1.7 times the limit. The disable step now spans a tenth of the edge and the ceiling is 10 ps. The table below gives the bench on nand3_1, a21oi_2, mux2_1 and ebufn_4 at commit cdc9338, on eight cores with ``VULPINE_JOBS=8``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - time points
+     - batch seconds
+     - largest difference
+   * - reference, an eighth of the step
+     - 10,206,482
+     - 1365.4
+     - (reference)
+   * - the project's step
+     - 1,370,695
+     - 380.7
+     - 0.68, an a21oi_2 delay at 1.5 ns and 1.3 fF
+   * - half the project's step
+     - 2,631,043
+     - 637.5
+     - 0.38, an a21oi_2 delay at 1.5 ns and 0.5 fF
+   * - fixed 2 ps, the earlier rule
+     - 3,617,548
+     - 702.5
+     - 0.71, a mux2_1 slew at 122 ps and 0.5 fF
+   * - ngspice, a 500th of the run
+     - 939,418
+     - 343.2
+     - 4.80, an ebufn_4 disable delay at 10 ps and 224.9 fF
+   * - ngspice, a 2000th of the run
+     - 3,433,609
+     - 482.1
+     - 0.38, an a21oi_2 delay at 1.5 ns and 0.5 fF
+   * - ngspice, an 8000th of the run
+     - 13,428,112
+     - 1541.3
+     - 0.31, an a21oi_2 slew at 651 ps and 1.3 fF
 
 4.5 Pin capacitance
 -------------------
@@ -281,7 +319,7 @@ An enable run plays a bus handoff. The output starts at the other rail and a 1 k
 
 The disable delay is the output's departure from its driven level into a stated pull load. Z carries the table's load capacitance and a 10 kohm pull resistor to the other rail. The delay runs from TE_B's 50% crossing to the time at which Z has left the level that it held before the edge by 10% of the supply. With A low, Z is held near 0 V and departs upward, which gives cell_rise. With A high it departs downward, which gives cell_fall. The pull resistor holds Z off the rail before the edge (0.125 V with A low and 1.417 V with A high at tt), so the departure is measured from the held level. The delay includes the time that the pull resistor takes to move the load by 10% of the supply, so it grows with the load. Some entries at slow slews are negative, because the output leaves its level before TE_B reaches 50%. The group's slews are the released output's 20% to 80% edge from its held level to the pull's rail, because OpenSTA 3.1.0 warns of a disable group without them.
 
-signoff does not simulate ``three_state_disable`` groups (its arcs check notes them as not simulated), and it does not compare an output pin's capacitance. ``tests/test_three_state_cells.py`` therefore checks both at one point, a 100 ps slew and a 20 fF load, against second ngspice decks that measure the same quantities with ngspice's own ``meas`` statements. The table below gives its run at commit 4d28e9d.
+signoff does not simulate ``three_state_disable`` groups (its arcs check notes them as not simulated), and it does not compare an output pin's capacitance. ``tests/test_three_state_cells.py`` therefore checks both at one point, a 100 ps slew and a 20 fF load, against second ngspice decks that measure the same quantities with ngspice's own ``meas`` statements. The table below gives its run at commit cdc9338.
 
 .. list-table::
    :header-rows: 1
@@ -290,16 +328,16 @@ signoff does not simulate ``three_state_disable`` groups (its arcs check notes t
      - sweep
      - second deck
    * - disable delay, A low (cell_rise)
-     - 101.935 ps
+     - 101.959 ps
      - 101.962 ps
    * - disable delay, A high (cell_fall)
-     - 28.819 ps
+     - 28.826 ps
      - 28.831 ps
    * - disable slew, A low
-     - 376.908 ps
+     - 376.943 ps
      - 376.950 ps
    * - disable slew, A high
-     - 361.979 ps
+     - 361.983 ps
      - 361.989 ps
    * - enable delay, A high, after the handoff
      - 159.252 ps
@@ -318,7 +356,7 @@ Z's capacitance is measured with the driver off (TE_B high), for A low and A hig
 5 Results at tt
 ===============
 
-The figures in this section come from the ``.ci/run`` of commit 6b589fd on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME, on 2026-12-20. The worst arcs of section 5.3 were read from that run's signoff report by ``vulpine.report.arcs`` at commit 4d28e9d.
+The figures in this section come from the ``.ci/run`` of commit cdc9338 on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME, on 2026-12-20. The worst arcs of section 5.3 were read from that run's signoff report by ``vulpine.report.arcs`` of the same commit.
 
 5.1 Tables
 ----------
@@ -362,7 +400,7 @@ The table below gives each cell's index after refinement and its worst cell cent
      - 3
      - 13 by 16
      - 2160
-     - cell_fall 0.76 ps of 2.0 ps allowed, at 757 ps and 137 fF (the disable group)
+     - cell_fall 0.78 ps of 2.0 ps allowed, at 757 ps and 137 fF (the disable group)
 
 The indices and worst centres of inv_2 and buf_8 are those of the fixed-step build (commit 63e5cb7). Its delay and slew tables and this run's differ by at most 0.35 ps at any entry.
 
@@ -458,7 +496,7 @@ The median error of the delay and slew tables against the kit's tt tables was 7.
 6 Run time
 ==========
 
-The whole ``.ci/run`` of section 5 took 1559 s on two cores. Of this, the tests took 204 s, the extraction 23 s, the characterisation 1294 s and the sign-off about 7 s. Within the characterisation the rough runs at the index corners took 100 s, the pin charges 100 s, and the three refinement rounds 279 s, 430 s and 382 s. The plan's budget for CI is 60 minutes on two cores, of which this run used 26 minutes.
+The whole ``.ci/run`` of section 5 took 1418 s on two cores. Of this, the tests took 188 s, the extraction 21 s, the characterisation 1173 s and the sign-off about 7 s. Within the characterisation the rough runs at the index corners took 103 s, the pin charges 65 s, and the three refinement rounds 258 s, 377 s and 367 s. The plan's budget for CI is 60 minutes on two cores, of which this run used 24 minutes. The ``.ci/run`` of commit 6b589fd, before the step changes of section 4.4, took 1559 s, 1294 s of it characterisation, while other runs shared the machine.
 
 The characterisation of inv_2 and buf_8 by the fixed-step build (commit 63e5cb7) and by the build of section 4.4 (commit 420e2bf) ran side by side on 2026-12-20, each on copies of the same extracted netlists and held to two cores of its own with ``VULPINE_JOBS=2``. The table below gives both.
 

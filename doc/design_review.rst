@@ -224,7 +224,7 @@ The first two findings below came from the first slice's review of the character
    * - 9.1
      - The sweep decks held every run to a 2 ps longest step, even over runs of 17 ns, so a slow-slew point of buf_8 cost about 0.5 s. On the kit grid of inv_2 and buf_8 that rule also moved an inv_2 slew by 0.109 ps from a reference with a much shorter step, past the limit of 0.1 ps or 0.1%.
      - medium
-     - Rough runs at each arc's index corners give every later run an expected delay and output edge. The longest step is an eightieth of that edge, within 0.1 ps and 20 ps, the ramp is written as 16 segments whose corners are ngspice breakpoints, and each run ends a settling time after its expected last crossing. Batches go to the pool longest first.
+     - Rough runs at each arc's index corners give every later run an expected delay and output edge. The longest step is an eightieth of that edge, within 0.1 ps and 20 ps (10 ps since finding 10.12), the ramp is written as 16 segments whose corners are ngspice breakpoints, and each run ends a settling time after its expected last crossing. Batches go to the pool longest first.
      - ``tests/test_sweep_cells.py::test_halving_the_step_moves_no_figure_past_the_limit``, the step, run-length and expectation tests of ``tests/test_sweep.py``, and the run of ``bench/step_rule.py`` in the datasheet, section 4.4
    * - 9.2
      - The pin capacitance was the charge over a full swing divided by vdd, which is the same for both edges by conservation (4.701 fF on inv_2 A), while the kit's file gives 4.64 fF rising and 4.28 fF falling.
@@ -316,3 +316,13 @@ The findings below came up while nand3_1, a21oi_2, mux2_1 and ebufn_4 were added
      - low
      - None. Expected figures set only a run's step and length, and a run that ends too early is rerun longer. No cell of the specification has such a pin.
      - ``tests/test_arc_kinds.py`` charge-run cases of ebufn_4
+   * - 10.11
+     - A disable run took its step from the whole edge of the released output, which the pull resistor makes slow, while its delay ends a tenth of the supply into that edge. ``bench/step_rule.py`` at commit d8260d7 found an ebufn_4 disable delay 1.50 ps from its reference at a 10 ps slew and 84.9 fF, 9.9 times the limit of 0.1 ps or 0.1%.
+     - medium
+     - A disable run's step spans a tenth of the expected edge.
+     - ``tests/test_sweep.py::test_disable_step_spans_the_departure_share_of_the_edge``, ``tests/test_three_state_cells.py::test_halving_the_disable_step_moves_no_figure_past_the_limit`` and the bench run in the datasheet, section 4.4
+   * - 10.12
+     - With a longest step of 20 ps, mux2_1's S to X delay with A0 high and A1 low lay 1.55 ps from its reference at a 10 ps slew and 173 fF, 1.7 times the limit, in the same bench at commit d8260d7. The mux's first stage switches within tens of picoseconds while its output edge takes nanoseconds.
+     - medium
+     - The longest step is 10 ps. On the four new cells the bench then lay within 0.68 of the limit.
+     - ``tests/test_sweep.py::test_step_is_a_share_of_the_expected_edge_within_its_limits`` and the bench run in the datasheet, section 4.4

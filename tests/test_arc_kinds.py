@@ -13,7 +13,8 @@ from vulpine import VulpineError, kit as kits
 from vulpine.drivers import characterise, liberty
 from vulpine.drivers.characterise import Work, midpoints
 from vulpine.drivers.logic import Function
-from vulpine.drivers.sweep import Arc, Point
+from vulpine.drivers import sweep as sweeps
+from vulpine.drivers.sweep import Arc, Point, Setup
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
 PS, FF = 1e-12, 1e-15
@@ -188,6 +189,47 @@ def test_ebufn_enable_and_disable_arcs_for_each_driven_level(ebuf):
                      ("three_state_disable", (("A", 0),), 0): "positive_unate",
                      ("three_state_disable", (("A", 1),), 1): "positive_unate"}
     assert {arc.output for arc in ebuf.arcs} == {"Z"}
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_ebufn_enable_starts_from_the_other_data_level(ebuf, level):
+    enable = one(ebuf.arcs, kind="three_state_enable", level=level)
+    disable = one(ebuf.arcs, kind="three_state_disable", level=level)
+
+    assert enable.before == (("A", 1 - level),)
+    assert disable.before == ()
+    assert enable.lead == pytest.approx(sweeps.DELAY + sweeps.HANDOFF, rel=1e-12, abs=0)
+    assert disable.lead == sweeps.DELAY
+
+
+def ebufn_deck(ebuf, kind, level):
+    setup = Setup(EBUF, ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"), ("A", "TE_B"), ("Z",), ("VPWR", "VPB"),
+                  ("VGND", "VNB"), "tt", "tt", 1.8, 25.0, "models.lib", "netlist.spice", Thresholds(), 1e5)
+    arc = one(ebuf.arcs, kind=kind, level=level)
+    batch = sweeps.Batch("delay", setup, arc, None, [Point(100 * PS, 5 * FF, arc.inputs[0])], [3e-9])
+    return sweeps.deck(batch)
+
+
+def test_enable_deck_holds_the_output_at_the_other_rail_until_just_before_the_edge(ebuf):
+    text = ebufn_deck(ebuf, "three_state_enable", 1)
+
+    # A moves from 0 to its level within the first 10 ps; the hold lets go at
+    # 0.91 ns, and TE_B starts to fall at 1.01 ns.
+    assert "va A 0 pwl(0 0 1e-11 {vdd})" in text
+    assert ".ic v(Z)=0" in text
+    assert "vpull pull 0 0" in text
+    assert "vhold hold 0 pwl(0 1 9.1e-10 1 9.2e-10 0)" in text
+    assert "vin TE_B 0 pwl(0 {start} 1.01e-09 {start} {1.01e-09+ramp*1/16}" in text
+
+
+def test_disable_deck_pulls_a_driven_low_output_towards_the_supply(ebuf):
+    text = ebufn_deck(ebuf, "three_state_disable", 0)
+
+    assert "va A 0 0" in text
+    assert "rpull Z pull 10000" in text
+    assert "vpull pull 0 {vdd}" in text
+    assert ".ic" not in text
+    assert "vin TE_B 0 pwl(0 {start} 1e-11 {start}" in text
 
 
 @pytest.mark.parametrize("kind, level, edges", [

@@ -28,7 +28,7 @@ make signoff    # make sample, then signoff run signoff/vulpine.toml
 
 Each command sets up the machine first. `scripts/install-system` installs make, ngspice, magic and python3-venv from Debian's packages where a command is missing (as root, or through sudo), and then a virtual environment in `.venv` gets the package and its Python dependencies. Nothing is installed when everything is there.
 
-The sample is the six cells at tt. On two cores `make sample` took about 1320 s in the `.ci/run` of commit 6b589fd (datasheet, section 6), 23 s of it in Magic and 1294 s in the ngspice sweeps. The table below gives what it writes.
+The sample is the six cells at tt. On two cores `make sample` took about 1200 s in the `.ci/run` of commit cdc9338 (datasheet, section 6), 21 s of it in Magic and 1173 s in the ngspice sweeps. The table below gives what it writes.
 
 | path | contents |
 |---|---|
