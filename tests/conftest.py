@@ -15,6 +15,11 @@ from vulpine.sim import executor as executors
 CASES = Path(__file__).with_name("cases")
 ROOT  = Path(__file__).resolve().parents[1]
 
+# Specification of a converged step: halving it moves no delay or slew by
+# more than 0.1 ps or 0.1%, whichever is larger
+HALVING_PS    = 0.1
+HALVING_SHARE = 0.001
+
 
 def serial(function, batches, **_):
     return [function(batch) for batch in batches]
@@ -69,3 +74,22 @@ def interrupted(command, folder, started, environment=None):
         if process.poll() is None:
             process.kill()
     return process.returncode, output, errors
+
+
+# ----------------------------------------------------------------------------
+# Step halving
+# ----------------------------------------------------------------------------
+def moves(whole, halved):
+    """[(share of the limit, moved, figure, point)] of every figure on halving the step."""
+    found = []
+    for point, figures in whole.items():
+        for figure in ("delay", "transition"):
+            moved = figures[figure] - halved[point][figure]
+            limit = max(HALVING_PS * 1e-12, HALVING_SHARE * abs(halved[point][figure]))
+            found.append((abs(moved) / limit, moved, figure, point))
+    return found
+
+
+def moved_past_limit(whole, halved):
+    """[(point, figure, moved)] wherever halving the step moved a figure past the limit."""
+    return [(point, figure, moved) for share, moved, figure, point in moves(whole, halved) if share > 1]

@@ -13,16 +13,11 @@ from vulpine.sim import ngspice
 from vulpine.solver import measure
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
-from conftest import CASES
+from conftest import CASES, moved_past_limit, moves
 
 pytestmark = pytest.mark.ngspice
 
 CELLS = {"sky130_fd_sc_hd__inv_2": "extracted_inv_2.spice", "sky130_fd_sc_hd__buf_8": "extracted_buf_8.spice"}
-
-# Specification of a converged step: halving it moves no delay or slew by
-# more than 0.1 ps or 0.1%, whichever is larger
-HALVING_PS    = 0.1
-HALVING_SHARE = 0.001
 
 # Delay-equivalent run against the charge between the slew thresholds
 AGREEMENT = 0.03
@@ -46,22 +41,6 @@ def works(tmp_path_factory, run_all):
 # ----------------------------------------------------------------------------
 # Step halving
 # ----------------------------------------------------------------------------
-def moves(whole, halved):
-    """[(share of the limit, moved, figure, point)] of every figure on halving the step."""
-    found = []
-    for point, figures in whole.items():
-        for figure in ("delay", "transition"):
-            moved = figures[figure] - halved[point][figure]
-            limit = max(HALVING_PS * 1e-12, HALVING_SHARE * abs(halved[point][figure]))
-            found.append((abs(moved) / limit, moved, figure, point))
-    return found
-
-
-def moved_past_limit(whole, halved):
-    """[(point, figure, moved)] wherever halving the step moved a figure past the limit."""
-    return [(point, figure, moved) for share, moved, figure, point in moves(whole, halved) if share > 1]
-
-
 @pytest.mark.parametrize("pick", ["larger first", "smaller first"])
 def test_halving_check_finds_a_move_just_past_the_limit(pick):
     point = Point(1e-11, 1e-15, RISE)

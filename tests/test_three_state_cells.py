@@ -13,8 +13,7 @@ from vulpine.drivers.sweep import (DELAY, DEPARTURE, HANDOFF, HOLD_RESISTANCE, P
 from vulpine.sim import ngspice
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
-from conftest import CASES
-from test_sweep_cells import moved_past_limit, moves
+from conftest import CASES, moved_past_limit, moves
 
 pytestmark = pytest.mark.ngspice
 

@@ -210,16 +210,19 @@ class Batch:
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
+def _level(high):
+    return "{vdd}" if high else "0"
+
+
 def _sources(setup, arc):
-    level = lambda high: "{vdd}" if high else "0"
     before = dict(arc.before)
     lines = [f"v{name.lower()} {name} 0 {{vdd}}" for name in setup.power]
     lines += [f"v{name.lower()} {name} 0 0" for name in setup.ground]
     for pin, high in arc.side:
         if pin in before:
-            lines.append(f"v{pin.lower()} {pin} 0 pwl(0 {level(before[pin])} {DELAY:g} {level(high)})")
+            lines.append(f"v{pin.lower()} {pin} 0 pwl(0 {_level(before[pin])} {DELAY:g} {_level(high)})")
         else:
-            lines.append(f"v{pin.lower()} {pin} 0 {level(high)}")
+            lines.append(f"v{pin.lower()} {pin} 0 {_level(high)}")
     return "\n".join(lines)
 
 
