@@ -5,10 +5,13 @@ PYTHON ?= python3
 VENV   := .venv
 RUN    := $(VENV)/bin/python
 
-.PHONY: sample test signoff system
+.PHONY: sample dcalc test signoff system
 
 sample: system $(VENV)/installed
 	$(RUN) -m vulpine sample
+
+dcalc: system $(VENV)/installed
+	$(RUN) -m vulpine dcalc
 
 test: system $(VENV)/installed
 	$(RUN) -m pytest -q

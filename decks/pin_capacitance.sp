@@ -1,22 +1,22 @@
 * ----------------------------------------------------------------------------
-* pin_capacitance.sp  input pin charge over a full swing
+* pin_capacitance.sp  library driver into pins and plain capacitors
 * ----------------------------------------------------------------------------
-* $cell, input $pin, corner $corner
+* $driver drives each load through its own copy, corner $corner
 .lib "$models" $process
-.include "$netlist"
+$includes
 .temp $temp
-.param vdd=$vdd ramp=1e-11 load=1e-15 start=0 finish=$vdd
+.param vdd=$vdd ramp=1e-11 start=0 finish=$vdd
 
-* Supplies and side inputs
-$sources
+* Supplies
+$supplies
 
-* Driven pin, output loads and cell
-* The ramp is written as $segments equal straight segments. Each corner is a
-* breakpoint at which ngspice shortens its step, so the ramp is resolved
-* without holding the step short over the whole run.
-vin $pin 0 pwl(0 {start} $delay {start} $corners)
+* Driver input
+* The ramp is written as straight segments whose corners are breakpoints, as
+* in the delay sweep, and one source feeds every copy of the driver.
+vin drive 0 pwl(0 {start} $delay {start} $corners)
+
+* Loads
 $loads
-$instance
 
 .control
 set filetype=binary

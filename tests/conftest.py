@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 import functools
 import os
+import re
 import signal
+import string
 import subprocess
 import time
 from pathlib import Path
@@ -11,6 +13,8 @@ from pathlib import Path
 import pytest
 
 from vulpine.sim import executor as executors
+from vulpine.sim import ngspice
+from vulpine.solver.measure import RISE
 
 CASES = Path(__file__).with_name("cases")
 ROOT  = Path(__file__).resolve().parents[1]
@@ -93,3 +97,40 @@ def moves(whole, halved):
 def moved_past_limit(whole, halved):
     """[(point, figure, moved)] wherever halving the step moved a figure past the limit."""
     return [(point, figure, moved) for share, moved, figure, point in moves(whole, halved) if share > 1]
+
+
+# ----------------------------------------------------------------------------
+# ngspice measures
+# ----------------------------------------------------------------------------
+def measured(log, name):
+    """The value of one meas result in an ngspice log."""
+    found = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    if not found:
+        raise ValueError(f"the ngspice log holds no measure named {name}")
+    try:
+        return float(found[1])
+    except ValueError:
+        raise ValueError(f"measure {name} reads {found[1]!r}, which is not a number") from None
+
+
+def chain(driver, setup, pin, capacitance, edge, folder, side=()):
+    """(delay into the real pin, delay into the capacitor) of the driver at its middle slew, by ngspice meas."""
+    levels, ports = dict(side), driver.setup
+    (into,), (out,) = ports.inputs, ports.outputs
+    names = {pin: "pin"} | {port: f"s_{port}" for port in setup.inputs + setup.outputs if port != pin}
+    held = [f"v{names[port]} {names[port]} 0 {setup.vdd if levels[port] else 0:g}" for port in setup.inputs if port != pin]
+    held += [f"c{names[port]} {names[port]} 0 0.5f" for port in setup.outputs if port != pin]
+    rising = driver.input_sense(edge) == RISE
+    ramp = ports.thresholds.ramp(driver.middle)
+    fields = dict(driver=ports.cell, cell_name=setup.cell, pin=pin, capacitance=f"{capacitance:.6e}",
+                  models=ports.models, process=ports.process, temp=f"{ports.temp:g}", vdd=f"{ports.vdd:g}",
+                  includes="\n".join(f'.include "{path}"' for path in dict.fromkeys([ports.netlist, setup.netlist])),
+                  start=f"{0 if rising else ports.vdd:g}", finish=f"{ports.vdd if rising else 0:g}",
+                  end=f"{10e-12 + ramp:.6e}", middle=f"{ports.vdd / 2:g}",
+                  real_ports=" ".join({into: "drive", out: "pin"}.get(port, port) for port in ports.ports),
+                  plain_ports=" ".join({into: "drive", out: "plain"}.get(port, port) for port in ports.ports),
+                  side="\n".join(held), cell_ports=" ".join(names.get(port, port) for port in setup.ports),
+                  input="rise" if rising else "fall", output="rise" if edge == RISE else "fall",
+                  step="0.05p", stop=f"{ramp + 1e-9:.6e}")
+    log = ngspice.run(folder, string.Template((CASES / "pin_chain.sp").read_text()).substitute(fields))
+    return measured(log, "real"), measured(log, "plain")

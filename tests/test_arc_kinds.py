@@ -202,12 +202,44 @@ def test_ebufn_enable_starts_from_the_other_data_level(ebuf, level):
     assert disable.lead == sweeps.DELAY
 
 
-def ebufn_deck(ebuf, kind, level):
+def ebufn_deck(ebuf, kind, level, load=5 * FF, own=None):
     setup = Setup(EBUF, ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"), ("A", "TE_B"), ("Z",), ("VPWR", "VPB"),
                   ("VGND", "VNB"), "tt", "tt", 1.8, 25.0, "models.lib", "netlist.spice", Thresholds(), 1e5)
     arc = one(ebuf.arcs, kind=kind, level=level)
-    batch = sweeps.Batch("delay", setup, arc, None, [Point(100 * PS, 5 * FF, arc.inputs[0])], [3e-9])
+    batch = sweeps.Batch(setup, arc, None, [Point(100 * PS, load, arc.inputs[0])], [3e-9], own=own)
     return sweeps.deck(batch)
+
+
+def run_load(text):
+    (found,) = re.findall(r"^alterparam load=(\S+)$", text, re.M)
+    return found
+
+
+def test_a_pin_capacitance_of_8_ff_takes_exactly_8_ff_off_the_run_load(ebuf):
+    plain = run_load(ebufn_deck(ebuf, "combinational", None, 20 * FF))
+    held = run_load(ebufn_deck(ebuf, "combinational", None, 20 * FF, {RISE: 8 * FF, FALL: 8 * FF}))
+
+    assert (plain, held) == ("2.000000e-14", "1.200000e-14")
+
+
+@pytest.mark.parametrize("kind, level, load", [
+    ("three_state_enable",  1, "1.200000e-14"),
+    ("three_state_enable",  0, "1.100000e-14"),
+    ("three_state_disable", 0, "1.200000e-14"),
+    ("three_state_disable", 1, "1.100000e-14"),
+])
+def test_each_output_edge_takes_off_its_own_capacitance(ebuf, kind, level, load):
+    assert run_load(ebufn_deck(ebuf, kind, level, 20 * FF, {RISE: 8 * FF, FALL: 9 * FF})) == load
+
+
+@pytest.mark.parametrize("load, refused", [(7.999 * FF, True), (8 * FF, True), (8.001 * FF, False)])
+def test_a_table_load_not_above_the_pin_capacitance_is_refused_naming_the_pin(ebuf, load, refused):
+    own = {RISE: 8 * FF, FALL: 8 * FF}
+    if refused:
+        with pytest.raises(VulpineError, match="pin Z: a table load of .* does not lie above the pin's own capacitance"):
+            ebufn_deck(ebuf, "combinational", None, load, own)
+    else:
+        assert run_load(ebufn_deck(ebuf, "combinational", None, load, own)) == "1.000000e-18"
 
 
 def test_enable_deck_holds_the_output_at_the_other_rail_until_just_before_the_edge(ebuf):
@@ -432,17 +464,6 @@ def corner_figures(senses, offset, slews=SLEWS, loads=LOADS):
             for point in characterise.index_corners(slews, loads, senses)}
 
 
-def test_merged_holds_the_enable_and_disable_senses():
-    enable = characterise.expectation(SLEWS, LOADS, corner_figures((FALL,), 10 * PS), (FALL,))
-    disable = characterise.expectation(SLEWS, LOADS, corner_figures((RISE,), 30 * PS), (RISE,))
-
-    both = characterise.merged([enable, disable])
-
-    assert set(both.values["delay"]) == set(both.values["transition"]) == {RISE, FALL}
-    for point, found in (corner_figures((FALL,), 10 * PS) | corner_figures((RISE,), 30 * PS)).items():
-        assert both.at(point) == pytest.approx(found, rel=1e-12, abs=0)
-
-
 def test_expectation_of_one_sense_has_no_other():
     enable = characterise.expectation(SLEWS, LOADS, corner_figures((FALL,), 10 * PS), (FALL,))
 
@@ -450,56 +471,40 @@ def test_expectation_of_one_sense_has_no_other():
         enable.at(Point(float(SLEWS[0]), float(LOADS[0]), RISE))
 
 
-def test_merged_over_different_index_corners_fails():
-    enable = characterise.expectation(SLEWS, LOADS, corner_figures((FALL,), 10 * PS), (FALL,))
-    disable = characterise.expectation(SLEWS[:2], LOADS, corner_figures((RISE,), 30 * PS, SLEWS[:2]), (RISE,))
-
-    with pytest.raises(VulpineError, match="different index corners"):
-        characterise.merged([enable, disable])
-
-
-def test_merged_of_nothing_fails():
-    with pytest.raises(VulpineError, match="no expected figures to merge"):
-        characterise.merged([])
-
-
-@pytest.mark.parametrize("sense", [RISE, FALL])
-def test_driven_pin_follows_the_source_slew_without_delay(sense):
-    found = characterise.driven(SLEWS, LOADS).at(Point(97 * PS, 13 * FF, sense))
-
-    assert found["delay"] == 0.0
-    assert found["transition"] == pytest.approx(97 * PS, rel=1e-12, abs=0)
-
-
 # ----------------------------------------------------------------------------
-# Pin charge runs
+# Pin capacitance runs
 # ----------------------------------------------------------------------------
-def test_charge_runs_of_ebufn(ebuf):
-    work = dataclasses.replace(ebuf, expected={arc: characterise.expectation(SLEWS, LOADS,
-                                                                             corner_figures(arc.inputs, number * 10 * PS),
-                                                                             arc.inputs)
-                                               for number, arc in enumerate(ebuf.arcs)})
-
-    runs = characterise.charge_runs(work)
-    found = {(arc.pin, arc.side): expected for arc, expected in runs}
-
-    assert [(arc.pin, arc.side) for arc, _ in runs] == [
+def test_pin_states_of_ebufn(ebuf):
+    assert characterise.pin_states(ebuf) == [
         ("A",    (("TE_B", 0),)),
         ("TE_B", (("A", 0),)),
         ("TE_B", (("A", 1),)),
         ("Z",    (("A", 0), ("TE_B", 1))),
         ("Z",    (("A", 1), ("TE_B", 1)))]
-    assert {(arc.kind, arc.sense) for arc, _ in runs} == {("capacitance", "positive_unate")}
-    assert all(arc.output == arc.pin for arc, _ in runs)
-    for level in (0, 1):
-        enable = one(ebuf.arcs, kind="three_state_enable", level=level)
-        disable = one(ebuf.arcs, kind="three_state_disable", level=level)
-        merged = found[("TE_B", (("A", level),))]
-        assert merged.values["delay"][FALL] == work.expected[enable].values["delay"][FALL]
-        assert merged.values["delay"][RISE] == work.expected[disable].values["delay"][RISE]
-    assert found[("A", (("TE_B", 0),))] == work.expected[one(ebuf.arcs, pin="A")]
-    assert found[("Z", (("A", 0), ("TE_B", 1)))] == characterise.driven(SLEWS, LOADS)
-    assert found[("Z", (("A", 1), ("TE_B", 1)))] == characterise.driven(SLEWS, LOADS)
+
+
+def test_pin_states_of_the_mux_name_each_side_state_once(mux):
+    assert characterise.pin_states(mux) == [
+        ("A0", (("A1", 0), ("S", 0))), ("A0", (("A1", 1), ("S", 0))),
+        ("S", A1_HIGH), ("S", A0_HIGH),
+        ("A1", (("A0", 0), ("S", 1))), ("A1", (("A0", 1), ("S", 1)))]
+
+
+def test_own_capacitance_moves_the_load_index_by_the_larger_edge(ebuf):
+    work = dataclasses.replace(ebuf, own={}, loads=LOADS)
+    characterise.hold_own_capacitance(work, {"Z": {SLEWS[0]: (9.0 * FF, 9.5 * FF), SLEWS[1]: (9.6 * FF, 10.4 * FF),
+                                                   SLEWS[2]: (9.9 * FF, 10.8 * FF)}})
+
+    assert work.own == {"Z": {RISE: 9.6 * FF, FALL: 10.4 * FF}}
+    assert work.loads == pytest.approx(np.asarray(LOADS) + 10.4 * FF, rel=1e-12, abs=0)
+
+
+def test_cell_without_a_three_state_output_keeps_its_loads(mux):
+    work = dataclasses.replace(mux, own={}, loads=LOADS)
+    characterise.hold_own_capacitance(work, {})
+
+    assert work.own == {}
+    assert work.loads == pytest.approx(LOADS, rel=1e-12, abs=0)
 
 
 def test_ebufn_view_states_its_three_state_output(kit, ebuf, tmp_path):
@@ -507,6 +512,7 @@ def test_ebufn_view_states_its_three_state_output(kit, ebuf, tmp_path):
     capacitances = {"A":    {slew: (1.6 * FF, 1.7 * FF) for slew in SLEWS},
                     "TE_B": {slew: (2.6 * FF, 2.7 * FF) for slew in SLEWS},
                     "Z":    {SLEWS[0]: (4.0 * FF, 4.5 * FF), SLEWS[1]: (4.1 * FF, 4.4 * FF), SLEWS[2]: (4.3 * FF, 4.2 * FF)}}
+    work.own = {"Z": {RISE: 4.1 * FF, FALL: 4.4 * FF}}
 
     view, summary = characterise.view(kit, work, capacitances)
     path = liberty.write(tmp_path / "ebufn.lib", "test_lib", kit.corner("tt"), Thresholds(),
@@ -515,8 +521,7 @@ def test_ebufn_view_states_its_three_state_output(kit, ebuf, tmp_path):
 
     assert output.three_state == "TE_B"
     assert (output.rise, output.fall) == pytest.approx((4.1 * FF, 4.4 * FF), rel=1e-6, abs=0)
-    assert output.rise_range == pytest.approx((4.0 * FF, 4.3 * FF), rel=1e-6, abs=0)
-    assert output.fall_range == pytest.approx((4.2 * FF, 4.5 * FF), rel=1e-6, abs=0)
+    assert (output.rise_range, output.fall_range) == (None, None)
     assert [(timing.related, timing.kind, timing.sense, sorted(timing.tables)) for timing in output.timings] == [
         ("A",    "combinational",       "positive_unate", sorted(liberty.TABLES)),
         ("TE_B", "three_state_enable",  "negative_unate", sorted(liberty.TABLES)),
@@ -529,6 +534,7 @@ def test_ebufn_view_states_its_three_state_output(kit, ebuf, tmp_path):
                                                                             "rise_transition": ["000"] * 3,
                                                                             "fall_transition": ["111"] * 3}}}
     assert set(summary["pin_capacitance_pf"]) == {"A", "TE_B", "Z"}
+    assert summary["load_index_holds_pf"] == {"Z": pytest.approx([0.0041, 0.0044], rel=1e-12, abs=0)}
     assert summary["meets_bound"]
 
 

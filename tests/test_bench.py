@@ -47,7 +47,7 @@ def test_worst_without_a_run_fails():
 # Rules
 def batch(rule, stops):
     setup = Setup("cell", (), (), (), (), (), "tt", "tt", 1.8, 25.0, "", "", Thresholds(), 1e5)
-    return step_rule.RuleBatch("delay", setup, None, None, [Point(1 * PS, 1 * FF, RISE), FAST, SLOW], stops, rule=rule)
+    return step_rule.RuleBatch(setup, None, None, [Point(1 * PS, 1 * FF, RISE), FAST, SLOW], stops, rule=rule)
 
 
 def test_fixed_rule_is_a_fortieth_of_the_ramp_within_its_limits():

@@ -11,10 +11,8 @@ import pytest
 from vulpine import VulpineError, kit as kits
 from vulpine.__main__ import main
 from vulpine.drivers import characterise, liberty
-from vulpine.drivers.sweep import Point
-from vulpine.solver.measure import FALL, RISE
 
-from conftest import interrupted, ngspice_under
+from conftest import CASES, interrupted, ngspice_under
 
 CELL = "sky130_fd_sc_hd__inv_2"
 PS, FF = 1e-12, 1e-15
@@ -57,15 +55,6 @@ def test_command_line_rejects_a_wrong_kit(root, capsys):
 
 
 # Largest and worst picks
-def charges(rise, fall):
-    return {Point(1e-11, 1e-15, RISE): {"capacitance": rise}, Point(1e-11, 1e-15, FALL): {"capacitance": fall}}
-
-
-@pytest.mark.parametrize("first, second", [((4e-15, 3e-15), (5e-15, 2e-15)), ((5e-15, 2e-15), (4e-15, 3e-15))])
-def test_pin_capacitance_takes_the_larger_of_each_edge_in_either_order(first, second):
-    pair = characterise.largest(characterise.largest(None, charges(*first)), charges(*second))
-    assert pair == (5e-15, 3e-15)
-
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_pin_figures_take_the_middle_slew_and_the_span_of_each_edge(order):
@@ -77,13 +66,8 @@ def test_pin_figures_take_the_middle_slew_and_the_span_of_each_edge(order):
 
 
 def test_pin_figures_of_no_runs_fail():
-    with pytest.raises(VulpineError, match="no pin charge runs"):
+    with pytest.raises(VulpineError, match="no pin runs"):
         characterise.pin_figures({})
-
-
-def test_pin_capacitance_without_a_falling_run_fails():
-    with pytest.raises(VulpineError, match="falling"):
-        characterise.largest(None, {Point(1e-11, 1e-15, RISE): {"capacitance": 1e-15}})
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -128,7 +112,7 @@ def no_rough_runs(works, run_all, title="expected figures"):
     """The rough corner runs left out, since the fake sweeps need no step."""
 
 
-def fake_capacitances(works, run_all, title="pin capacitance"):
+def fake_capacitances(works, driver, run_all, folder, title="pin capacitance"):
     return {work.cell.name: {"A": {10 * PS: (3.0 * FF, 3.9 * FF), 100 * PS: (4.0 * FF, 4.2 * FF),
                                    1500 * PS: (4.4 * FF, 4.3 * FF)}} for work in works}
 
@@ -238,6 +222,11 @@ def write_report(text):
     return lambda root, path, monkeypatch: (path.parent / "characterisation.json").write_text(text)
 
 
+def buffer_without_driver(root, path, monkeypatch):
+    kits.netlist_path("tt", BUF, root).write_text((CASES / "extracted_buf_8.spice").read_text())
+    kits.netlist_path("tt", CELL, root).unlink()
+
+
 def empty_path(root, path, monkeypatch):
     monkeypatch.setenv("PATH", str(root / "empty"))
 
@@ -251,14 +240,18 @@ def empty_path(root, path, monkeypatch):
      [CELL], "not a characterisation report"),
     (lambda root, path, monkeypatch: None,
      [CELL, BUF], f"{BUF}.spice: extracted netlist not found"),
+    (buffer_without_driver,
+     [BUF], f"{CELL}.spice: extracted netlist not found; extract {CELL} at tt first, since it drives every pin"),
     (empty_path,
      [CELL], "ngspice is not on PATH"),
-], ids=["garbled library", "library of another corner", "garbled report", "second netlist missing", "no ngspice"])
+], ids=["garbled library", "library of another corner", "garbled report", "second netlist missing",
+        "pin driver missing", "no ngspice"])
 def test_bad_input_fails_before_the_run_folder_goes(earlier, monkeypatch, spoil, names, message):
     root, path = earlier
     spoil(root, path, monkeypatch)
     before = path.read_text()
     folder = run_folder(root)
+    monkeypatch.setattr(characterise, "pin_capacitances", never)
     monkeypatch.setattr(characterise, "expect_figures", never)
     monkeypatch.setattr(characterise, "run_rounds", never)
 
@@ -309,7 +302,7 @@ def test_interrupt_stops_ngspice_and_keeps_the_library(earlier):
     assert code == 130
     lines = error.strip().splitlines()
     assert len(lines) == 1
-    assert lines[0].startswith("vulpine: interrupted: characterisation at tt left unfinished (tt expected figures: 0 of ")
+    assert lines[0].startswith("vulpine: interrupted: characterisation at tt left unfinished (tt pin capacitance: 0 of ")
     assert lines[0].endswith(f"{path} and its report are unchanged")
     assert "Traceback" not in output
     assert ngspice_under(root) == []
@@ -317,9 +310,13 @@ def test_interrupt_stops_ngspice_and_keeps_the_library(earlier):
 
 
 # Order of the sweeps
-def test_pin_charges_run_on_the_kit_index_before_it_is_refined(earlier, monkeypatch):
+def test_pin_runs_come_first_on_the_driver_index_before_it_is_refined(earlier, monkeypatch):
     root, _ = earlier
     seen = []
+
+    def pins(works, driver, run_all, folder, title=None):
+        seen.append(("pin", driver.setup.cell, len(driver.slews), folder.relative_to(root).as_posix()))
+        return fake_capacitances(works, driver, run_all, folder, title)
 
     def recorded(step, function):
         def run(works, run_all, title=None):
@@ -332,10 +329,11 @@ def test_pin_charges_run_on_the_kit_index_before_it_is_refined(earlier, monkeypa
             work.slews = np.sort(np.concatenate([work.slews, characterise.midpoints(work.slews)]))
         fake_rounds(0.0)(works, run_all, title)
 
+    monkeypatch.setattr(characterise, "pin_capacitances", pins)
     monkeypatch.setattr(characterise, "expect_figures", recorded("expected", no_rough_runs))
-    monkeypatch.setattr(characterise, "pin_capacitances", recorded("pin", fake_capacitances))
     monkeypatch.setattr(characterise, "run_rounds", recorded("rounds", refining))
 
     report = characterise.characterise(kits.load(), "tt", [CELL], root)
-    assert seen == [("expected", [7]), ("pin", [7]), ("rounds", [7])]
+    assert seen == [("pin", CELL, 7, "build/runs/tt/pins"), ("expected", [7]), ("rounds", [7])]
     assert report["cells"][CELL]["slews"] == 13
+    assert report["pin_driver"] == {"cell": CELL, "middle_slew_ps": pytest.approx(122.474, rel=1e-9, abs=0)}

@@ -248,34 +248,3 @@ def test_ramp_is_slew_times_derate_over_the_threshold_span(thresholds, slew, ram
 def test_bad_thresholds_raise(fields):
     with pytest.raises(VulpineError):
         Thresholds(**fields)
-
-
-# Charge
-def test_charge_of_a_current_pulse():
-    time    = run(300 * PS)
-    current = piecewise(time, [(50 * PS, 0), (60 * PS, 1e-3), (160 * PS, 1e-3), (170 * PS, 0)])
-
-    assert measure.charge(time, current) == pytest.approx(1e-3 * 110 * PS, rel=1e-9, abs=0)
-
-
-def test_charge_of_a_garbled_current_raises():
-    with pytest.raises(MeasureError, match="supply"):
-        measure.charge([0, 1], [0, np.nan], what="supply")
-
-
-def test_charge_between_times_off_the_samples():
-    # 0.5 mA to 1 mA from 55 ps to 60 ps, then 1 mA to 100.5 ps
-    time    = run(300 * PS, 10 * PS)
-    current = piecewise(time, [(50 * PS, 0), (60 * PS, 1e-3), (160 * PS, 1e-3), (170 * PS, 0)])
-
-    found = measure.charge(time, current, start=55 * PS, end=100.5 * PS)
-
-    assert found == pytest.approx(0.75e-3 * 5 * PS + 1e-3 * 40.5 * PS, rel=1e-9, abs=0)
-
-
-@pytest.mark.parametrize("start, end", [(-1 * PS, 100 * PS), (100 * PS, 301 * PS), (100 * PS, 100 * PS), (200 * PS, 100 * PS)],
-                         ids=["before the run", "past the run", "empty span", "reversed span"])
-def test_charge_over_a_span_outside_the_run_raises(start, end):
-    time = run(300 * PS)
-    with pytest.raises(MeasureError, match="does not lie within the run"):
-        measure.charge(time, np.ones_like(time), start=start, end=end)

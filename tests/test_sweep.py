@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import math
 
-import numpy as np
 import pytest
 from scipy.optimize import brentq
 
@@ -42,7 +41,7 @@ def ramp_into_rc(ramp, tau, share):
 def test_ramp_into_rc_matches_closed_form(tmp_path, sense):
     arc = Arc("rc_cell", "A", "Y", (), "positive_unate")
     point = Point(100e-12, LOAD, sense)
-    found = sweep([Request("delay", setup(), arc, [point], tmp_path)], serial)[0][point]
+    found = sweep([Request(setup(), arc, [point], tmp_path)], serial)[0][point]
 
     ramp, tau = Thresholds().ramp(100e-12), RESISTANCE * LOAD
     delay = ramp_into_rc(ramp, tau, 0.5) - ramp / 2
@@ -55,23 +54,14 @@ def test_ramp_into_rc_matches_closed_form(tmp_path, sense):
 def test_wrong_sense_fails(tmp_path):
     arc = Arc("rc_cell", "A", "Y", (), "negative_unate")
     with pytest.raises(VulpineError, match="does not end"):
-        sweep([Request("delay", setup(), arc, [Point(100e-12, LOAD, RISE)], tmp_path)], serial)
-
-
-# Pin charge
-def test_pin_charge_over_swing_is_the_capacitor(tmp_path):
-    arc = Arc("cap_cell", "A", "Y", (), "positive_unate")
-    points = [Point(50e-12, 1e-15, RISE), Point(50e-12, 1e-15, FALL)]
-    found = sweep([Request("charge", setup("cap_cell"), arc, points, tmp_path)], serial)[0]
-    for point in points:
-        assert found[point]["capacitance"] == pytest.approx(5e-15, rel=0.01, abs=0)
+        sweep([Request(setup(), arc, [Point(100e-12, LOAD, RISE)], tmp_path)], serial)
 
 
 # Run length
 def test_short_runs_are_rerun_longer(tmp_path):
     arc = Arc("rc_cell", "A", "Y", (), "positive_unate")
     point = Point(10e-12, 50e-15, RISE)
-    found = sweep([Request("delay", setup(settle=0.0), arc, [point], tmp_path)], serial)[0]
+    found = sweep([Request(setup(settle=0.0), arc, [point], tmp_path)], serial)[0]
     assert found[point]["delay"] == pytest.approx(math.log(2) * RESISTANCE * 50e-15, rel=0.03, abs=0)
     assert len(list(tmp_path.glob("delay-a*"))) > 1
 
@@ -80,7 +70,7 @@ def test_runs_that_never_settle_fail_by_count(tmp_path):
     arc = Arc("rc_cell", "A", "Y", (), "positive_unate")
     point = Point(10e-12, 100e-12, RISE)
     with pytest.raises(VulpineError, match="had not settled"):
-        sweep([Request("delay", setup(settle=0.0), arc, [point], tmp_path)], serial)
+        sweep([Request(setup(settle=0.0), arc, [point], tmp_path)], serial)
 
 
 # Broken runs
@@ -89,7 +79,7 @@ def test_missing_netlist_names_the_run_folder(tmp_path):
     broken = Setup(**{**broken.__dict__, "netlist": str(tmp_path / "absent.spice")})
     arc = Arc("rc_cell", "A", "Y", (), "positive_unate")
     with pytest.raises(ngspice.SimulationError, match=str(tmp_path)):
-        sweep([Request("delay", broken, arc, [Point(100e-12, LOAD, RISE)], tmp_path)], serial)
+        sweep([Request(broken, arc, [Point(100e-12, LOAD, RISE)], tmp_path)], serial)
 
 
 def test_garbled_raw_file_fails(tmp_path):
@@ -159,7 +149,7 @@ BUFFER = Arc("rc_cell", "A", "Y", (), "positive_unate")
 def test_disable_step_spans_the_departure_share_of_the_edge(kind, span):
     arc = Arc("rc_cell", "A", "Y", (), "positive_unate", kind, 1)
     point = Point(1000 * PS, 101 * FF, RISE)
-    batch = Batch("delay", setup(), arc, None, [point], [2e-9], CORNERS)
+    batch = Batch(setup(), arc, None, [point], [2e-9], CORNERS)
 
     # 420 ps expected slew: a 700 ps edge, 8.75 ps a step, or 0.875 ps over the departure
     assert arc.span == span
@@ -168,8 +158,8 @@ def test_disable_step_spans_the_departure_share_of_the_edge(kind, span):
 
 def test_halved_batch_halves_every_step():
     points = [Point(10 * PS, 1 * FF, RISE), Point(1000 * PS, 101 * FF, FALL)]
-    whole = Batch("delay", setup(), BUFFER, None, points, [1e-9, 2e-9], CORNERS)
-    halved = Batch("delay", setup(), BUFFER, None, points, [1e-9, 2e-9], CORNERS, 0.5)
+    whole = Batch(setup(), BUFFER, None, points, [1e-9, 2e-9], CORNERS)
+    halved = Batch(setup(), BUFFER, None, points, [1e-9, 2e-9], CORNERS, 0.5)
     assert halved.steps() == pytest.approx([step / 2 for step in whole.steps()], rel=1e-12, abs=0)
     assert whole.steps() == pytest.approx([20 * PS / 0.6 / sweeps.EDGE_STEPS, 210 * PS / 0.6 / sweeps.EDGE_STEPS],
                                           rel=1e-12, abs=0)
@@ -177,7 +167,7 @@ def test_halved_batch_halves_every_step():
 
 def test_batch_cost_counts_the_steps_of_its_runs():
     points = [Point(10 * PS, 1 * FF, RISE), Point(1000 * PS, 101 * FF, FALL)]
-    batch = Batch("delay", setup(), BUFFER, None, points, [1e-9, 2e-9], CORNERS)
+    batch = Batch(setup(), BUFFER, None, points, [1e-9, 2e-9], CORNERS)
     steps = [20 * PS / 0.6 / sweeps.EDGE_STEPS, 210 * PS / 0.6 / sweeps.EDGE_STEPS]
     assert batch.cost() == pytest.approx(1e-9 / steps[0] + 2e-9 / steps[1], rel=1e-12, abs=0)
 
@@ -185,8 +175,8 @@ def test_batch_cost_counts_the_steps_of_its_runs():
 def test_longest_batches_go_first_and_results_keep_their_requests(tmp_path):
     arc = Arc("rc_cell", "A", "Y", (), "positive_unate")
     slow, fast = Point(1000 * PS, 1 * FF, RISE), Point(10 * PS, 1 * FF, RISE)
-    requests = [Request("delay", setup(), arc, [slow], tmp_path / "slow", CORNERS),
-                Request("delay", setup(), arc, [fast], tmp_path / "fast", CORNERS)]
+    requests = [Request(setup(), arc, [slow], tmp_path / "slow", CORNERS),
+                Request(setup(), arc, [fast], tmp_path / "fast", CORNERS)]
     first_calls = []
 
     def recording(function, batches, **_):
@@ -199,15 +189,14 @@ def test_longest_batches_go_first_and_results_keep_their_requests(tmp_path):
     assert slow_figures[slow]["transition"] > 5 * fast_figures[fast]["transition"]
 
 
-@pytest.mark.parametrize("kind, delay, last", [
-    ("delay",  150 * PS, sweeps.DELAY + 0.5 * 1000 * PS + 150 * PS),
-    ("delay",  -40 * PS, sweeps.DELAY + 0.5 * 1000 * PS),
-    ("charge", 150 * PS, sweeps.DELAY + 0.8 * 1000 * PS),
-], ids=["delay run", "negative delay", "charge run"])
-def test_run_ends_past_its_last_crossing_and_twice_the_edge(kind, delay, last):
+@pytest.mark.parametrize("delay, last", [
+    (150 * PS, sweeps.DELAY + 0.5 * 1000 * PS + 150 * PS),
+    (-40 * PS, sweeps.DELAY + 0.5 * 1000 * PS),
+], ids=["delay run", "negative delay"])
+def test_run_ends_past_its_last_crossing_and_twice_the_edge(delay, last):
     point, edge = Point(600 * PS, 1 * FF, RISE), 300 * PS / 0.6
     for attempt in (0, 2):
-        stop = setup().stop(point, attempt, {"delay": delay, "transition": 300 * PS}, kind)
+        stop = setup().stop(point, attempt, {"delay": delay, "transition": 300 * PS})
         assert stop == pytest.approx(last / 0.8 + 2 ** attempt * (0.2e-9 + 2 * edge), rel=1e-12, abs=0)
 
 

@@ -1,19 +1,20 @@
 # ----------------------------------------------------------------------------
 # test_three_state_cells.py  ebufn_4 three-state figures against .meas decks
 # ----------------------------------------------------------------------------
-import re
+import dataclasses
 import string
 
 import pytest
 
 from vulpine import kit as kits
-from vulpine.drivers import characterise, liberty
+from vulpine.drivers import characterise, liberty, pin_capacitance
+from vulpine.drivers.pin_capacitance import Load
 from vulpine.drivers.sweep import (DELAY, DEPARTURE, HANDOFF, HOLD_RESISTANCE, PULL_RESISTANCE, RELEASE, Point,
                                    Request, sweep)
 from vulpine.sim import ngspice
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
-from conftest import CASES, moved_past_limit, moves
+from conftest import CASES, chain, measured, moved_past_limit, moves
 
 pytestmark = pytest.mark.ngspice
 
@@ -28,9 +29,9 @@ UPPER = 0.8
 RAMP  = SLEW / (UPPER - LOWER)
 
 # Agreement with the .meas decks
-DELAY_PS          = 0.5
-DELAY_SHARE       = 0.005
-CAPACITANCE_SHARE = 0.01
+DELAY_PS    = 0.5
+DELAY_SHARE = 0.005
+CHAIN_SHARE = 0.02
 
 # Capacitance of a pin
 LEAST_PIN    = 1e-15
@@ -96,31 +97,6 @@ meas tran delay trig v(TE_B) val=$middle fall=1 targ v(Z) val=$middle rise=1
 .end
 """
 
-CHARGE = """\
-va    A    0 0
-vte   TE_B 0 $vdd
-vin   Z    0 pwl(0 $start $delay $start $end $finish)
-
-.control
-tran $step $stop 0 $step
-meas tran early when v(Z)=$early $direction=1
-meas tran late when v(Z)=$late $direction=1
-meas tran charge integ i(vin) from=$$&early to=$$&late
-.endc
-.end
-"""
-
-
-def measured(log, name):
-    """The value of one meas result in an ngspice log."""
-    found = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
-    if not found:
-        raise ValueError(f"the ngspice log holds no measure named {name}")
-    try:
-        return float(found[1])
-    except ValueError:
-        raise ValueError(f"measure {name} reads {found[1]!r}, which is not a number") from None
-
 
 def reference(setup, body, folder, name, **fields):
     """One meas result of a reference deck run on the extracted cell."""
@@ -168,12 +144,18 @@ def test_a_missing_or_garbled_measure_fails(log):
 # Sweep
 # ----------------------------------------------------------------------------
 @pytest.fixture(scope="module")
-def work(tmp_path_factory, run_all):
+def root(tmp_path_factory):
     root = tmp_path_factory.mktemp("ebufn")
+    for cell, case in ((CELL, CASE), ("sky130_fd_sc_hd__inv_2", "extracted_inv_2.spice")):
+        netlist = kits.netlist_path("tt", cell, root)
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text((CASES / case).read_text())
+    return root
+
+
+@pytest.fixture(scope="module")
+def work(root, run_all):
     kit = kits.load()
-    netlist = kits.netlist_path("tt", CELL, root)
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text((CASES / CASE).read_text())
     found = characterise.prepare(kit, kit.corner("tt"), CELL, root, liberty.read(kit.liberty("tt")), Thresholds())
     characterise.expect_figures([found], run_all)
     return found
@@ -181,12 +163,6 @@ def work(tmp_path_factory, run_all):
 
 def three_state_arc(work, kind, level):
     return next(arc for arc in work.arcs if arc.kind == kind and arc.level == level)
-
-
-def output_charge_run(work):
-    """The charge arc of Z with its driver off and A low, and its expected figures."""
-    return next((arc, expected) for arc, expected in characterise.charge_runs(work)
-                if arc.pin == "Z" and dict(arc.side) == {"A": 0, "TE_B": 1})
 
 
 @pytest.fixture(scope="module")
@@ -198,13 +174,8 @@ def swept(work, run_all, tmp_path_factory):
         arc = three_state_arc(work, kind, level)
         (sense,) = arc.inputs
         keys.append((kind, level))
-        requests.append(Request("delay", work.setup, arc, [Point(SLEW, LOAD, sense)],
+        requests.append(Request(work.setup, arc, [Point(SLEW, LOAD, sense)],
                                 folder / f"{kind}{level}", work.expected[arc]))
-    arc, expected = output_charge_run(work)
-    for sense in (RISE, FALL):
-        keys.append(("capacitance", sense))
-        requests.append(Request("charge", work.setup, arc, [Point(SLEW, float(work.loads[0]), sense)],
-                                folder / f"charge{sense}", expected))
 
     results = sweep(requests, run_all)
 
@@ -252,23 +223,36 @@ def test_enable_delay_matches_a_meas_deck(work, swept, tmp_path):
 # ----------------------------------------------------------------------------
 # Output capacitance
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("sense", [RISE, FALL], ids=["rise", "fall"])
-def test_off_output_capacitance_matches_a_meas_deck(work, swept, sense, tmp_path):
-    setup = work.setup
-    found = swept[("capacitance", sense)]["capacitance"]
-    start, finish = (0.0, setup.vdd) if sense == RISE else (setup.vdd, 0.0)
-    charge = reference(setup, CHARGE, tmp_path / f"charge{sense}", "charge",
-                       start=f"{start:g}", finish=f"{finish:g}",
-                       early=f"{start + LOWER * (finish - start):g}", late=f"{start + UPPER * (finish - start):g}",
-                       direction="rise" if sense == RISE else "fall")
+@pytest.fixture(scope="module")
+def pins(root, work, run_all, tmp_path_factory):
+    """The driver, and {(pin, side state): (rise, fall)} of TE_B and of Z turned off, at the driver's middle slew."""
+    kit = kits.load()
+    driver = characterise.pin_driver(kit, kit.corner("tt"), root, liberty.read(kit.liberty("tt")), Thresholds())
+    driver = dataclasses.replace(driver, slews=(driver.middle,))
+    loads = [Load(setup=work.setup, pin=pin, side=side, least=float(work.loads[0]))
+             for pin, side in characterise.pin_states(work) if pin in ("TE_B", "Z")]
+    found = pin_capacitance.capacitances(driver, loads, tmp_path_factory.mktemp("pins"), run_all)
+    return driver, {(load.pin, load.side): found[load][driver.middle] for load in loads}
 
-    # The source's current runs from Z through it, so the charge into Z is
-    # minus its integral, positive on a rising ramp.
-    expected = -charge / (sense * (UPPER - LOWER) * setup.vdd)
-    print(f"{CELL} Z off, {'rise' if sense == RISE else 'fall'}: sweep {found * 1e15:.4f} fF, "
-          f".meas {expected * 1e15:.4f} fF")
-    assert LEAST_PIN < found < GREATEST_PIN
-    assert found == pytest.approx(expected, rel=CAPACITANCE_SHARE, abs=0)
+
+# TE_B falls outside signoff's factor of 1.35 from the charge over its swing,
+# so this chain stands in for that comparison.
+@pytest.mark.parametrize("pin, side", [
+    ("Z",    (("A", 0), ("TE_B", 1))),
+    ("Z",    (("A", 1), ("TE_B", 1))),
+    ("TE_B", (("A", 0),)),
+    ("TE_B", (("A", 1),)),
+], ids=["Z off, A low", "Z off, A high", "TE_B, A low", "TE_B, A high"])
+@pytest.mark.parametrize("edge", [RISE, FALL], ids=["rise", "fall"])
+def test_pin_capacitance_gives_the_driver_the_delay_of_the_real_pin(work, pins, pin, side, edge, tmp_path):
+    driver, figures = pins
+    capacitance = figures[(pin, side)][0 if edge == RISE else 1]
+    real, plain = chain(driver, work.setup, pin, capacitance, edge, tmp_path, side)
+    state = ",".join(f"{name}={level}" for name, level in side)
+    print(f"{CELL} {pin} [{state}] {'rise' if edge == RISE else 'fall'}: {capacitance * 1e15:.3f} fF, driver delay "
+          f"{real * 1e12:.3f} ps into the pin and {plain * 1e12:.3f} ps into the capacitor")
+    assert LEAST_PIN < capacitance < GREATEST_PIN
+    assert abs(plain - real) <= CHAIN_SHARE * real
 
 
 # ----------------------------------------------------------------------------
@@ -284,7 +268,7 @@ def test_halving_the_disable_step_moves_no_figure_past_the_limit(work, run_all, 
     points = [Point(float(work.slews[0]), float(work.loads[0]), sense),
               Point(float(work.slews[0]), float(work.loads[-2]), sense),
               Point(float(work.slews[-1]), float(work.loads[-1]), sense)]
-    requests = [Request("delay", work.setup, arc, points, tmp_path / f"share{share}", work.expected[arc], share)
+    requests = [Request(work.setup, arc, points, tmp_path / f"share{share}", work.expected[arc], share)
                 for share in (1.0, 0.5)]
 
     whole, halved = sweep(requests, run_all)

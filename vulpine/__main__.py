@@ -6,7 +6,7 @@ import sys
 import time
 
 from . import VulpineError, kit as kits
-from .drivers import characterise
+from .drivers import characterise, dcalc
 from .extract import cells
 from .kit import netlist_path
 from .sim import executor as executors
@@ -47,7 +47,7 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--root", default=".", help="project folder that holds build/")
     steps = parser.add_subparsers(dest="step", required=True)
-    for step in ("extract", "characterise"):
+    for step in ("extract", "characterise", "dcalc"):
         command = steps.add_parser(step)
         command.add_argument("--corner", action="append", help="corner name (repeatable)")
         command.add_argument("cells", nargs="*")
@@ -59,6 +59,9 @@ def main(argv=None):
         kit = kits.load(arguments.kit)
         if arguments.step == "sample":
             corners, names = kit.sample["corners"], kit.sample["cells"]
+        elif arguments.step == "dcalc":
+            # Without cells the check takes those whose outputs state a capacitance.
+            corners, names = arguments.corner or kit.sample["corners"], arguments.cells
         else:
             corners, names = arguments.corner or kit.sample["corners"], arguments.cells or kit.sample["cells"]
         for name in names:
@@ -69,6 +72,8 @@ def main(argv=None):
             _extract(kit, corners, names, arguments.root)
         if arguments.step in ("characterise", "sample"):
             _characterise(kit, corners, names, arguments.root)
+        if arguments.step == "dcalc":
+            return dcalc.main(kit, corners, names, arguments.root)
     except executors.Interrupted as error:
         print(f"vulpine: interrupted: {error}", file=sys.stderr)
         return 130

@@ -97,6 +97,11 @@ class Kit:
     def sample(self):
         return self.table["sample"]
 
+    @property
+    def pin_driver(self):
+        """The cell that drives a pin in the delay-equivalent capacitance runs."""
+        return self.table["pin_driver"]
+
     def cell(self, name):
         described = self.table["cell"]
         if name not in described:

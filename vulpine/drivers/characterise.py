@@ -20,7 +20,7 @@ from ..kit import netlist_path
 from ..sim import executor as executors
 from ..sim import ngspice
 from ..solver.measure import FALL, RISE, Thresholds
-from . import liberty, logic
+from . import liberty, logic, pin_capacitance
 from .sweep import DECKS, Arc, Expected, Point, Request, Setup, sweep
 
 # Specification bound on a Liberty delay or slew, against fresh ngspice runs
@@ -220,6 +220,7 @@ class Work:
     results:  dict = dataclasses.field(default_factory=dict)
     checks:   dict = dataclasses.field(default_factory=dict)
     expected: dict = dataclasses.field(default_factory=dict)
+    own:      dict = dataclasses.field(default_factory=dict)
     rounds:   int = 0
     done:     bool = False
 
@@ -255,11 +256,8 @@ def _safe(text):
 
 
 def prepare(kit, corner, cell_name, root, kit_library, thresholds):
-    cell = kit.cell(cell_name)
-    netlist = netlist_path(corner.name, cell.name, root)
-    if not netlist.is_file():
-        raise VulpineError(f"{netlist}: extracted netlist not found; extract {cell.name} at {corner.name} first")
-    cells.check(netlist, kit, cell)
+    """The Work of one cell, on the kit's slews and external loads until its own capacitances are known."""
+    cell, netlist = extracted(kit, corner, cell_name, root)
     slews, loads = liberty.index_points(kit_library, cell.name, kit.liberty(corner.name))
 
     # The rough runs at the index corners settle for 6 ns more over the cell's
@@ -270,6 +268,29 @@ def prepare(kit, corner, cell_name, root, kit_library, thresholds):
                   thresholds, settle=6e-9 / loads[-1])
     folder = Path(root) / "build" / "runs" / corner.name / cell.name
     return Work(cell, setup, arcs(kit, cell), slews, loads, folder)
+
+
+def extracted(kit, corner, cell_name, root, role=""):
+    """The kit's cell and the path of its checked extracted netlist."""
+    cell = kit.cell(cell_name)
+    netlist = netlist_path(corner.name, cell.name, root)
+    if not netlist.is_file():
+        raise VulpineError(f"{netlist}: extracted netlist not found; extract {cell.name} at {corner.name} first{role}")
+    cells.check(netlist, kit, cell)
+    return cell, netlist
+
+
+def pin_driver(kit, corner, root, kit_library, thresholds):
+    """The library cell that drives every pin of the corner, on the input slews of its kit index."""
+    cell, netlist = extracted(kit, corner, kit.pin_driver, root, ", since it drives every pin")
+    inputs = cell.inputs(kit)
+    if len(inputs) != 1 or len(cell.functions) != 1:
+        raise VulpineError(f"{cell.name}: a pin driver has one input and one output")
+    (function,) = cell.functions.values()
+    slews, _ = liberty.index_points(kit_library, cell.name, kit.liberty(corner.name))
+    setup = Setup(cell.name, cell.ports, inputs, cell.outputs, kit.power, kit.ground, corner.name, corner.process,
+                  corner.vdd, corner.temp, str(kit.models), str(Path(netlist).resolve()), thresholds, settle=0.0)
+    return pin_capacitance.Driver(setup, tuple(float(slew) for slew in slews), not function({inputs[0]: 1}))
 
 
 def index_corners(slews, loads, senses=(RISE, FALL)):
@@ -297,34 +318,13 @@ def expectation(slews, loads, figures, senses=(RISE, FALL)):
     return Expected((float(slews[0]), float(slews[-1])), (float(loads[0]), float(loads[-1])), values)
 
 
-def driven(slews, loads):
-    """The Expected figures of a pin that a source drives: no delay, and the source's own slew."""
-    slews, loads = (float(slews[0]), float(slews[-1])), (float(loads[0]), float(loads[-1]))
-    values = {"delay": {sense: ((0.0, 0.0), (0.0, 0.0)) for sense in (RISE, FALL)},
-              "transition": {sense: ((slews[0], slews[0]), (slews[1], slews[1])) for sense in (RISE, FALL)}}
-    return Expected(slews, loads, values)
-
-
-def merged(expected):
-    """One Expected holding the input senses of several arcs over the same index."""
-    if not expected:
-        raise VulpineError("no expected figures to merge")
-    values = {}
-    for each in expected:
-        if (each.slews, each.loads) != (expected[0].slews, expected[0].loads):
-            raise VulpineError("expected figures over different index corners cannot be merged")
-        for figure, by_sense in each.values.items():
-            values.setdefault(figure, {}).update(by_sense)
-    return Expected(expected[0].slews, expected[0].loads, values)
-
-
 def expect_figures(works, run_all, title="expected figures"):
     """Rough runs at each arc's index corners, which set the step and length of every later run."""
     requests = []
     for work in works:
         for arc in work.arcs:
-            requests.append(Request("delay", work.setup, arc, index_corners(work.slews, work.loads, arc.inputs),
-                                    work.folder / "expected" / _safe(arc.label)))
+            requests.append(Request(work.setup, arc, index_corners(work.slews, work.loads, arc.inputs),
+                                    work.folder / "expected" / _safe(arc.label), own=work.own.get(arc.output)))
     found = sweep(requests, run_all, executors.default_jobs(), title)
     for request, figures in zip(requests, found):
         work = next(work for work in works if work.setup is request.setup)
@@ -346,9 +346,9 @@ def run_rounds(works, run_all, title="round"):
                 have = work.results.setdefault(arc, {})
                 points = [point for point in wanted if point not in have]
                 if points:
-                    requests.append(Request("delay", work.setup, arc, points,
+                    requests.append(Request(work.setup, arc, points,
                                             work.folder / f"round{round_number}" / _safe(arc.label),
-                                            work.expected[arc]))
+                                            work.expected[arc], own=work.own.get(arc.output)))
         found = sweep(requests, run_all, executors.default_jobs(), f"{title} {round_number}")
         for request, figures in zip(requests, found):
             work = next(work for work in active if work.setup is request.setup)
@@ -365,53 +365,49 @@ def run_rounds(works, run_all, title="round"):
             work.slews, work.loads, work.done = slews, loads, not changed
 
 
-def charge_runs(work):
-    """[(arc, expected)] of the charge runs of each input's side states and each three-state output turned off."""
-    found, seen = [], {}
-    for arc in work.arcs:
-        seen.setdefault((arc.pin, arc.side), []).append(arc)
-    for (pin, side), members in seen.items():
-        charge = Arc(work.cell.name, pin, pin, side, "positive_unate", "capacitance")
-        found.append((charge, merged([work.expected[arc] for arc in members])))
+def pin_states(work):
+    """[(pin, side state)] of every input under each side state of its arcs, and of each three-state output turned off."""
+    found = list(dict.fromkeys((arc.pin, arc.side) for arc in work.arcs))
     for output in work.cell.three_state:
-        for side in off_states(work.cell, output, work.setup.inputs):
-            charge = Arc(work.cell.name, output, output, side, "positive_unate", "capacitance")
-            found.append((charge, driven(work.slews, work.loads)))
+        found += [(output, side) for side in off_states(work.cell, output, work.setup.inputs)]
     return found
 
 
-def pin_capacitances(works, run_all, title="pin capacitance"):
-    """{cell: {pin: {slew: (rise, fall)}}} at each slew of the index, the largest over the pin's side states."""
-    requests = []
-    for work in works:
-        for arc, expected in charge_runs(work):
-            points = [Point(float(slew), float(work.loads[0]), sense) for slew in work.slews for sense in (RISE, FALL)]
-            requests.append(Request("charge", work.setup, arc, points, work.folder / "pin" / _safe(arc.label), expected))
-    found = sweep(requests, run_all, executors.default_jobs(), title)
-    capacitances = {}
-    for request, figures in zip(requests, found):
-        by_slew = capacitances.setdefault(request.setup.cell, {}).setdefault(request.arc.pin, {})
-        for slew in sorted({point.slew for point in figures}):
-            at_slew = {point: value for point, value in figures.items() if point.slew == slew}
-            by_slew[slew] = largest(by_slew.get(slew), at_slew)
-    return capacitances
+def pin_capacitances(works, driver, run_all, folder, title="pin capacitance"):
+    """{cell: {pin: {slew: (rise, fall)}}} at each slew of the driver, the largest over the pin's side states.
+
+    The cell's outputs carry the least external load of its index while a
+    pin is driven.
+    """
+    loads = [pin_capacitance.Load(setup=work.setup, pin=pin, side=side, least=float(work.loads[0]))
+             for work in works for pin, side in pin_states(work)]
+    found = pin_capacitance.capacitances(driver, loads, folder, run_all, executors.default_jobs(), title)
+    by_state = {}
+    for load in loads:
+        by_state.setdefault(load.setup.cell, {}).setdefault(load.pin, []).append(found[load])
+    return {cell: {pin: pin_capacitance.largest(states) for pin, states in pins.items()}
+            for cell, pins in by_state.items()}
 
 
-def largest(earlier, figures):
-    """(rise, fall) pin capacitance, the larger of the earlier pair and the new runs for each edge."""
-    pair = []
-    for edge, sense in enumerate((RISE, FALL)):
-        values = [value["capacitance"] for point, value in figures.items() if point.sense == sense]
-        if not values:
-            raise VulpineError(f"no pin charge run for the {'rising' if sense == RISE else 'falling'} edge")
-        pair.append(max(values + ([earlier[edge]] if earlier else [])))
-    return tuple(pair)
+def hold_own_capacitance(work, capacitances):
+    """Moves the load index to hold each three-state output's own capacitance, which OpenSTA adds to the net.
+
+    Each such output's tables are looked up at the external load plus the
+    pin's stated capacitance for the edge, so the index takes the external
+    loads up by the largest of them, and every run leaves the edge's own
+    figure out of its capacitor.
+    """
+    for output in work.cell.three_state:
+        rise, fall = pin_figures(capacitances[output])[:2]
+        work.own[output] = {RISE: rise, FALL: fall}
+    largest = max((value for by_sense in work.own.values() for value in by_sense.values()), default=0.0)
+    work.loads = np.asarray(work.loads, float) + largest
 
 
 def pin_figures(by_slew):
     """(rise, fall) at the middle slew of the index, and the (least, largest) of each edge over all slews."""
     if not by_slew:
-        raise VulpineError("no pin charge runs to state a capacitance from")
+        raise VulpineError("no pin runs to state a capacitance from")
     slews = sorted(by_slew)
     rise, fall = by_slew[slews[len(slews) // 2]]
     spans = [(min(pair[edge] for pair in by_slew.values()), max(pair[edge] for pair in by_slew.values()))
@@ -440,23 +436,27 @@ def characterise(kit, corner_name, cell_names, root=".", executor=None, name="vu
     # Inputs, all before any earlier run folder goes
     kit_library = liberty.read(kit.liberty(corner.name))
     works = [prepare(kit, corner, cell_name, root, kit_library, thresholds) for cell_name in cell_names]
+    driver = pin_driver(kit, corner, root, kit_library, thresholds)
     earlier, summaries = earlier_results(library, folder / REPORT, f"{name}_{corner.kit_corner}")
     ngspice.binary()
-    for path in (kit.models, DECKS / "delay_sweep.sp", DECKS / "pin_capacitance.sp"):
+    for path in (kit.models, DECKS / "delay_sweep.sp", pin_capacitance.DECK):
         if not path.is_file():
             raise VulpineError(f"{path}: not found")
 
     # Fresh run folders
-    for work in works:
-        shutil.rmtree(work.folder, ignore_errors=True)
+    pins = root / "build" / "runs" / corner.name / "pins"
+    for path in [pins, *(work.folder for work in works)]:
+        shutil.rmtree(path, ignore_errors=True)
 
     # Sweeps
     started, stamp = time.monotonic(), datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
     pool = executors.Pool(executors.default_jobs()) if executor is None else None
     run_all = functools.partial(executors.run_all, executor=executor or pool, started=started)
     try:
+        capacitances = pin_capacitances(works, driver, run_all, pins, f"{corner.name} pin capacitance")
+        for work in works:
+            hold_own_capacitance(work, capacitances[work.cell.name])
         expect_figures(works, run_all, f"{corner.name} expected figures")
-        capacitances = pin_capacitances(works, run_all, f"{corner.name} pin capacitance")
         run_rounds(works, run_all, f"{corner.name} round")
     except (executors.Interrupted, KeyboardInterrupt) as error:
         where = f" ({error})" if isinstance(error, executors.Interrupted) else ""
@@ -480,6 +480,7 @@ def characterise(kit, corner_name, cell_names, root=".", executor=None, name="vu
     supplies = {supply: corner.vdd for supply in kit.power} | {supply: 0.0 for supply in kit.ground}
     liberty.write(library, f"{name}_{corner.kit_corner}", corner, thresholds, supplies, [chosen[cell] for cell in order])
     report = {"corner": corner.name, "bound_pct": BOUND_PCT, "bound_ps": BOUND_PS,
+              "pin_driver": {"cell": driver.setup.cell, "middle_slew_ps": driver.middle / PS},
               "liberty": str(library.relative_to(root)) if library.is_relative_to(root) else str(library),
               "library_cells": order, "rebuilt": list(rebuilt),
               "kept": {cell: kept_state(summaries.get(cell, {}), netlist_path(corner.name, cell, root)) for cell in kept},
@@ -545,8 +546,10 @@ def view(kit, work, capacitances):
                                       "slowest": slowest_states(group, work.results, work.slews, work.loads)}
         pin_view = liberty.OutputPin(output, cell.functions[output].text, float(work.loads[-1]), timings)
         if output in cell.three_state:
+            # No range, because OpenSTA adds a range's ends to the pin's own
+            # load in min and max analysis, off the table's index.
             pin_view.three_state = cell.three_state[output].text
-            pin_view.rise, pin_view.fall, pin_view.rise_range, pin_view.fall_range = pin_figures(capacitances[output])
+            pin_view.rise, pin_view.fall = work.own[output][RISE], work.own[output][FALL]
         outputs.append(pin_view)
     inputs = []
     for pin in cell.inputs(kit):
@@ -558,7 +561,9 @@ def view(kit, work, capacitances):
     summary = {"rounds": work.rounds, "slews": len(work.slews), "loads": len(work.loads),
                "centres_checked": len(every), "meets_bound": all(check["error"] <= check["bound"] for check in every),
                "worst": {key: worst[key] for key in ("table", "slew", "load", "stated", "measured", "error", "bound")},
-               "pin_capacitance_pf": stated, "side_states": side_states}
+               "pin_capacitance_pf": stated, "load_index_holds_pf": {output: [own[RISE] / PF, own[FALL] / PF]
+                                                                    for output, own in work.own.items()},
+               "side_states": side_states}
     return liberty.CellView(cell.name, kit.area(cell.name), inputs, outputs), summary
 
 

@@ -124,7 +124,11 @@ def read(path):
 
 
 def index_points(library, cell, where):
-    """(slews, loads) in seconds and farads of a cell's first delay table."""
+    """(slews, external loads) in seconds and farads of a cell's first delay table.
+
+    The table of a pin that carries a capacitance is indexed by the external
+    load plus that capacitance, so the pin's figure is taken off its loads.
+    """
     group = library.find("cell", cell)
     if group is None:
         raise VulpineError(f"{where}: no cell {cell}")
@@ -140,7 +144,11 @@ def index_points(library, cell, where):
                     first, second = second, first
                 elif variables != ("input_net_transition", "total_output_net_capacitance"):
                     raise VulpineError(f"{where}: template {table.name} of {cell} is not slew by load")
-                return first * time, second * load
+                own = _attribute(pin, "capacitance", where) if "capacitance" in pin.attributes else 0.0
+                if second[0] <= own:
+                    raise VulpineError(f"{where}: {cell} pin {pin.name} has a load index from {second[0]:g}, "
+                                       f"which does not lie above its capacitance of {own:g}")
+                return first * time, (second - own) * load
     raise VulpineError(f"{where}: cell {cell} has no delay table")
 
 

@@ -56,8 +56,7 @@ class Arc:
     A combinational arc runs both input edges. A three-state arc runs the one
     edge that enables or disables the output, and its level is the one that
     the enabled output drives. Before an enable edge, the inputs named in
-    before move from those levels to their side levels. Kind capacitance
-    drives an output pin whose driver is off, to measure its charge.
+    before move from those levels to their side levels.
     """
     cell:   str
     pin:    str
@@ -74,7 +73,7 @@ class Arc:
         if self.sense not in ("positive_unate", "negative_unate"):
             raise VulpineError(f"{self.label}: an arc under one side state is positive or negative unate, not {self.sense}")
         flip = 1 if self.sense == "positive_unate" else -1
-        if self.kind in ("combinational", "capacitance"):
+        if self.kind == "combinational":
             return ((RISE, flip * RISE), (FALL, flip * FALL))
         if self.kind not in ("three_state_enable", "three_state_disable"):
             raise VulpineError(f"{self.label}: arc kind {self.kind!r} is not known")
@@ -112,8 +111,7 @@ class Arc:
     def label(self):
         side = ",".join(f"{pin}={level}" for pin, level in self.side)
         kind = "" if self.kind == "combinational" else f" {self.kind}"
-        target = "" if self.kind == "capacitance" else f"->{self.output}"
-        return f"{self.cell}:{self.pin}{target}{kind}" + (f"[{side}]" if side else "")
+        return f"{self.cell}:{self.pin}->{self.output}{kind}" + (f"[{side}]" if side else "")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -156,7 +154,7 @@ class Setup:
     thresholds: measure.Thresholds
     settle:     float
 
-    def stop(self, point, attempt, expected=None, kind="delay", lead=DELAY):
+    def stop(self, point, attempt, expected=None, lead=DELAY):
         """Run length, with a settling time that doubles each attempt.
 
         Without expected figures the run holds the whole ramp and a settling
@@ -169,10 +167,7 @@ class Setup:
         ramp = self.thresholds.ramp(point.slew)
         if expected is None:
             return lead + ramp + (2 ** attempt) * (0.2e-9 + ramp + self.settle * point.load)
-        if kind == "delay":
-            last = lead + self.thresholds.input * ramp + max(expected["delay"], 0.0)
-        else:
-            last = lead + max(self.thresholds.upper, 1 - self.thresholds.lower) * ramp
+        last = lead + self.thresholds.input * ramp + max(expected["delay"], 0.0)
         return last / measure.USABLE + (2 ** attempt) * (0.2e-9 + 2 * self.thresholds.ramp(expected["transition"]))
 
     def step(self, point, stop, expected=None, span=1.0):
@@ -185,7 +180,6 @@ class Setup:
 
 @dataclasses.dataclass
 class Batch:
-    kind:     str
     setup:    Setup
     arc:      Arc
     folder:   Path
@@ -193,6 +187,7 @@ class Batch:
     stops:    list
     expected: Expected = None
     share:    float = 1.0
+    own:      dict = None
 
     def steps(self):
         """The longest time step of each run, a share of the rule's step."""
@@ -235,13 +230,22 @@ def _corners(lead):
     return " ".join(corners)
 
 
+def external(load, own, pin):
+    """The capacitor of a run at a table's load, which holds the pin's own capacitance."""
+    if load <= own:
+        raise VulpineError(f"pin {pin}: a table load of {load * 1e15:.6g} fF does not lie above the pin's own "
+                           f"capacitance of {own * 1e15:.6g} fF")
+    return load - own
+
+
 def _runs(batch, probes):
-    lines = []
+    lines, own = [], batch.own or {}
     for number, (point, stop, step) in enumerate(zip(batch.points, batch.stops, batch.steps())):
         ramp = batch.setup.thresholds.ramp(point.slew)
         start, finish = (0.0, batch.setup.vdd) if point.sense == RISE else (batch.setup.vdd, 0.0)
+        load = external(point.load, own.get(batch.arc.output_sense(point.sense), 0.0), batch.arc.output)
         lines += [f"alterparam ramp={ramp:.6e}",
-                  f"alterparam load={point.load:.6e}",
+                  f"alterparam load={load:.6e}",
                   f"alterparam start={start:.6g}",
                   f"alterparam finish={finish:.6g}",
                   "reset",
@@ -276,15 +280,9 @@ def deck(batch):
     fields = dict(cell=setup.cell, pin=arc.pin, output=arc.output, corner=setup.corner, models=setup.models,
                   process=setup.process, netlist=setup.netlist, temp=f"{setup.temp:g}", vdd=f"{setup.vdd:g}",
                   sources=_sources(setup, arc), delay=f"{arc.lead:g}", corners=_corners(arc.lead), segments=SEGMENTS,
-                  instance=f"xdut {' '.join(setup.ports)} {setup.cell}")
-    if batch.kind == "delay":
-        template = DECKS / "delay_sweep.sp"
-        fields["output_state"] = _output_state(setup, arc)
-        fields["runs"] = _runs(batch, [f"v({arc.pin})", f"v({arc.output})"])
-    else:
-        template = DECKS / "pin_capacitance.sp"
-        fields["loads"] = "\n".join(f"c{pin.lower()} {pin} 0 {{load}}" for pin in setup.outputs if pin != arc.pin)
-        fields["runs"] = _runs(batch, [f"v({arc.pin})", "i(vin)"])
+                  instance=f"xdut {' '.join(setup.ports)} {setup.cell}", output_state=_output_state(setup, arc),
+                  runs=_runs(batch, [f"v({arc.pin})", f"v({arc.output})"]))
+    template = DECKS / "delay_sweep.sp"
     try:
         return string.Template(template.read_text()).substitute(fields)
     except (KeyError, ValueError) as error:
@@ -302,12 +300,8 @@ def run_batch(batch):
         raw = batch.folder / f"p{number:04d}.raw"
         what = f"{batch.folder} point {number} ({arc.label}, slew {point.slew:.4g} s, load {point.load:.4g} F)"
         try:
-            if batch.kind == "delay":
-                waves = ngspice.waveforms(raw, [f"v({arc.pin})", f"v({arc.output})"])
-                figures = _delay_figures(waves, setup, arc, point, what)
-            else:
-                waves = ngspice.waveforms(raw, [f"v({arc.pin})", "i(vin)"])
-                figures = _charge_figures(waves, setup, arc, point, what)
+            waves = ngspice.waveforms(raw, [f"v({arc.pin})", f"v({arc.output})"])
+            figures = _delay_figures(waves, setup, arc, point, what)
         except measure.MeasureError as error:
             if not error.late:
                 raise
@@ -332,30 +326,16 @@ def _delay_figures(waves, setup, arc, point, what):
     return {"delay": delay, "transition": edge, "output_sense": out}
 
 
-def _charge_figures(waves, setup, arc, point, what):
-    """Pin capacitance of one edge: the charge between the input's slew thresholds over that step."""
-    time, vin, current = waves["time"], waves[f"v({arc.pin})"], waves["i(vin)"]
-    thresholds = setup.thresholds
-    lower = measure.last_crossing(time, vin, thresholds.lower * setup.vdd, point.sense, f"{what} input")
-    upper = measure.last_crossing(time, vin, thresholds.upper * setup.vdd, point.sense, f"{what} input")
-
-    # ngspice gives a source's current from its + node through the source, so
-    # the charge into the pin is minus its integral.
-    into_pin = -measure.charge(time, current, what, min(lower, upper), max(lower, upper))
-    if into_pin * point.sense <= 0:
-        raise VulpineError(f"{what}: pin charge {into_pin:.4g} C has the wrong sign for the edge")
-    return {"capacitance": abs(into_pin) / ((thresholds.upper - thresholds.lower) * setup.vdd)}
-
-
 @dataclasses.dataclass
 class Request:
-    kind:     str
+    """Runs of one arc at points of its tables, whose loads hold the output's own capacitance by output sense."""
     setup:    Setup
     arc:      Arc
     points:   list
     folder:   Path
     expected: Expected = None
     share:    float = 1.0
+    own:      dict = None
 
 
 def chunk_size(total, workers):
@@ -376,12 +356,12 @@ def sweep(requests, run_all, workers=1, title=None):
             count = -(-len(points) // size)
             for part in range(count):
                 chunk = points[part::count]
-                folder = Path(request.folder) / f"{request.kind}-a{attempt}-c{part:02d}"
+                folder = Path(request.folder) / f"delay-a{attempt}-c{part:02d}"
                 stops = [request.setup.stop(point, attempt, request.expected.at(point) if request.expected else None,
-                                            request.kind, request.arc.lead)
+                                            request.arc.lead)
                          for point in chunk]
-                batches.append(Batch(request.kind, request.setup, request.arc, folder, chunk, stops,
-                                     request.expected, request.share))
+                batches.append(Batch(request.setup, request.arc, folder, chunk, stops, request.expected,
+                                     request.share, request.own))
                 owners.append(number)
         if not batches:
             break

@@ -107,14 +107,3 @@ def transition(time, volts, vdd, sense, thresholds=Thresholds(), what="arc", sta
     upper = last_crossing(time, volts, start + thresholds.upper * (end - start), sense, f"{what} output")
     return abs(upper - lower) / thresholds.derate
 
-
-def charge(time, current, what="current", start=None, end=None):
-    """Integral of a current from start to end, the whole waveform by default."""
-    time, current = _waveform(time, current, what)
-    start = time[0] if start is None else start
-    end = time[-1] if end is None else end
-    if not time[0] <= start < end <= time[-1]:
-        raise MeasureError(f"{what}: the span {start:.4g} s to {end:.4g} s does not lie within the run")
-    inside = (time > start) & (time < end)
-    span = np.concatenate([[start], time[inside], [end]])
-    return float(np.trapezoid(np.interp(span, time, current), span))

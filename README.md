@@ -11,17 +11,19 @@ The project runs on a machine with the tools below on PATH and the sky130A kit u
 | Magic 8.3 with the kit's sky130A technology file | cell extraction, capacitance only |
 | ngspice 45 with the kit's libs.tech/combined device models | every simulation |
 | `signoff` | the project's sign-off |
-| OpenSTA (`sta`) and Yosys | checked for by `.ci/run`, for the timing steps to come |
+| OpenSTA (`sta`) | the delay calculation check of the written Liberty |
+| Yosys | checked for by `.ci/run`, for the timing steps to come |
 | Python 3.11 with venv | the package and its tests (numpy, scipy, lmfit, spicelib, pytest, installed by the commands below) |
 
 `signoff` is the tool that judges what the project builds. Its last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## 2 Commands
 
-The three commands below are all that a user needs.
+The four commands below are all that a user needs.
 
 ```
 make sample     # extract and characterise the embedded default sample
+make dcalc      # read the sample's three-state tables in OpenSTA and compare with ngspice
 make test       # run the tests
 make signoff    # make sample, then signoff run signoff/vulpine.toml
 ```
@@ -34,15 +36,19 @@ The sample is the six cells at tt. On two cores `make sample` took about 1200 s 
 |---|---|
 | `build/extracted/CORNER/CELL.spice` | the cell as Magic extracted it, capacitance only, in the kit's port order |
 | `build/lib/CORNER/vulpine_hd.lib` | the corner's Liberty file, with the delay and slew tables, pin capacitances, functions and areas of every cell that meets the bound |
-| `build/lib/CORNER/characterisation.json` | the characterisation report, with each cell's index, refinement rounds, worst cell-centre error, pin capacitances at each slew of the kit's index and side states with the state that sets each table entry, and which cells were run, kept or left out |
+| `build/lib/CORNER/characterisation.json` | the characterisation report, with each cell's index, refinement rounds, worst cell-centre error, pin capacitances at each slew of the pin driver, the own capacitance that a three-state output's load index holds, side states with the state that sets each table entry, and which cells were run, kept or left out |
+| `build/lib/CORNER/dcalc.json` | the delay calculation check of `make dcalc`, one row a figure |
 | `build/runs/CORNER/CELL/` | the deck and ngspice log of each batch of the last run, one folder a batch |
+| `build/runs/CORNER/pins/` | the decks and ngspice logs of the last pin capacitance runs |
 | `build/signoff/vulpine/` | signoff's report.json and its tools' logs, written by `make signoff` |
 
-`.ci/run` runs `make test` and `make sample`, prints `signoff/pending` and runs the sign-off whole.
+`.ci/run` runs `make test`, `make sample` and `make dcalc`, prints `signoff/pending` and runs the sign-off whole. `make dcalc` exits with status 1 when any figure misses the bound, which fails CI.
 
 ## 3 Single steps
 
-Single steps run as `.venv/bin/python -m vulpine extract --corner tt CELL ...` and `.venv/bin/python -m vulpine characterise --corner tt CELL ...`. Without cells or corners they take the sample's.
+Single steps run as `.venv/bin/python -m vulpine extract --corner tt CELL ...`, `.venv/bin/python -m vulpine characterise --corner tt CELL ...` and `.venv/bin/python -m vulpine dcalc --corner tt CELL ...`. Without cells or corners they take the sample's, except that `dcalc` without cells takes the cells of the corner's Liberty whose outputs state a capacitance.
+
+A characterisation needs the extracted netlist of sky130_fd_sc_hd__inv_2 at the corner as well, because that cell drives every pin whose capacitance is measured (datasheet, section 4.5).
 
 A characterisation of some cells keeps the others. The corner's Liberty file holds the cells just run that meet the bound, beside every cell of the earlier file that was not run again, and the command prints which cells it ran and which it kept. A kept cell is marked when its netlist has changed since it was characterised. A cell that was run again and now misses the bound leaves the file and stays in the report as left out. An earlier Liberty file or report that does not read stops the run before any work, so that no cell is dropped unseen.
 
