@@ -19,6 +19,12 @@ from vulpine.solver.measure import RISE
 CASES = Path(__file__).with_name("cases")
 ROOT  = Path(__file__).resolve().parents[1]
 
+# Interrupts
+# A shell's background job starts with SIGINT ignored, and its children
+# inherit that, so the test process restores Python's own handler for the
+# interrupt tests and the commands that they start.
+signal.signal(signal.SIGINT, signal.default_int_handler)
+
 # Specification of a converged step: halving it moves no delay or slew by
 # more than 0.1 ps or 0.1%, whichever is larger
 HALVING_PS    = 0.1
