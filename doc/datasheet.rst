@@ -12,12 +12,12 @@ vulpine-coupler datasheet
 
 vulpine-coupler states the crosstalk glitch and delay push-out of sky130_fd_sc_hd cells on coupled met1 and met2 routes. Its flow runs in eight steps, from drawing the line sets to the crosstalk figures, and every number it states comes from its own ngspice runs on netlists that Magic extracted from the kit's layouts.
 
-This release builds the cell half of the first two steps and of the seventh. Magic extracts the six cells of the specification from the kit GDS, and ngspice sweeps them into an NLDM Liberty file at the typical corner. These are sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4. Everything else stands in ``signoff/pending`` with its reason.
+This release builds the cell half of the first two steps and of the seventh. Magic extracts the six cells of the specification from the kit GDS, and ngspice sweeps them into an NLDM Liberty file at the typical corner. These are sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4. The file is written for the way OpenSTA reads it, and an own check reads ebufn_4's three-state tables through OpenSTA and compares them with ngspice (section 4.7). Everything else stands in ``signoff/pending`` with its reason.
 
 2 Operation
 ===========
 
-``make sample`` extracts and characterises the embedded default sample, and ``make test`` runs the tests. Both first run ``scripts/install-system``, which installs make, ngspice, magic and python3-venv from Debian's packages where a command is missing, and then set up a virtual environment by themselves.
+``make sample`` extracts and characterises the embedded default sample, ``make dcalc`` reads its three-state tables through OpenSTA and compares them with ngspice, and ``make test`` runs the tests. Each first runs ``scripts/install-system``, which installs make, ngspice, magic and python3-venv from Debian's packages where a command is missing, and then sets up a virtual environment by itself.
 
 The table below lists what a run of the sample writes.
 
@@ -31,9 +31,13 @@ The table below lists what a run of the sample writes.
    * - ``build/lib/tt/vulpine_hd.lib``
      - delay and slew tables, pin capacitances, functions and areas of the cells that meet the bound
    * - ``build/lib/tt/characterisation.json``
-     - per cell the index sizes, the refinement rounds, the worst cell-centre error, the pin capacitances at each slew of the kit's index, the side states of each arc with the state that sets each table entry, the time of its run and its netlist's SHA-256, and which cells were run, kept or left out
+     - the pin driver and its middle slew, and per cell the index sizes, the refinement rounds, the worst cell-centre error, the pin capacitances at each slew of the pin driver, the capacitance that a three-state output's load index holds, the side states of each arc with the state that sets each table entry, the time of its run and its netlist's SHA-256, and which cells were run, kept or left out
+   * - ``build/lib/tt/dcalc.json``
+     - the rows of ``make dcalc``, one a figure, with OpenSTA's and ngspice's value, the external and total load and the verdict
    * - ``build/runs/tt/CELL/``
      - each ngspice batch's deck and log, one folder a batch
+   * - ``build/runs/tt/pins/``
+     - the decks and logs of the last pin capacitance runs
 
 ``signoff run signoff/vulpine.toml`` (or ``make signoff``) then judges the Liberty against fresh ngspice runs of the same netlists. ``.venv/bin/python -m vulpine.report.arcs`` prints the worst arc of each cell from signoff's report.
 

@@ -10,7 +10,7 @@ vulpine-coupler design review table
 1 Scope
 =======
 
-This table carries every finding of both rounds of the plan's design review and every case of the second review of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+This table carries every finding of the three rounds of the plan's design review and every case of the second review of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
 
 2 Findings of the plan's review
 ===============================
@@ -229,8 +229,8 @@ The first two findings below came from the first slice's review of the character
    * - 9.2
      - The pin capacitance was the charge over a full swing divided by vdd, which is the same for both edges by conservation (4.701 fF on inv_2 A), while the kit's file gives 4.64 fF rising and 4.28 fF falling.
      - medium
-     - Each edge's capacitance is the charge between the input's 20% and 80% crossings divided by the voltage between them. ``capacitance`` stays the mean of the two.
-     - ``tests/test_sweep_cells.py::test_rising_pin_capacitance_matches_a_delay_equivalent_run`` and ``tests/test_measure.py::test_charge_between_times_off_the_samples``
+     - Each edge's capacitance was the charge between the input's 20% and 80% crossings divided by the voltage between them, until finding 11.3 made it the plain capacitor that gives the pin driver the same 50% delay, which tells the edges apart as well. ``capacitance`` stays the mean of the two.
+     - ``tests/test_sweep_cells.py::test_inverter_pin_states_its_rising_and_falling_edges_apart`` and ``::test_stated_pin_capacitance_gives_the_driver_the_delay_of_the_real_pin``
    * - 9.3
      - Every ``pytest.approx`` in the tests kept pytest's default absolute tolerance of 1e-12, so a check of a 60 ps slew at a relative 1e-9 passed anything within 1 ps, and the 5 fF pin charge check passed anything within 1 pF. A new test with a wrong expected charge passed.
      - high
@@ -239,8 +239,8 @@ The first two findings below came from the first slice's review of the character
    * - 9.4
      - For the falling edge of inv_2 A the charge between thresholds (4.548 fF) and a delay-equivalent run through a resistor (5.800 fF) differ by 28%. Under the resistor the rising output's coupled charge slows the pin, while the ideal ramp leaves its thresholds before the output has finished.
      - low
-     - None. The Liberty file keeps the charge between thresholds, the measurement of the input's own transition that the finding asked for, and the datasheet gives both figures beside the kit's.
-     - ``tests/test_sweep_cells.py::test_falling_pin_capacitance_matches_a_delay_equivalent_run``, a listed miss
+     - Closed by finding 11.3. The Liberty file states the plain capacitor that gives the pin driver the same 50% delay as the real pin, and a driver into that capacitor and into the real pin agree for both edges, the falling one included.
+     - ``tests/test_sweep_cells.py::test_stated_pin_capacitance_gives_the_driver_the_delay_of_the_real_pin``, no longer a listed miss
    * - 9.5
      - With the new step, a round still ended on one batch that held the slow corner of buf_8's grid, while the other worker stood idle.
      - low
@@ -249,8 +249,8 @@ The first two findings below came from the first slice's review of the character
    * - 9.6
      - The first by-edge pin capacitance was measured at the middle slew of the refined index, which moves as intervals are split. In the ``.ci/run`` of commit 447ef18 inv_2 A fell at 5.155 fF there, against 4.548 fF at the middle slew of the kit's index, because the charge between the thresholds grows with the input slew (datasheet, section 4.5).
      - medium
-     - The charge runs take every slew of the kit's index before refinement. The Liberty file states each edge at the kit's middle slew and gives ``rise_capacitance_range`` and ``fall_capacitance_range`` over all of its slews, and the report keeps the figure at each slew.
-     - ``tests/test_characterise.py::test_pin_figures_take_the_middle_slew_and_the_span_of_each_edge``, ``::test_pin_figures_of_no_runs_fail``, ``::test_pin_charges_run_on_the_kit_index_before_it_is_refined``, and the range cases of ``tests/test_liberty.py``
+     - The pin runs take every slew of a kit index before refinement, since finding 11.3 the index of the pin driver. The Liberty file states each edge at that index's middle slew and gives ``rise_capacitance_range`` and ``fall_capacitance_range`` over all of its slews for an input pin, and the report keeps the figure at each slew.
+     - ``tests/test_characterise.py::test_pin_figures_take_the_middle_slew_and_the_span_of_each_edge``, ``::test_pin_figures_of_no_runs_fail``, ``::test_pin_runs_come_first_on_the_driver_index_before_it_is_refined``, and the range cases of ``tests/test_liberty.py``
 
 7 Findings on the arc kinds
 ===========================
@@ -294,7 +294,7 @@ The findings below came up while nand3_1, a21oi_2, mux2_1 and ebufn_4 were added
    * - 10.6
      - signoff does not simulate ``three_state_disable`` groups and does not compare an output pin's capacitance, so ebufn_4's disable tables and Z's capacitance had no check against a second measurement.
      - medium
-     - ``tests/test_three_state_cells.py`` compares both at one point with second ngspice decks that measure them with ngspice's own ``meas`` statements, and the datasheet compares the disable slew with a hand calculation.
+     - ``tests/test_three_state_cells.py`` compares both at one point with second ngspice decks that measure them with ngspice's own ``meas`` statements, and the datasheet compares the disable slew with a hand calculation. Since finding 11.3 the second deck for Z is a driver into Z and into its stated capacitor.
      - ``tests/test_three_state_cells.py``
    * - 10.7
      - An arc of an unknown kind without a level was reported as a three-state arc without a level.
@@ -314,8 +314,8 @@ The findings below came up while nand3_1, a21oi_2, mux2_1 and ebufn_4 were added
    * - 10.10
      - Where one pin has both a combinational arc and a three-state arc under the same side state, the pin charge runs take one arc's expected figures for an edge and drop the other's.
      - low
-     - None. Expected figures set only a run's step and length, and a run that ends too early is rerun longer. No cell of the specification has such a pin.
-     - ``tests/test_arc_kinds.py`` charge-run cases of ebufn_4
+     - None at the time. It no longer arises since finding 11.3, because the pin runs take no expected figures.
+     - ``tests/test_arc_kinds.py::test_pin_states_of_ebufn``
    * - 10.11
      - A disable run took its step from the whole edge of the released output, which the pull resistor makes slow, while its delay ends a tenth of the supply into that edge. ``bench/step_rule.py`` at commit d8260d7 found an ebufn_4 disable delay 1.50 ps from its reference at a 10 ps slew and 84.9 fF, 9.9 times the limit of 0.1 ps or 0.1%.
      - medium
@@ -326,3 +326,84 @@ The findings below came up while nand3_1, a21oi_2, mux2_1 and ebufn_4 were added
      - medium
      - The longest step is 10 ps. On the four new cells the bench then lay within 0.68 of the limit.
      - ``tests/test_sweep.py::test_step_is_a_share_of_the_expected_edge_within_its_limits`` and the bench run in the datasheet, section 4.4
+
+8 Third round of the plan's review
+==================================
+
+The four findings below come from the third round of the plan's review (the plan's design review, section 4), which read the written Liberty in OpenSTA and the CI budget. Their fixes are part of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 16
+     - With ebufn_4's tables indexed by the total load, signoff's arcs check drives the index as an external capacitor, so every ebufn_4 delay and slew item misses it.
+     - high
+     - signoff refuses a plain pending row for such an item and accepts one whose reason starts with 'tool:'. The stand-in is an own check through OpenSTA's ``report_dcalc`` against ngspice on the same external load, and it fails CI when missed. A negative-capacitor fixture was rejected, because Z's capacitance with the driver off falls below what it would take away.
+     - ``make dcalc`` in ``.ci/run``, ``tests/test_dcalc.py``, and the two 'tool:' rows of ``signoff/pending`` (datasheet, section 4.7)
+   * - 17
+     - The CI split ran the crosstalk comparison both in its own slot and inside signoff, or let it overrun the sign-off slot, and gave the timed paths no slot.
+     - high
+     - The crosstalk comparison runs once, inside signoff, in a sign-off slot of 25 minutes, and the timed paths have 3 minutes. A CI net that does not fit becomes a shorter line set, never fewer corners.
+     - not built yet (``coupler:spec:crosstalk-accuracy``, ``coupler:sta:timed-paths``)
+   * - 18
+     - "At least one cell" at ss and ff cannot be mapped, because Yosys's ABC refuses a library of two cell classes, and one signoff configuration judges every cell at every corner of it.
+     - medium
+     - The ss and ff files hold the same set of at least three cells of distinct functions, in a configuration of their own.
+     - not built yet (``coupler:corners:ss``, ``coupler:corners:ff``, ``coupler:sta:yosys-mapping``)
+   * - 19
+     - A table that names a template of another size stops Yosys's ABC on an assertion, and ABC merges an arc's ``when`` groups only where their indexes agree.
+     - medium
+     - Every table names a template of its own size, and every group of one input pin to one output shares one index. Both hold today, since the writer names each table's template by its size and a cell has one index. The test that reads every written Liberty through Yosys's ABC is not built yet.
+     - ``tests/test_liberty.py`` for the templates, and ``coupler:sta:yosys-mapping`` for the read through ABC
+
+9 Findings of the load-axis repair
+==================================
+
+The findings below came up while ebufn_4's load axis and the input pin capacitance were made right for OpenSTA. The first and third were the repair's own subject.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 11.1
+     - OpenSTA adds a three-state output's own capacitance to the net load before it reads the tables, while ebufn_4's tables held the figures at the external load alone. With the Liberty of the ``.ci/run`` of commit 9a480b7, ebufn_4 on 10 fF at a 100 ps input slew gave an A to Z rise delay 26% and a slew 64% above ngspice in ``report_dcalc``.
+     - high
+     - Every table of a pin that states a capacitance is indexed by the total load, the external capacitor plus the pin's stated capacitance of the table's edge, and each run takes that capacitance off its capacitor. The kit's index is translated to external loads first, by the kit's own Z capacitance, and then moved up by the larger of the two stated edges, so no run has a load below the kit's least.
+     - ``tests/test_arc_kinds.py::test_a_pin_capacitance_of_8_ff_takes_exactly_8_ff_off_the_run_load``, ``::test_each_output_edge_takes_off_its_own_capacitance``, ``::test_a_table_load_not_above_the_pin_capacitance_is_refused_naming_the_pin``, ``::test_own_capacitance_moves_the_load_index_by_the_larger_edge``, and ``make dcalc``
+   * - 11.2
+     - With ``rise_capacitance_range`` and ``fall_capacitance_range`` on Z, OpenSTA adds the range's upper figure in max analysis and its lower one in min analysis, so no single index can hold both. On the same Liberty the own check found OpenSTA reading the A to Z rise table at 35.661 fF where the index point was 34.106 fF.
+     - high
+     - A three-state output states its rise and fall capacitance at the pin driver's middle slew and no range. Input pins keep their ranges, which bound the load that they present to other drivers.
+     - ``tests/test_arc_kinds.py::test_ebufn_view_states_its_three_state_output``, and the check of each total load in ``make dcalc`` with ``tests/test_dcalc.py::test_total_load_other_than_the_index_point_fails_with_both``
+   * - 11.3
+     - The stated input capacitance, the charge between the input's 20% and 80% crossings, lay about 1 fF above the plain capacitor that gives a driver the same 50% delay (inv_2 A rising 5.241 fF against 4.18 fF), which made that driver's delay 4% to 16% too long.
+     - medium
+     - Each edge's capacitance is the plain capacitor that gives the pin driver, inv_2 extracted at the corner, the same 50% delay as the real pin, found among 13 plain capacitors driven in the same runs. It is stated at the middle slew of the driver's kit index, and the ranges span its slews.
+     - ``tests/test_pin_capacitance.py`` (the search on a plain 5 fF pin, off the grid and in the last interval, and a delay that no capacitor brackets), ``tests/test_sweep_cells.py::test_stated_pin_capacitance_gives_the_driver_the_delay_of_the_real_pin`` and ``tests/test_three_state_cells.py::test_pin_capacitance_gives_the_driver_the_delay_of_the_real_pin``
+   * - 11.4
+     - ebufn_4's TE_B falls at 5.11 fF by the new definition, against 7.02 to 7.16 fF of charge over its swing in signoff's runs, past signoff's rough factor of 1.35.
+     - low
+     - The configuration declares the different definition under ``[models] differs`` with its measured reason, and the chain test covers TE_B for both edges and both side states. The definition is not changed to pass the comparison.
+     - ``tests/test_three_state_cells.py::test_pin_capacitance_gives_the_driver_the_delay_of_the_real_pin``
+   * - 11.5
+     - In max analysis OpenSTA takes the largest slew over every arc into a net, and ebufn_4's disable group states the released edge into its 10 kohm pull load. A path from A through Z into an inv_2 then carries the disable group's slew, several hundred picoseconds, where the A to Z arc gives about 60 ps. The kit states a slew of zero there.
+     - medium
+     - None yet. The disable slew stays in the file, because OpenSTA warns of a disable group without one, and a change of what the group states is left to a repair of its own.
+     - ``tests/test_dcalc.py::test_max_analysis_of_a_path_carries_the_data_arc_slew``, a listed miss, and ``coupler:liberty:disable-slew`` in ``signoff/pending``
+   * - 11.6
+     - ebufn_4's median error against the kit's tables rose from 12.21% to 18.9%, because the kit's index holds Z's 5.204 fF while this file's holds 9.63 fF rising and 10.36 fF falling. At one index point the kit's runs therefore had an external load 4.4 to 5.2 fF larger.
+     - low
+     - None. Each file reads right in OpenSTA at its own stated capacitance, as the own check shows for this one, and the kit median over all cells still meets its bound.
+     - signoff's reference check of the sample (datasheet, section 5.3)
+

@@ -74,15 +74,18 @@ def wait_for(condition, seconds):
 
 def interrupted(command, folder, started, environment=None):
     """(exit code, output, errors) of a command sent SIGINT once ngspice runs under the folder as started says."""
+    # The command leads a process group of its own, so that a failed case
+    # ends its workers and their ngspice too.
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                               env=environment, cwd=ROOT)
+                               env=environment, cwd=ROOT, start_new_session=True)
     try:
         assert wait_for(lambda: started(ngspice_under(folder)), 60), "the ngspice runs never started"
         process.send_signal(signal.SIGINT)
         output, errors = process.communicate(timeout=15)
     finally:
         if process.poll() is None:
-            process.kill()
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
     return process.returncode, output, errors
 
 
@@ -119,24 +122,38 @@ def measured(log, name):
         raise ValueError(f"measure {name} reads {found[1]!r}, which is not a number") from None
 
 
-def chain(driver, setup, pin, capacitance, edge, folder, side=()):
-    """(delay into the real pin, delay into the capacitor) of the driver at its middle slew, by ngspice meas."""
-    levels, ports = dict(side), driver.setup
+def chains(driver, links, folder):
+    """[(delay into the real pin, delay into its capacitor)] of the driver at its middle slew, by ngspice meas.
+
+    Each link is (setup, pin, side state, capacitance, edge), and all of them
+    run in one deck, each pin and each capacitor behind its own driver.
+    """
+    ports = driver.setup
     (into,), (out,) = ports.inputs, ports.outputs
-    names = {pin: "pin"} | {port: f"s_{port}" for port in setup.inputs + setup.outputs if port != pin}
-    held = [f"v{names[port]} {names[port]} 0 {setup.vdd if levels[port] else 0:g}" for port in setup.inputs if port != pin]
-    held += [f"c{names[port]} {names[port]} 0 0.5f" for port in setup.outputs if port != pin]
-    rising = driver.input_sense(edge) == RISE
+    middle, blocks, measures = ports.vdd / 2, [], []
+    for number, (setup, pin, side, capacitance, edge) in enumerate(links):
+        source = "rise" if driver.input_sense(edge) == RISE else "fall"
+        levels, node = dict(side), f"pin{number}"
+        names = {pin: node} | {port: f"s{number}_{port}" for port in setup.inputs + setup.outputs if port != pin}
+        block = [f"* {setup.cell} {pin} [{','.join(f'{name}={level}' for name, level in side)}] {'rising' if edge == RISE else 'falling'}",
+                 f"xreal{number} {' '.join({into: source, out: node}.get(port, port) for port in ports.ports)} {ports.cell}"]
+        block += [f"v{names[port]} {names[port]} 0 {setup.vdd if levels[port] else 0:g}"
+                  for port in setup.inputs if port != pin]
+        block += [f"c{names[port]} {names[port]} 0 0.5f" for port in setup.outputs if port != pin]
+        block += [f"xdut{number} {' '.join(names.get(port, port) for port in setup.ports)} {setup.cell}",
+                  f"xplain{number} {' '.join({into: source, out: f'plain{number}'}.get(port, port) for port in ports.ports)} "
+                  f"{ports.cell}",
+                  f"cplain{number} plain{number} 0 {capacitance:.6e}"]
+        blocks.append("\n".join(block))
+        target = "rise" if edge == RISE else "fall"
+        for name, probe in (("real", node), ("plain", f"plain{number}")):
+            measures.append(f"meas tran {name}{number} trig v({source}) val={middle:g} {source}=1 "
+                            f"targ v({probe}) val={middle:g} {target}=1")
     ramp = ports.thresholds.ramp(driver.middle)
-    fields = dict(driver=ports.cell, cell_name=setup.cell, pin=pin, capacitance=f"{capacitance:.6e}",
-                  models=ports.models, process=ports.process, temp=f"{ports.temp:g}", vdd=f"{ports.vdd:g}",
-                  includes="\n".join(f'.include "{path}"' for path in dict.fromkeys([ports.netlist, setup.netlist])),
-                  start=f"{0 if rising else ports.vdd:g}", finish=f"{ports.vdd if rising else 0:g}",
-                  end=f"{10e-12 + ramp:.6e}", middle=f"{ports.vdd / 2:g}",
-                  real_ports=" ".join({into: "drive", out: "pin"}.get(port, port) for port in ports.ports),
-                  plain_ports=" ".join({into: "drive", out: "plain"}.get(port, port) for port in ports.ports),
-                  side="\n".join(held), cell_ports=" ".join(names.get(port, port) for port in setup.ports),
-                  input="rise" if rising else "fall", output="rise" if edge == RISE else "fall",
-                  step="0.05p", stop=f"{ramp + 1e-9:.6e}")
+    netlists = dict.fromkeys([ports.netlist, *(setup.netlist for setup, *_ in links)])
+    fields = dict(driver=ports.cell, models=ports.models, process=ports.process, temp=f"{ports.temp:g}",
+                  vdd=f"{ports.vdd:g}", includes="\n".join(f'.include "{path}"' for path in netlists),
+                  end=f"{10e-12 + ramp:.6e}", links="\n\n".join(blocks), measures="\n".join(measures),
+                  step="0.1p", stop=f"{ramp + 1e-9:.6e}")
     log = ngspice.run(folder, string.Template((CASES / "pin_chain.sp").read_text()).substitute(fields))
-    return measured(log, "real"), measured(log, "plain")
+    return [(measured(log, f"real{number}"), measured(log, f"plain{number}")) for number in range(len(links))]

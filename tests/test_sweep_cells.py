@@ -10,7 +10,7 @@ from vulpine.drivers import characterise, liberty
 from vulpine.drivers.sweep import Point, Request, sweep
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
-from conftest import CASES, chain, moved_past_limit, moves
+from conftest import CASES, chains, moved_past_limit, moves
 
 pytestmark = pytest.mark.ngspice
 
@@ -73,26 +73,27 @@ def test_halving_the_step_moves_no_figure_past_the_limit(works, run_all, cell, t
 # ----------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def stated(root, works, run_all, tmp_path_factory):
-    """The driver, and {cell: (rise, fall)} of the A pins of inv_2 and buf_8 at its middle slew."""
+    """{(cell, edge): (capacitance, delay into the A pin, delay into the capacitor)} of inv_2 and buf_8."""
     kit = kits.load()
     driver = characterise.pin_driver(kit, kit.corner("tt"), root, liberty.read(kit.liberty("tt")), Thresholds())
     driver = dataclasses.replace(driver, slews=(driver.middle,))
     found = characterise.pin_capacitances(list(works.values()), driver, run_all, tmp_path_factory.mktemp("pins"))
-    return driver, {cell: characterise.pin_figures(found[cell]["A"])[:2] for cell in CELLS}
+    keys = [(cell, edge) for cell in CELLS for edge in (RISE, FALL)]
+    capacitances = [characterise.pin_figures(found[cell]["A"])[0 if edge == RISE else 1] for cell, edge in keys]
+    delays = chains(driver, [(works[cell].setup, "A", (), capacitance, edge)
+                             for (cell, edge), capacitance in zip(keys, capacitances)], tmp_path_factory.mktemp("chain"))
+    return {key: (capacitance, *pair) for key, capacitance, pair in zip(keys, capacitances, delays)}
 
 
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("edge", [RISE, FALL], ids=["rise", "fall"])
-def test_stated_pin_capacitance_gives_the_driver_the_delay_of_the_real_pin(works, stated, cell, edge, tmp_path):
-    driver, figures = stated
-    capacitance = figures[cell][0 if edge == RISE else 1]
-    real, plain = chain(driver, works[cell].setup, "A", capacitance, edge, tmp_path)
+def test_stated_pin_capacitance_gives_the_driver_the_delay_of_the_real_pin(stated, cell, edge):
+    capacitance, real, plain = stated[(cell, edge)]
     print(f"{cell} A {'rise' if edge == RISE else 'fall'}: {capacitance * 1e15:.3f} fF, driver delay "
           f"{real * 1e12:.3f} ps into the pin and {plain * 1e12:.3f} ps into the capacitor")
     assert abs(plain - real) <= CHAIN_SHARE * real
 
 
 def test_inverter_pin_states_its_rising_and_falling_edges_apart(stated):
-    _, figures = stated
-    rise, fall = figures["sky130_fd_sc_hd__inv_2"]
+    rise, fall = (stated[("sky130_fd_sc_hd__inv_2", edge)][0] for edge in (RISE, FALL))
     assert rise - fall > 0.05 * rise

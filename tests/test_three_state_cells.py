@@ -14,7 +14,7 @@ from vulpine.drivers.sweep import (DELAY, DEPARTURE, HANDOFF, HOLD_RESISTANCE, P
 from vulpine.sim import ngspice
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
-from conftest import CASES, chain, measured, moved_past_limit, moves
+from conftest import CASES, chains, measured, moved_past_limit, moves
 
 pytestmark = pytest.mark.ngspice
 
@@ -223,31 +223,30 @@ def test_enable_delay_matches_a_meas_deck(work, swept, tmp_path):
 # ----------------------------------------------------------------------------
 # Output capacitance
 # ----------------------------------------------------------------------------
+# The chains of TE_B, which falls outside signoff's factor of 1.35 from the
+# charge over its swing, stand in for that comparison.
+LINKS = [("Z", (("A", 0), ("TE_B", 1))), ("Z", (("A", 1), ("TE_B", 1))), ("TE_B", (("A", 0),)), ("TE_B", (("A", 1),))]
+
+
 @pytest.fixture(scope="module")
 def pins(root, work, run_all, tmp_path_factory):
-    """The driver, and {(pin, side state): (rise, fall)} of TE_B and of Z turned off, at the driver's middle slew."""
+    """{(pin, side state, edge): (capacitance, delay into the pin, delay into the capacitor)} of TE_B and of Z off."""
     kit = kits.load()
     driver = characterise.pin_driver(kit, kit.corner("tt"), root, liberty.read(kit.liberty("tt")), Thresholds())
     driver = dataclasses.replace(driver, slews=(driver.middle,))
-    loads = [Load(setup=work.setup, pin=pin, side=side, least=float(work.loads[0]))
-             for pin, side in characterise.pin_states(work) if pin in ("TE_B", "Z")]
+    loads = [Load(setup=work.setup, pin=pin, side=side, least=float(work.loads[0])) for pin, side in LINKS]
     found = pin_capacitance.capacitances(driver, loads, tmp_path_factory.mktemp("pins"), run_all)
-    return driver, {(load.pin, load.side): found[load][driver.middle] for load in loads}
+    keys = [(load.pin, load.side, edge) for load in loads for edge in (RISE, FALL)]
+    capacitances = [found[load][driver.middle][0 if edge == RISE else 1] for load in loads for edge in (RISE, FALL)]
+    delays = chains(driver, [(work.setup, pin, side, capacitance, edge)
+                             for (pin, side, edge), capacitance in zip(keys, capacitances)], tmp_path_factory.mktemp("chain"))
+    return {key: (capacitance, *pair) for key, capacitance, pair in zip(keys, capacitances, delays)}
 
 
-# TE_B falls outside signoff's factor of 1.35 from the charge over its swing,
-# so this chain stands in for that comparison.
-@pytest.mark.parametrize("pin, side", [
-    ("Z",    (("A", 0), ("TE_B", 1))),
-    ("Z",    (("A", 1), ("TE_B", 1))),
-    ("TE_B", (("A", 0),)),
-    ("TE_B", (("A", 1),)),
-], ids=["Z off, A low", "Z off, A high", "TE_B, A low", "TE_B, A high"])
+@pytest.mark.parametrize("pin, side", LINKS, ids=["Z off, A low", "Z off, A high", "TE_B, A low", "TE_B, A high"])
 @pytest.mark.parametrize("edge", [RISE, FALL], ids=["rise", "fall"])
-def test_pin_capacitance_gives_the_driver_the_delay_of_the_real_pin(work, pins, pin, side, edge, tmp_path):
-    driver, figures = pins
-    capacitance = figures[(pin, side)][0 if edge == RISE else 1]
-    real, plain = chain(driver, work.setup, pin, capacitance, edge, tmp_path, side)
+def test_pin_capacitance_gives_the_driver_the_delay_of_the_real_pin(pins, pin, side, edge):
+    capacitance, real, plain = pins[(pin, side, edge)]
     state = ",".join(f"{name}={level}" for name, level in side)
     print(f"{CELL} {pin} [{state}] {'rise' if edge == RISE else 'fall'}: {capacitance * 1e15:.3f} fF, driver delay "
           f"{real * 1e12:.3f} ps into the pin and {plain * 1e12:.3f} ps into the capacitor")

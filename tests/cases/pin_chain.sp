@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
-* pin_chain.sp  driver into a real pin and into a plain capacitor
+* pin_chain.sp  driver into real pins and into plain capacitors
 * ----------------------------------------------------------------------------
-* $driver into $cell_name pin $pin and into $capacitance F
+* $driver into each pin and into its stated capacitor, each behind its own copy
 .lib "$models" $process
 $includes
 .temp $temp
@@ -10,20 +10,13 @@ vvpwr VPWR 0 $vdd
 vvpb  VPB  0 $vdd
 vvgnd VGND 0 0
 vvnb  VNB  0 0
-vin drive 0 pwl(0 $start 10p $start $end $finish)
+vrise rise 0 pwl(0 0 10p 0 $end $vdd)
+vfall fall 0 pwl(0 $vdd 10p $vdd $end 0)
 
-* Driver into the pin, its cell held by its side inputs
-xreal $real_ports $driver
-$side
-xdut $cell_ports $cell_name
-
-* Driver into the capacitor
-xplain $plain_ports $driver
-cplain plain 0 $capacitance
+$links
 
 .control
 tran $step $stop 0 $step
-meas tran real trig v(drive) val=$middle $input=1 targ v(pin) val=$middle $output=1
-meas tran plain trig v(drive) val=$middle $input=1 targ v(plain) val=$middle $output=1
+$measures
 .endc
 .end
