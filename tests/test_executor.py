@@ -138,3 +138,17 @@ def test_interrupt_ends_running_ngspice_and_cancels_the_rest(tmp_path):
     assert error.strip().splitlines() == ["interrupted: long: 0 of 5 batches done, the other 5 stopped or cancelled"]
     assert ngspice_under(runs) == []
     assert sorted(path.name for path in runs.iterdir()) == ["b0", "b1"]
+
+
+# Interrupt of a step
+@pytest.mark.parametrize("raised, message", [
+    (KeyboardInterrupt(), "check at tt left unfinished; no report written"),
+    (executor.Interrupted("round 2: 1 of 4 batches done"),
+     "check at tt left unfinished (round 2: 1 of 4 batches done); no report written"),
+], ids=["keyboard interrupt", "interrupted batches"])
+def test_an_interrupted_step_names_itself_and_what_it_kept(raised, message):
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        with pytest.raises(executor.Interrupted) as caught:
+            with executor.batches(pool, 0.0, "check at tt", "no report written"):
+                raise raised
+    assert str(caught.value) == message

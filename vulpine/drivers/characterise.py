@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import dataclasses
 import datetime
-import functools
 import hashlib
 import itertools
 import json
@@ -450,21 +449,13 @@ def characterise(kit, corner_name, cell_names, root=".", executor=None, name="vu
 
     # Sweeps
     started, stamp = time.monotonic(), datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
-    pool = executors.Pool(executors.default_jobs()) if executor is None else None
-    run_all = functools.partial(executors.run_all, executor=executor or pool, started=started)
-    try:
+    with executors.batches(executor, started, f"characterisation at {corner.name}",
+                           f"{library} and its report are unchanged") as run_all:
         capacitances = pin_capacitances(works, driver, run_all, pins, f"{corner.name} pin capacitance")
         for work in works:
             hold_own_capacitance(work, capacitances[work.cell.name])
         expect_figures(works, run_all, f"{corner.name} expected figures")
         run_rounds(works, run_all, f"{corner.name} round")
-    except (executors.Interrupted, KeyboardInterrupt) as error:
-        where = f" ({error})" if isinstance(error, executors.Interrupted) else ""
-        raise executors.Interrupted(f"characterisation at {corner.name} left unfinished{where}; "
-                                    f"{library} and its report are unchanged") from None
-    finally:
-        if pool:
-            pool.shutdown()
 
     # Rebuilt and kept cells
     rebuilt = {}

@@ -2,7 +2,6 @@
 # dcalc.py  OpenSTA delay calculation against ngspice
 # ----------------------------------------------------------------------------
 import dataclasses
-import functools
 import json
 import math
 import re
@@ -428,18 +427,9 @@ def check(kit, corner_name, cell_names, root=".", executor=None, name="vulpine_h
         read[view.name] = readings(log, points, units, work.folder / "dcalc" / "sta" / "sta.log")
 
     # ngspice at the external loads
-    pool = executors.Pool(executors.default_jobs()) if executor is None else None
-    run_all = functools.partial(executors.run_all, executor=executor or pool, started=started)
     every = [request for _, _, _, found in plans for request in found]
-    try:
+    with executors.batches(executor, started, f"delay calculation check at {corner.name}", "no report written") as run_all:
         results = sweep(every, run_all, executors.default_jobs(), f"{corner.name} dcalc ngspice")
-    except (executors.Interrupted, KeyboardInterrupt) as error:
-        where = f" ({error})" if isinstance(error, executors.Interrupted) else ""
-        raise executors.Interrupted(f"delay calculation check at {corner.name} left unfinished{where}; "
-                                    f"no report written") from None
-    finally:
-        if pool:
-            pool.shutdown()
     by_arc = {request.arc: figures for request, figures in zip(every, results)}
 
     # Rows

@@ -20,9 +20,9 @@ DECK = DECKS / "pin_capacitance.sp"
 CAPACITORS = tuple(0.5e-15 * 2 ** (number / 2) for number in range(13))
 
 # Run length and step
-# Every run holds the whole input ramp and a settling time of more than
-# twice the driver's delay on the largest capacitor. The step follows the
-# ramp, and the pin and the capacitors share the time points of one run.
+# Every run holds the whole input ramp and 0.5 ns more, and a crossing
+# beyond 80% of the run fails it rather than bend a figure. The step follows
+# the ramp, and the pin and the capacitors share the time points of one run.
 SETTLE        = 0.5e-9
 RAMP_STEPS    = 50
 SHORTEST_STEP = 0.5e-12

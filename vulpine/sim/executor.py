@@ -2,6 +2,8 @@
 # executor.py  independent batches over any futures executor
 # ----------------------------------------------------------------------------
 import concurrent.futures
+import contextlib
+import functools
 import multiprocessing
 import os
 import signal
@@ -109,6 +111,20 @@ def run_all(function, batches, executor=None, title=None, started=None):
         stop_all(executor, futures)
         raise
     return results
+
+
+@contextlib.contextmanager
+def batches(executor, started, step, kept):
+    """run_all on the executor or a local pool, and an interrupt that names the unfinished step and what it kept."""
+    pool = Pool(default_jobs()) if executor is None else None
+    try:
+        yield functools.partial(run_all, executor=executor or pool, started=started)
+    except (Interrupted, KeyboardInterrupt) as error:
+        where = f" ({error})" if isinstance(error, Interrupted) else ""
+        raise Interrupted(f"{step} left unfinished{where}; {kept}") from None
+    finally:
+        if pool:
+            pool.shutdown()
 
 
 def stop_all(executor, futures):
