@@ -155,6 +155,28 @@ def test_index_points_of_the_kit_inv_2(kit_library):
     assert np.all(np.diff(slews) > 0) and np.all(np.diff(loads) > 0)
 
 
+def test_index_points_of_the_kit_ebufn_4_take_off_z_capacitance(kit_library):
+    library, path = kit_library
+    _, loads = liberty.index_points(library, "sky130_fd_sc_hd__ebufn_4", path)
+
+    # The kit's index runs from 5.7039 fF to 224.94 fF, Z's 5.204 fF above
+    # its external loads.
+    assert loads[0]  == pytest.approx(0.4999 * FF, rel=1e-6, abs=0)
+    assert loads[-1] == pytest.approx(219.736 * FF, rel=1e-6, abs=0)
+
+
+def test_index_points_not_above_the_pin_capacitance_raise(kit_library, tmp_path):
+    _, path = kit_library
+    text = path.read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__ebufn_4")')
+    at = text.index("capacitance : 0.0052040000;", text.index('pin ("Z")', start))
+    garbled = tmp_path / "kit.lib"
+    garbled.write_text(text[:at] + "capacitance : 0.0057039000;" + text[at + len("capacitance : 0.0052040000;"):])
+
+    with pytest.raises(VulpineError, match="sky130_fd_sc_hd__ebufn_4 pin Z has a load index from 0.0057039"):
+        liberty.index_points(liberty.read(garbled), "sky130_fd_sc_hd__ebufn_4", garbled)
+
+
 def test_index_points_of_a_missing_cell_raise(kit_library):
     library, path = kit_library
 
