@@ -218,64 +218,173 @@ The same bench on the four cells that this release adds found two misses of the 
 4.5 Pin capacitance
 -------------------
 
-An input pin's rise and fall capacitances are each the charge that the source delivers between the input's 20% and 80% crossings, divided by the voltage between them, and the largest over the sensitising side states. A charge over the whole swing cannot tell the edges apart, since it is the same for both by conservation (4.701 fF for inv_2 A before this method).
+An input pin's ``rise_capacitance`` and ``fall_capacitance`` are the plain capacitors that give a stated library driver the same 50% delay as the real pin, for each edge, because that is the figure that a driver's delay calculation uses. The driver is sky130_fd_sc_hd__inv_2 as Magic extracted it at the corner, driven by the straight ramp of the sweeps at each slew of its kit index. A rising pin is the driver's rising output, so the driver's input falls. Each figure is the largest over the pin's sensitising side states, with the cell's other outputs on the least external load of its kit index. ``vulpine/kit.toml`` names the driver.
 
-The charge runs take every slew of the kit's index, before the index is refined, with the smallest load on the output. The figure between the thresholds grows with the input slew, because a slower input leaves the output time to move within the window and couple charge back into the pin. ``rise_capacitance`` and ``fall_capacitance`` are therefore stated at the middle slew of the kit's index, ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and largest over all of its slews, and ``capacitance`` is the mean of the two stated figures. OpenSTA 3.1.0 and signoff read the ranges without a warning.
+Every run drives the pins of all the cells being characterised and 13 plain capacitors at once, from 0.5 fF to 32 fF at two a doubling, each load behind its own copy of the driver and all of them fed by one input source. The pins and the capacitors thus share one input waveform and the time points of one run. The capacitor at the pin's delay is read off the capacitors' delays by monotone cubic interpolation in the delay. A delay that the capacitors do not bracket, or capacitors whose delays do not grow, stop the run with an error. Each run holds the whole ramp and a further 0.5 ns, with a longest step of a fiftieth of the ramp held between 0.5 ps and 2 ps. The runs take the seven slews of the driver's index before any index is refined, in ``build/runs/CORNER/pins/``.
 
-The table below gives the figures at each slew of the kit's index, from the ``.ci/run`` of commit 420e2bf. The run of section 5 gave the same figures.
+``rise_capacitance`` and ``fall_capacitance`` are stated at the middle slew of the driver's index, 122.5 ps at tt. ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and largest over its slews, and ``capacitance`` is the mean of the two stated figures. ebufn_4's Z is measured in the same way with its driver off, and section 4.7 says why it states no range.
+
+The table below gives the figures of inv_2 A and buf_8 A at each slew of the driver, from the ``.ci/run`` of commit c2ee8fd.
 
 .. list-table::
    :header-rows: 1
 
-   * - input slew
+   * - driver slew
      - inv_2 A rise
      - inv_2 A fall
      - buf_8 A rise
      - buf_8 A fall
    * - 10 ps
-     - 4.133 fF
-     - 3.852 fF
-     - 6.215 fF
-     - 5.966 fF
-   * - 23.1 ps (inv_2), 28.2 ps (buf_8)
-     - 4.476 fF
-     - 3.995 fF
-     - 6.380 fF
-     - 6.053 fF
-   * - 53.1 ps, 79.4 ps
-     - 5.026 fF
-     - 4.183 fF
-     - 6.822 fF
-     - 6.186 fF
-   * - 122.5 ps, 223.6 ps (middle, stated)
-     - 5.241 fF
-     - 4.548 fF
-     - 7.700 fF
-     - 6.489 fF
-   * - 282.3 ps, 630.0 ps
-     - 5.215 fF
-     - 5.086 fF
-     - 8.254 fF
-     - 7.059 fF
-   * - 650.7 ps, 1774.8 ps
-     - 5.203 fF
-     - 5.179 fF
-     - 8.244 fF
-     - 8.210 fF
-   * - 1500 ps, 5000 ps
-     - 5.197 fF
-     - 5.187 fF
-     - 8.240 fF
-     - 8.234 fF
-   * - kit, tt
-     - 4.642 fF
-     - 4.276 fF
-     - 7.337 fF
-     - 6.676 fF
+     - 3.988 fF
+     - 3.575 fF
+     - 6.341 fF
+     - 5.573 fF
+   * - 23.05 ps
+     - 4.002 fF
+     - 3.589 fF
+     - 6.347 fF
+     - 5.580 fF
+   * - 53.13 ps
+     - 4.035 fF
+     - 3.653 fF
+     - 6.363 fF
+     - 5.616 fF
+   * - 122.5 ps (middle, stated)
+     - 4.180 fF
+     - 3.700 fF
+     - 6.420 fF
+     - 5.655 fF
+   * - 282.3 ps
+     - 4.346 fF
+     - 3.741 fF
+     - 6.511 fF
+     - 5.692 fF
+   * - 650.7 ps
+     - 4.514 fF
+     - 3.778 fF
+     - 6.619 fF
+     - 5.728 fF
+   * - 1500 ps
+     - 4.686 fF
+     - 3.816 fF
+     - 6.780 fF
+     - 5.769 fF
 
-``tests/test_sweep_cells.py`` checks inv_2 A against a delay-equivalent run. A step through a resistor charges the pin, and the capacitance is the pin's 20% to 80% time divided by R ln 4. The resistance is chosen for each edge so that a capacitor of the stated value would take the ramp's own 20% to 80% time at the middle slew, 122.5 ps. In that test's run at commit 420e2bf the delay-equivalent run gave 5.264 fF rising, against 5.241 fF stated, and 5.800 fF falling, against 4.548 fF.
+The table below compares every stated pin of that run with the charge between the input's 20% and 80% crossings, which the file stated before this method (the ``.ci/run`` of commit cdc9338), and with the kit's figures. The charge figure lay above the delay-equivalent one on every input edge but TE_B's rising one, by 0.03 to 1.52 fF, which lengthens a driver's delay by its resistance times the difference. On Z, with the driver off, it lay 1.2 to 1.7 fF below.
 
-The rising edge agrees within 0.5%, and the test holds it to 3%. The falling edge does not agree. Under the resistor the falling pin took 156 ps between its thresholds against the ramp's 122.5 ps, so the charge that the rising output couples back into the pin slowed it there, while the ideal ramp of the charge run leaves its thresholds before the weaker pull-up has finished. The falling case stays in the test as a listed miss. The Liberty file keeps the charge between thresholds for both edges, as the measurement of the input's own transition.
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - delay-equivalent, rise and fall
+     - charge between thresholds
+     - kit
+   * - inv_2 A
+     - 4.180, 3.700 fF
+     - 5.241, 4.548 fF
+     - 4.642, 4.276 fF
+   * - buf_8 A
+     - 6.420, 5.655 fF
+     - 7.700, 6.489 fF
+     - 7.337, 6.676 fF
+   * - nand3_1 A
+     - 2.145, 1.883 fF
+     - 2.285, 2.253 fF
+     - 2.350, 2.253 fF
+   * - nand3_1 B
+     - 2.201, 1.975 fF
+     - 2.416, 2.272 fF
+     - 2.480, 2.311 fF
+   * - nand3_1 C
+     - 2.208, 1.988 fF
+     - 2.454, 2.186 fF
+     - 2.463, 2.247 fF
+   * - a21oi_2 A1
+     - 4.215, 3.700 fF
+     - 4.441, 4.120 fF
+     - 4.606, 4.279 fF
+   * - a21oi_2 A2
+     - 4.600, 4.098 fF
+     - 5.066, 4.573 fF
+     - 5.052, 4.609 fF
+   * - a21oi_2 B1
+     - 4.179, 3.760 fF
+     - 5.479, 4.260 fF
+     - 4.707, 4.119 fF
+   * - mux2_1 A0
+     - 1.549, 1.524 fF
+     - 1.650, 1.555 fF
+     - 1.611, 1.505 fF
+   * - mux2_1 A1
+     - 1.779, 1.757 fF
+     - 1.971, 1.810 fF
+     - 1.964, 1.805 fF
+   * - mux2_1 S
+     - 3.238, 3.211 fF
+     - 4.016, 3.411 fF
+     - 3.520, 3.285 fF
+   * - ebufn_4 A
+     - 2.342, 2.083 fF
+     - 2.479, 2.269 fF
+     - 2.601, 2.373 fF
+   * - ebufn_4 TE_B
+     - 7.516, 5.108 fF
+     - 7.077, 6.631 fF
+     - 7.476, 6.259 fF
+   * - ebufn_4 Z
+     - 9.625, 10.355 fF
+     - 8.421, 8.686 fF
+     - 5.204, 5.204 fF
+
+ebufn_4's Z states 9.625 fF rising with A low and 10.355 fF falling with A high. With A high a rising Z sees only 4.149 fF, and with A low a falling Z only 4.058 fF (``tests/test_three_state_cells.py`` in its run at commit 79310af), because the node between the off transistors of the output stack follows Z in one state and not in the other. The kit states 5.204 fF for both edges.
+
+``tests/test_pin_capacitance.py`` drives a plain 5 fF capacitor that stands in for a pin, and the search returned 4.99973 fF rising and 5.00067 fF falling in its run at commit 5faa233. It holds both to 0.1%. A run with 57 capacitors at eight a doubling and a longest step of 0.05 ps, over 13 pin states of inv_2, buf_8, ebufn_4 and mux2_1 at three driver slews, moved no figure by more than 0.085% from this method (Z with A low, rising, at 122.5 ps). That run was a probe on this machine during this work, with the capacitors and step changed in a copy of the code.
+
+The stated figure is compared with a second simulation in ``tests/test_sweep_cells.py`` and ``tests/test_three_state_cells.py``. A deck of ngspice ``meas`` statements drives each real pin and its stated capacitor from two copies of the driver at its middle slew, and the two delays must agree within 2% of the driver's delay. The table below gives the run of both at commit 79310af.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin, state and edge
+     - stated
+     - delay into the pin
+     - delay into the capacitor
+   * - inv_2 A, rise
+     - 4.180 fF
+     - 82.044 ps
+     - 82.057 ps
+   * - inv_2 A, fall
+     - 3.700 fF
+     - 40.547 ps
+     - 40.557 ps
+   * - buf_8 A, rise
+     - 6.420 fF
+     - 92.764 ps
+     - 92.770 ps
+   * - buf_8 A, fall
+     - 5.655 fF
+     - 47.972 ps
+     - 47.984 ps
+   * - ebufn_4 TE_B, A low, rise
+     - 7.436 fF
+     - 97.117 ps
+     - 97.119 ps
+   * - ebufn_4 TE_B, A high, fall
+     - 5.108 fF
+     - 46.014 ps
+     - 46.020 ps
+   * - ebufn_4 Z off, A low, rise
+     - 9.625 fF
+     - 105.664 ps
+     - 105.632 ps
+   * - ebufn_4 Z off, A high, fall
+     - 10.355 fF
+     - 62.361 ps
+     - 62.348 ps
+
+The falling edge of inv_2 A, a listed miss of the charge definition, now agrees. A swapped edge would fail this test. inv_2 A's two figures lie 0.48 fF apart, and in a probe during this work the driver's rising delay grew by 1.05 ps from 4.0 fF to 4.2 fF, so the swap would move it by about 2.5 ps, where the test allows 1.6 ps.
+
+signoff compares a pin's capacitance only roughly, as the charge over the whole swing within a factor of 1.35. ebufn_4's TE_B falls at 5.108 fF against 7.018 to 7.158 fF of charge in signoff's arcs check of the ``.ci/run`` of commit c2ee8fd, past that factor, because TE_B takes charge after the driver's 50% point as the output stack switches. ``signoff/vulpine.toml`` declares the different definition under ``[models] differs`` with that reason, and the chain test above covers TE_B for both edges and both side states. Every other input met signoff's factor.
 
 4.6 Side states and arc kinds
 -----------------------------
@@ -323,7 +432,7 @@ An enable run plays a bus handoff. The output starts at the other rail and a 1 k
 
 The disable delay is the output's departure from its driven level into a stated pull load. Z carries the table's load capacitance and a 10 kohm pull resistor to the other rail. The delay runs from TE_B's 50% crossing to the time at which Z has left the level that it held before the edge by 10% of the supply. With A low, Z is held near 0 V and departs upward, which gives cell_rise. With A high it departs downward, which gives cell_fall. The pull resistor holds Z off the rail before the edge (0.125 V with A low and 1.417 V with A high at tt), so the departure is measured from the held level. The delay includes the time that the pull resistor takes to move the load by 10% of the supply, so it grows with the load. Some entries at slow slews are negative, because the output leaves its level before TE_B reaches 50%. The group's slews are the released output's 20% to 80% edge from its held level to the pull's rail, because OpenSTA 3.1.0 warns of a disable group without them.
 
-signoff does not simulate ``three_state_disable`` groups (its arcs check notes them as not simulated), and it does not compare an output pin's capacitance. ``tests/test_three_state_cells.py`` therefore checks both at one point, a 100 ps slew and a 20 fF load, against second ngspice decks that measure the same quantities with ngspice's own ``meas`` statements. The table below gives its run at commit cdc9338.
+signoff does not simulate ``three_state_disable`` groups (its arcs check notes them as not simulated), and it does not compare an output pin's capacitance. ``tests/test_three_state_cells.py`` therefore checks both at one point, a 100 ps slew and a 20 fF load, against second ngspice decks that measure the same quantities with ngspice's own ``meas`` statements. The table below gives its run at commit cdc9338, when Z's capacitance was still the charge between thresholds. Section 4.5 gives the chain that checks Z's capacitance since then.
 
 .. list-table::
    :header-rows: 1
@@ -353,14 +462,29 @@ signoff does not simulate ``three_state_disable`` groups (its arcs check notes t
      - 8.2971 fF
      - 8.2960 fF
 
-The test holds the delays and slews to 0.5 ps or 0.5% and the capacitance to 1%. The disable slew also agrees with a hand calculation. Once the driver is off, Z charges through the pull resistor, and its 20% to 80% edge takes R C ln 4, which is 394 ps for 10 kohm on the 20 fF load plus Z's own 8.4 fF, against 377 ps simulated with A low. Z's own capacitance is not constant over the swing, which accounts for the rest.
+The test holds the delays and slews to 0.5 ps or 0.5%, and held the charge figure of Z to 1%. The disable slew also agrees with a hand calculation. Once the driver is off, Z charges through the pull resistor, and its 20% to 80% edge takes R C ln 4, which is 394 ps for 10 kohm on the 20 fF load plus Z's own 8.4 fF of charge, against 377 ps simulated with A low. Z's own capacitance is not constant over the swing, which accounts for the rest.
 
-Z's capacitance is measured with the driver off (TE_B high), for A low and A high, in the same way as an input pin's (section 4.5), and the larger is stated on the output pin.
+Z's capacitance is measured with the driver off (TE_B high), for A low and A high, in the same way as an input pin's (section 4.5), and the larger of each edge is stated on the output pin. Section 4.7 gives what that figure does to Z's tables.
+
+4.7 Load index of a three-state output
+--------------------------------------
+
+OpenSTA adds a three-state output's own capacitance to the net's load before it reads the output's tables. It adds ``rise_capacitance`` for a rising output edge, and for a disable arc that leaves 0, and ``fall_capacitance`` for a falling one. Where the pin states ``rise_capacitance_range`` and ``fall_capacitance_range``, it adds the range's upper figure in max analysis and its lower figure in min analysis. A probe with OpenSTA 3.1.0 on copies of the kit's Liberty, with such attributes set on ebufn_4's Z, showed each of these on this machine during this work.
+
+Every table of such a pin is therefore indexed by the total load, the external capacitor plus the pin's stated capacitance for the table's edge, and each run has the external capacitor alone. The kit's own ebufn_4 tables follow the same convention, and their first load point is 0.5 fF plus Z's stated 5.204 fF. The index starts from the kit's. Its loads less the kit's Z capacitance give the external loads, and these are moved up by the larger of this file's two stated figures, so that no run has less than the kit's least external load. Z states its two figures with no range, because with a range OpenSTA would read the tables at another total load in each analysis. ``max_capacitance`` is the index's last total load. The report's ``load_index_holds_pf`` gives the two figures that a cell's index holds.
+
+In the ``.ci/run`` of commit c2ee8fd Z stated 9.625 fF rising and 10.355 fF falling (section 4.5), and ebufn_4's loads ran from 10.855 fF to 230.091 fF. A rising run at the first load point had 1.230 fF on Z and a falling one 0.500 fF.
+
+signoff's arcs check drives a table's load value as an external capacitor, so it cannot judge these tables. In that run it failed 7 of ebufn_4's delay items by -5.3% to -29.5% and 8 of its slew items by -6.9% to -37.5%, all of A to Z and of the enable group. They stand in ``signoff/pending`` under two rows whose reasons start with 'tool:' and say so, which signoff accepts with the verdict SIGNOFF OPEN. Those rows hold only while signoff drives the load that way.
+
+``make dcalc`` stands in for them, and ``.ci/run`` fails when any of its figures misses. For every timing group of each cell whose output states a capacitance, which today is ebufn_4 alone, and for each output edge, it reads OpenSTA's delay and slew with ``report_dcalc`` on a one-cell netlist with ``set_input_transition`` on the related input and ``set_load`` on Z. It does so at the middle grid point, at a point 0.3 into the interval above it in both axes, and at a point 0.7 into the last interval of both axes. ngspice runs the same arc on the same external load, with the largest figure over the group's side states as the table holds it, and each figure must meet the specification's 5% or 2 ps. The check also fails when OpenSTA reads a table at any total load other than the point's, which is how a range or a wrong index shows. It writes ``build/lib/tt/dcalc.json`` and prints a line a figure. ``tests/test_dcalc.py`` compares OpenSTA's lookup with a hand bilinear calculation on a small made-up cell, with 3 fF rising and 5 fF falling on its three-state output.
+
+Before this index, on a sample built with the code of commit 9a480b7 during this work, the check stopped at its first figure, because OpenSTA read the A to Z rising table at 35.661 fF where the index point was 34.106 fF, the upper end of Z's range in place of its stated figure. On a copy of that file without Z's ranges, 21 of its 36 figures missed. The A to Z rising delay at the grid point read 326.30 ps against 292.47 ps in ngspice, with 14.62 ps allowed, and the disable slews lay about 117 ps above ngspice.
 
 5 Results at tt
 ===============
 
-The figures in this section come from the ``.ci/run`` of commit cdc9338 on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME, on 2026-12-20. The worst arcs of section 5.3 were read from that run's signoff report by ``vulpine.report.arcs`` of the same commit.
+The figures in this section come from the ``.ci/run`` of commit 79310af on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME, on 2026-12-20. Its Liberty file was the same, byte for byte, as that of the ``.ci/run`` of commit c2ee8fd, which sections 4.5 and 4.7 cite. The worst arcs of section 5.3 were read from that run's signoff report by ``vulpine.report.arcs`` of the same commit.
 
 5.1 Tables
 ----------
@@ -404,47 +528,11 @@ The table below gives each cell's index after refinement and its worst cell cent
      - 3
      - 13 by 16
      - 2160
-     - cell_fall 0.78 ps of 2.0 ps allowed, at 757 ps and 137 fF (the disable group)
+     - fall_transition 2.51 ps of 5.28 ps allowed, at 162 ps and 11.5 fF of total load
 
 The indices and worst centres of inv_2 and buf_8 are those of the fixed-step build (commit 63e5cb7). Its delay and slew tables and this run's differ by at most 0.35 ps at any entry.
 
-The table below gives each pin's stated capacitances, at the middle slew of the kit's index (122.5 ps for all but buf_8, 223.6 ps for buf_8). ebufn_4's Z is measured with its driver off.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - pin
-     - rise
-     - fall
-   * - inv_2
-     - A
-     - 5.241 fF
-     - 4.548 fF
-   * - buf_8
-     - A
-     - 7.700 fF
-     - 6.489 fF
-   * - nand3_1
-     - A, B, C
-     - 2.285, 2.416, 2.454 fF
-     - 2.253, 2.272, 2.186 fF
-   * - a21oi_2
-     - A1, A2, B1
-     - 4.441, 5.066, 5.479 fF
-     - 4.120, 4.573, 4.260 fF
-   * - mux2_1
-     - A0, A1, S
-     - 1.650, 1.971, 4.016 fF
-     - 1.555, 1.810, 3.411 fF
-   * - ebufn_4
-     - A, TE_B
-     - 2.479, 7.077 fF
-     - 2.269, 6.631 fF
-   * - ebufn_4
-     - Z, driver off
-     - 8.421 fF
-     - 8.686 fF
+The pin capacitances of this run's file are those of section 4.5's comparison, stated at the middle slew of the pin driver's index, 122.5 ps.
 
 5.2 Side states
 ---------------
@@ -454,7 +542,7 @@ For a21oi_2's B1 arc the state with A1 high and A2 low set every entry of all fo
 5.3 Sign-off
 ------------
 
-signoff's arcs check simulated each arc again at one grid point and one cell centre, under each side state, and passed all 125 items. The table below gives each cell's arc furthest from the largest ngspice figure over its side states.
+signoff's arcs check simulated each arc again at one grid point and one cell centre, under each side state, and passed 97 of its 112 items. The 15 that it failed are ebufn_4's delay and slew items of A to Z and of the enable group, which it drives at the table's total load as an external capacitor (section 4.7). They stand under the two 'tool:' rows of ``signoff/pending``, so signoff's verdict was SIGNOFF OPEN. It no longer compared pin capacitance, which ``signoff/vulpine.toml`` declares as a different definition (section 4.5). The table below gives each cell's arc furthest from the largest ngspice figure over its side states, and for ebufn_4 the figure of ``make dcalc`` furthest from its bound.
 
 .. list-table::
    :header-rows: 1
@@ -490,17 +578,25 @@ signoff's arcs check simulated each arc again at one grid point and one cell cen
      - 132.9 ps
      - -1.41%
    * - sky130_fd_sc_hd__ebufn_4
-     - delay TE_B to Z, enable, rise
-     - 205.2 ps
-     - 206.2 ps
-     - -0.48%
+     - ``make dcalc``, delay TE_B to Z, disable, fall, in the last interval
+     - -121.07 ps
+     - -119.78 ps
+     - 1.29 ps of 5.99 ps allowed
 
-The median error of the delay and slew tables against the kit's tt tables was 7.19% over 9780 entries, against a bound of 10% for extracted netlists (figure ``kit_median_error_tt_extracted_pct`` of signoff's report.json). By cell the medians were 3.49% for a21oi_2, 5.93% for buf_8, 6.72% for inv_2, 9.00% for mux2_1, 9.26% for nand3_1 and 12.21% for ebufn_4, which lay furthest. signoff compared no disable table with the kit's. Its logic and liberty checks passed for all six cells. It noted that it compares pin capacitance only roughly, which section 4.5's check covers at one input pin and section 4.6's at Z. signoff's verdict was SIGNOFF PASS. Its lock check was not applicable in that clone, because the clone had no shared lock folder beside it.
+``make dcalc`` met the bound with all 36 of its figures, and the one above lay furthest from it, at 0.21 of the bound. The largest share among its A to Z and enable figures was 0.05, a rising enable slew between grid points (227.49 ps in OpenSTA against 226.92 ps in ngspice, 11.35 ps allowed).
+
+The median error of the delay and slew tables against the kit's tt tables was 7.51% over 9676 entries, against a bound of 10% for extracted netlists (figure ``kit_median_error_tt_extracted_pct`` of signoff's report.json). By cell the medians, read from signoff's ``models/reference.tt.csv``, were 3.49% for a21oi_2, 5.93% for buf_8, 6.72% for inv_2, 9.00% for mux2_1, 9.26% for nand3_1 and 18.88% for ebufn_4, which lay furthest. ebufn_4's median was 12.21% in the run of commit cdc9338. Both files now index Z's tables by the total load, but the kit's holds Z's 5.204 fF and this one 9.625 fF rising and 10.355 fF falling, so at one index point the kit's runs had an external load 4.4 to 5.2 fF larger. signoff compared no disable table with the kit's. Its logic and liberty checks passed for all six cells. Its lock check was not applicable in that clone, because the clone had no shared lock folder beside it.
 
 6 Run time
 ==========
 
-The whole ``.ci/run`` of section 5 took 1418 s on two cores. Of this, the tests took 188 s, the extraction 21 s, the characterisation 1173 s and the sign-off about 7 s. Within the characterisation the rough runs at the index corners took 103 s, the pin charges 65 s, and the three refinement rounds 258 s, 377 s and 367 s. The plan's budget for CI is 60 minutes on two cores, of which this run used 24 minutes. The ``.ci/run`` of commit 6b589fd, before the step changes of section 4.4, took 1559 s, 1294 s of it characterisation, while other runs shared the machine.
+The whole ``.ci/run`` of section 5 took 2352 s on two cores, 39 of the 60 minutes that the plan gives CI. Of this, the set-up and tests took about 390 s (the tests 343 s), the extraction 35 s, the characterisation 1875 s, ``make dcalc`` about 40 s and the sign-off 14 s. Within the characterisation the pin capacitance runs took 77 s, the rough runs at the index corners 126 s, and the three refinement rounds 391 s, 662 s and 615 s.
+
+The ``.ci/run`` of commit cdc9338 took 1418 s, with the tests at 188 s and the characterisation at 1173 s, of which the pin charges took 65 s and the rounds 258 s, 377 s and 367 s. The rounds of section 5 ran on the same index sizes. To tell the change from the machine, the code of commit 9a480b7 and that of commit 79310af then characterised the sample side by side on copies of that run's extracted netlists, each held to two cores of its own with ``VULPINE_JOBS=2``. They took 1861 s and 1863 s, so the machine was slower on that day and this change costs no time. The pin capacitance runs took 62 s against 118 s of the charge runs, and the rounds took 397 s, 670 s and 593 s against 503 s, 644 s and 605 s. The tables of inv_2, buf_8, nand3_1, a21oi_2 and mux2_1 were the same in both files to the last digit.
+
+The first form of the pin capacitance runs, with 29 capacitors, a longest step down to 0.05 ps and 1 ns after each ramp, took about 230 s on six cores in a trial build during this work, since a run at the fastest slew took about 20,000 time points of 50 driver copies and 21 cells. The form of section 4.5 took 77 s on two cores in the run of section 5. It moved no figure by more than 0.085% from a probe with 57 capacitors and a longest step of 0.05 ps, and a longest step of up to 20 ps moved one by 1.24% in another probe, so the step was not lengthened further.
+
+The ``.ci/run`` of commit 6b589fd, before the step changes of section 4.4, took 1559 s, 1294 s of it characterisation, while other runs shared the machine.
 
 The characterisation of inv_2 and buf_8 by the fixed-step build (commit 63e5cb7) and by the build of section 4.4 (commit 420e2bf) ran side by side on 2026-12-20, each on copies of the same extracted netlists and held to two cores of its own with ``VULPINE_JOBS=2``. The table below gives both.
 
@@ -528,3 +624,5 @@ Earlier runs of the sample, before these changes, are recorded here for their ru
 =============
 
 ``signoff/pending`` is the one list of what is unmet or not built yet. It holds the ss and ff corners, the line sets and their checks, the admittance sweeps, the fits, passivity, order reduction, the Thevenin and current-source drivers and holders, the solver and its four figures, the written models, the timed paths, the five planted faults and the next release's pad routes and SRAM bitlines.
+
+It also holds two rows whose reasons start with 'tool:', for ebufn_4's delay and slew items in signoff's arcs check, which ``make dcalc`` stands in for (section 4.7), and one open row of the Liberty in static timing. In max analysis OpenSTA takes the largest slew over every arc into a net, and ebufn_4's disable group states the released edge into its 10 kohm pull load. On the Liberty of the ``.ci/run`` of commit c2ee8fd, with a 100 ps input slew and 20 fF on Z, a path from A through Z into an inv_2 therefore carried 415.3 ps of falling slew at the inv_2, where min analysis, which takes the A to Z arc, gave 62.4 ps. The kit states zero there. ``tests/test_dcalc.py::test_max_analysis_of_a_path_carries_the_data_arc_slew`` holds the case as a listed miss.

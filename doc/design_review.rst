@@ -382,7 +382,7 @@ The findings below came up while ebufn_4's load axis and the input pin capacitan
      - Every table of a pin that states a capacitance is indexed by the total load, the external capacitor plus the pin's stated capacitance of the table's edge, and each run takes that capacitance off its capacitor. The kit's index is translated to external loads first, by the kit's own Z capacitance, and then moved up by the larger of the two stated edges, so no run has a load below the kit's least.
      - ``tests/test_arc_kinds.py::test_a_pin_capacitance_of_8_ff_takes_exactly_8_ff_off_the_run_load``, ``::test_each_output_edge_takes_off_its_own_capacitance``, ``::test_a_table_load_not_above_the_pin_capacitance_is_refused_naming_the_pin``, ``::test_own_capacitance_moves_the_load_index_by_the_larger_edge``, and ``make dcalc``
    * - 11.2
-     - With ``rise_capacitance_range`` and ``fall_capacitance_range`` on Z, OpenSTA adds the range's upper figure in max analysis and its lower one in min analysis, so no single index can hold both. On the same Liberty the own check found OpenSTA reading the A to Z rise table at 35.661 fF where the index point was 34.106 fF.
+     - With ``rise_capacitance_range`` and ``fall_capacitance_range`` on Z, OpenSTA adds the range's upper figure in max analysis and its lower one in min analysis, so no single index can hold both. On a sample built with the code of commit 9a480b7 during this work, the own check found OpenSTA reading the A to Z rise table at 35.661 fF where the index point was 34.106 fF.
      - high
      - A three-state output states its rise and fall capacitance at the pin driver's middle slew and no range. Input pins keep their ranges, which bound the load that they present to other drivers.
      - ``tests/test_arc_kinds.py::test_ebufn_view_states_its_three_state_output``, and the check of each total load in ``make dcalc`` with ``tests/test_dcalc.py::test_total_load_other_than_the_index_point_fails_with_both``
@@ -392,17 +392,17 @@ The findings below came up while ebufn_4's load axis and the input pin capacitan
      - Each edge's capacitance is the plain capacitor that gives the pin driver, inv_2 extracted at the corner, the same 50% delay as the real pin, found among 13 plain capacitors driven in the same runs. It is stated at the middle slew of the driver's kit index, and the ranges span its slews.
      - ``tests/test_pin_capacitance.py`` (the search on a plain 5 fF pin, off the grid and in the last interval, and a delay that no capacitor brackets), ``tests/test_sweep_cells.py::test_stated_pin_capacitance_gives_the_driver_the_delay_of_the_real_pin`` and ``tests/test_three_state_cells.py::test_pin_capacitance_gives_the_driver_the_delay_of_the_real_pin``
    * - 11.4
-     - ebufn_4's TE_B falls at 5.11 fF by the new definition, against 7.02 to 7.16 fF of charge over its swing in signoff's runs, past signoff's rough factor of 1.35.
+     - ebufn_4's TE_B falls at 5.108 fF by the new definition, against 7.018 to 7.158 fF of charge over its swing in signoff's arcs check of the ``.ci/run`` of commit c2ee8fd, past signoff's rough factor of 1.35.
      - low
      - The configuration declares the different definition under ``[models] differs`` with its measured reason, and the chain test covers TE_B for both edges and both side states. The definition is not changed to pass the comparison.
      - ``tests/test_three_state_cells.py::test_pin_capacitance_gives_the_driver_the_delay_of_the_real_pin``
    * - 11.5
-     - In max analysis OpenSTA takes the largest slew over every arc into a net, and ebufn_4's disable group states the released edge into its 10 kohm pull load. A path from A through Z into an inv_2 then carries the disable group's slew, several hundred picoseconds, where the A to Z arc gives about 60 ps. The kit states a slew of zero there.
+     - In max analysis OpenSTA takes the largest slew over every arc into a net, and ebufn_4's disable group states the released edge into its 10 kohm pull load. On the Liberty of the ``.ci/run`` of commit c2ee8fd, with a 100 ps input slew and 20 fF on Z, a path from A through Z into an inv_2 carried 415.3 ps of falling slew at the inv_2, where min analysis, which takes the A to Z arc, gave 62.4 ps. The kit states a slew of zero there.
      - medium
      - None yet. The disable slew stays in the file, because OpenSTA warns of a disable group without one, and a change of what the group states is left to a repair of its own.
      - ``tests/test_dcalc.py::test_max_analysis_of_a_path_carries_the_data_arc_slew``, a listed miss, and ``coupler:liberty:disable-slew`` in ``signoff/pending``
    * - 11.6
-     - ebufn_4's median error against the kit's tables rose from 12.21% to 18.9%, because the kit's index holds Z's 5.204 fF while this file's holds 9.63 fF rising and 10.36 fF falling. At one index point the kit's runs therefore had an external load 4.4 to 5.2 fF larger.
+     - ebufn_4's median error against the kit's tables rose from 12.21% to 18.9% in the ``.ci/run`` of commit c2ee8fd, because the kit's index holds Z's 5.204 fF while this file's holds 9.625 fF rising and 10.355 fF falling. At one index point the kit's runs therefore had an external load 4.4 to 5.2 fF larger.
      - low
      - None. Each file reads right in OpenSTA at its own stated capacitance, as the own check shows for this one, and the kit median over all cells still meets its bound.
      - signoff's reference check of the sample (datasheet, section 5.3)

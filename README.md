@@ -1,6 +1,6 @@
 # vulpine-coupler
 
-vulpine-coupler is being built to state the crosstalk glitch and delay push-out that sky130_fd_sc_hd cells suffer and cause on coupled met1 and met2 routes. Today it extracts the six cells of its specification (sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4) from the kit GDS with Magic and characterises them in ngspice into an NLDM Liberty file at the typical corner (tt), with the three-state arcs of ebufn_4. The coupled lines, the admittance sweeps and wire fits, the driver models, the transient solver and the SPEF, SDF and subcircuit writers are not built yet. Each of them stands in `signoff/pending` with the reason why it is open. `doc/datasheet.rst` gives the measured figures and `doc/design_review.rst` the project's review table.
+vulpine-coupler is being built to state the crosstalk glitch and delay push-out that sky130_fd_sc_hd cells suffer and cause on coupled met1 and met2 routes. Today it extracts the six cells of its specification (sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4) from the kit GDS with Magic and characterises them in ngspice into an NLDM Liberty file at the typical corner (tt), with the three-state arcs of ebufn_4, whose tables it also reads back through OpenSTA against ngspice. The coupled lines, the admittance sweeps and wire fits, the driver models, the transient solver and the SPEF, SDF and subcircuit writers are not built yet. Each of them stands in `signoff/pending` with the reason why it is open. `doc/datasheet.rst` gives the measured figures and `doc/design_review.rst` the project's review table.
 
 ## 1 Tools
 
@@ -30,7 +30,7 @@ make signoff    # make sample, then signoff run signoff/vulpine.toml
 
 Each command sets up the machine first. `scripts/install-system` installs make, ngspice, magic and python3-venv from Debian's packages where a command is missing (as root, or through sudo), and then a virtual environment in `.venv` gets the package and its Python dependencies. Nothing is installed when everything is there.
 
-The sample is the six cells at tt. On two cores `make sample` took about 1200 s in the `.ci/run` of commit cdc9338 (datasheet, section 6), 21 s of it in Magic and 1173 s in the ngspice sweeps. The table below gives what it writes.
+The sample is the six cells at tt. On two cores `make sample` took about 1910 s in the `.ci/run` of commit 79310af (datasheet, section 6), 35 s of it in Magic and 1875 s in the ngspice sweeps, and `make dcalc` about 40 s. The table below gives what they write.
 
 | path | contents |
 |---|---|
