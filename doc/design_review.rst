@@ -407,3 +407,8 @@ The findings below came up while ebufn_4's load axis and the input pin capacitan
      - None. Each file reads right in OpenSTA at its own stated capacitance, as the own check shows for this one, and the kit median over all cells still meets its bound.
      - signoff's reference check of the sample (datasheet, section 5.3)
 
+   * - 11.7
+     - Yosys's ABC stops on an assertion in ``Nf_ManCutMatch`` (giaNf.c, line 1330) when it maps a two-output design of an and-or-invert and a 2-to-1 mux onto the sample's Liberty, with ebufn_4 and without it, and on a sample built with the code of commit 9a480b7 alike. The kit's Liberty maps the same design to a21oi_1 and mux2_1. This was a probe during this repair, not yet a test.
+     - medium
+     - None yet. The Yosys mapping and the test that reads every written Liberty through ABC are the work of their own row.
+     - ``coupler:sta:yosys-mapping`` in ``signoff/pending``
