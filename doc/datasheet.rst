@@ -218,11 +218,11 @@ The same bench on the four cells that this release adds found two misses of the 
 4.5 Pin capacitance
 -------------------
 
-An input pin's ``rise_capacitance`` and ``fall_capacitance`` are the plain capacitors that give a stated library driver the same 50% delay as the real pin, for each edge, because that is the figure that a driver's delay calculation uses. The driver is sky130_fd_sc_hd__inv_2 as Magic extracted it at the corner, driven by the straight ramp of the sweeps at each slew of its kit index. A rising pin is the driver's rising output, so the driver's input falls. Each figure is the largest over the pin's sensitising side states, with the cell's other outputs on the least external load of its kit index. ``vulpine/kit.toml`` names the driver.
+An input pin's ``rise_capacitance`` and ``fall_capacitance`` are the plain capacitors that give a stated library driver the same 50% delay as the real pin, for each edge, because that is the load that a driver's delay calculation needs. The driver is sky130_fd_sc_hd__inv_2 as Magic extracted it at the corner, driven by the straight ramp of the sweeps at each slew of its kit index. A rising pin is the driver's rising output, so the driver's input falls. Each figure is the largest over the pin's sensitising side states, with the cell's other outputs on the least external load of its kit index. ``vulpine/kit.toml`` names the driver.
 
 Every run drives the pins of all the cells being characterised and 13 plain capacitors at once, from 0.5 fF to 32 fF at two a doubling, each load behind its own copy of the driver and all of them fed by one input source. The pins and the capacitors thus share one input waveform and the time points of one run. The capacitor at the pin's delay is read off the capacitors' delays by monotone cubic interpolation in the delay. A delay that the capacitors do not bracket, or capacitors whose delays do not grow, stop the run with an error. Each run holds the whole ramp and a further 0.5 ns, with a longest step of a fiftieth of the ramp held between 0.5 ps and 2 ps. The runs take the seven slews of the driver's index before any index is refined, in ``build/runs/CORNER/pins/``.
 
-``rise_capacitance`` and ``fall_capacitance`` are stated at the middle slew of the driver's index, 122.5 ps at tt. ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and largest over its slews, and ``capacitance`` is the mean of the two stated figures. ebufn_4's Z is measured in the same way with its driver off, and section 4.7 says why it states no range.
+``rise_capacitance`` and ``fall_capacitance`` are stated at the middle slew of the driver's index, 122.5 ps at tt. ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and largest over its slews, and ``capacitance`` is the mean of the two stated figures. OpenSTA 3.1.0 does not read the stated figures where a range is given. It loads a driver with the range's upper end in max analysis and its lower end in min analysis. On the Liberty of the ``.ci/run`` of commit abd7d6a, an inv_2 driving inv_2 A at a 122.5 ps slew carried 4.686 fF rising and 3.816 fF falling in max analysis and 3.988 fF and 3.575 fF in min, against the stated 4.180 fF and 3.700 fF. The kit states no range. This stands open in ``signoff/pending`` as ``coupler:liberty:input-ranges``. ebufn_4's Z is measured in the same way with its driver off, and section 4.7 says why it states no range.
 
 The table below gives the figures of inv_2 A and buf_8 A at each slew of the driver, from the ``.ci/run`` of commit c2ee8fd.
 

@@ -412,3 +412,8 @@ The findings below came up while ebufn_4's load axis and the input pin capacitan
      - medium
      - None yet. The Yosys mapping and the test that reads every written Liberty through ABC are the work of their own row.
      - ``coupler:sta:yosys-mapping`` in ``signoff/pending``
+   * - 11.8
+     - With ``rise_capacitance_range`` and ``fall_capacitance_range`` on an input pin, OpenSTA loads a driver with the range's upper end in max analysis and its lower end in min analysis and never reads the stated figure. On the Liberty of the ``.ci/run`` of commit abd7d6a an inv_2 driving inv_2 A at a 122.5 ps slew carried 4.686 fF rising in max analysis and 3.988 fF in min, against the stated 4.180 fF. The kit states no range.
+     - medium
+     - None yet. The ranges are what the repair asked for, and whether to drop them or state the figure at another slew is left open.
+     - ``tests/test_dcalc.py::test_max_analysis_loads_a_driver_with_the_stated_pin_capacitance``, a listed miss, and ``coupler:liberty:input-ranges`` in ``signoff/pending``

@@ -244,3 +244,56 @@ def test_max_analysis_of_a_path_carries_the_data_arc_slew(tmp_path):
     rise_max = path_slews(tmp_path)[1]
     print(f"rising slew at next/A in max analysis {rise_max:.3f} ps, data arc {DATA_RISE:.3f} ps")
     assert rise_max == pytest.approx(DATA_RISE, rel=0, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Input pin ranges in a driver's load
+# ----------------------------------------------------------------------------
+CHAIN_DECK = """\
+read_liberty {$liberty}
+read_verilog {$netlist}
+link_design chain
+set_input_transition 0.04 [all_inputs]
+report_dcalc -from driver/A -to driver/Y $analysis -digits 6
+"""
+
+CHAIN = """\
+module chain (A, Y);
+  input A;
+  output Y;
+  wire n;
+  test_inv driver (.A(A), .Y(n));
+  test_inv next (.A(n), .Y(Y));
+endmodule
+"""
+
+
+def driver_loads(tmp_path, ranges, analysis):
+    """OpenSTA's total loads in fF on a test_inv that drives another, whose A states 2 fF and the given ranges."""
+    tables = {kind: liberty.Table(SLEWS, LOADS, values) for kind, values in VALUES.items()}
+    output = liberty.OutputPin("Y", "!A", 80 * FF, [liberty.Timing("A", "negative_unate", tables)])
+    pin = liberty.InputPin("A", 2 * FF, 2 * FF, 1000 * PS, ranges, ranges)
+    path = liberty.write(tmp_path / "chain.lib", "tiny", CORNER, Thresholds(), SUPPLIES,
+                         [liberty.CellView("test_inv", 5.0, [pin], [output])])
+    (tmp_path / "chain.v").write_text(CHAIN)
+    (tmp_path / "chain.tcl").write_text(string.Template(CHAIN_DECK).substitute(
+        liberty=path, netlist=tmp_path / "chain.v", analysis=analysis))
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "chain.tcl"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=60)
+    found = re.findall(r"total_output_net_capacitance = (\S+)", done.stdout)
+    if done.returncode != 0 or not found:
+        raise VulpineError(f"sta gave no loads on driver/Y: {done.stdout}{done.stderr}")
+    return sorted({round(float(value) * 1e3, 6) for value in found})
+
+
+@pytest.mark.parametrize("analysis", ["-max", "-min"])
+def test_a_driver_is_loaded_with_the_stated_pin_capacitance_without_a_range(tmp_path, analysis):
+    assert driver_loads(tmp_path, None, analysis) == [2.0]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss coupler:liberty:input-ranges: with a range "
+                   "OpenSTA loads a driver with the range's upper end in max analysis, not the stated figure")
+def test_max_analysis_loads_a_driver_with_the_stated_pin_capacitance(tmp_path):
+    loads = driver_loads(tmp_path, (1.5 * FF, 3 * FF), "-max")
+    print(f"OpenSTA's loads on the driver in max analysis {loads} fF, stated 2 fF")
+    assert loads == [2.0]
