@@ -5,7 +5,7 @@ PYTHON ?= python3
 VENV   := .venv
 RUN    := $(VENV)/bin/python
 
-.PHONY: sample dcalc extract lines test signoff system
+.PHONY: sample dcalc extract lines sweep fit test signoff system
 
 sample: system $(VENV)/installed
 	$(RUN) -m vulpine sample
@@ -18,6 +18,12 @@ extract: system $(VENV)/installed
 
 lines: system $(VENV)/installed
 	$(RUN) -m vulpine lines
+
+sweep: system $(VENV)/installed
+	$(RUN) -m vulpine sweep
+
+fit: system $(VENV)/installed
+	$(RUN) -m vulpine fit
 
 test: system $(VENV)/installed
 	$(RUN) -m pytest -q

@@ -284,3 +284,15 @@ def test_study_of_a_long_line_set(tmp_path):
             assert found.changes[count][case] == pytest.approx(change, rel=1e-12, abs=0)
     assert max(found.changes[4].values()) >= 0.005 > max(found.changes[8].values())
     assert found.to_json()["chosen"] == 8
+
+
+def test_pairs_past_line9_are_coupled():
+    # Names compare as text, so line10 sorts before line9; the pair must still be taken.
+    bus = LineSet("met1_11x100_s1", "met1", 11, 100.0, 0.14, 0.14, 1)
+    lines = bus.lines
+    figures = Figures(bus, "tt", "nominal", dict.fromkeys(lines, 89.0), dict.fromkeys(lines, 89.0),
+                      dict.fromkeys(lines, 4 * FF), dict.fromkeys(bus.pairs, 11 * FF))
+    ladder = ladders.build(figures, 2)
+
+    assert ladder.total_coupling("line9", "line10") == pytest.approx(11 * FF, rel=1e-12)
+    assert ladder.total_coupling("line10", "line11") == pytest.approx(11 * FF, rel=1e-12)

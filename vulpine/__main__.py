@@ -9,6 +9,8 @@ from pathlib import Path
 from . import VulpineError, kit as kits
 from .drivers import characterise, dcalc
 from .extract import cells, lines, wires
+from .fit import wires as fitted
+from .sim import admittance
 from .kit import netlist_path
 from .sim import executor as executors
 
@@ -43,12 +45,19 @@ def _characterise(kit, corners, names, root):
               f"and {len(report['kept'])} kept ({time.monotonic() - started:.0f} s)")
 
 
-def _lines(kit, corners, names, liberty, root, rows, checks_only):
+def _sets(names):
     known = {line_set.name: line_set for line_set in lines.read_sets()}
     unknown = [name for name in names if name not in known]
     if unknown:
         raise VulpineError(f"{lines.TABLE}: no line set named {', '.join(unknown)}")
-    sets = [known[name] for name in names] if names else list(known.values())
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise VulpineError(f"line set {', '.join(twice)} named twice")
+    return [known[name] for name in names] if names else list(known.values())
+
+
+def _lines(kit, corners, names, liberty, root, rows, checks_only):
+    sets = _sets(names)
     try:
         reports, problems, listing = wires.run(kit, corners, sets, liberty, root, checks_only=checks_only)
     except (executors.Interrupted, KeyboardInterrupt) as error:
@@ -70,6 +79,44 @@ def _lines(kit, corners, names, liberty, root, rows, checks_only):
     return 1 if problems else 0
 
 
+def _sweep(kit, corners, names, root):
+    try:
+        found = admittance.run(kit, corners, _sets(names), root)
+    except (executors.Interrupted, KeyboardInterrupt) as error:
+        where = f" ({error})" if isinstance(error, executors.Interrupted) else ""
+        raise executors.Interrupted(f"sweep left unfinished{where}; each samples file that it wrote is whole") from None
+    for corner in corners:
+        count = sum(name.endswith(f"/{corner}") for name in found)
+        print(f"sweep at {corner}: {count} nets, samples in {admittance.folder(corner, root)}")
+    return 0
+
+
+def _fit(corners, names, root, rows):
+    try:
+        reports, problems, listing = fitted.run(corners, _sets(names), root)
+    except (executors.Interrupted, KeyboardInterrupt) as error:
+        where = f" ({error})" if isinstance(error, executors.Interrupted) else ""
+        raise executors.Interrupted(f"fit left unfinished{where}; each model and report that it wrote is whole, "
+                                    f"and the report of a corner not reached keeps its earlier figures") from None
+    for corner, report in reports.items():
+        mine = [entry for entry in report["nets"] if entry["net"] in report["last_run"]]
+        misses = [entry["net"] for entry in mine if entry["verdict"] == "misses"]
+        converged = [entry for entry in mine if entry["order"] is not None]
+        line = f"fit at {corner}: {len(mine)} nets, {len(misses)} miss the target of {report['target']:.1%}"
+        if converged:
+            worst = max(converged, key=lambda entry: entry["error"])
+            line += (f"; orders {min(entry['order'] for entry in converged)} to "
+                     f"{max(entry['order'] for entry in converged)}, "
+                     f"worst {worst['net']} at order {worst['order']}, error {worst['error']:.3e} on {worst['element']} "
+                     f"(held-out {worst['max']:.3e}, fitted points {worst['fitted_max']:.3e})")
+        print(line)
+    if rows:
+        print("\n".join(listing))
+    for problem in problems:
+        print(f"vulpine: fit: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="vulpine", description="crosstalk models for sky130_fd_sc_hd cells")
     parser.add_argument("--kit", default="sky130A")
@@ -86,11 +133,25 @@ def main(argv=None):
     command.add_argument("--rows", action="store_true", help="print the pending rows of the capacitance misses")
     command.add_argument("--checks-only", action="store_true", help="draw, extract and check, without ladders and SPEF")
     command.add_argument("sets", nargs="*")
+    command = steps.add_parser("sweep", help="sweep the port admittance of the line sets in ngspice")
+    command.add_argument("--corner", action="append", help="corner name (repeatable)")
+    command.add_argument("sets", nargs="*")
+    command = steps.add_parser("fit", help="fit the swept line sets by Vector Fitting")
+    command.add_argument("--corner", action="append", help="corner name (repeatable)")
+    command.add_argument("--rows", action="store_true", help="print the pending rows of the nets that miss")
+    command.add_argument("sets", nargs="*")
     arguments = parser.parse_args(argv)
 
     try:
         executors.default_jobs()
         kit = kits.load(arguments.kit)
+        if arguments.step in ("sweep", "fit"):
+            corners = arguments.corner or list(kit.corners)
+            for corner in corners:
+                kit.corner(corner)
+            if arguments.step == "sweep":
+                return _sweep(kit, corners, arguments.sets, arguments.root)
+            return _fit(corners, arguments.sets, arguments.root, arguments.rows)
         if arguments.step == "lines":
             corners = arguments.corner or list(kit.corners)
             for corner in corners:

@@ -48,7 +48,7 @@ def build(figures, sections):
         if missing:
             raise VulpineError(f"{name}: no {what} of {', '.join(missing)}")
     for pair in figures.coupling:
-        if tuple(sorted(pair)) not in figures.line_set.pairs:
+        if tuple(pair) not in figures.line_set.pairs and tuple(reversed(pair)) not in figures.line_set.pairs:
             raise VulpineError(f"{name}: coupling between {' and '.join(pair)}, which do not face each other")
 
     resistors, grounds, couplings = [], [], []

@@ -1,0 +1,264 @@
+# ----------------------------------------------------------------------------
+# test_fit_wires.py  fitted line sets, their reports and listed misses
+# ----------------------------------------------------------------------------
+import json
+import shutil
+
+import numpy as np
+import pytest
+
+from vulpine import VulpineError
+from vulpine.extract import ladder as ladders
+from vulpine.extract import subcircuit
+from vulpine.extract.lines import Figures, LineSet
+from vulpine.fit import model as models
+from vulpine.fit import wires
+from vulpine.report import fits as tables
+from vulpine.sim import admittance
+
+from conftest import ROOT, serial
+
+FF = 1e-15
+PAIR = LineSet("met1_2x300_s1", "met1", 2, 300.0, 0.14, 0.14, 1)
+
+
+def pair_ladder(corner="tt", ohms=38.0):
+    figures = Figures(PAIR, corner, "nominal", {"line1": ohms, "line2": ohms}, {"line1": ohms, "line2": ohms},
+                      {"line1": 14 * FF, "line2": 14 * FF}, {("line1", "line2"): 34 * FF})
+    return ladders.build(figures, 8)
+
+
+def pair_samples(corner="tt", source=""):
+    ladder = pair_ladder(corner)
+    return admittance.Samples(admittance.net(PAIR.name, corner), ("line1_near", "line1_far", "line2_near",
+                              "line2_far"), admittance.FREQUENCIES, admittance.nodal(ladder, admittance.FREQUENCIES),
+                              admittance.dc(ladder), admittance.held(admittance.FREQUENCIES.size), source)
+
+
+def swept(root, corner="tt"):
+    """The pair's subcircuit and its samples in a project folder, as make lines and make sweep leave them."""
+    spice = admittance.source_path(corner, PAIR.name, root)
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    spice.write_text(subcircuit.text(pair_ladder(corner), corner, "nominal"))
+    admittance.folder(corner, root).mkdir(parents=True, exist_ok=True)
+    admittance.write(pair_samples(corner, admittance.fingerprint(spice)),
+                     admittance.folder(corner, root) / f"{PAIR.name}.npz")
+    return spice
+
+
+def project(tmp_path, rows=""):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text(rows)
+    return tmp_path
+
+
+def entry(net, verdict, error, fitted=1e-4):
+    return {"net": net, "verdict": verdict, "max": error, "fitted_max": fitted, "error": max(error, fitted),
+            "order": 6, "element": "line1_near/line2_far"}
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+def test_listed_rows_read_their_net_and_error(tmp_path):
+    root = project(tmp_path, "coupler:fit:met1_2x300_s1/ss  misses the fit target; best order 24, "
+                             "largest error 0.137% on line1_near/line2_far, held-out 0.1% and at the fitted points "
+                             "0.137%\n"
+                             "coupler:fit:met1_2x300_s1/ff  misses the fit target, since it converged at no order\n"
+                             "coupler:corners:ss  open\n")
+    assert wires.listed(root) == {"met1_2x300_s1/ss": 0.137, "met1_2x300_s1/ff": None}
+
+
+@pytest.mark.parametrize("row", ["coupler:fit:met1_2x300_s1  largest error 0.2%",
+                                 "coupler:fit:met1_2x300_s1/tt  misses by a lot",
+                                 "coupler:fit:met1_2x300_s1/tt/x  largest error 0.2%",
+                                 "coupler:fit:met1_2x300_s1/tt  largest error 0.2%, converged at no order"])
+def test_garbled_row_fails(tmp_path, row):
+    with pytest.raises(VulpineError, match="names no net"):
+        wires.listed(project(tmp_path, row + "\n"))
+
+
+def test_miss_not_listed_fails():
+    problems = wires.judge({"a/tt": entry("a/tt", "misses", 2.5e-3)}, {})
+    assert problems == ["a/tt misses the fit target with an error of 0.25% and is not listed"]
+
+
+def test_miss_at_the_fitted_points_counts_as_the_error():
+    problems = wires.judge({"a/tt": entry("a/tt", "misses", 0.5e-3, fitted=1.6e-3)}, {})
+    assert problems == ["a/tt misses the fit target with an error of 0.16% and is not listed"]
+
+
+def test_miss_listed_with_another_error_fails():
+    problems = wires.judge({"a/tt": entry("a/tt", "misses", 2.5e-3)}, {"a/tt": 0.24})
+    assert problems == ["a/tt misses the fit target with an error of 0.25% where the list says an error of 0.24%"]
+
+
+def test_listed_net_that_meets_fails():
+    problems = wires.judge({"a/tt": entry("a/tt", "meets", 0.9e-3)}, {"a/tt": 0.25})
+    assert problems == ["a/tt is listed with an error of 0.25% but meets the fit target"]
+
+
+def test_net_that_converged_at_no_order_must_be_listed_so():
+    lost = {"net": "a/tt", "verdict": "misses", "error": None, "max": None, "fitted_max": None, "order": None,
+            "tried": [{"order": 2, "max": None, "note": "a/tt: the poles still moved"},
+                      {"order": 24, "max": None, "note": "a/tt: the poles still moved"}]}
+    assert wires.judge({"a/tt": lost}, {}) == ["a/tt misses the fit target with converged at no order and is not listed"]
+    assert wires.judge({"a/tt": lost}, {"a/tt": 0.25}) == [
+        "a/tt misses the fit target with converged at no order where the list says an error of 0.25%"]
+    assert wires.row(lost).endswith("since it converged at no order of 2 to 24")
+
+
+@pytest.mark.parametrize("held_out, fitted", [(2.5e-3, 1e-4), (1e-4, 2.5e-3)])
+def test_listed_miss_with_its_error_passes_and_its_row_reads_back(tmp_path, held_out, fitted):
+    miss = entry("a/tt", "misses", held_out, fitted)
+    root = project(tmp_path, wires.row(miss) + "\n")
+
+    assert wires.listed(root) == {"a/tt": 0.25}
+    assert wires.judge({"a/tt": miss}, wires.listed(root)) == []
+
+
+# ----------------------------------------------------------------------------
+# Tables and histograms
+# ----------------------------------------------------------------------------
+def test_histogram_bins_by_decade_closed_at_the_upper_edge():
+    counts = dict(zip(tables.labels(), tables.histogram([1e-13, 1e-12, 5e-4, 1e-3, 1.001e-3, 0.999, 1.0, 7.0])))
+
+    assert counts["up to 1e-12"] == 2
+    assert counts["1e-04 to 1e-03"] == 2
+    assert counts["1e-03 to 1e-02"] == 1
+    assert counts["1e-01 to 1e+00"] == 2
+    assert counts["above 1e+00"] == 1
+    assert sum(counts.values()) == 8
+
+
+@pytest.mark.parametrize("values", [[], [1e-3, np.nan]])
+def test_histogram_of_no_or_unknown_errors_fails(values):
+    with pytest.raises(ValueError):
+        tables.histogram(values)
+
+
+def test_net_table_and_picture():
+    selection = models.select(pair_samples())
+    text = tables.table(selection, models.TARGET)
+    picture = tables.picture(selection, models.TARGET)
+
+    assert text.startswith(f"met1_2x300_s1/tt  order {selection.model.order}, meets the fit target of 0.1%")
+    assert "line1_near/line2_far" in text
+    assert f"held-out points 30, elements 10" in text
+    assert picture.startswith(b"\x89PNG")
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def test_run_writes_models_and_keeps_earlier_nets(tmp_path, monkeypatch):
+    monkeypatch.setattr(wires.executors, "run_all", serial)
+    root = project(tmp_path)
+    for corner in ("tt", "ss"):
+        swept(root, corner)
+
+    reports, problems, listing = wires.run(["tt"], [PAIR], root)
+    assert problems == [] and listing == []
+    assert (wires.folder("tt", root) / f"{PAIR.name}.json").is_file()
+    assert (wires.folder("tt", root) / "histograms" / f"{PAIR.name}.png").is_file()
+
+    # An earlier net of another run stays in the report
+    report = json.loads((wires.folder("tt", root) / "fits.json").read_text())
+    report["nets"].append(dict(report["nets"][0], net="met2_2x100_s1/tt"))
+    (wires.folder("tt", root) / "fits.json").write_text(json.dumps(report))
+    wires.run(["tt"], [PAIR], root)
+    nets = [entry["net"] for entry in json.loads((wires.folder("tt", root) / "fits.json").read_text())["nets"]]
+    assert nets == [f"{PAIR.name}/tt", "met2_2x100_s1/tt"]
+
+
+def test_run_without_samples_names_the_sweep(tmp_path):
+    with pytest.raises(VulpineError, match="no admittance samples of met1_2x300_s1 at tt; `make sweep` writes them"):
+        wires.run(["tt"], [PAIR], project(tmp_path))
+
+
+@pytest.mark.parametrize("text", ["{", '{"nets": [{"net": "met1_2x100_s1/tt", "verdict": "meets"}]}',
+                                  '{"nets": [{"net": 3, "verdict": "meets"}]}'],
+                         ids=["cut", "entry without figures", "entry without a name"])
+def test_garbled_earlier_report_fails_before_any_fit(tmp_path, text):
+    root = project(tmp_path)
+    wires.folder("tt", root).mkdir(parents=True)
+    (wires.folder("tt", root) / "fits.json").write_text(text)
+    with pytest.raises(VulpineError, match="earlier report does not read"):
+        wires.run(["tt"], [PAIR], root)
+
+
+def test_interrupt_keeps_the_earlier_report(tmp_path, monkeypatch):
+    monkeypatch.setattr(wires.executors, "run_all", serial)
+    root = project(tmp_path)
+    swept(root)
+    wires.run(["tt"], [PAIR], root)
+    before = (wires.folder("tt", root) / "fits.json").read_text()
+
+    def interrupted(samples, **_):
+        raise KeyboardInterrupt
+    monkeypatch.setattr(wires.models, "select", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        wires.run(["tt"], [PAIR], root)
+    assert (wires.folder("tt", root) / "fits.json").read_text() == before
+
+
+def test_command_fails_on_a_miss_until_it_is_listed(tmp_path, monkeypatch, capsys):
+    from vulpine.__main__ import main
+
+    monkeypatch.setattr(wires.executors, "run_all", serial)
+    monkeypatch.setattr(models, "TARGET", 1e-12)
+    root = project(tmp_path)
+    shutil.copytree(ROOT / "layouts", root / "layouts")
+    monkeypatch.chdir(root)
+    swept(root)
+
+    assert main(["fit", "--corner", "tt", "--rows", PAIR.name]) == 1
+    output = capsys.readouterr()
+    assert "met1_2x300_s1/tt misses the fit target" in output.err
+    assert not (wires.folder("tt") / f"{PAIR.name}.json").exists()
+
+    listing = [line for line in output.out.splitlines() if line.startswith("coupler:fit:")]
+    (root / "signoff" / "pending").write_text("\n".join(listing) + "\n")
+    assert main(["fit", "--corner", "tt", PAIR.name]) == 0
+
+
+def test_stale_or_foreign_samples_fail_before_any_fit(tmp_path):
+    root = project(tmp_path)
+    spice = swept(root)
+
+    # Subcircuit changed since the sweep
+    spice.write_text(subcircuit.text(pair_ladder(ohms=76.0), "tt", "nominal"))
+    with pytest.raises(VulpineError, match="swept from another .* than the one there now; `make sweep`"):
+        wires.run(["tt"], [PAIR], root)
+
+    # Samples of another corner under this one's name
+    swept(root, "ss")
+    (admittance.folder("ss", root) / f"{PAIR.name}.npz").replace(admittance.folder("tt", root) / f"{PAIR.name}.npz")
+    with pytest.raises(VulpineError, match="samples of met1_2x300_s1/ss, where met1_2x300_s1/tt is expected"):
+        wires.run(["tt"], [PAIR], root)
+
+
+def test_set_named_twice_fails(tmp_path, monkeypatch):
+    from vulpine.__main__ import main
+
+    shutil.copytree(ROOT / "layouts", tmp_path / "layouts")
+    monkeypatch.chdir(tmp_path)
+    assert main(["fit", "--corner", "tt", PAIR.name, PAIR.name]) == 1
+
+
+def test_net_that_converges_at_no_order_is_a_listed_miss_without_a_model(tmp_path, monkeypatch):
+    monkeypatch.setattr(wires.executors, "run_all", serial)
+    root = project(tmp_path)
+    swept(root)
+    wires.run(["tt"], [PAIR], root)
+    assert (wires.folder("tt", root) / f"{PAIR.name}.json").is_file()
+
+    def stuck(samples, order, **_):
+        raise models.vectfit.NotConverged(f"{samples.net}: the poles still moved at order {order}")
+    monkeypatch.setattr(models, "fit", stuck)
+    reports, problems, listing = wires.run(["tt"], [PAIR], root)
+
+    assert problems == ["met1_2x300_s1/tt misses the fit target with converged at no order and is not listed"]
+    assert listing == [wires.row(reports["tt"]["nets"][0])]
+    assert not (wires.folder("tt", root) / f"{PAIR.name}.json").exists()
+    assert "converged at no order" in (wires.folder("tt", root) / "fits.txt").read_text()

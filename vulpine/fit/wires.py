@@ -1,0 +1,207 @@
+# ----------------------------------------------------------------------------
+# wires.py  fitted models of every swept line set
+# ----------------------------------------------------------------------------
+import json
+import re
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import VulpineError, files
+from ..report import fits as tables
+from ..report import pending
+from ..sim import admittance
+from ..extract import subcircuit
+from ..sim import executor as executors
+from . import model as models
+
+# Listed misses of the fit target
+# A row names a net and its largest held-out error in percent to three
+# significant digits, so a miss that grows is not hidden.
+PREFIX = "coupler:fit:"
+LISTED = re.compile(r"error (\d+(?:\.\d+)?(?:e[+-]?\d+)?)%|(converged at no order)")
+
+
+def folder(corner, root="."):
+    return Path(root) / "build" / "models" / corner
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+def listed(root="."):
+    """{net: held-out error in %} from the fit rows of signoff/pending."""
+    found = {}
+    for key, reason in pending.rows(root, PREFIX).items():
+        net = key[len(PREFIX):]
+        name, _, corner = net.partition("/")
+        figures = LISTED.findall(reason)
+        if not name or not corner or "/" in corner or len(figures) != 1:
+            raise VulpineError(f"signoff/pending: row {key} names no net as SET/CORNER, or gives neither one "
+                               f"error in % nor 'converged at no order'")
+        found[net] = float(figures[0][0]) if figures[0][0] else None
+    return found
+
+
+def _figure(error):
+    """An error in %, to the three digits that a row states."""
+    return None if error is None else float(f"{error * 100:.3g}")
+
+
+def _stated(value):
+    return "converged at no order" if value is None else f"an error of {value:.3g}%"
+
+
+def judge(results, rows):
+    """Problems of the nets just fitted: misses not listed with their error, and rows that no longer hold."""
+    problems = []
+    for net, entry in sorted(results.items()):
+        error = _figure(entry["error"])
+        if entry["verdict"] == "misses":
+            if net not in rows:
+                problems.append(f"{net} misses the fit target with {_stated(error)} and is not listed")
+            elif (rows[net] is None) != (error is None) or (error is not None and abs(rows[net] - error) > 0.005 * error):
+                problems.append(f"{net} misses the fit target with {_stated(error)} where the list says "
+                                f"{_stated(rows[net])}")
+        elif net in rows:
+            problems.append(f"{net} is listed with {_stated(rows[net])} but meets the fit target")
+    return problems
+
+
+def row(entry):
+    if entry["error"] is None:
+        return (f"{PREFIX}{entry['net']}  misses the fit target of {models.TARGET:.1%}, since it converged at no order "
+                f"of {entry['tried'][0]['order']} to {entry['tried'][-1]['order']}")
+    return (f"{PREFIX}{entry['net']}  misses the fit target of {models.TARGET:.1%} at every order it converged at; "
+            f"best order {entry['order']}, largest error {_figure(entry['error']):.3g}% on {entry['element']}, "
+            f"held-out {_figure(entry['max']):.3g}% and at the fitted points {_figure(entry['fitted_max']):.3g}%")
+
+
+# ----------------------------------------------------------------------------
+# One net
+# ----------------------------------------------------------------------------
+def _entry(selection):
+    tried = [{"order": order, "max": error, "note": note} for order, error, note in selection.tried]
+    model, errors = selection.model, selection.errors
+    if model is None:
+        return {"net": selection.net, "order": None, "verdict": "misses", "error": None, "max": None,
+                "fitted_max": None, "tried": tried}
+    largest, (first, second) = errors.worst
+    fitted, (fitted_first, fitted_second) = errors.worst_fitted
+    if fitted > largest:
+        first, second = fitted_first, fitted_second
+    real = int(np.count_nonzero(model.poles.imag == 0))
+    return {"net": selection.net, "order": model.order, "real_poles": real, "pairs": len(model.poles) - real,
+            "iterations": model.iterations, "movement": model.movement, "max": largest, "fitted_max": fitted,
+            "error": max(largest, fitted), "rms": float(errors.rms.max()),
+            "element": tables.element_name(model.ports, first, second),
+            "verdict": "meets" if selection.meets else "misses", "projected": model.projected,
+            "proportional_least_eigenvalue": float(np.linalg.eigvalsh(model.proportional).min()),
+            "common_mode": models.common_mode(model), "tried": tried}
+
+
+def _fit(batch):
+    """Fits one net and writes its model, histogram and table."""
+    samples, root = batch
+    name, corner = samples.net.split("/")
+    target = folder(corner, root)
+    selection = models.select(samples)
+    entry = _entry(selection)
+    path = target / f"{name}.json"
+    if selection.meets:
+        models.check(selection.model, samples.net)
+        models.write(selection.model, path)
+    else:
+        # A net that misses is left out of the written models.
+        path.unlink(missing_ok=True)
+    for suffix, data in ((".txt", tables.table(selection, models.TARGET)),
+                         (".png", tables.picture(selection, models.TARGET) if selection.model else None)):
+        if data is None:
+            (target / "histograms" / f"{name}{suffix}").unlink(missing_ok=True)
+        else:
+            files.publish(target / "histograms" / f"{name}{suffix}", data)
+    return entry
+
+
+# ----------------------------------------------------------------------------
+# Steps
+# ----------------------------------------------------------------------------
+def _current(samples, path, line_set, corner, root):
+    """The samples, when they are those of this set and corner, swept from its subcircuit as it now stands."""
+    source = admittance.source_path(corner, line_set.name, root)
+    if samples.net != admittance.net(line_set.name, corner):
+        raise VulpineError(f"{path}: samples of {samples.net}, where {admittance.net(line_set.name, corner)} "
+                           f"is expected")
+    if not source.is_file():
+        raise VulpineError(f"{source}: no subcircuit of {line_set.name} at {corner}, so its samples cannot be "
+                           f"told current; `make lines` writes it")
+    ports = tuple(subcircuit.ports(subcircuit.read(source.read_text(), str(source))))
+    if samples.ports != ports:
+        raise VulpineError(f"{path}: ports {', '.join(samples.ports)}, where the subcircuit has {', '.join(ports)}")
+    if samples.source != admittance.fingerprint(source):
+        raise VulpineError(f"{path}: swept from another {source} than the one there now; `make sweep` sweeps "
+                           f"it again")
+    return samples
+
+
+def run(corners, sets, root=".", executor=None):
+    """Fits every set at every corner from its samples; reports, problems and pending rows."""
+    started = time.monotonic()
+    rows = listed(root)
+    batches = []
+    for corner in corners:
+        read_report(corner, root)
+        (folder(corner, root) / "histograms").mkdir(parents=True, exist_ok=True)
+        for line_set in sets:
+            path = admittance.folder(corner, root) / f"{line_set.name}.npz"
+            if not path.is_file():
+                raise VulpineError(f"{path}: no admittance samples of {line_set.name} at {corner}; "
+                                   f"`make sweep` writes them")
+            batches.append((_current(admittance.read(path), path, line_set, corner, root), str(root)))
+
+    entries = executors.run_all(_fit, batches, executor=executor, title="models: vector fitting", started=started)
+    results = {entry["net"]: entry for entry in entries}
+    problems = judge(results, rows)
+    listing = [row(entry) for entry in entries if entry["verdict"] == "misses"]
+
+    reports = {}
+    for corner in corners:
+        mine = [entry for entry in entries if entry["net"].endswith(f"/{corner}")]
+        reports[corner] = write_report(corner, root, mine)
+    return reports, problems, listing
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+def read_report(corner, root="."):
+    """The corner's earlier report, or None when there is none."""
+    path = folder(corner, root) / "fits.json"
+    if not path.is_file():
+        return None
+    try:
+        report = json.loads(path.read_text())
+        if not isinstance(report["nets"], list):
+            raise TypeError("nets")
+        for entry in report["nets"]:
+            if not isinstance(entry["net"], str) or entry["verdict"] not in ("meets", "misses"):
+                raise TypeError(f"entry {entry['net']!r}")
+            for key in ("order", "max", "fitted_max", "error", "tried"):
+                entry[key]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise VulpineError(f"{path}: the earlier report does not read ({error!r}), so its figures would be lost") from None
+    return report
+
+
+def write_report(corner, root, entries):
+    """Writes the corner's report, keeping the earlier figures of every net that this run left alone."""
+    earlier = read_report(corner, root) or {"nets": []}
+    names = {entry["net"] for entry in entries}
+    every = sorted([entry for entry in earlier["nets"] if entry["net"] not in names] + list(entries),
+                   key=lambda entry: entry["net"])
+    report = {"corner": corner, "target": models.TARGET, "floor": models.FLOOR, "orders": list(models.ORDERS),
+              "held": f"every {admittance.HELD}th point from the third", "last_run": sorted(names), "nets": every}
+    files.publish(folder(corner, root) / "fits.json", json.dumps(report, indent=1) + "\n")
+    files.publish(folder(corner, root) / "fits.txt", tables.summary(every, models.TARGET))
+    return report
