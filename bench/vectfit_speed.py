@@ -46,9 +46,9 @@ CHEAP   = 10.0
 # Held-out errors that differ by no more than this share count as equal
 EQUAL = 1e-6
 
-# The plain solve holds about four copies of its matrix at its peak
-# (1.98 GB of memory for a 0.485 GB matrix of 400 elements).
-COPIES = 4
+# The plain solve holds between two and three copies of its matrix at its
+# peak (1.17 GB of memory for a 0.485 GB matrix of 400 elements).
+COPIES = 3
 
 
 @dataclasses.dataclass
@@ -179,8 +179,8 @@ def best_of(fit, repeats):
 
 
 def plain_bytes(count, samples, order):
-    """Size of plain Vector Fitting's matrix for a proper fit, with its non-triviality row."""
-    return (count * 2 * samples + 1) * (count * (order + 1) + order + 1) * 8
+    """Size of plain Vector Fitting's matrix for a proper fit, with its non-triviality row and right-hand side."""
+    return (count * 2 * samples + 1) * (count * (order + 1) + order + 2) * 8
 
 
 def available_bytes(meminfo="/proc/meminfo"):
@@ -225,6 +225,8 @@ def compare(case, frequencies, admittance, fitted, held, order, relocations, rep
         except Exception as error:
             row.failure = f"{type(error).__name__}: {error}"
         rows.append(row)
+        print(f"{case} {method} on {row.elements} elements: "
+              f"{row.failure or f'{row.seconds:.4g} s, held-out error {row.worst:.3e}'}", flush=True)
     return rows
 
 

@@ -12,12 +12,12 @@ vulpine-coupler datasheet
 
 vulpine-coupler states the crosstalk glitch and delay push-out of sky130_fd_sc_hd cells on coupled met1 and met2 routes. Its flow runs in eight steps, from drawing the line sets to the crosstalk figures, and every number it states comes from its own ngspice runs on netlists that Magic extracted from the kit's layouts.
 
-This release builds the first two steps and the cell half of the seventh. The project draws 36 sets of parallel met1 and met2 lines, and Magic extracts them and the six cells of the specification at all three corners. Each line becomes an RC ladder of Magic's figures, checked against closed-form capacitance and sheet resistance and written as SPEF that OpenSTA reads (section 3). ngspice sweeps the six cells into an NLDM Liberty file at the typical corner. These are sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4. The file is written for the way OpenSTA reads it, and an own check reads ebufn_4's three-state tables through OpenSTA and compares them with ngspice (section 4.7). Everything else stands in ``signoff/pending`` with its reason.
+This release builds the first four steps and the cell half of the seventh. The project draws 36 sets of parallel met1 and met2 lines, and Magic extracts them and the six cells of the specification at all three corners. Each line becomes an RC ladder of Magic's figures, checked against closed-form capacitance and sheet resistance and written as SPEF that OpenSTA reads (section 3). ngspice sweeps each ladder's port admittance, and the project's own relaxed fast Vector Fitting turns it into a small rational model, held to a fit target at frequencies that the fit did not use (section 6). ngspice sweeps the six cells into an NLDM Liberty file at the typical corner. These are sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4. The file is written for the way OpenSTA reads it, and an own check reads ebufn_4's three-state tables through OpenSTA and compares them with ngspice (section 4.7). Everything else stands in ``signoff/pending`` with its reason.
 
 2 Operation
 ===========
 
-``make sample`` extracts and characterises the embedded default sample, ``make dcalc`` reads its three-state tables through OpenSTA and compares them with ngspice, ``make extract`` extracts the six cells at all three corners, ``make lines`` draws, extracts, checks and writes the line sets at all three corners (section 3), and ``make test`` runs the tests. Each first runs ``scripts/install-system``, which installs make, ngspice, magic and python3-venv from Debian's packages where a command is missing, and then sets up a virtual environment by itself.
+``make sample`` extracts and characterises the embedded default sample, ``make dcalc`` reads its three-state tables through OpenSTA and compares them with ngspice, ``make extract`` extracts the six cells at all three corners, ``make lines`` draws, extracts, checks and writes the line sets at all three corners (section 3), ``make sweep`` and ``make fit`` sweep and fit their port admittance (section 6), and ``make test`` runs the tests. Each first runs ``scripts/install-system``, which installs make, ngspice, magic and python3-venv from Debian's packages where a command is missing, and then sets up a virtual environment by itself.
 
 The table below lists what these runs write.
 
@@ -38,6 +38,14 @@ The table below lists what these runs write.
      - a SPEF file a set, the Verilog netlist that links them and OpenSTA's log
    * - ``build/extracted/CORNER/lines.json`` and ``lines.txt``
      - the convergence study, every check item with Magic's figure, the estimate, the error, the limit and whether the set lies within the formulas' range, and OpenSTA's figures against the ladders
+   * - ``build/yparams/CORNER/SET.npz`` and ``SET.y4p`` or ``SET.y6p``
+     - the set's port admittance at the 121 frequencies, its Y(0), the held-back points and the SHA-256 of its subcircuit, and the same samples as a Touchstone file in Y form
+   * - ``build/models/CORNER/SET.json``
+     - the set's fitted model, with its poles, residues, Y(0) and e, for a net that meets the fit target
+   * - ``build/models/CORNER/fits.json`` and ``fits.txt``
+     - each net's order, poles, relocations, errors, common-mode conductance at DC and verdict, with every order tried
+   * - ``build/models/CORNER/histograms/SET.png`` and ``SET.txt``
+     - the histogram of the net's held-out errors and the table of each element's errors
    * - ``build/lib/tt/vulpine_hd.lib``
      - delay and slew tables, pin capacitances, functions and areas of the cells that meet the bound
    * - ``build/lib/tt/characterisation.json``
@@ -68,6 +76,8 @@ A line after each finished batch gives the step, the batches done, the batches p
 The workers of the local process pool ignore SIGINT and leave it to the main process. On an interrupt the main process cancels the batches not started and sets the pool's stop event. Each worker looks at that event every 0.1 s while its ngspice runs, ends the process by its process id and starts no further run. One line then says which step was left unfinished, the Liberty file and report stay as they were, and the command exits with status 130. An error in one batch stops the others in the same way before it is reported. The figures of the batches that had finished are not kept, because a cell's tables are written only whole.
 
 With the code of commit 4f0afb9 on eight cores, SIGINT to the main process of a characterisation of inv_2, sent 20 s into the run while eight ngspice processes ran its second round, ended the command 0.3 s later with status 130 and that one line. No ngspice process was left. When SIGINT went to the whole process group, as Ctrl-C sends it, the command also ended with status 130 and that one line, and no ngspice process was left.
+
+``make sweep`` and ``make fit`` print a line after each net, one batch each. An interrupt stops them in the same way, every samples file, model and histogram that they wrote is whole, and the report of a corner keeps its earlier figures until the run ends (``tests/test_fit_wires.py::test_interrupt_keeps_the_earlier_report``).
 
 ``make lines`` prints a line after each step of each corner and after each batch of its convergence study. An interrupt ends the study's ngspice runs in the same way and exits with status 130. Every file that the run wrote is whole, and the report of a corner not yet finished keeps its earlier figures. ``tests/test_lines.py::test_interrupt_in_the_ladder_study_stops_ngspice_and_keeps_the_report`` holds this.
 
@@ -877,8 +887,292 @@ signoff's arcs check simulated each arc again at one grid point and one cell cen
 
 The median error of the delay and slew tables against the kit's tt tables was 7.51% over 9676 entries, against a bound of 10% for extracted netlists (figure ``kit_median_error_tt_extracted_pct`` of signoff's report.json). By cell the medians, read from signoff's ``models/reference.tt.csv``, were 3.49% for a21oi_2, 5.93% for buf_8, 6.72% for inv_2, 9.00% for mux2_1, 9.26% for nand3_1 and 18.88% for ebufn_4, which lay furthest. ebufn_4's median was 12.21% in the run of commit cdc9338. Both files now index Z's tables by the total load, but the kit's holds Z's 5.204 fF and this one 9.625 fF rising and 10.355 fF falling, so at one index point the kit's runs had an external load 4.4 to 5.2 fF larger. signoff compared no disable table with the kit's. Its logic and liberty checks passed for all six cells. Its lock check was not applicable in that clone, because the clone had no shared lock folder beside it.
 
-6 Run time
+6 Wire models
+=============
+
+Each line set's ladder is swept in ngspice as a multiport and fitted by the project's own relaxed Vector Fitting with common poles. ``make sweep`` writes the samples and ``make fit`` the models. The figures in this section come from the ``.ci/run`` of commit 624a19a on a clean clone, held to two cores and run with an empty HOME, on 2026-12-21, except where a paragraph names another run. Its fits were the same, net for net and to the last digit, as those of a run of ``make sweep`` and ``make fit`` on the working build of that code.
+
+6.1 Admittance sweep
+--------------------
+
+Every line end is a port, so a two-line set is a 4-port and a three-line set a 6-port. The deck ``decks/admittance_sweep.sp`` holds the set's ladder subcircuit (section 3.4) and one voltage source a port at 0 V. Its control block sets the AC magnitude of one source to 1 V and of the others to 0 with ``alter``, runs ``ac dec 20 1e+06 1e+12`` and writes the port currents, once for each port. Column j of Y(jw) is the current into each port with port j driven, so one ngspice process gives every column of one net. The sweep has 121 frequencies from 1 MHz to 1 THz. A run fails when ngspice's frequencies differ from these by more than 1e-9 relative, when a value is not finite, or when Y differs from its transpose by more than 1e-6 of its largest element.
+
+Every fourth frequency, from the third on (points 2, 6, ..., 118), is held back from the fit and used only for the held-out error, so both band edges stay in the fit. That holds back 30 points and fits 91. The DC admittance Y(0) is not swept. It is the Schur complement of the ladder's resistor matrix onto the ports, so each line's block is its end-to-end conductance, with no path to ground.
+
+The samples go to ``build/yparams/CORNER/SET.npz`` and to a Touchstone version 1 file in Y form, ``SET.y4p`` or ``SET.y6p``, with the option line ``# HZ Y RI R 1``. Version 1 states Y normalised by R, so with R of 1 ohm the values are the admittances in siemens. scikit-rf 2.3.0 multiplies version 1 Y data by R where the format divides, and reads these files right only because R is 1. ``tests/test_admittance.py`` reads the files back with the project's reader and with scikit-rf.
+
+A second simulation checks the sweep. The project computes Y(jw) of the same ladder by nodal analysis in numpy, from G + jwC reduced onto the ports. Over the 108 nets of the run the two agreed within 1.1e-14 of each column's peak, the largest difference on ``met1_3x300_s2`` at ff. A one-section pair at 1 GHz is also checked against a hand calculation in the tests.
+
+6.2 Vector Fitting
+------------------
+
+The fit is the relaxed Vector Fitting of "Linear black-box macromodeling, a review for EMC" (section III.B) with the fast pole identification of "Computer Code for Fast Macromodeling of Large Multiport Systems" (section 2.2). Y is symmetric, so the upper triangle is fitted, 10 elements of a 4-port and 21 of a 6-port, all with one pole set.
+
+1. The starting poles are complex pairs whose imaginary parts are log-spaced from 1 MHz to 1 THz, with real parts of 1/100 of the imaginary parts.
+2. Each element's least-squares block, numerator and weighting function together, is reduced by QR on its own. Only the rows that bear on the weighting function's coefficients are kept and stacked, with the relaxed non-triviality row, which holds the real part of the weighting function summed over the samples at the sample count.
+3. The new poles are the eigenvalues of A minus b times the weighting coefficients over its constant. A pole in the right half plane is flipped into the left. When the weighting function's constant falls below 1e-18 or above 1e18, it is held at that bound and the step is solved without relaxation.
+4. The fit is converged when no pole moves by more than 1e-6 of its size, each new pole matched to one old pole. After 30 relocations without that, the fit fails with an error that names the net.
+5. The residues and e are then solved at the final poles in a basis that holds Y(0) exactly, Y(s) = Y(0) + sum over k of R_k s / (p_k (s - p_k)) + s E. Every pole term vanishes at DC, and the constant term at infinity is Y(0) plus the sum of R_k / p_k. A fit without d holds that sum at minus Y(0) as an equality constraint, and a fit without e leaves out s E. The line sets are fitted with both.
+
+E must be symmetric and positive semidefinite. It is symmetric by construction. When its least eigenvalue is negative beyond 1e-12 of its largest, the negative eigenvalues are set to zero and the residues solved again with that E. No line-set fit needed this. The least eigenvalue of E over all 108 fits was 2.5e-16 F.
+
+Frequencies and poles are scaled by the band's geometric middle, 2 pi times 1 GHz, inside the fit, and every least-squares matrix has its columns scaled to unit norm. ``expand()`` in ``vulpine/fit/vectfit.py`` is the one place where a complex pole is expanded into its conjugate pair, for the pole identification, the residue solve and the model's response alike.
+
+6.3 Weights, order and fit target
+---------------------------------
+
+Each element is weighted by the inverse of its own magnitude, floored at 1e-3 of that element's peak over the sweep, so that coupling elements that vanish at DC do not drive the fit. The held-out error of an element is its weighted error at the 30 held-back frequencies, reported as its root-mean-square and its maximum. The largest weighted error at the 91 fitted frequencies is reported beside it.
+
+The order is the smallest of 2, 4, ..., 24 poles at which the largest error over all elements meets the fit target, both at the held-back and at the fitted frequencies. The fitted points are held too because no held-back point lies at a band edge, and a probe during this work found two order-2 fits at ss that met the target at every held-back point but missed it at 1 THz, by 1.56e-3 and 1.66e-3. The fit target is 1e-3, a tenth of a percent. The plan states no figure for it, and the project chose it to keep the fit's share of a crosstalk figure far below the solver's bounds of 5% and 15 mV. An order whose poles do not converge is noted in the report and passed over. In the run, 35 orders did not converge within 30 relocations, 31 of them at order 2 on the 1000 um sets and the others at orders 4 to 8 on the three-line 1000 um sets. An order above the ladder's own, 7 poles a line at K = 8, leaves poles that the samples do not determine, and in a trial during this work such orders did not converge either. A net that misses at every converged order keeps its best model in the report only, is left out of the written models and must stand in ``signoff/pending`` as ``coupler:fit:SET/CORNER`` with its largest error, or ``make fit`` fails. A net that converges at no order is left out and must stand there in the same way, as converged at no order. ``make fit`` also fails when a listed net meets the target.
+
+The common-mode conductance at DC is the largest current out of a line whose two ends are both at 1 V. It was below 3.0e-17 S for every model, against the plan's limit of 1e-14 S for the models that the solver will use.
+
+6.4 Fits of the line sets
+-------------------------
+
+Every one of the 108 nets met the fit target. The table below gives each net's order, the number of complex pole pairs where the fit holds any, its largest held-out error and its largest error at the fitted points. The largest held-out error was 9.5e-4, on ``met1_3x300_s4`` at ss at order 6, and the largest at the fitted points 9.9e-4, on ``met2_2x1000_s4`` at tt at order 8. The 100 um sets needed 2 or 4 poles, the 300 um sets 4 to 8, the two-line 1000 um sets 8 or 10 and the three-line 1000 um sets 10 or 12. No fit took more than 16 relocations.
+
+Every pole of an RC ladder is real, but 48 of the 108 fits hold one to three complex pairs. All of them are fits below the ladder's own order, 14 poles for two lines and 21 for three, and every pair lies in the left half plane. The passivity check of the fitted models is not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line set
+     - tt
+     - ss
+     - ff
+   * - ``met1_2x1000_s1``
+     - 8 (1 pair), 9.4e-04, 9.6e-04
+     - 10 (2 pairs), 1.0e-04, 1.1e-04
+     - 8 (1 pair), 4.2e-04, 4.9e-04
+   * - ``met1_2x1000_s2``
+     - 10 (2 pairs), 5.7e-05, 4.3e-05
+     - 10 (1 pair), 4.5e-05, 3.9e-05
+     - 10 (3 pairs), 6.7e-05, 6.1e-05
+   * - ``met1_2x1000_s4``
+     - 10 (1 pair), 2.0e-05, 1.7e-05
+     - 10 (2 pairs), 5.7e-05, 4.8e-05
+     - 10 (1 pair), 6.1e-06, 7.0e-06
+   * - ``met1_2x100_s1``
+     - 4, 1.6e-06, 1.5e-06
+     - 4, 9.9e-06, 1.0e-05
+     - 4, 3.0e-07, 2.7e-07
+   * - ``met1_2x100_s2``
+     - 2, 3.0e-04, 5.5e-04
+     - 4, 3.7e-06, 3.5e-06
+     - 2, 2.9e-04, 5.0e-04
+   * - ``met1_2x100_s4``
+     - 2, 3.9e-04, 6.7e-04
+     - 4, 9.7e-07, 8.8e-07
+     - 2, 9.0e-05, 1.4e-04
+   * - ``met1_2x300_s1``
+     - 6 (1 pair), 2.9e-04, 3.0e-04
+     - 6 (1 pair), 8.7e-04, 7.6e-04
+     - 6, 5.9e-05, 5.7e-05
+   * - ``met1_2x300_s2``
+     - 6, 7.3e-05, 9.4e-05
+     - 6 (1 pair), 2.2e-04, 2.7e-04
+     - 6, 3.1e-05, 4.6e-05
+   * - ``met1_2x300_s4``
+     - 6, 2.8e-05, 2.3e-05
+     - 6 (1 pair), 1.8e-04, 2.1e-04
+     - 6, 2.7e-06, 2.7e-06
+   * - ``met1_3x1000_s1``
+     - 12 (2 pairs), 5.6e-05, 7.0e-05
+     - 12 (2 pairs), 7.4e-05, 6.5e-05
+     - 12 (2 pairs), 1.2e-04, 1.3e-04
+   * - ``met1_3x1000_s2``
+     - 12 (1 pair), 1.9e-05, 2.0e-05
+     - 12 (3 pairs), 2.3e-04, 2.4e-04
+     - 12 (2 pairs), 3.7e-05, 3.4e-05
+   * - ``met1_3x1000_s4``
+     - 10 (2 pairs), 6.6e-04, 8.1e-04
+     - 12 (3 pairs), 9.7e-05, 8.3e-05
+     - 10 (2 pairs), 4.3e-04, 4.6e-04
+   * - ``met1_3x100_s1``
+     - 4, 3.2e-05, 3.3e-05
+     - 4, 1.5e-04, 1.7e-04
+     - 4, 2.1e-05, 2.1e-05
+   * - ``met1_3x100_s2``
+     - 4, 1.4e-05, 1.3e-05
+     - 4, 5.7e-05, 5.4e-05
+     - 4, 4.8e-06, 4.5e-06
+   * - ``met1_3x100_s4``
+     - 4, 5.0e-06, 4.2e-06
+     - 4, 1.4e-05, 1.4e-05
+     - 4, 9.9e-07, 8.7e-07
+   * - ``met1_3x300_s1``
+     - 8 (1 pair), 3.1e-05, 3.4e-05
+     - 8 (1 pair), 1.0e-04, 1.4e-04
+     - 8, 2.3e-05, 3.3e-05
+   * - ``met1_3x300_s2``
+     - 6, 4.9e-04, 3.7e-04
+     - 8, 7.7e-05, 9.9e-05
+     - 6, 3.5e-04, 3.1e-04
+   * - ``met1_3x300_s4``
+     - 6, 9.4e-04, 7.9e-04
+     - 6 (1 pair), 9.5e-04, 8.0e-04
+     - 6, 2.9e-04, 3.0e-04
+   * - ``met2_2x1000_s1``
+     - 8 (1 pair), 6.5e-04, 6.6e-04
+     - 10 (2 pairs), 1.6e-04, 1.6e-04
+     - 8 (1 pair), 4.7e-04, 5.1e-04
+   * - ``met2_2x1000_s2``
+     - 10 (2 pairs), 8.7e-05, 7.5e-05
+     - 10 (2 pairs), 6.0e-05, 5.3e-05
+     - 8 (1 pair), 8.8e-04, 9.2e-04
+   * - ``met2_2x1000_s4``
+     - 8 (2 pairs), 9.4e-04, 9.9e-04
+     - 10 (1 pair), 3.3e-05, 3.6e-05
+     - 8 (2 pairs), 9.8e-05, 1.3e-04
+   * - ``met2_2x100_s1``
+     - 4, 1.1e-06, 1.0e-06
+     - 4, 7.4e-06, 7.6e-06
+     - 4, 2.5e-07, 2.2e-07
+   * - ``met2_2x100_s2``
+     - 2, 5.4e-04, 9.6e-04
+     - 4, 3.7e-06, 3.5e-06
+     - 2, 3.8e-04, 6.6e-04
+   * - ``met2_2x100_s4``
+     - 2, 1.7e-04, 2.9e-04
+     - 4, 9.0e-07, 8.6e-07
+     - 2, 5.4e-05, 9.4e-05
+   * - ``met2_2x300_s1``
+     - 6 (1 pair), 2.5e-04, 2.5e-04
+     - 6 (1 pair), 5.8e-04, 5.2e-04
+     - 6, 2.9e-05, 4.0e-05
+   * - ``met2_2x300_s2``
+     - 6, 9.3e-05, 1.2e-04
+     - 6, 2.7e-04, 2.9e-04
+     - 6 (1 pair), 3.3e-05, 4.7e-05
+   * - ``met2_2x300_s4``
+     - 6, 9.0e-06, 1.0e-05
+     - 6, 9.2e-05, 9.5e-05
+     - 4, 2.0e-04, 3.4e-04
+   * - ``met2_3x1000_s1``
+     - 12 (2 pairs), 8.4e-05, 8.7e-05
+     - 12 (1 pair), 1.7e-04, 1.4e-04
+     - 12 (1 pair), 8.8e-05, 8.9e-05
+   * - ``met2_3x1000_s2``
+     - 12 (2 pairs), 4.9e-05, 5.1e-05
+     - 12 (1 pair), 2.8e-05, 2.8e-05
+     - 12 (2 pairs), 4.2e-05, 4.2e-05
+   * - ``met2_3x1000_s4``
+     - 10 (2 pairs), 5.3e-04, 5.5e-04
+     - 12 (3 pairs), 1.6e-04, 1.3e-04
+     - 10 (2 pairs), 2.8e-04, 3.9e-04
+   * - ``met2_3x100_s1``
+     - 4, 2.8e-05, 2.8e-05
+     - 4, 1.8e-04, 1.6e-04
+     - 4, 2.9e-05, 2.7e-05
+   * - ``met2_3x100_s2``
+     - 4, 1.2e-05, 1.2e-05
+     - 4, 5.2e-05, 5.1e-05
+     - 4, 5.0e-06, 4.7e-06
+   * - ``met2_3x100_s4``
+     - 4, 4.2e-06, 3.6e-06
+     - 4, 1.5e-05, 1.2e-05
+     - 4, 9.4e-07, 8.1e-07
+   * - ``met2_3x300_s1``
+     - 8, 3.7e-05, 4.4e-05
+     - 8 (1 pair), 1.5e-04, 1.3e-04
+     - 8, 2.1e-05, 2.6e-05
+   * - ``met2_3x300_s2``
+     - 6 (1 pair), 6.6e-04, 6.7e-04
+     - 8, 2.2e-05, 4.4e-05
+     - 6, 4.8e-04, 3.9e-04
+   * - ``met2_3x300_s4``
+     - 6, 8.0e-04, 6.9e-04
+     - 6, 9.4e-04, 7.5e-04
+     - 6, 2.3e-04, 2.4e-04
+
+6.5 Held-out error report
+-------------------------
+
+``make fit`` writes, for each net, ``build/models/CORNER/histograms/SET.png`` and ``SET.txt``. The table gives each element's root-mean-square and largest held-out error and its largest error at the fitted points, and the histogram counts every held-back point of every element by decade of its weighted error, with the fit target marked. Each decade is closed at its upper edge, so an error at the target counts with those that meet it. ``build/models/CORNER/fits.txt`` lists every net of the corner with its order, its real poles and pairs, its relocations, its errors and its verdict, and ``fits.json`` adds each order tried.
+
+6.6 Planted fault
+-----------------
+
+The fault "one conjugate pole pair dropped" is ``tests/faults/conjugate_pair_dropped.patch``. It makes ``expand()`` leave out the last complex pole and its conjugate. The line sets' models are not its target, because an RC ladder's true poles are real. Its case is ``tests/cases/rlc_ladder.spice``, a two-port with a series R and L to a shunt C, which rings as one pair at -2.25e9 +- j7.0666e9 /s, and a shunt R and C at the far port, a real pole at -1e9 /s. ``python -m vulpine.fit.case tests/cases/rlc_ladder.spice --order 3`` sweeps it with the same deck and fits it at order 3 in the plain basis with d and e. The fitted pair and real pole agree with the hand calculation to 2e-16 relative, and the held-out error is 4.1e-14. Patched, the fit keeps one real pole, the held-out error is 1.0 and the command fails with "rlc_ladder: order 3 misses the fit target of 0.1%", which its [[fault]] entry requires.
+
+6.7 Speed against the plain formulation and scikit-rf
+-----------------------------------------------------
+
+``bench/vectfit_speed.py`` fits two cases three ways on one core with one BLAS thread. The 48-port case follows the second reference's section 3. It is a bus of 24 parallel met1 lines, 1000 um long at the minimum spacing, with K = 8, whose inner lines take the figures of the middle line of ``met1_3x1000_s1`` at tt and whose outer lines take those of its edge line. ngspice sweeps it, and 21 of the sweep's frequencies, 1 MHz to 1 THz at 0.3 decade, are fitted with 8 common poles, d and no e, over 3 relocations. The other 100 frequencies give the held-out error. The 6-port case is ``met1_3x1000_s1`` at tt itself, with the sweep's own held-back points, at order 12 over 13 relocations, the most that any of the three methods needed there by its own rule. The plain formulation sets up one least-squares matrix that holds every element, 4.2 GB for the bus, and solves it by a dense QR. scikit-rf fits every element of the matrix where the project fits the upper triangle, so the fast formulation is timed on both sets of elements. scikit-rf starts from the same poles, runs the same number of relocations (its ``max_tol`` set to 0 and ``max_iterations`` to the count) and is timed by its own clock, which stops before its passivity check.
+
+The table below gives the run of 2026-12-21, with the fitting code of commit 624a19a. It ran on one core while a ``.ci/run`` used two others, took 31.5 minutes and held at most 9.2 GB. The error is the project's weighted error of section 6.3, the largest over the held-out points of every element.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - method
+     - elements
+     - seconds
+     - held-out error
+     - fast formulation faster by
+   * - 48-port
+     - fast
+     - 1176
+     - 0.237
+     - 2.41
+     -
+   * - 48-port
+     - plain
+     - 1176
+     - 1869
+     - 2.41
+     - 7886 times
+   * - 48-port
+     - fast
+     - 2304
+     - 0.390
+     - 2.43
+     -
+   * - 48-port
+     - scikit-rf 2.3.0
+     - 2304
+     - 0.817
+     - 146
+     - 2.1 times
+   * - 6-port
+     - fast
+     - 21
+     - 0.0717
+     - 2.3e-4
+     -
+   * - 6-port
+     - plain
+     - 21
+     - 1.14
+     - 2.3e-4
+     - 15.9 times
+   * - 6-port
+     - fast
+     - 36
+     - 0.103
+     - 2.3e-4
+     -
+   * - 6-port
+     - scikit-rf 2.3.0
+     - 36
+     - 0.126
+     - 2.0e-2
+     - 1.2 times
+
+The plan asks for the fast formulation to be at least 60 times faster than the plain one and at least 3 times faster than scikit-rf, at equal or better held-out error. The error was equal to the plain formulation's and better than scikit-rf's in every case. The speed target against the plain formulation was met on the 48-port case and missed on the 6-port set, and the target against scikit-rf was missed on both. ``signoff/pending`` holds the misses as ``coupler:bench:vectfit-speed``.
+
+The reference's factor of 60 was measured against a sparse formulation, while the plain formulation here is dense, so the factor on the bus is not comparable with it. scikit-rf 2.3.0 implements the same QR-based identification, reducing each element's block on its own. In a profile during this work numpy's QR of the 2304 blocks of the bus, one LAPACK call a block, took about 60 ms of each relocation, which no rearrangement of the rest of the step removes, and scikit-rf's own loop of the same factorisations took about 100 ms. A fit with a weight common to all the frequencies of an element could share one factorisation among the elements, but the plan weights each sample.
+
+Eight common poles do not fit the bus. Its largest held-out error was 2.4 in all three methods, and it stayed at 1.8 after 20 relocations in a trial during this work, so the case measures the cost of a relocation at the reference's size. scikit-rf weights each element by its overall size alone, which gives the coupling between the outer lines, whose peak is 7.6e-6 of a self term's, almost no weight, and its weighted error was larger. Timings moved by up to 40% between runs on this shared machine. An earlier run during this work, before the block assembly and the plain matrix were reworked, gave 1.7 and 1.3 times against scikit-rf.
+
+Fitting the upper triangle alone, as the project does for a reciprocal Y, the bus took 0.237 s against scikit-rf's 0.817 s for the whole matrix, 3.4 times. The target is judged on equal elements, so that figure does not count as met.
+
+7 Run time
 ==========
+
+In the ``.ci/run`` of commit 624a19a ``make sweep`` swept the 108 nets in 5 s and ``make fit`` fitted them in 34 s, on two cores, beside 49 s for ``make lines``. The run's whole time is not given, because a second ``.ci/run`` of the same commit shared its two cores for most of it.
 
 The ``.ci/run`` of commit 37cbfef, the first with the line sets, took 2453 s on two cores, 41 of the 60 minutes that the plan gives CI. The tests took 384 s, ``make extract`` 83 s for six cells at three corners, ``make sample`` 26 s of extraction and 1816 s of characterisation, ``make dcalc`` about 40 s, ``make lines`` 39 s for 36 line sets at three corners with their study, checks and SPEF, and the sign-off about 30 s, 10 s of it for the planted fault. The wire part of the plan's budget is 5 minutes.
 
@@ -912,9 +1206,9 @@ The new build was 1.45 times faster. It wrote half as many time points, but a ti
 
 Earlier runs of the sample, before these changes, are recorded here for their run times. The ``.ci/run`` of commit 420e2bf, with inv_2 and buf_8 alone, took 347 s, 242 s of it characterisation. That of commit b8fe520 took 260 s, 223 s of it characterisation, and that of commit 9dfb743 took 377 s, 319 s of it characterisation, on a slower day. The samples of commits a9e2db9 and 9dfb743, run side by side on two cores each, characterised in 372 s and 373 s, so the progress lines, stop checks and library merge added then cost no measurable time.
 
-7 Unmet items
+8 Unmet items
 =============
 
-``signoff/pending`` is the one list of what is unmet or not built yet. It holds the characterisation at ss and ff, the items that miss the capacitance check (section 3.5), the admittance sweeps, the fits, passivity, order reduction, the Thevenin and current-source drivers and holders, the solver and its four figures, the written subcircuits and SDF, the timed paths, four of the five planted faults and the next release's pad routes and SRAM bitlines.
+``signoff/pending`` is the one list of what is unmet or not built yet. It holds the characterisation at ss and ff, the items that miss the capacitance check (section 3.5), passivity, order reduction, the Thevenin and current-source drivers and holders, the solver and its four figures, the written subcircuits and SDF, the timed paths, three of the five planted faults, the speed targets of the Vector Fitting benchmark that were missed (section 6.7) and the next release's pad routes and SRAM bitlines. No net misses the fit target, so no ``coupler:fit:`` row stands there.
 
 It also holds two rows whose reasons start with 'tool:', for ebufn_4's delay and slew items in signoff's arcs check, which ``make dcalc`` stands in for (section 4.7), and one open row of the Liberty in static timing. In max analysis OpenSTA takes the largest slew over every arc into a net, and ebufn_4's disable group states the released edge into its 10 kohm pull load. On the Liberty of the ``.ci/run`` of commit c2ee8fd, with a 100 ps input slew and 20 fF on Z, a path from A through Z into an inv_2 therefore carried 415.3 ps of falling slew at the inv_2, where min analysis, which takes the A to Z arc, gave 62.4 ps. The kit states zero there. ``tests/test_dcalc.py::test_max_analysis_of_a_path_carries_the_data_arc_slew`` holds the case as a listed miss.

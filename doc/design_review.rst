@@ -10,7 +10,7 @@ vulpine-coupler design review table
 1 Scope
 =======
 
-This table carries every finding of the three rounds of the plan's design review and every case of the second review of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+This table carries every finding of the three rounds of the plan's design review, every case of the second review of the plan and the findings of the project's own work since. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
 
 2 Findings of the plan's review
 ===============================
@@ -45,12 +45,12 @@ The ten findings below come from the review of the plan against the requirements
      - "One conjugate pole pair dropped" has no target, because converged RC-ladder fits hold real poles only.
      - medium
      - The patch acts where complex poles are expanded into pairs, and is caught on the held-back error of a case in tests/cases with a known complex pair.
-     - not built yet (``coupler:faults:conjugate-pair``)
+     - The [[fault]] entry ``conjugate_pair_dropped``, whose patch makes ``expand()`` leave out the last complex pair, and ``tests/test_fit_case.py``. Fitted at order 3, ``tests/cases/rlc_ladder.spice`` meets the fit target with a held-out error of 4.1e-14 and misses it with 1.0 when patched (datasheet, section 6.6).
    * - 5
      - The common mode of a floating line gives a singular value of S(0) of exactly 1, and a small DC fit error opens a spurious band.
      - medium
      - The DC sample is an equality constraint of the residue solve, and the common modes are deflated before the Hamiltonian test.
-     - not built yet (``coupler:fit:vector-fitting``, ``coupler:passivity:enforcement``)
+     - The residue solve's basis holds Y(0) exactly, ``tests/test_vectfit.py::test_dc_basis_holds_dc_exactly_and_vanishes_there`` and ``::test_two_section_line_holds_its_dc_conductance_and_port_capacitance``, and ``make fit`` reports each model's common-mode conductance at DC (datasheet, section 6.3). The deflation before the Hamiltonian test is not built yet (``coupler:passivity:enforcement``).
    * - 6
      - With the e term S(infinity) = -I, so the Hamiltonian test needs the inverse of a zero matrix.
      - high
@@ -70,7 +70,7 @@ The ten findings below come from the review of the plan against the requirements
      - Scenario runs at 2.5 s per simulated nanosecond, over five passes at three corners, come to about 2.3 CPU-hours against 60 minutes on 2 cores.
      - high
      - One ngspice process a batch loads the models once and steps its points with alterparam and reset. The cell sweeps are built this way. The scenario scan, the confirmation runs and the own-command fault tests are not built yet.
-     - CI's own time on 2 cores, in the datasheet section 6. The scenario budget is not built yet (``coupler:solver:recursive-convolution``).
+     - CI's own time on 2 cores, in the datasheet section 7. The scenario budget is not built yet (``coupler:solver:recursive-convolution``).
    * - 10
      - A ramp source behind a fixed resistance gave 1534 to 1798 ps where ngspice gave 2398 ps on the 1000 um set.
      - high
@@ -105,7 +105,7 @@ The five findings below come from the second round of the plan's review (the pla
      - The rest levels of a disabled ebufn_4 (0.448 V and 1.344 V) are set by ngspice's junction gmin, about 16 pS in all. A model whose common-mode conductance passes a 1e-12 S limit moves the rest by 26 to 79 mV, and a written subcircuit printed to nine digits can do the same.
      - high
      - Fit, enforcement, solver and writer use a basis in which Y(0) is the ladder's exact DC matrix and every pole term vanishes at DC, and the limit is 1e-14 S per line. A disabled victim starts from its last driven level by initial condition in both simulators.
-     - not built yet (``coupler:fit:vector-fitting``, ``coupler:passivity:enforcement``, ``coupler:write:subcircuit``, ``coupler:drivers:holders``)
+     - The fit's DC-exact basis, ``tests/test_vectfit.py::test_common_mode_at_dc_is_the_current_out_of_a_line_at_one_volt`` and the common-mode figure of ``make fit`` (datasheet, section 6.3). Enforcement, the writer and the disabled victim are not built yet (``coupler:passivity:enforcement``, ``coupler:write:subcircuit``, ``coupler:drivers:holders``).
    * - 14
      - A stop time from the Miller-load estimate (4 ns at tt) cuts off the late end of the window, where the last 80% crossing comes near 5 ns, so every late-end slew measurement fails by the 80% rule.
      - medium
@@ -150,7 +150,7 @@ The five cases below come from the second review of the plan and the specificati
      - Passivity enforcement that constrains only the violation peaks can leave a small conductance to ground, which moves a floating victim held by ebufn_4 off its operating point.
      - high
      - Fit, enforcement, solver and written subcircuit share a DC-exact basis in which Y(0) is the ladder's own DC matrix and every pole term vanishes at DC, so enforcement, which moves only the residues, cannot change Y(0). The common-mode conductance of the enforced model and of the written subcircuit is held to 1e-14 S per line (vulpine-coupler architecture, sections 6 and 7).
-     - not built yet (``coupler:fit:vector-fitting``, ``coupler:passivity:enforcement``, ``coupler:write:subcircuit``)
+     - The fit's DC-exact basis, as for finding 13. Enforcement and the writer are not built yet (``coupler:passivity:enforcement``, ``coupler:write:subcircuit``).
    * - 6.5
      - A Thevenin source of one ramp and one fixed resistance is known to miss the 1000 um set by 25% to 36%, so its pending row can never clear and no release can be cut.
      - high
@@ -467,3 +467,83 @@ The findings below came up while the line sets were drawn, extracted, checked an
      - low
      - None. ``make lines`` reruns the study at every corner and fails when K = 8 no longer meets the criterion on any 1000 um set.
      - ``make lines``
+
+11 Findings of the admittance fits
+==================================
+
+The findings below came up while the line sets were swept and fitted, most of them in a probe of the new code during this work that ran short scripts against a copy of the repository. The figures are those of datasheet section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 13.1
+     - An order above the ladder's own, 7 poles a line at K = 8, leaves poles that the samples do not determine, and they do not converge. Low orders can creep too. In the run of datasheet section 6, 35 orders did not converge within 30 relocations, 31 of them at order 2 on the 1000 um sets.
+     - low
+     - The order list passes over an order that does not converge and notes it in the report. A net that converges at no order is a listed miss.
+     - ``tests/test_vectfit.py::test_non_converging_case_fails_with_its_net_name`` and ``tests/test_fit_wires.py::test_net_that_converges_at_no_order_is_a_listed_miss_without_a_model``
+   * - 13.2
+     - One net that converged at no order stopped ``vulpine fit`` for every net. No pending row was printed, the report was not rewritten and still called that net's earlier model a pass, and the earlier model stayed on disk.
+     - medium
+     - Such a net is a miss with no model, its model file is removed, and it must stand in ``signoff/pending`` as converged at no order.
+     - ``tests/test_fit_wires.py::test_net_that_converges_at_no_order_is_a_listed_miss_without_a_model``
+   * - 13.3
+     - The samples file was read on its shapes alone. Samples of another set were fitted and written under that set's name, frequencies scaled by 1e-9 gave poles 1e9 too small, a shifted held-back mask and a non-reciprocal Y passed, and samples swept from a subcircuit that had since changed were fitted without a word (Y(0) of 1.1236e-2 S where the subcircuit gave 5.618e-3 S).
+     - medium
+     - The .npz file holds the SHA-256 of the subcircuit that it was swept from. Reading it checks the sweep's frequencies, the held-back mask, reciprocity and a symmetric Y(0), and ``make fit`` checks the net, the ports and the SHA-256 against the subcircuit there now.
+     - ``tests/test_admittance.py::test_faulty_samples_fail`` and ``tests/test_fit_wires.py::test_stale_or_foreign_samples_fail_before_any_fit``
+   * - 13.4
+     - A model file with a pole in the right half plane, a pole at zero, residues that were not symmetric, e with a negative eigenvalue or fewer poles than its order was read without an error.
+     - medium
+     - Every model is checked when it is written and when it is read.
+     - ``tests/test_vectfit.py::test_model_that_the_flow_cannot_use_fails_to_read``
+   * - 13.5
+     - No held-back point lies at a band edge. Two order-2 fits at ss met the fit target at every held-back point (8.97e-4 and 9.27e-4) but missed it at 1 THz (1.56e-3 and 1.66e-3).
+     - low
+     - The fit target holds at the fitted points as well, and the report gives both errors.
+     - ``tests/test_fit_wires.py::test_miss_at_the_fitted_points_counts_as_the_error`` and ``make fit``
+   * - 13.6
+     - The histogram picture left out errors of 1 or more, and an error of exactly the target was counted in the decade above it.
+     - low
+     - The picture draws the table's counts, with open end bins, and each decade is closed at its upper edge.
+     - ``tests/test_fit_wires.py::test_histogram_bins_by_decade_closed_at_the_upper_edge``
+   * - 13.7
+     - The Touchstone reader took a frequency of 0 Hz or below, and a file cut at a point boundary reads as a shorter sweep.
+     - low
+     - Frequencies must be above zero. For a cut file none, because Touchstone states no point count, and the flow reads its samples from the .npz file, whose grid is checked.
+     - ``tests/test_admittance.py::test_frequency_that_is_not_above_zero_fails``
+   * - 13.8
+     - scikit-rf 2.3.0 multiplies the values of a Touchstone version 1 file in Y form by the reference resistance, where the format states them multiplied by it and a reader divides.
+     - low
+     - The files state R of 1 ohm, so both readings give the admittance in siemens.
+     - ``tests/test_admittance.py``, which reads the files with scikit-rf
+   * - 13.9
+     - Three faults planted in a copy passed every test: the factor 2 of a complex pair in the value at infinity, the residue in place of its conjugate for the lower member of a pair in a model's response, and a sign in the step that holds the weighting function's constant.
+     - medium
+     - Tests with known complex pairs and with the held constant.
+     - ``tests/test_vectfit.py::test_complex_pair_of_a_series_rlc_in_the_dc_basis``, ``::test_without_d_a_complex_pair_cancels_dc_at_infinity`` and ``::test_weighting_constant_held_at_its_bound_still_finds_the_pole``
+   * - 13.10
+     - Every pole of an RC ladder is real, but 48 of the 108 fits hold one to three complex pairs, all at orders below the ladder's own.
+     - low
+     - None. The pairs lie in the left half plane and the fits meet the target. The passivity check is still to judge the models.
+     - ``make fit`` and ``coupler:passivity:enforcement`` in ``signoff/pending``
+   * - 13.11
+     - The Schur complement that gives Y(0) left its two halves a rounding apart, so a model could not hold Y(0) symmetric exactly.
+     - low
+     - Y(0) is the mean of the complement and its transpose.
+     - ``tests/test_admittance.py::test_faulty_samples_fail`` (a Y(0) that is not symmetric) and ``make sweep``
+   * - 13.12
+     - An element that is zero at every frequency stopped the fit with an error that named neither the net nor the element, a repeated set name was fitted twice into one report, and an earlier report entry without its figures gave a traceback after the models were written.
+     - low
+     - The error names both, a set named twice stops the command before any work, and every earlier entry is checked before any fit.
+     - ``tests/test_vectfit.py::test_zero_element_is_named``, ``tests/test_fit_wires.py::test_set_named_twice_fails`` and ``::test_garbled_earlier_report_fails_before_any_fit``
+   * - 13.13
+     - The fast formulation missed the plan's speed targets in three of four comparisons. It was 15.9 times faster than the plain formulation on the 6-port set, against 60, and 2.1 and 1.2 times faster than scikit-rf 2.3.0, against 3. The plain fit of the bus held about four copies of its 4.2 GB matrix, 16.5 GB, in the first run.
+     - low
+     - The plain matrix is built with its relaxation row and right-hand side and factorised in place, which brought the bus to 9.2 GB. None for the speed, because scikit-rf runs the same per-element QR, which LAPACK takes one block at a time. The misses stand in ``signoff/pending``.
+     - ``bench/vectfit_speed.py`` (datasheet, section 6.7) and ``coupler:bench:vectfit-speed`` in ``signoff/pending``

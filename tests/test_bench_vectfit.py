@@ -155,15 +155,15 @@ def test_a_method_without_a_fast_fit_of_its_elements_fails():
 # Memory of the plain fit
 # ----------------------------------------------------------------------------
 def test_plain_matrix_size_by_hand():
-    # 2 elements, 3 samples, order 2: 2 * 2 * 3 + 1 rows, 2 * 3 + 3 columns
-    assert bench.plain_bytes(2, 3, 2) == 13 * 9 * 8
-    assert bench.plain_bytes(1176, 21, 8) == 49393 * 10593 * 8
+    # 2 elements, 3 samples, order 2: 2 * 2 * 3 + 1 rows, 2 * 3 + 3 + 1 columns
+    assert bench.plain_bytes(2, 3, 2) == 13 * 10 * 8
+    assert bench.plain_bytes(1176, 21, 8) == 49393 * 10594 * 8
 
 
-def test_plain_fit_needs_four_copies_of_its_matrix():
-    bench.room_for_plain(2, 3, 2, 4 * 936)
+def test_plain_fit_needs_three_copies_of_its_matrix():
+    bench.room_for_plain(2, 3, 2, 3 * 1040)
     with pytest.raises(VulpineError, match="needs about"):
-        bench.room_for_plain(2, 3, 2, 4 * 936 - 1)
+        bench.room_for_plain(2, 3, 2, 3 * 1040 - 1)
 
 
 def test_available_memory_from_meminfo(tmp_path):

@@ -1,6 +1,6 @@
 # vulpine-coupler
 
-vulpine-coupler is being built to state the crosstalk glitch and delay push-out that sky130_fd_sc_hd cells suffer and cause on coupled met1 and met2 routes. Today it draws 36 sets of parallel met1 and met2 lines, extracts them and the six cells of its specification (sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4) with Magic at the three corners, turns each line into an RC ladder that it checks and writes as SPEF for OpenSTA, and characterises the cells in ngspice into an NLDM Liberty file at the typical corner (tt), with the three-state arcs of ebufn_4, whose tables it also reads back through OpenSTA against ngspice. The admittance sweeps and wire fits, the driver models, the transient solver and the SDF and subcircuit writers are not built yet. Each of them stands in `signoff/pending` with the reason why it is open. `doc/datasheet.rst` gives the measured figures and `doc/design_review.rst` the project's review table.
+vulpine-coupler is being built to state the crosstalk glitch and delay push-out that sky130_fd_sc_hd cells suffer and cause on coupled met1 and met2 routes. Today it draws 36 sets of parallel met1 and met2 lines, extracts them and the six cells of its specification (sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4) with Magic at the three corners, turns each line into an RC ladder that it checks and writes as SPEF for OpenSTA, sweeps each ladder's port admittance in ngspice and fits it by its own relaxed fast Vector Fitting, and characterises the cells in ngspice into an NLDM Liberty file at the typical corner (tt), with the three-state arcs of ebufn_4, whose tables it also reads back through OpenSTA against ngspice. The passivity check, the order reduction, the driver models, the transient solver and the SDF and subcircuit writers are not built yet. Each of them stands in `signoff/pending` with the reason why it is open. `doc/datasheet.rst` gives the measured figures and `doc/design_review.rst` the project's review table.
 
 ## 1 Tools
 
@@ -13,26 +13,28 @@ The project runs on a machine with the tools below on PATH and the sky130A kit u
 | `signoff` | the project's sign-off |
 | OpenSTA (`sta`) | the delay calculation check of the written Liberty and the read check of the SPEF |
 | Yosys | checked for by `.ci/run`, for the timing steps to come |
-| Python 3.11 with venv | the package and its tests (numpy, scipy, lmfit, spicelib, pytest, installed by the commands below) |
+| Python 3.11 with venv | the package and its tests (numpy, scipy, lmfit, spicelib, matplotlib, pytest and scikit-rf, installed by the commands below) |
 
 `signoff` is the tool that judges what the project builds. Its last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## 2 Commands
 
-The six commands below are all that a user needs.
+The eight commands below are all that a user needs.
 
 ```
 make sample     # extract and characterise the embedded default sample
 make dcalc      # read the sample's three-state tables in OpenSTA and compare with ngspice
 make extract    # extract the six cells at tt, ss and ff
 make lines      # draw, extract, check and write the line sets at tt, ss and ff
+make sweep      # sweep the port admittance of every line set at tt, ss and ff
+make fit        # fit every swept line set and report its held-out error
 make test       # run the tests
 make signoff    # make sample, then signoff run signoff/vulpine.toml
 ```
 
 Each command sets up the machine first. `scripts/install-system` installs make, ngspice, magic and python3-venv from Debian's packages where a command is missing (as root, or through sudo), and then a virtual environment in `.venv` gets the package and its Python dependencies. Nothing is installed when everything is there.
 
-The sample is the six cells at tt. On two cores `make sample` took about 1840 s in the `.ci/run` of commit 37cbfef (datasheet, section 6), 26 s of it in Magic and 1816 s in the ngspice sweeps, `make dcalc` about 40 s, `make extract` 83 s and `make lines` 39 s. The table below gives what they write.
+The sample is the six cells at tt. On two cores `make sample` took about 1840 s in the `.ci/run` of commit 37cbfef (datasheet, section 7), 26 s of it in Magic and 1816 s in the ngspice sweeps, `make dcalc` about 40 s, `make extract` 83 s and `make lines` 39 s. The table below gives what they write.
 
 | path | contents |
 |---|---|
@@ -42,6 +44,10 @@ The sample is the six cells at tt. On two cores `make sample` took about 1840 s 
 | `build/extracted/CORNER/SET.spice` | a line set's ladder of K sections a line |
 | `build/extracted/CORNER/spef/` | the SPEF of each line set, the Verilog netlist that links them and OpenSTA's log |
 | `build/extracted/CORNER/lines.json` | the convergence study, the capacitance and resistance checks and OpenSTA's figures against the ladders |
+| `build/yparams/CORNER/SET.npz` and `SET.yNp` | a line set's port admittance samples as numpy arrays and as a Touchstone file in Y form (N ports) |
+| `build/models/CORNER/SET.json` | a line set's fitted model, its poles, residues, Y(0) and e, written only when it meets the fit target |
+| `build/models/CORNER/fits.json` and `fits.txt` | each net's order, poles, held-out error and verdict, and the orders tried |
+| `build/models/CORNER/histograms/SET.png` and `SET.txt` | the histogram of a net's held-out errors and the table of each element's root-mean-square and largest error |
 | `build/lib/CORNER/vulpine_hd.lib` | the corner's Liberty file, with the delay and slew tables, pin capacitances, functions and areas of every cell that meets the bound |
 | `build/lib/CORNER/characterisation.json` | the characterisation report, with each cell's index, refinement rounds, worst cell-centre error, pin capacitances at each slew of the pin driver, the own capacitance that a three-state output's load index holds, side states with the state that sets each table entry, and which cells were run, kept or left out |
 | `build/lib/CORNER/dcalc.json` | the delay calculation check of `make dcalc`, one row a figure |
@@ -49,11 +55,11 @@ The sample is the six cells at tt. On two cores `make sample` took about 1840 s 
 | `build/runs/CORNER/pins/` | the decks and ngspice logs of the last pin capacitance runs |
 | `build/signoff/vulpine/` | signoff's report.json and its tools' logs, written by `make signoff` |
 
-`.ci/run` runs `make test`, `make extract`, `make sample`, `make dcalc` and `make lines`, prints `signoff/pending` and runs the sign-off whole. `make dcalc` exits with status 1 when any figure misses the bound, which fails CI. `make lines` needs the tt Liberty of `make sample`, which links the SPEF in OpenSTA, and exits with status 1 when the ladder's K is not converged, a resistance misses its limit, OpenSTA's figures differ from the ladders, or a capacitance item misses without its row in `signoff/pending` (datasheet, section 3).
+`.ci/run` runs `make test`, `make extract`, `make sample`, `make dcalc`, `make lines`, `make sweep` and `make fit`, prints `signoff/pending` and runs the sign-off whole. `make dcalc` exits with status 1 when any figure misses the bound, which fails CI. `make lines` needs the tt Liberty of `make sample`, which links the SPEF in OpenSTA, and exits with status 1 when the ladder's K is not converged, a resistance misses its limit, OpenSTA's figures differ from the ladders, or a capacitance item misses without its row in `signoff/pending` (datasheet, section 3). `make sweep` needs the ladders of `make lines` and exits with status 1 when ngspice's frequencies are not the sweep's or a sample is not finite or not reciprocal. `make fit` exits with status 1 when a net converges at no order of its list, or when a net misses the fit target without its row in `signoff/pending` (datasheet, section 6).
 
 ## 3 Single steps
 
-Single steps run as `.venv/bin/python -m vulpine lines --corner tt SET ...`, `.venv/bin/python -m vulpine extract --corner tt CELL ...`, `.venv/bin/python -m vulpine characterise --corner tt CELL ...` and `.venv/bin/python -m vulpine dcalc --corner tt CELL ...`. Without cells or corners they take the sample's, except that `dcalc` without cells takes the cells of the corner's Liberty whose outputs state a capacitance, and `lines` without sets or corners takes every line set at every corner. `lines --checks-only` draws, extracts and checks without the ladders, the study and the SPEF, and `lines --rows` prints the pending rows of the capacitance misses. A run of some line sets keeps the figures and report entries of the others, and the Verilog netlist beside the SPEF files links the sets of the last run.
+Single steps run as `.venv/bin/python -m vulpine lines --corner tt SET ...`, `.venv/bin/python -m vulpine sweep --corner tt SET ...`, `.venv/bin/python -m vulpine fit --corner tt SET ...`, `.venv/bin/python -m vulpine extract --corner tt CELL ...`, `.venv/bin/python -m vulpine characterise --corner tt CELL ...` and `.venv/bin/python -m vulpine dcalc --corner tt CELL ...`. Without cells or corners they take the sample's, except that `dcalc` without cells takes the cells of the corner's Liberty whose outputs state a capacitance, and `lines`, `sweep` and `fit` without sets or corners take every line set at every corner. `fit --rows` prints the pending rows of the nets that miss the fit target, and a fit of some sets keeps the report entries of the others. `lines --checks-only` draws, extracts and checks without the ladders, the study and the SPEF, and `lines --rows` prints the pending rows of the capacitance misses. A run of some line sets keeps the figures and report entries of the others, and the Verilog netlist beside the SPEF files links the sets of the last run.
 
 A characterisation needs the extracted netlist of sky130_fd_sc_hd__inv_2 at the corner as well, because that cell drives every pin whose capacitance is measured (datasheet, section 4.5).
 
@@ -68,3 +74,9 @@ An interrupt (Ctrl-C, or SIGINT to the main process) cancels the batches not yet
 ## 4 Step rule benchmark
 
 `.venv/bin/python bench/step_rule.py` runs the kit grid of the sample's cells under the sweep's step rule, half of it, the earlier fixed 2 ps rule and ngspice's own step control at three print steps, and compares each with a run at an eighth of the rule's step. It prints each rule's time points, batch seconds and largest difference from that reference, and writes its runs under `build/bench/step_rule/`. It needs the netlists that `make sample` extracts. The datasheet, section 4.4, gives a run of it.
+
+## 5 Vector Fitting benchmark
+
+`.venv/bin/python bench/vectfit_speed.py` fits a 48-port case, a bus of 24 met1 lines built from the Magic figures of `met1_3x1000_s1` at tt and swept in ngspice at 21 frequencies, and the 6-port `met1_3x1000_s1` at tt, each by the fast formulation, by the project's plain formulation and by scikit-rf's VectorFitting, on one core. It prints each fit's seconds, relocations and held-out errors and the ratios against the plan's targets. The plain fit of the bus holds a matrix of about 4.2 GB and takes over half an hour, and `--no-plain-bus` leaves it out. It needs the line sets of `make lines`. The datasheet, section 6.7, gives a run of it.
+
+The planted fault's own command, `.venv/bin/python -m vulpine.fit.case tests/cases/rlc_ladder.spice --order 3`, sweeps and fits the RLC case of section 6.6 of the datasheet and prints its held-out error.
