@@ -13,6 +13,7 @@ import numpy as np
 
 from vulpine import VulpineError
 from vulpine.extract import ladder as ladders, lines, subcircuit
+from vulpine.fit import model as models
 from vulpine.fit import vectfit
 from vulpine.sim import admittance as admittances
 
@@ -31,9 +32,6 @@ BUS_RELOCATIONS = 3
 # order 12 on this set, fast on the upper triangle.
 SET_ORDER       = 12
 SET_RELOCATIONS = 13
-
-# Error weight floor, a share of each element's peak |Y| over the sweep
-FLOOR = 1e-3
 
 # Targets: fast at least this many times faster
 TARGET_PLAIN = 60
@@ -101,12 +99,8 @@ def elements(admittance, upper):
 # Error measure
 # ----------------------------------------------------------------------------
 def weights(responses):
-    """1 / max(|Y|, FLOOR times the element's peak |Y|), one row an element."""
-    magnitude = np.abs(responses)
-    peak = magnitude.max(axis=1, keepdims=True)
-    if not np.all(peak > 0):
-        raise VulpineError(f"element {int(np.argmin(peak[:, 0]))} is zero at every point and has no relative error")
-    return 1 / np.maximum(magnitude, FLOOR * peak)
+    """The fit's own weights of section 6.3 of the datasheet, one row an element."""
+    return models.weights(np.asarray(responses).T, "bench").T
 
 
 def held_error(model, data, weight):

@@ -44,7 +44,7 @@ def test_held_error_is_the_largest_and_rms_over_points_and_elements_in_either_or
 
 
 def test_an_element_zero_everywhere_fails():
-    with pytest.raises(VulpineError, match="element 1 is zero at every point"):
+    with pytest.raises(VulpineError, match="bench: element 2 of the admittance is zero at every frequency"):
         bench.weights(np.array([[1.0, 2.0], [0.0, 0.0]]))
 
 

@@ -40,12 +40,7 @@ class Model:
     @property
     def constant(self):
         """Y at infinity less s e, which the pole terms and Y(0) imply."""
-        total = self.dc.astype(complex)
-        every, owner, part = vectfit.expand(self.poles)
-        for pole, index, kind in zip(every, owner, part):
-            residue = self.residues[index] if kind != 2 else np.conj(self.residues[index])
-            total = total + residue / pole
-        return total.real
+        return self.dc + vectfit.at_infinity(self.poles, self.residues)
 
 
 def weights(admittance, net="samples", ports=None):
@@ -53,10 +48,11 @@ def weights(admittance, net="samples", ports=None):
     magnitude = np.abs(admittance)
     peak = magnitude.max(axis=0, keepdims=True)
     if np.any(peak == 0):
-        row, column = np.argwhere(peak[0] == 0)[0]
+        place = np.argwhere(peak[0] == 0)[0]
         names = ports or [str(number + 1) for number in range(magnitude.shape[-1])]
-        raise VulpineError(f"{net}: element {names[row]}/{names[column]} of the admittance is zero at every "
-                           f"frequency, so it has no weight")
+        element = "/".join(names[index] for index in place)
+        raise VulpineError(f"{net}: element {element} of the admittance is zero at every frequency, so it has "
+                           f"no weight")
     return 1 / np.maximum(magnitude, FLOOR * peak)
 
 
@@ -86,14 +82,12 @@ def fit(samples, order, constant=True, proportional=True, iterations=vectfit.ITE
     # solved again with that e, so the model never holds a negative capacitance.
     projected = 0.0
     eigenvalues, vectors = np.linalg.eigh(proportional_matrix)
-    if proportional and eigenvalues.min() < -vectfit.ROUNDING * max(abs(eigenvalues).max(), 1e-300):
+    if proportional and vectfit.negative(eigenvalues):
         projected = float(eigenvalues.min())
         proportional_matrix = (vectors * np.maximum(eigenvalues, 0)) @ vectors.T
-        unit = 2 * np.pi * np.sqrt(samples.frequencies[kept].min() * samples.frequencies[kept].max())
-        s = 2j * np.pi * samples.frequencies[kept] / unit
-        values, _, _ = vectfit.solve_residues(s, result.poles / unit, responses[:, kept], weight[:, kept], dc,
-                                              constant, True, proportional_matrix[rows, columns] * unit)
-        result.residues = vectfit.residues_from(result.poles / unit, values).T * unit
+        result.residues = vectfit.residues_at(samples.frequencies[kept], result.poles, responses[:, kept],
+                                              weight[:, kept], dc, constant, True,
+                                              proportional_matrix[rows, columns]).residues
 
     residues = np.stack([_matrix(row, count) for row in result.residues]) if len(result.poles) else \
         np.zeros((0, count, count), dtype=complex)
@@ -111,13 +105,8 @@ def _matrix(upper, count):
 
 def response(model, frequencies):
     """Y(jw) of the model, one n x n matrix a frequency."""
-    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
-    total = np.broadcast_to(model.dc, (len(s),) + model.dc.shape).astype(complex)
-    every, owner, part = vectfit.expand(model.poles)
-    for pole, index, kind in zip(every, owner, part):
-        residue = model.residues[index] if kind != 2 else np.conj(model.residues[index])
-        total = total + (s / (pole * (s - pole)))[:, None, None] * residue[None]
-    return total + s[:, None, None] * model.proportional[None]
+    terms = vectfit.Fit(model.poles, model.residues, None, model.proportional, model.dc, 0, 0.0)
+    return np.moveaxis(vectfit.response(terms, frequencies), -1, 0)
 
 
 def common_mode(model):
@@ -279,5 +268,5 @@ def check(model, where):
         if not np.array_equal(matrix, np.swapaxes(matrix, -1, -2)):
             raise VulpineError(f"{where}: {name} are not symmetric")
     eigenvalues = np.linalg.eigvalsh(model.proportional)
-    if eigenvalues.min() < -vectfit.ROUNDING * max(abs(eigenvalues).max(), 1e-300):
+    if vectfit.negative(eigenvalues):
         raise VulpineError(f"{where}: e has a negative eigenvalue, {eigenvalues.min():.3e} F")

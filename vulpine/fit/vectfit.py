@@ -27,6 +27,12 @@ SIGMA_HIGH = 1e18
 ROUNDING = 1e-12
 
 
+def negative(eigenvalues):
+    """True when the least eigenvalue is negative beyond rounding."""
+    eigenvalues = np.asarray(eigenvalues)
+    return bool(eigenvalues.min() < -ROUNDING * max(abs(eigenvalues).max(), 1e-300))
+
+
 class FitError(VulpineError):
     """A fit that gave no usable model."""
 
@@ -372,17 +378,21 @@ def solve_residues(s, poles, responses, weights, dc=None, constant=True, proport
     return values, d, e
 
 
+def at_infinity(poles, residues):
+    """Sum of R/p over every pole, each conjugate with its conjugate residue: the dc-basis terms at infinity.
+
+    residues holds one compact pole a row; the sum keeps the other axes.
+    """
+    every, owner, part = expand(poles)
+    total = np.zeros(np.shape(residues)[1:], dtype=complex)
+    for pole, index, kind in zip(every, owner, part):
+        total = total + (residues[index] if kind != 2 else np.conj(residues[index])) / pole
+    return total.real
+
+
 def _at_infinity(poles, values):
-    """Sum of R/p of the dc-basis terms, their value at infinity."""
-    residues = residues_from(poles, values)
-    _, owner, part = expand(poles)
-    total = np.zeros(values.shape[0])
-    for index, kind in zip(owner, part):
-        if kind == 0:
-            total += (residues[:, index] / poles[index]).real
-        elif kind == 1:
-            total += 2 * (residues[:, index] / poles[index]).real
-    return total
+    """at_infinity() of the residues that basis coefficients give, one row an element."""
+    return at_infinity(poles, residues_from(poles, values).T)
 
 
 def _constrained(s, poles, matrix, right, dc, size, fixed_proportional):
@@ -439,8 +449,6 @@ def vector_fit(frequencies, responses, weights, order, dc=None, constant=True, p
         if not np.all(np.isfinite(given)) or np.any(given == 0) or np.any(given.imag < 0):
             raise FitError(f"{net}: starting poles must be finite and non-zero, each pair given by its upper member")
         current = given / unit
-    scaled_dc = None if dc is None else np.asarray(dc, dtype=float)
-
     moved, done = np.inf, 0
     for done in range(1, iterations + 1):
         new = relocate(s, current, responses, weights, constant or dc is not None, proportional, formulation)
@@ -452,20 +460,35 @@ def vector_fit(frequencies, responses, weights, order, dc=None, constant=True, p
         raise NotConverged(f"{net}: the poles still moved by {moved:.3g} of their size after {iterations} "
                            f"relocations at order {order}, against {MOVEMENT:g}")
 
-    values, d, e = solve_residues(s, current, responses, weights, scaled_dc, constant, proportional)
-    return Fit(current * unit, residues_from(current, values).T * unit, d, e / unit, scaled_dc, done, moved)
+    return residues_at(frequencies, current * unit, responses, weights, dc, constant, proportional, done=done,
+                       moved=moved)
+
+
+def residues_at(frequencies, poles, responses, weights, dc=None, constant=True, proportional=True,
+                fixed_proportional=None, done=0, moved=0.0):
+    """The Fit of solve_residues() at given poles, in the frequency units of vector_fit()."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    unit = 2 * np.pi * np.sqrt(frequencies.min() * frequencies.max())
+    s = 2j * np.pi * frequencies / unit
+    dc = None if dc is None else np.asarray(dc, dtype=float)
+    fixed = None if fixed_proportional is None else np.asarray(fixed_proportional, dtype=float) * unit
+    poles = np.asarray(poles, dtype=complex) / unit
+    values, d, e = solve_residues(s, poles, responses, weights, dc, constant, proportional, fixed)
+    return Fit(poles * unit, residues_from(poles, values).T * unit, d, e / unit, dc, done, moved)
 
 
 def response(fit, frequencies):
-    """The model of every element at the frequencies, one row an element."""
+    """The model of every element at the frequencies, one row an element.
+
+    The residues may carry more axes after the pole axis, such as the rows
+    and columns of a matrix, and the result then carries them first.
+    """
     s = 2j * np.pi * np.asarray(frequencies, dtype=float)
     every, owner, part = expand(fit.poles)
-    total = np.zeros((fit.residues.shape[1], len(s)), dtype=complex)
+    base = np.asarray(fit.dc if fit.dc is not None else fit.constant)
+    total = np.zeros(base.shape + (len(s),), dtype=complex)
     for pole, index, kind in zip(every, owner, part):
         residue = fit.residues[index] if kind != 2 else np.conj(fit.residues[index])
-        if fit.dc is not None:
-            total += residue[:, None] * (s / (pole * (s - pole)))[None, :]
-        else:
-            total += residue[:, None] / (s - pole)[None, :]
-    base = fit.dc if fit.dc is not None else fit.constant
-    return total + base[:, None] + fit.proportional[:, None] * s[None, :]
+        term = s / (pole * (s - pole)) if fit.dc is not None else 1 / (s - pole)
+        total += residue[..., None] * term
+    return total + base[..., None] + np.asarray(fit.proportional)[..., None] * s

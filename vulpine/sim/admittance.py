@@ -198,26 +198,10 @@ def deck_text(text, name, ports, net):
 
 def _column(path, ports, name):
     """(frequencies, currents (count, n)) of one column's raw file."""
-    from spicelib import RawRead
-
-    if not path.is_file() or path.stat().st_size == 0:
-        raise ngspice.SimulationError(f"{path}: raw file missing or empty")
-    try:
-        raw = RawRead(str(path), verbose=False)
-        found = {trace.lower(): trace for trace in raw.get_trace_names()}
-        wanted = ["frequency", *(f"i({_source(port)})" for port in ports)]
-        missing = [trace for trace in wanted if trace not in found]
-        if missing:
-            raise ngspice.SimulationError(f"{path}: no trace {', '.join(missing)} (has {', '.join(found)})")
-        waves = [np.asarray(raw.get_trace(found[trace]).get_wave(0), dtype=complex) for trace in wanted]
-    except ngspice.SimulationError:
-        raise
-    except Exception as error:
-        raise ngspice.SimulationError(f"{path}: raw file does not read ({error})") from error
-    frequency = waves[0]
-    if np.any(frequency.imag != 0):
-        raise ngspice.SimulationError(f"{path}: frequency vector is not real")
-    return check_frequencies(frequency.real, f"{name} ({path.name})"), np.stack(waves[1:], axis=1)
+    currents = [f"i({_source(port)})" for port in ports]
+    waves = ngspice.traces(path, currents, scale="frequency")
+    frequencies = check_frequencies(waves["frequency"].real, f"{name} ({Path(path).name})")
+    return frequencies, np.stack([waves[current] for current in currents], axis=1)
 
 
 def sweep(ladder, corner, folder, style="unstated", source=""):

@@ -83,6 +83,11 @@ def _wait(process, folder):
 
 def waveforms(path, names):
     """{name: real vector} of the traces in an ngspice raw file, with 'time'."""
+    return {name: values.real for name, values in traces(path, names).items()}
+
+
+def traces(path, names, scale="time"):
+    """{name: complex vector} of the traces in an ngspice raw file, with its scale, which must be real."""
     from spicelib import RawRead
 
     path = Path(path)
@@ -94,11 +99,16 @@ def waveforms(path, names):
     except Exception as error:
         raise SimulationError(f"{path}: raw file does not read ({error})") from error
     result = {}
-    for name in ["time", *names]:
+    for name in [scale, *names]:
         if name.lower() not in found:
             raise SimulationError(f"{path}: no trace {name} (has {', '.join(found)})")
-        values = np.real(np.asarray(raw.get_trace(found[name.lower()]).get_wave(0)))
+        try:
+            values = np.asarray(raw.get_trace(found[name.lower()]).get_wave(0), dtype=complex)
+        except Exception as error:
+            raise SimulationError(f"{path}: trace {name} does not read ({error})") from error
         if not np.all(np.isfinite(values)):
             raise SimulationError(f"{path}: trace {name} holds a value that is not finite")
         result[name] = values
+    if np.any(result[scale].imag != 0):
+        raise SimulationError(f"{path}: the {scale} vector is not real")
     return result
