@@ -5,13 +5,16 @@ PYTHON ?= python3
 VENV   := .venv
 RUN    := $(VENV)/bin/python
 
-.PHONY: sample dcalc extract lines sweep fit test signoff system
+.PHONY: sample dcalc map extract lines sweep fit test signoff system
 
 sample: system $(VENV)/installed
 	$(RUN) -m vulpine sample
 
 dcalc: system $(VENV)/installed
 	$(RUN) -m vulpine dcalc
+
+map: system $(VENV)/installed
+	$(RUN) -m vulpine map
 
 extract: system $(VENV)/installed
 	$(RUN) -m vulpine extract --corner tt --corner ss --corner ff

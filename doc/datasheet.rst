@@ -17,7 +17,7 @@ This release builds the first four steps and the cell half of the seventh. The p
 2 Operation
 ===========
 
-``make sample`` extracts and characterises the embedded default sample, ``make dcalc`` reads its three-state tables through OpenSTA and compares them with ngspice, ``make extract`` extracts the six cells at all three corners, ``make lines`` draws, extracts, checks and writes the line sets at all three corners (section 3), ``make sweep`` and ``make fit`` sweep and fit their port admittance (section 6), and ``make test`` runs the tests. Each first runs ``scripts/install-system``, which installs make, ngspice, magic and python3-venv from Debian's packages where a command is missing, and then sets up a virtual environment by itself.
+``make sample`` extracts and characterises the embedded default sample, ``make dcalc`` reads its three-state tables through OpenSTA and compares them with ngspice, ``make map`` maps a small design onto its Liberty through Yosys and reads the result in OpenSTA (section 4.9), ``make extract`` extracts the seven cells at all three corners, ``make lines`` draws, extracts, checks and writes the line sets at all three corners (section 3), ``make sweep`` and ``make fit`` sweep and fit their port admittance (section 6), and ``make test`` runs the tests. Each first runs ``scripts/install-system``, which installs make, ngspice, magic and python3-venv from Debian's packages where a command is missing, and then sets up a virtual environment by itself.
 
 The table below lists what these runs write.
 
@@ -52,6 +52,8 @@ The table below lists what these runs write.
      - the pin driver and its middle slew, and per cell the index sizes, the refinement rounds, the worst cell-centre error, the pin capacitances at each slew of the pin driver, the capacitance that a three-state output's load index holds, the side states of each arc with the state that sets each table entry, the time of its run and its netlist's SHA-256, and which cells were run, kept or left out
    * - ``build/lib/tt/dcalc.json``
      - the rows of ``make dcalc``, one a figure, with OpenSTA's and ngspice's value, the external and total load and the verdict
+   * - ``build/lib/tt/mapping.json`` and ``build/lib/tt/map/``
+     - the cells that Yosys mapped with their counts, each mapped input pin with its timing arcs in OpenSTA and the verdict, and the filled scripts, logs and mapped netlist of the last ``make map``
    * - ``build/runs/tt/CELL/``
      - each ngspice batch's deck and log, one folder a batch
    * - ``build/runs/tt/pins/``
@@ -522,7 +524,7 @@ An input pin's ``rise_capacitance`` and ``fall_capacitance`` are the plain capac
 
 Every run drives the pins of all the cells being characterised and 13 plain capacitors at once, from 0.5 fF to 32 fF at two a doubling, each load behind its own copy of the driver and all of them fed by one input source. The pins and the capacitors thus share one input waveform and the time points of one run. The capacitor at the pin's delay is read off the capacitors' delays by monotone cubic interpolation in the delay. A delay that the capacitors do not bracket, or capacitors whose delays do not grow, stop the run with an error. Each run holds the whole ramp and a further 0.5 ns, with a longest step of a fiftieth of the ramp held between 0.5 ps and 2 ps. The runs take the seven slews of the driver's index before any index is refined, in ``build/runs/CORNER/pins/``.
 
-``rise_capacitance`` and ``fall_capacitance`` are stated at the middle slew of the driver's index, 122.5 ps at tt. ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and largest over its slews, and ``capacitance`` is the mean of the two stated figures. OpenSTA 3.1.0 does not read the stated figures where a range is given. It loads a driver with the range's upper end in max analysis and its lower end in min analysis. On the Liberty of the ``.ci/run`` of commit abd7d6a, an inv_2 driving inv_2 A at a 122.5 ps slew carried 4.686 fF rising and 3.816 fF falling in max analysis and 3.988 fF and 3.575 fF in min, against the stated 4.180 fF and 3.700 fF. The kit states no range. This stands open in ``signoff/pending`` as ``coupler:liberty:input-ranges``. ebufn_4's Z is measured in the same way with its driver off, and section 4.7 says why it states no range.
+``rise_capacitance`` and ``fall_capacitance`` are stated at the middle slew of the driver's index, 122.5 ps at tt, and ``capacitance`` is the mean of the two. No pin states a range, as the kit's pins state none. OpenSTA 3.1.0 does not read the stated figures where a range is given. It loads a driver with the range's upper end in max analysis and its lower end in min analysis. On the Liberty of the ``.ci/run`` of commit abd7d6a, which stated ranges over the driver's slews, an inv_2 driving inv_2 A at a 122.5 ps slew carried 4.686 fF rising and 3.816 fF falling in max analysis and 3.988 fF and 3.575 fF in min, against the stated 4.180 fF and 3.700 fF. The figures at the driver's other slews, with their least and largest, stay in the characterisation report under ``pin_capacitance_pf``. ``tests/test_dcalc.py`` holds that OpenSTA loads a driver with the stated figure of a made-up pin in max and min analysis, and the reader refuses a file whose pin states a range. ebufn_4's Z is measured in the same way with its driver off (section 4.7).
 
 The table below gives the figures of inv_2 A and buf_8 A at each slew of the driver, from the ``.ci/run`` of commit c2ee8fd.
 
@@ -697,6 +699,9 @@ Each input-to-output arc runs under every side state that sensitises it, that is
    * - cell
      - arc
      - side states
+   * - nand2_1
+     - A and B to Y
+     - the other input high
    * - nand3_1
      - A, B and C to Y
      - the other two inputs high
@@ -730,9 +735,11 @@ ebufn_4's A to Z arc runs with TE_B low. TE_B to Z is written as a ``three_state
 
 An enable run plays a bus handoff. The output starts at the other rail and a 1 kohm switch holds it there while A moves from the other level to its own, 1 ns before TE_B starts to fall. The switch lets go 0.1 ns before that edge. Delay and slew are then measured as for any other arc. The handoff matters because the node between the TE_B and A transistors of the output stack keeps charge. On a 466.5 ps input slew and a 5.7 fF load, that node stood at 0.478 V in the operating point of an output held at 0 V for good, and the output's slew was 100.2 ps. After the handoff it stood near 0.83 V and the slew was 106.3 ps, while the delay fell from 214.4 ps to 205.2 ps. Those probe runs were made on this machine during this work. The earlier build, which started the output at the other rail by ``.ic`` alone, missed signoff's slew at that point by 5.2% (105.7 ps in signoff's run, against a bound of 5.29 ps).
 
-The disable delay is the output's departure from its driven level into a stated pull load. Z carries the table's load capacitance and a 10 kohm pull resistor to the other rail. The delay runs from TE_B's 50% crossing to the time at which Z has left the level that it held before the edge by 10% of the supply. With A low, Z is held near 0 V and departs upward, which gives cell_rise. With A high it departs downward, which gives cell_fall. The pull resistor holds Z off the rail before the edge (0.125 V with A low and 1.417 V with A high at tt), so the departure is measured from the held level. The delay includes the time that the pull resistor takes to move the load by 10% of the supply, so it grows with the load. Some entries at slow slews are negative, because the output leaves its level before TE_B reaches 50%. The group's slews are the released output's 20% to 80% edge from its held level to the pull's rail, because OpenSTA 3.1.0 warns of a disable group without them.
+The disable delay is the output's departure from its driven level into a stated pull load. Z carries the table's load capacitance and a 10 kohm pull resistor to the other rail. The delay runs from TE_B's 50% crossing to the time at which Z has left the level that it held before the edge by 10% of the supply. With A low, Z is held near 0 V and departs upward, which gives cell_rise. With A high it departs downward, which gives cell_fall. The pull resistor holds Z off the rail before the edge (0.125 V with A low and 1.417 V with A high at tt), so the departure is measured from the held level. The delay includes the time that the pull resistor takes to move the load by 10% of the supply, so it grows with the load. Some entries at slow slews are negative, because the output leaves its level before TE_B reaches 50%.
 
-signoff does not simulate ``three_state_disable`` groups (its arcs check notes them as not simulated), and it does not compare an output pin's capacitance. ``tests/test_three_state_cells.py`` therefore checks both at one point, a 100 ps slew and a 20 fF load, against second ngspice decks that measure the same quantities with ngspice's own ``meas`` statements. The table below gives its run at commit cdc9338, when Z's capacitance was still the charge between thresholds. Section 4.5 gives the chain that checks Z's capacitance since then.
+The disable group states scalar zero rise and fall transitions, as the kit does, because a released output drives no edge. OpenSTA 3.1.0 warns of a disable group without transitions, and in max analysis it takes the largest slew of every arc into a pin. A disable group that stated the released edge into its pull load therefore set the slew of every path through Z. On the Liberty of the ``.ci/run`` of commit c2ee8fd, with a 100 ps input slew and 20 fF on Z, a path from A through Z into an inv_2 carried 415.3 ps of falling slew at the inv_2, where min analysis, which took the A to Z arc, gave 62.4 ps. The sweeps still measure the released edge, whose expected length sets the step and length of each disable run (section 4.4), but no table states it and the refinement does not split an interval for it. The writer refuses a disable group with transition tables, and the reader refuses one whose transitions are not a scalar zero.
+
+signoff does not simulate ``three_state_disable`` groups (its arcs check notes "entry types that are not simulated: three_state_disable"), and it does not compare an output pin's capacitance. ``make dcalc`` (section 4.7) and the path tests of section 4.8 are therefore the project's own checks of the disable group. ``tests/test_three_state_cells.py`` also checks the disable figures and Z's capacitance at one point, a 100 ps slew and a 20 fF load, against second ngspice decks that measure the same quantities with ngspice's own ``meas`` statements. The table below gives its run at commit cdc9338, when Z's capacitance was still the charge between thresholds. Section 4.5 gives the chain that checks Z's capacitance since then.
 
 .. list-table::
    :header-rows: 1
@@ -762,7 +769,7 @@ signoff does not simulate ``three_state_disable`` groups (its arcs check notes t
      - 8.2971 fF
      - 8.2960 fF
 
-The test holds the delays and slews to 0.5 ps or 0.5%, and held the charge figure of Z to 1%. The disable slew also agrees with a hand calculation. Once the driver is off, Z charges through the pull resistor, and its 20% to 80% edge takes R C ln 4, which is 394 ps for 10 kohm on the 20 fF load plus Z's own 8.4 fF of charge, against 377 ps simulated with A low. Z's own capacitance is not constant over the swing, which accounts for the rest.
+The test holds the delays and slews to 0.5 ps or 0.5%, and held the charge figure of Z to 1%. The disable slews of the table are the sweep's measure of the released edge, which sets the disable runs' step and which no table states. The disable slew also agrees with a hand calculation. Once the driver is off, Z charges through the pull resistor, and its 20% to 80% edge takes R C ln 4, which is 394 ps for 10 kohm on the 20 fF load plus Z's own 8.4 fF of charge, against 377 ps simulated with A low. Z's own capacitance is not constant over the swing, which accounts for the rest.
 
 Z's capacitance is measured with the driver off (TE_B high), for A low and A high, in the same way as an input pin's (section 4.5), and the larger of each edge is stated on the output pin. Section 4.7 gives what that figure does to Z's tables.
 
@@ -777,9 +784,25 @@ In the ``.ci/run`` of commit c2ee8fd Z stated 9.625 fF rising and 10.355 fF fall
 
 signoff's arcs check drives a table's load value as an external capacitor, so it cannot judge these tables. In that run it failed 7 of ebufn_4's delay items by -5.3% to -29.5% and 8 of its slew items by -6.9% to -37.5%, all of A to Z and of the enable group. They stand in ``signoff/pending`` under two rows whose reasons start with 'tool:' and say so, which signoff accepts with the verdict SIGNOFF OPEN. Those rows hold only while signoff drives the load that way.
 
-``make dcalc`` stands in for them, and ``.ci/run`` fails when any of its figures misses. For every timing group of each cell whose output states a capacitance, which today is ebufn_4 alone, and for each output edge, it reads OpenSTA's delay and slew with ``report_dcalc`` on a one-cell netlist with ``set_input_transition`` on the related input and ``set_load`` on Z. It does so at the middle grid point, at a point 0.3 into the interval above it in both axes, and at a point 0.7 into the last interval of both axes. ngspice runs the same arc on the same external load, with the largest figure over the group's side states as the table holds it, and each figure must meet the specification's 5% or 2 ps. The check also fails when OpenSTA reads a table at any total load other than the point's, which is how a range or a wrong index shows. It writes ``build/lib/tt/dcalc.json`` and prints a line a figure. ``tests/test_dcalc.py`` compares OpenSTA's lookup with a hand bilinear calculation on a small made-up cell, with 3 fF rising and 5 fF falling on its three-state output.
+``make dcalc`` stands in for them, and ``.ci/run`` fails when any of its figures misses. For every timing group of each cell whose output states a capacitance, which today is ebufn_4 alone, and for each output edge, it reads OpenSTA's delay and slew with ``report_dcalc`` on a one-cell netlist with ``set_input_transition`` on the related input and ``set_load`` on Z. It does so at the middle grid point, at a point 0.3 into the interval above it in both axes, and at a point 0.7 into the last interval of both axes. ngspice runs the same arc on the same external load, with the largest figure over the group's side states as the table holds it, and each figure must meet the specification's 5% or 2 ps. The check also fails when OpenSTA reads a table at any total load other than the point's, which is how a range or a wrong index shows. A disable group's delays are compared in the same way, and its slews must read zero in OpenSTA, since no run could check a slew that the group does not state. It writes ``build/lib/tt/dcalc.json`` and prints a line a figure. ``tests/test_dcalc.py`` compares OpenSTA's lookup with a hand bilinear calculation on a small made-up cell, with 3 fF rising and 5 fF falling on its three-state output.
 
 Before this index, on a sample built with the code of commit 9a480b7 during this work, the check stopped at its first figure, because OpenSTA read the A to Z rising table at 35.661 fF where the index point was 34.106 fF, the upper end of Z's range in place of its stated figure. On a copy of that file without Z's ranges, 21 of its 36 figures missed. The A to Z rising delay at the grid point read 326.30 ps against 292.47 ps in ngspice, with 14.62 ps allowed, and the disable slews lay about 117 ps above ngspice.
+
+4.8 Three-state outputs in static timing
+----------------------------------------
+
+Zero disable transitions become the smallest slew into a bus net in OpenSTA's min analysis. In a probe of the plan's review, two of the kit's ebufn_4 on one net gave the next inv_2 a min slew of 0 ps and a falling delay of 15.2 ps, against 40.5 ps in max analysis. Every OpenSTA run of the project that times paths or writes SDF therefore sources ``sta/three_state.tcl`` after ``link_design`` and calls ``disable_three_state_disable``, which applies ``set_disable_timing`` to every edge of the design whose role is three-state disable. Users who time paths with this library should do the same. ``make dcalc`` reads the disable arcs one cell at a time and keeps them.
+
+``tests/test_dcalc.py`` holds this on a made-up three-state cell in OpenSTA 3.1.0. With the edges disabled, a path from A through Z into an inverter carries the data arc's slew, by a hand bilinear calculation, in both max and min analysis. Two such cells on one net give the inverter's input the least and the largest slew of their data and enable arcs, with the enable tables set faster and slower than the data arc's in turn. With the edges left in, min analysis gives that input a slew of zero. ``tests/test_arc_kinds.py`` runs the same path through the ebufn_4 view that the characterisation writes.
+
+4.9 Mapping
+-----------
+
+Yosys's ABC maps onto a Liberty only when it holds a two-input AND, NAND, OR or NOR gate, and none of the six cells of the specification is one. sky130_fd_sc_hd__nand2_1 therefore joins every written library as its seventh cell. It is extracted at every corner and characterised with the other cells. In a run of ``python -m vulpine map`` during this work on a copy of a seven-cell tt Liberty without nand2_1, ``abc -liberty`` stopped on the assertion in ``Nf_ManCutMatch`` (giaNf.c, line 1330), and the same file with nand2_1 mapped the design below onto one a21oi_2, one mux2_1 and one nand2_1.
+
+``make map`` maps ``sta/map_check.v``, an and-or-invert, a 2-to-1 mux and a two-input NAND path, onto the Liberty of each corner of the sample. ``sta/map.ys`` runs ``read_liberty -lib``, ``synth -noabc`` and ``abc -liberty`` with ABC's default script less ``scorr`` and ``dretime``, because those sequential steps leave a combinational network as it is and ``scorr`` warns on every one. The step fails on any warning or error of Yosys or ABC. OpenSTA then reads the mapped netlist with the same Liberty, and the step fails when an input pin of a mapped instance has no timing arc to its output, because ABC maps a cell by its function even where a timing group is missing, and OpenSTA then times no path through that pin without a word. It writes ``build/lib/CORNER/mapping.json`` and keeps its scripts and logs in ``build/lib/CORNER/map/``. A corner that misses nand2_1 fails the step and CI. ``tests/test_mapping.py`` maps a made-up library of an inverter, a buffer, a two-input NAND, an and-or-invert and a mux, fails on a made-up library without a two-input gate (``tests/cases/no_two_input_gate.lib``), and fails on the made-up library with the NAND's B to Y group removed, naming the instance, the cell and the pin.
+
+Yosys keeps a cache of the libraries that it reads under its temporary folder, keyed by the file's path, and trusts an entry no older than the file to the second, so the script turns that cache off. In probes on this machine during this work ABC hung where TERM was unset and the temporary folder's path was 36 characters or longer, so each run gets a short temporary folder of its own.
 
 5 Results at tt
 ===============

@@ -10,7 +10,7 @@ vulpine-coupler design review table
 1 Scope
 =======
 
-This table carries every finding of the three rounds of the plan's design review, every case of the second review of the plan and the findings of the project's own work since. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+This table carries every finding of the four rounds of the plan's design review that bears on a part built so far, every case of the second review of the plan and the findings of the project's own work since. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
 
 2 Findings of the plan's review
 ===============================
@@ -359,8 +359,8 @@ The four findings below come from the third round of the plan's review (the plan
    * - 19
      - A table that names a template of another size stops Yosys's ABC on an assertion, and ABC merges an arc's ``when`` groups only where their indexes agree.
      - medium
-     - Every table names a template of its own size, and every group of one input pin to one output shares one index. Both hold today, since the writer names each table's template by its size and a cell has one index. The test that reads every written Liberty through Yosys's ABC is not built yet.
-     - ``tests/test_liberty.py`` for the templates, and ``coupler:sta:yosys-mapping`` for the read through ABC
+     - Every table names a template of its own size, and every group of one input pin to one output shares one index. Both hold today, since the writer names each table's template by its size and a cell has one index. ``make map`` reads every written Liberty through Yosys's ABC and fails on any warning or error (row 21).
+     - ``tests/test_liberty.py`` for the templates, and ``make map`` with ``tests/test_mapping.py`` for the read through ABC
 
 9 Findings of the load-axis repair
 ==================================
@@ -384,7 +384,7 @@ The findings below came up while ebufn_4's load axis and the input pin capacitan
    * - 11.2
      - With ``rise_capacitance_range`` and ``fall_capacitance_range`` on Z, OpenSTA adds the range's upper figure in max analysis and its lower one in min analysis, so no single index can hold both. On a sample built with the code of commit 9a480b7 during this work, the own check found OpenSTA reading the A to Z rise table at 35.661 fF where the index point was 34.106 fF.
      - high
-     - A three-state output states its rise and fall capacitance at the pin driver's middle slew and no range. Input pins keep their ranges, which bound the load that they present to other drivers.
+     - A three-state output states its rise and fall capacitance at the pin driver's middle slew and no range. Input pins state no range either since the Liberty repair (row 11.8).
      - ``tests/test_arc_kinds.py::test_ebufn_view_states_its_three_state_output``, and the check of each total load in ``make dcalc`` with ``tests/test_dcalc.py::test_total_load_other_than_the_index_point_fails_with_both``
    * - 11.3
      - The stated input capacitance, the charge between the input's 20% and 80% crossings, lay about 1 fF above the plain capacitor that gives a driver the same 50% delay (inv_2 A rising 5.241 fF against 4.18 fF), which made that driver's delay 4% to 16% too long.
@@ -399,8 +399,8 @@ The findings below came up while ebufn_4's load axis and the input pin capacitan
    * - 11.5
      - In max analysis OpenSTA takes the largest slew over every arc into a net, and ebufn_4's disable group states the released edge into its 10 kohm pull load. On the Liberty of the ``.ci/run`` of commit c2ee8fd, with a 100 ps input slew and 20 fF on Z, a path from A through Z into an inv_2 carried 415.3 ps of falling slew at the inv_2, where min analysis, which takes the A to Z arc, gave 62.4 ps. The kit states a slew of zero there.
      - medium
-     - None yet. The disable slew stays in the file, because OpenSTA warns of a disable group without one, and a change of what the group states is left to a repair of its own.
-     - ``tests/test_dcalc.py::test_max_analysis_of_a_path_carries_the_data_arc_slew``, a listed miss, and ``coupler:liberty:disable-slew`` in ``signoff/pending``
+     - The disable group states scalar zero rise and fall transitions, as the kit does, because a released output drives no edge, and its delay tables stay as measured. The writer refuses a disable group with transition tables and the reader one whose transitions are not a scalar zero. Zero transitions would become the bus net's slew in min analysis, so every OpenSTA run of the project that times paths or writes SDF disables the edges whose role is three-state disable (row 20).
+     - ``tests/test_dcalc.py::test_max_analysis_of_a_path_carries_the_data_arc_slew`` on a made-up cell and ``tests/test_arc_kinds.py::test_path_through_the_written_ebufn_carries_its_data_arc_slew`` on the written ebufn_4 view, ``tests/test_liberty.py::test_disable_transition_other_than_a_scalar_zero_fails``, and ``make dcalc``, which fails when OpenSTA reads a disable slew other than zero
    * - 11.6
      - ebufn_4's median error against the kit's tables rose from 12.21% to 18.9% in the ``.ci/run`` of commit c2ee8fd, because the kit's index holds Z's 5.204 fF while this file's holds 9.625 fF rising and 10.355 fF falling. At one index point the kit's runs therefore had an external load 4.4 to 5.2 fF larger.
      - low
@@ -410,13 +410,13 @@ The findings below came up while ebufn_4's load axis and the input pin capacitan
    * - 11.7
      - Yosys's ABC stops on an assertion in ``Nf_ManCutMatch`` (giaNf.c, line 1330) when it maps a two-output design of an and-or-invert and a 2-to-1 mux onto the sample's Liberty, with ebufn_4 and without it, and on a sample built with the code of commit 9a480b7 alike. The kit's Liberty maps the same design to a21oi_1 and mux2_1. This was a probe during this repair, not yet a test.
      - medium
-     - None yet. The Yosys mapping and the test that reads every written Liberty through ABC are the work of their own row.
-     - ``coupler:sta:yosys-mapping`` in ``signoff/pending``
+     - The cause is that ABC's mappers need a two-input AND, NAND, OR or NOR gate, which none of the six cells of the specification is. sky130_fd_sc_hd__nand2_1 joins the sample as its seventh cell, extracted at every corner and characterised with the others. ``make map`` maps a small design of an and-or-invert, a 2-to-1 mux and a two-input NAND path onto every written Liberty and fails on any warning or error of Yosys or ABC.
+     - ``make map`` in ``.ci/run``, and ``tests/test_mapping.py``, whose made-up library without a two-input gate must fail
    * - 11.8
      - With ``rise_capacitance_range`` and ``fall_capacitance_range`` on an input pin, OpenSTA loads a driver with the range's upper end in max analysis and its lower end in min analysis and never reads the stated figure. On the Liberty of the ``.ci/run`` of commit abd7d6a an inv_2 driving inv_2 A at a 122.5 ps slew carried 4.686 fF rising in max analysis and 3.988 fF in min, against the stated 4.180 fF. The kit states no range.
      - medium
-     - None yet. The ranges are what the repair asked for, and whether to drop them or state the figure at another slew is left open.
-     - ``tests/test_dcalc.py::test_max_analysis_loads_a_driver_with_the_stated_pin_capacitance``, a listed miss, and ``coupler:liberty:input-ranges`` in ``signoff/pending``
+     - An input pin states its delay-equivalent capacitance at the pin driver's middle slew with no range. The figures at the driver's other slews stay in the characterisation report. The reader refuses a pin that states a range.
+     - ``tests/test_dcalc.py::test_a_driver_is_loaded_with_the_stated_pin_capacitance`` in max and min analysis, ``::test_a_range_would_load_the_driver_with_its_end``, and ``tests/test_liberty.py::test_cell_and_pins_read_back``
 
 10 Findings of the line sets
 ============================
@@ -547,3 +547,33 @@ The findings below came up while the line sets were swept and fitted, most of th
      - low
      - The plain matrix is built with its relaxation row and right-hand side and factorised in place, which brought the bus to 9.2 GB. None for the speed, because scikit-rf runs the same per-element QR, which LAPACK takes one block at a time. The misses stand in ``signoff/pending``.
      - ``bench/vectfit_speed.py`` (datasheet, section 6.7) and ``coupler:bench:vectfit-speed`` in ``signoff/pending``
+
+12 Fourth round of the plan's review
+====================================
+
+The three findings below come from the fourth round of the plan's review (the plan's design review, section 5), which read the written Liberty in OpenSTA and Yosys. Their fixes are part of the plan. Findings 23 and 24 of that round bear on the fits and are carried with the repair of the fits, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - Zero disable transitions become the smallest slew into a bus net in OpenSTA's min analysis. Two ebufn_4 on one net gave the next inv_2 an input slew of 0 ps in min analysis and a path 11.6% short.
+     - high
+     - ``sta/three_state.tcl`` holds a procedure that disables every timing edge whose role is three-state disable, and every OpenSTA run of the project that times paths or writes SDF sources it after ``link_design``. The datasheet tells users to do the same. Today no such run exists in the flow beyond the tests, and the timed paths are not built yet.
+     - ``tests/test_dcalc.py::test_bus_net_slews_are_those_of_its_enabling_arcs`` (two made-up three-state drivers on one net, with the enable arc faster and slower than the data arc), ``::test_disable_edges_left_in_give_min_analysis_the_zero_slew``, and ``coupler:sta:timed-paths`` for the timed path through ebufn_4
+   * - 21
+     - nand2_1 was needed by ABC but neither extracted nor characterised, and a cell or arc left out by the miss rule would go unseen. With nand2_1's B to Y group removed, ABC still mapped the design, and OpenSTA found no path through any B pin without a warning.
+     - high
+     - nand2_1 is extracted at every corner and characterised with the other cells. A library without it at a written corner makes ``make map`` and so CI fail. ``make map`` also reads the mapped netlist in OpenSTA with the same Liberty and fails when an input pin of a mapped instance has no timing arc to its output.
+     - ``make map`` in ``.ci/run``, and ``tests/test_mapping.py`` with a made-up library that lacks one arc
+   * - 22
+     - Two signoff configurations that read one tt file each fail, because a configuration fails when its files hold a cell that it does not name.
+     - high
+     - No file is read by two configurations. The main configuration holds the tt file, and the ss and ff files will have a configuration of their own.
+     - not built yet (``coupler:corners:ss``, ``coupler:corners:ff``), and ``tests/test_kit.py::test_signoff_judges_the_sample_cells`` for the main configuration's cell list

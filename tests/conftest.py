@@ -157,3 +157,42 @@ def chains(driver, links, folder):
                   step="0.1p", stop=f"{ramp + 1e-9:.6e}")
     log = ngspice.run(folder, string.Template((CASES / "pin_chain.sp").read_text()).substitute(fields))
     return [(measured(log, f"real{number}"), measured(log, f"plain{number}")) for number in range(len(links))]
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA slews at a pin
+# ----------------------------------------------------------------------------
+THREE_STATE = ROOT / "sta" / "three_state.tcl"
+
+SLEW_DECK = """\
+source {$three_state}
+read_liberty {$liberty}
+read_verilog {$netlist}
+link_design $top
+set_input_transition $slew [all_inputs]
+set_load $load [get_nets $net]
+puts "disabled [$disable]"
+report_slews -digits 6 [get_pins $pin]
+"""
+
+
+def sta_slews(folder, liberty, netlist, top, pin, disable=True, slew=0.04, load=0.009, net="z"):
+    """({"rise": (min, max), "fall": (min, max)} in seconds at the pin, edges disabled) from one OpenSTA run.
+
+    With disable the run takes the three-state disable edges out as the
+    project's path timing does. The slew and load are in the Liberty's units.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "design.v").write_text(netlist)
+    (folder / "slews.tcl").write_text(string.Template(SLEW_DECK).substitute(
+        three_state=THREE_STATE, liberty=liberty, netlist=folder / "design.v", top=top, slew=slew, load=load, net=net,
+        pin=pin, disable="disable_three_state_disable" if disable else "expr 0"))
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "slews.tcl"], cwd=folder, capture_output=True,
+                          text=True, timeout=60)
+    output = done.stdout + done.stderr
+    found = re.search(rf"^{re.escape(pin)} \^ (\S+):(\S+) v (\S+):(\S+)$", output, re.M)
+    count = re.search(r"^disabled (\d+)$", output, re.M)
+    if done.returncode != 0 or not found or not count or re.search(r"^(Warning|Error)", output, re.M):
+        raise AssertionError(f"sta gave no clean slews at {pin}:\n{output}")
+    rise_min, rise_max, fall_min, fall_max = (float(value) * 1e-9 for value in found.groups())
+    return {"rise": (rise_min, rise_max), "fall": (fall_min, fall_max)}, int(count[1])

@@ -17,6 +17,8 @@ from vulpine.drivers import sweep as sweeps
 from vulpine.drivers.sweep import Arc, Point, Setup
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
+from conftest import sta_slews
+
 PS, FF = 1e-12, 1e-15
 
 MUX   = "sky130_fd_sc_hd__mux2_1"
@@ -446,12 +448,11 @@ def test_disable_tables_take_each_table_from_its_driven_level(ebuf):
     checks = characterise.check_between(group, results, tables, SLEWS, LOADS)
     corner = Point(float(SLEWS[2]), float(LOADS[0]), RISE)
 
-    assert set(tables) == set(liberty.TABLES)
+    assert set(tables) == {"cell_rise", "cell_fall"}
     assert tables["cell_rise"].values[2, 0] == pytest.approx(figures(corner, 1.0)["delay"], rel=1e-12, abs=0)
     assert tables["cell_fall"].values[2, 0] == pytest.approx(figures(corner, 3.0)["delay"], rel=1e-12, abs=0)
-    assert tables["fall_transition"].values[2, 0] == pytest.approx(figures(corner, 3.0)["transition"], rel=1e-12, abs=0)
-    assert sorted({check["table"] for check in checks}) == sorted(liberty.TABLES)
-    assert len(checks) == 4 * 2 * 2
+    assert sorted({check["table"] for check in checks}) == ["cell_fall", "cell_rise"]
+    assert len(checks) == 2 * 2 * 2
     assert [check["stated"] for check in checks] == pytest.approx([check["measured"] for check in checks], rel=1e-9, abs=0)
 
 
@@ -521,21 +522,50 @@ def test_ebufn_view_states_its_three_state_output(kit, ebuf, tmp_path):
 
     assert output.three_state == "TE_B"
     assert (output.rise, output.fall) == pytest.approx((4.1 * FF, 4.4 * FF), rel=1e-6, abs=0)
-    assert (output.rise_range, output.fall_range) == (None, None)
     assert [(timing.related, timing.kind, timing.sense, sorted(timing.tables)) for timing in output.timings] == [
         ("A",    "combinational",       "positive_unate", sorted(liberty.TABLES)),
         ("TE_B", "three_state_enable",  "negative_unate", sorted(liberty.TABLES)),
-        ("TE_B", "three_state_disable", "positive_unate", sorted(liberty.TABLES))]
+        ("TE_B", "three_state_disable", "positive_unate", ["cell_fall", "cell_rise"])]
     assert summary["side_states"] == {
         "TE_B->Z three_state_enable":  {"states": ["A=0", "A=1"], "slowest": {"cell_rise": ["111"] * 3, "cell_fall": ["000"] * 3,
                                                                             "rise_transition": ["111"] * 3,
                                                                             "fall_transition": ["000"] * 3}},
-        "TE_B->Z three_state_disable": {"states": ["A=0", "A=1"], "slowest": {"cell_rise": ["000"] * 3, "cell_fall": ["111"] * 3,
-                                                                            "rise_transition": ["000"] * 3,
-                                                                            "fall_transition": ["111"] * 3}}}
+        "TE_B->Z three_state_disable": {"states": ["A=0", "A=1"], "slowest": {"cell_rise": ["000"] * 3,
+                                                                            "cell_fall": ["111"] * 3}}}
     assert set(summary["pin_capacitance_pf"]) == {"A", "TE_B", "Z"}
     assert summary["load_index_holds_pf"] == {"Z": pytest.approx([0.0041, 0.0044], rel=1e-12, abs=0)}
     assert summary["meets_bound"]
+
+
+PAIR = """\
+module pair (A, TE_B, Y);
+  input A, TE_B;
+  output Y;
+  wire z;
+  sky130_fd_sc_hd__ebufn_4 dut (.A(A), .TE_B(TE_B), .Z(z));
+  test_inv next (.A(z), .Y(Y));
+endmodule
+"""
+
+
+def test_path_through_the_written_ebufn_carries_its_data_arc_slew(kit, ebuf, tmp_path):
+    work = finished(ebuf, lambda arc: 2.0 if arc.level else 1.0)
+    capacitances = {pin: {slew: (2.0 * FF, 2.0 * FF) for slew in SLEWS} for pin in ("A", "TE_B", "Z")}
+    work.own = {"Z": {RISE: 4.1 * FF, FALL: 4.4 * FF}}
+    view, _ = characterise.view(kit, work, capacitances)
+    data = view.outputs[0].timings[0]
+    inverter = liberty.CellView("test_inv", 5.0, [liberty.InputPin("A", 1.6 * FF, 1.7 * FF, float(SLEWS[-1]))],
+                                [liberty.OutputPin("Y", "!A", float(LOADS[-1]), [dataclasses.replace(data, sense="negative_unate")])])
+    path = liberty.write(tmp_path / "pair.lib", "test_lib", kit.corner("tt"), Thresholds(),
+                         {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}, [view, inverter])
+
+    found, disabled = sta_slews(tmp_path / "sta", path, PAIR, "pair", "next/A")
+
+    # 9 fF set on the net, Z's own 4.1 fF rising and the inverter's 1.6 fF
+    expected = figures(Point(40 * PS, (9 + 4.1 + 1.6) * FF, RISE))["transition"]
+    print(f"rising slew at next/A {found['rise'][0] / PS:.3f} to {found['rise'][1] / PS:.3f} ps, data arc {expected / PS:.3f} ps")
+    assert disabled == 1
+    assert found["rise"] == pytest.approx((expected, expected), rel=0, abs=1e-3 * PS)
 
 
 # ----------------------------------------------------------------------------

@@ -15,6 +15,8 @@ from vulpine.drivers import characterise, dcalc, liberty
 from vulpine.drivers.sweep import Arc, Point
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
+from conftest import sta_slews
+
 PS, FF = 1e-12, 1e-15
 
 # Capture of sta/dcalc.tcl on the kit's tt Liberty; its first line names the run
@@ -183,17 +185,8 @@ def test_opensta_reads_table_at_load_plus_pin_capacitance(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Disable slews in a path
+# Three-state outputs in a path
 # ----------------------------------------------------------------------------
-PATH_DECK = """\
-read_liberty {$liberty}
-read_verilog {$netlist}
-link_design pair
-set_input_transition 0.04 [all_inputs]
-set_load 0.009 [get_nets z]
-report_slews -digits 6 [get_pins next/A]
-"""
-
 PAIR = """\
 module pair (A, TE_B, Y);
   input A, TE_B;
@@ -204,29 +197,41 @@ module pair (A, TE_B, Y);
 endmodule
 """
 
+BUS = """\
+module bus (A1, E1, A2, E2, Y);
+  input A1, E1, A2, E2;
+  output Y;
+  wire z;
+  test_ebuf one (.A(A1), .TE_B(E1), .Z(z));
+  test_ebuf two (.A(A2), .TE_B(E2), .Z(z));
+  test_inv next (.A(z), .Y(Y));
+endmodule
+"""
 
-def paired_cells():
-    """The tiny three-state cell with a disable group of 500 ps slews, and an inverter that it drives."""
+# Enable tables, away from the data arc's in either order
+ENABLE = {"cell_rise":       np.array([[30, 70, 200], [44, 80, 215], [130, 170, 300]]) * PS,
+          "rise_transition": np.array([[22, 80, 430], [30, 85, 440], [150, 165, 470]]) * PS,
+          "cell_fall":       np.array([[25, 55, 180], [38, 70, 195], [110, 150, 270]]) * PS,
+          "fall_transition": np.array([[ 8, 33, 260], [15, 38, 270], [ 90, 100, 300]]) * PS}
+
+
+def paired_cells(enable=None):
+    """The tiny three-state cell with its disable group, and an inverter that it drives."""
     ebuf = tiny_cell()
-    released = {kind: liberty.Table(SLEWS, LOADS, values if "cell" in kind else np.full((3, 3), 500 * PS))
-                for kind, values in VALUES.items()}
-    ebuf.outputs[0].timings.append(liberty.Timing("TE_B", "positive_unate", released, "three_state_disable"))
+    ebuf.outputs[0].timings.append(liberty.Timing("TE_B", "positive_unate",
+                                                  {kind: liberty.Table(SLEWS, LOADS, VALUES[kind])
+                                                   for kind in ("cell_rise", "cell_fall")}, "three_state_disable"))
+    if enable:
+        ebuf.outputs[0].timings.append(liberty.Timing("TE_B", "negative_unate", {
+            kind: liberty.Table(SLEWS, LOADS, values) for kind, values in enable.items()}, "three_state_enable"))
     inverter = liberty.OutputPin("Y", "!A", 80 * FF, [liberty.Timing("A", "negative_unate", {
         kind: liberty.Table(SLEWS, LOADS, values) for kind, values in VALUES.items()})])
     return [ebuf, liberty.CellView("test_inv", 5.0, [liberty.InputPin("A", 2 * FF, 2 * FF, 1000 * PS)], [inverter])]
 
 
-def path_slews(tmp_path):
-    """(rise min, rise max, fall min, fall max) in ps of the slew at the inverter's input, from OpenSTA."""
+def pair_slews(tmp_path, disable=True):
     path = liberty.write(tmp_path / "pair.lib", "tiny", CORNER, Thresholds(), SUPPLIES, paired_cells())
-    (tmp_path / "pair.v").write_text(PAIR)
-    (tmp_path / "pair.tcl").write_text(string.Template(PATH_DECK).substitute(liberty=path, netlist=tmp_path / "pair.v"))
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "pair.tcl"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=60)
-    found = re.search(r"^next/A \^ (\S+):(\S+) v (\S+):(\S+)$", done.stdout, re.M)
-    if done.returncode != 0 or not found:
-        raise VulpineError(f"sta gave no slews at next/A: {done.stdout}{done.stderr}")
-    return tuple(float(value) * 1e3 for value in found.groups())
+    return sta_slews(tmp_path / "sta", path, PAIR, "pair", "next/A", disable)
 
 
 # The data arc's rising slew at 40 ps and 9 + 3 + 2 fF (the set load, Z's
@@ -234,16 +239,39 @@ def path_slews(tmp_path):
 DATA_RISE = (2 / 3) * ((6 / 15) * 15 + (9 / 15) * 60) + (1 / 3) * ((6 / 15) * 25 + (9 / 15) * 66)
 
 
+def test_disable_edges_are_taken_out_of_the_path(tmp_path):
+    assert pair_slews(tmp_path)[1] == 1
+
+
 def test_min_analysis_of_a_path_carries_the_data_arc_slew(tmp_path):
-    assert path_slews(tmp_path)[0] == pytest.approx(DATA_RISE, rel=0, abs=1e-3)
+    assert pair_slews(tmp_path)[0]["rise"][0] / PS == pytest.approx(DATA_RISE, rel=0, abs=1e-3)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss coupler:liberty:disable-slew: OpenSTA "
-                   "takes the disable group's released-edge slew as the net's slew on every path")
 def test_max_analysis_of_a_path_carries_the_data_arc_slew(tmp_path):
-    rise_max = path_slews(tmp_path)[1]
-    print(f"rising slew at next/A in max analysis {rise_max:.3f} ps, data arc {DATA_RISE:.3f} ps")
-    assert rise_max == pytest.approx(DATA_RISE, rel=0, abs=1e-3)
+    rise_max = pair_slews(tmp_path)[0]["rise"][1]
+    print(f"rising slew at next/A in max analysis {rise_max / PS:.3f} ps, data arc {DATA_RISE:.3f} ps")
+    assert rise_max / PS == pytest.approx(DATA_RISE, rel=0, abs=1e-3)
+
+
+def test_disable_edges_left_in_give_min_analysis_the_zero_slew(tmp_path):
+    assert pair_slews(tmp_path, disable=False)[0]["rise"][0] == 0.0
+
+
+@pytest.mark.parametrize("scale", [0.5, 1.0, 1.5], ids=["enable faster", "enable as given", "enable slower"])
+def test_bus_net_slews_are_those_of_its_enabling_arcs(tmp_path, scale):
+    enable = {kind: scale * values for kind, values in ENABLE.items()}
+    path = liberty.write(tmp_path / "bus.lib", "tiny", CORNER, Thresholds(), SUPPLIES, paired_cells(enable))
+    found, disabled = sta_slews(tmp_path / "sta", path, BUS, "bus", "next/A")
+
+    # Each driver carries the set load, both Z pins and the inverter's A.
+    data = {kind: liberty.Table(SLEWS, LOADS, values) for kind, values in VALUES.items()}
+    enabling = {kind: liberty.Table(SLEWS, LOADS, values) for kind, values in enable.items()}
+    for edge, kind, total in (("rise", "rise_transition", 9 + 2 * 3 + 2), ("fall", "fall_transition", 9 + 2 * 5 + 2)):
+        slews = [tables[kind].at(40 * PS, total * FF) for tables in (data, enabling)]
+        print(f"{edge}: OpenSTA {found[edge][0] / PS:.3f} to {found[edge][1] / PS:.3f} ps, data {slews[0] / PS:.3f} ps, "
+              f"enable {slews[1] / PS:.3f} ps")
+        assert found[edge] == pytest.approx((min(slews), max(slews)), rel=0, abs=1e-3 * PS)
+    assert disabled == 2
 
 
 # ----------------------------------------------------------------------------
@@ -268,13 +296,22 @@ endmodule
 """
 
 
-def driver_loads(tmp_path, ranges, analysis):
-    """OpenSTA's total loads in fF on a test_inv that drives another, whose A states 2 fF and the given ranges."""
+def driver_loads(tmp_path, analysis, span=None):
+    """OpenSTA's total loads in fF on a test_inv that drives another, whose A states 2 fF.
+
+    A span (least, largest) in fF is written into the file beside the stated
+    figure as both edges' capacitance range, which the writer never does.
+    """
     tables = {kind: liberty.Table(SLEWS, LOADS, values) for kind, values in VALUES.items()}
     output = liberty.OutputPin("Y", "!A", 80 * FF, [liberty.Timing("A", "negative_unate", tables)])
-    pin = liberty.InputPin("A", 2 * FF, 2 * FF, 1000 * PS, ranges, ranges)
+    pin = liberty.InputPin("A", 2 * FF, 2 * FF, 1000 * PS)
     path = liberty.write(tmp_path / "chain.lib", "tiny", CORNER, Thresholds(), SUPPLIES,
                          [liberty.CellView("test_inv", 5.0, [pin], [output])])
+    if span:
+        stated = "      fall_capacitance : 0.002;\n"
+        ranges = "".join(f"      {edge}_capacitance_range ({span[0] / 1e3:g}, {span[1] / 1e3:g});\n" for edge in ("rise", "fall"))
+        assert path.read_text().count(stated) == 1
+        path.write_text(path.read_text().replace(stated, stated + ranges))
     (tmp_path / "chain.v").write_text(CHAIN)
     (tmp_path / "chain.tcl").write_text(string.Template(CHAIN_DECK).substitute(
         liberty=path, netlist=tmp_path / "chain.v", analysis=analysis))
@@ -287,13 +324,12 @@ def driver_loads(tmp_path, ranges, analysis):
 
 
 @pytest.mark.parametrize("analysis", ["-max", "-min"])
-def test_a_driver_is_loaded_with_the_stated_pin_capacitance_without_a_range(tmp_path, analysis):
-    assert driver_loads(tmp_path, None, analysis) == [2.0]
+def test_a_driver_is_loaded_with_the_stated_pin_capacitance(tmp_path, analysis):
+    found = driver_loads(tmp_path, analysis)
+    print(f"OpenSTA's loads on the driver in {analysis[1:]} analysis {found} fF, stated 2 fF")
+    assert found == [2.0]
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss coupler:liberty:input-ranges: with a range "
-                   "OpenSTA loads a driver with the range's upper end in max analysis, not the stated figure")
-def test_max_analysis_loads_a_driver_with_the_stated_pin_capacitance(tmp_path):
-    loads = driver_loads(tmp_path, (1.5 * FF, 3 * FF), "-max")
-    print(f"OpenSTA's loads on the driver in max analysis {loads} fF, stated 2 fF")
-    assert loads == [2.0]
+@pytest.mark.parametrize("analysis, end", [("-max", 3.0), ("-min", 1.5)])
+def test_a_range_would_load_the_driver_with_its_end(tmp_path, analysis, end):
+    assert driver_loads(tmp_path, analysis, (1.5, 3.0)) == [end]

@@ -29,6 +29,12 @@ def test_signoff_netlist_template_resolves_for_every_corner_and_cell(kit):
             assert resolved.parts[:3] == ("build", "extracted", corner)
 
 
+def test_signoff_judges_the_sample_cells(kit):
+    configuration = tomllib.loads((ROOT / "signoff" / "vulpine.toml").read_text())
+    assert configuration["library"]["cells"] == kit.sample["cells"]
+    assert "sky130_fd_sc_hd__nand2_1" in kit.sample["cells"]
+
+
 def test_signoff_corners_are_the_kit_table_corners(kit):
     configuration = tomllib.loads((ROOT / "signoff" / "vulpine.toml").read_text())
     for entry in configuration["corner"]:

@@ -25,7 +25,7 @@ VALUES   = {"cell_rise":       np.array([[12, 30, 180], [20, 41, 190], [ 90, 110
 def one_cell():
     tables = {kind: liberty.Table(SLEWS, LOADS, values) for kind, values in VALUES.items()}
     output = liberty.OutputPin("Y", "!A", 50 * FF, [liberty.Timing("A", "negative_unate", tables)])
-    pin = liberty.InputPin("A", 2.1 * FF, 2.3 * FF, 1500 * PS, (1.7 * FF, 2.4 * FF), (1.9 * FF, 2.5 * FF))
+    pin = liberty.InputPin("A", 2.1 * FF, 2.3 * FF, 1500 * PS)
     return liberty.CellView("test_inv", 3.7536, [pin], [output])
 
 
@@ -72,8 +72,7 @@ def test_cell_and_pins_read_back(written):
     assert float(pin_a.attributes["rise_capacitance"]) == pytest.approx(0.0021, rel=1e-6, abs=0)
     assert float(pin_a.attributes["fall_capacitance"]) == pytest.approx(0.0023, rel=1e-6, abs=0)
     assert float(pin_a.attributes["max_transition"])   == pytest.approx(1.5, rel=1e-6, abs=0)
-    assert pin_a.numbers("rise_capacitance_range")     == pytest.approx([0.0017, 0.0024], rel=1e-6, abs=0)
-    assert pin_a.numbers("fall_capacitance_range")     == pytest.approx([0.0019, 0.0025], rel=1e-6, abs=0)
+    assert not [key for key in pin_a.complex if key.endswith("capacitance_range")]
     assert float(pin_y.attributes["max_capacitance"])  == pytest.approx(0.05, rel=1e-6, abs=0)
     assert pin_y.attributes["function"]                == "!A"
     assert timing.attributes["timing_sense"]           == "negative_unate"
@@ -236,8 +235,6 @@ def test_view_read_back_is_in_seconds_and_farads(written):
     view = liberty.cell_view(liberty.read(written), "test_inv", written)
     table = view.outputs[0].timings[0].tables["cell_fall"]
     assert (view.inputs[0].rise, view.inputs[0].fall) == pytest.approx((2.1 * FF, 2.3 * FF), rel=1e-6, abs=0)
-    assert view.inputs[0].rise_range == pytest.approx((1.7 * FF, 2.4 * FF), rel=1e-6, abs=0)
-    assert view.inputs[0].fall_range == pytest.approx((1.9 * FF, 2.5 * FF), rel=1e-6, abs=0)
     assert table.slews == pytest.approx(SLEWS, rel=1e-6, abs=0)
     assert table.loads == pytest.approx(LOADS, rel=1e-6, abs=0)
     assert table.values == pytest.approx(VALUES["cell_fall"], rel=1e-6, abs=0)
@@ -249,9 +246,8 @@ def test_view_read_back_is_in_seconds_and_farads(written):
     ("area : 3.7536", "area : wide", "area 'wide' is not a number"),
     ("direction : input", "direction : inout", "direction 'inout'"),
     ('"0.009, 0.022, 0.14"', '"0.009, 0.022"', "cell_fall holds 8 values for a 3 by 3 index"),
-    ("rise_capacitance_range (0.0017, 0.0024)", "rise_capacitance_range (0.0017)", "rise_capacitance_range is not two numbers"),
-    ("fall_capacitance_range (0.0019, 0.0025)", "fall_capacitance_range (0.0025, 0.0019)", "runs from 0.0025 down to 0.0019"),
-    ("fall_capacitance_range (0.0019, 0.0025)", "fall_capacitance_range (0.0019, wide)", "fall_capacitance_range is not two numbers"),
+    ("      fall_capacitance : 0.0023;\n", "      fall_capacitance : 0.0023;\n      fall_capacitance_range (0.0019, 0.0025);\n",
+     "pin \\(A\\) states a fall_capacitance_range, which this writer never writes"),
 ])
 def test_garbled_view_fails_naming_the_file(written, old, new, message):
     text = written.read_text()
@@ -261,28 +257,21 @@ def test_garbled_view_fails_naming_the_file(written, old, new, message):
         liberty.cell_view(liberty.read(written), "test_inv", written)
 
 
-def test_view_without_capacitance_ranges_writes_none(tmp_path, written):
-    text = written.read_text()
-    written.write_text("".join(line for line in text.splitlines(keepends=True) if "capacitance_range" not in line))
-    view = liberty.cell_view(liberty.read(written), "test_inv", written)
-    again = liberty.write(tmp_path / "again.lib", "test_lib", CORNER, Thresholds(), SUPPLIES, [view])
-    assert (view.inputs[0].rise_range, view.inputs[0].fall_range) == (None, None)
-    assert again.read_text() == written.read_text()
-
-
 def test_view_of_an_absent_cell_fails(written):
     with pytest.raises(VulpineError, match="no cell test_buf"):
         liberty.cell_view(liberty.read(written), "test_buf", written)
 
 
 # Three-state outputs and conditions
-def three_state_cell(enable=tuple(VALUES), disable=tuple(VALUES)):
+DELAYS = ("cell_rise", "cell_fall")
+
+
+def three_state_cell(enable=tuple(VALUES), disable=DELAYS):
     tables = {kind: liberty.Table(SLEWS, LOADS, values) for kind, values in VALUES.items()}
     timings = [liberty.Timing("A", "positive_unate", tables),
                liberty.Timing("TE_B", "negative_unate", {kind: tables[kind] for kind in enable}, "three_state_enable"),
                liberty.Timing("TE_B", "positive_unate", {kind: tables[kind] for kind in disable}, "three_state_disable")]
-    output = liberty.OutputPin("Z", "A", 50 * FF, timings, "TE_B", 4.1 * FF, 4.4 * FF, (3.9 * FF, 4.2 * FF),
-                               (4.3 * FF, 4.6 * FF))
+    output = liberty.OutputPin("Z", "A", 50 * FF, timings, "TE_B", 4.1 * FF, 4.4 * FF)
     pins = [liberty.InputPin("A", 2.1 * FF, 2.3 * FF, 1500 * PS), liberty.InputPin("TE_B", 3.1 * FF, 3.2 * FF, 1500 * PS)]
     return liberty.CellView("test_ebufn", 16.2656, pins, [output])
 
@@ -311,8 +300,6 @@ def test_three_state_output_reads_back(kinds):
     assert float(pin.attributes["capacitance"])          == pytest.approx(0.00425, rel=1e-6, abs=0)
     assert output.three_state                            == "TE_B"
     assert (output.rise, output.fall)                    == pytest.approx((4.1 * FF, 4.4 * FF), rel=1e-6, abs=0)
-    assert output.rise_range                             == pytest.approx((3.9 * FF, 4.2 * FF), rel=1e-6, abs=0)
-    assert output.fall_range                             == pytest.approx((4.3 * FF, 4.6 * FF), rel=1e-6, abs=0)
     assert output.max_capacitance                        == pytest.approx(50 * FF, rel=1e-6, abs=0)
 
 
@@ -324,16 +311,21 @@ def test_three_state_timings_read_back_with_their_kinds(kinds):
         ("TE_B", "negative_unate", "three_state_enable"),
         ("TE_B", "positive_unate", "three_state_disable")]
     assert set(timings[1].tables) == set(VALUES)
-    assert set(timings[2].tables) == set(VALUES)
+    assert set(timings[2].tables) == set(DELAYS)
     assert timings[2].tables["cell_fall"].values == pytest.approx(VALUES["cell_fall"], rel=1e-6, abs=0)
     assert all(timing.when is None and timing.sdf_cond is None for timing in timings)
 
 
-def test_disable_timing_is_written_with_all_four_tables(kinds):
+def test_disable_timing_states_its_delays_and_scalar_zero_transitions(kinds):
     timing = liberty.read(kinds).find("cell", "test_ebufn").find("pin", "Z").all("timing")[2]
 
     assert timing.attributes["timing_type"] == "three_state_disable"
     assert [table.kind for table in timing.groups] == ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    for kind in ("rise_transition", "fall_transition"):
+        assert timing.find(kind).name == "scalar"
+        assert "index_1" not in timing.find(kind).complex
+        assert list(timing.find(kind).numbers("values")) == [0.0]
+    assert timing.find("cell_fall").numbers("values") == pytest.approx((VALUES["cell_fall"] / 1e-9).ravel(), rel=1e-6, abs=0)
 
 
 def test_when_and_sdf_cond_read_back(kinds):
@@ -374,12 +366,32 @@ def test_three_state_timing_without_a_table_it_needs_fails_naming_the_file(tmp_p
         liberty.cell_view(liberty.read(path), "test_ebufn", path)
 
 
+@pytest.mark.parametrize("old, new", [
+    ('rise_transition (scalar) {\n          values ("0");', 'rise_transition (scalar) {\n          values ("0.001");'),
+    ('fall_transition (scalar) {\n          values ("0");', 'fall_transition (scalar) {\n          values ("-0.001");'),
+    ('rise_transition (scalar) {\n          values ("0");', 'rise_transition (scalar) {\n          values ("0, 0");'),
+    ('fall_transition (scalar) {', 'fall_transition (delay_3x3) {'),
+], ids=["rise above zero", "fall below zero", "two values", "a template of its own"])
+def test_disable_transition_other_than_a_scalar_zero_fails(tmp_path, old, new):
+    path = liberty.write(tmp_path / "released.lib", "test_lib", CORNER, Thresholds(), SUPPLIES, [three_state_cell()])
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+    with pytest.raises(VulpineError, match="released.lib: test_ebufn pin Z has a three_state_disable timing group whose "
+                                           "(rise|fall)_transition is not a scalar zero"):
+        liberty.cell_view(liberty.read(path), "test_ebufn", path)
+
+
 @pytest.mark.parametrize("enable, disable, message", [
-    (tuple(VALUES), ("cell_fall", "rise_transition", "fall_transition"),
+    (tuple(VALUES), ("cell_fall",),
      "test_ebufn pin Z: a three_state_disable timing group from TE_B has no cell_rise"),
-    (("cell_rise", "cell_fall", "fall_transition"), tuple(VALUES),
+    (("cell_rise", "cell_fall", "fall_transition"), DELAYS,
      "test_ebufn pin Z: a three_state_enable timing group from TE_B has no rise_transition"),
-], ids=["disable without cell_rise", "enable without rise_transition"])
+    (tuple(VALUES), (*DELAYS, "fall_transition"),
+     "test_ebufn pin Z: a three_state_disable timing group from TE_B states no fall_transition, because a released "
+     "output drives no edge"),
+], ids=["disable without cell_rise", "enable without rise_transition", "disable with a transition"])
 def test_writer_refuses_a_three_state_timing_without_a_table_it_needs(tmp_path, enable, disable, message):
     with pytest.raises(VulpineError, match=message):
         liberty.write(tmp_path / "short.lib", "test_lib", CORNER, Thresholds(), SUPPLIES, [three_state_cell(enable, disable)])

@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import VulpineError, kit as kits
-from .drivers import characterise, dcalc
+from .drivers import characterise, dcalc, mapping
 from .extract import cells, lines, wires
 from .fit import wires as fitted
 from .sim import admittance
@@ -127,6 +127,8 @@ def main(argv=None):
         command.add_argument("--corner", action="append", help="corner name (repeatable)")
         command.add_argument("cells", nargs="*")
     steps.add_parser("sample", help="extract and characterise the embedded default sample")
+    command = steps.add_parser("map", help="map a small design onto each corner's Liberty through Yosys and OpenSTA")
+    command.add_argument("--corner", action="append", help="corner name (repeatable)")
     command = steps.add_parser("lines", help="draw, extract, check and write the line sets")
     command.add_argument("--corner", action="append", help="corner name (repeatable)")
     command.add_argument("--liberty", default="build/lib/tt/vulpine_hd.lib", help="Liberty that links the SPEF check")
@@ -152,6 +154,11 @@ def main(argv=None):
             if arguments.step == "sweep":
                 return _sweep(kit, corners, arguments.sets, arguments.root)
             return _fit(corners, arguments.sets, arguments.root, arguments.rows)
+        if arguments.step == "map":
+            corners = arguments.corner or kit.sample["corners"]
+            for corner in corners:
+                kit.corner(corner)
+            return mapping.main(kit, corners, arguments.root)
         if arguments.step == "lines":
             corners = arguments.corner or list(kit.corners)
             for corner in corners:

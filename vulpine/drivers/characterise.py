@@ -38,6 +38,17 @@ KINDS = {("delay", RISE): "cell_rise", ("transition", RISE): "rise_transition",
 WRITTEN = [(kind, figure, sense) for (figure, sense), kind in KINDS.items()]
 
 
+def tables_stated(arc_kind):
+    """[(table, figure, output sense)] that a timing group of this kind states from its runs.
+
+    A disable group states its delays alone. Its transitions are scalar zeros,
+    because a released output drives no edge.
+    """
+    if arc_kind == liberty.DISABLE:
+        return [(kind, figure, sense) for kind, figure, sense in WRITTEN if figure == "delay"]
+    return WRITTEN
+
+
 def allowed(measured):
     """The specification's bound on a table entry against ngspice: 5% or 2 ps, whichever is larger."""
     return max(BOUND_PCT / 100 * abs(measured), BOUND_PS * 1e-12)
@@ -142,7 +153,7 @@ def grid_points(slews, loads, senses=(RISE, FALL)):
 def tables_of(group, results, slews, loads):
     """{Liberty table name: Table} of one timing group, the largest figure over its side states at each entry."""
     tables = {}
-    for kind, figure, out_sense in WRITTEN:
+    for kind, figure, out_sense in tables_stated(group[0].kind):
         values = np.empty((len(slews), len(loads)))
         for row, slew in enumerate(slews):
             for column, load in enumerate(loads):
@@ -176,7 +187,7 @@ def slowest_states(group, results, slews, loads):
     """{table: rows of the number of the side state that sets each entry} of a group of two or more states."""
     states = [arc.side for arc in group]
     found = {}
-    for kind, figure, out_sense in WRITTEN:
+    for kind, figure, out_sense in tables_stated(group[0].kind):
         found[kind] = ["".join(str(states.index(entry(group, results, slew, load, out_sense, figure)[0])) for load in loads)
                        for slew in slews]
     return found
@@ -185,7 +196,7 @@ def slowest_states(group, results, slews, loads):
 def check_between(group, results, tables, slews, loads):
     """[(table, slew, load, table value, ngspice value, error, bound)] at every cell's centre."""
     found = []
-    for kind, figure, out_sense in WRITTEN:
+    for kind, figure, out_sense in tables_stated(group[0].kind):
         for row, slew in enumerate(midpoints(slews)):
             for column, load in enumerate(midpoints(loads)):
                 measured = entry(group, results, slew, load, out_sense, figure)[1][figure]
@@ -537,15 +548,13 @@ def view(kit, work, capacitances):
                                       "slowest": slowest_states(group, work.results, work.slews, work.loads)}
         pin_view = liberty.OutputPin(output, cell.functions[output].text, float(work.loads[-1]), timings)
         if output in cell.three_state:
-            # No range, because OpenSTA adds a range's ends to the pin's own
-            # load in min and max analysis, off the table's index.
             pin_view.three_state = cell.three_state[output].text
             pin_view.rise, pin_view.fall = work.own[output][RISE], work.own[output][FALL]
         outputs.append(pin_view)
     inputs = []
     for pin in cell.inputs(kit):
-        rise, fall, rise_range, fall_range = pin_figures(capacitances[pin])
-        inputs.append(liberty.InputPin(pin, rise, fall, float(work.slews[-1]), rise_range, fall_range))
+        rise, fall = pin_figures(capacitances[pin])[:2]
+        inputs.append(liberty.InputPin(pin, rise, fall, float(work.slews[-1])))
     stated = {pin: stated_capacitance(capacitances[pin]) for pin in [*cell.inputs(kit), *cell.three_state]}
     every = [check for checks in work.checks.values() for check in checks]
     worst = worst_centre(every)

@@ -86,6 +86,11 @@ class TimingPoint:
         return f"{self.pin} {'^' if rising else 'v'} -> {self.output} {TRANSITIONS[(self.kind, self.edge)]}"
 
     @property
+    def figures(self):
+        """Figures compared with ngspice; a disable group states zero transitions, which no run can check."""
+        return ("delay",) if self.kind == liberty.DISABLE else ("delay", "transition")
+
+    @property
     def label(self):
         kind = "" if self.kind == "combinational" else f" {self.kind}"
         when = f" when {self.when}" if self.when else ""
@@ -331,6 +336,9 @@ def readings(text, points, units, where="report_dcalc log", digits=DIGITS):
                 raise VulpineError(f"{where}: point {point.number}, arc {point.arc}: OpenSTA read the table at "
                                    f"input_net_transition {slew:.{digits}f} {units[0]}, but the point's slew is "
                                    f"{point.slew / time_scale:.{digits}f} {units[0]}")
+        if point.kind == liberty.DISABLE and block["Slew"] != 0.0:
+            raise VulpineError(f"{where}: point {point.number}, arc {point.arc}: OpenSTA gave a slew of "
+                               f"{block['Slew']:g} {units[0]} where the disable group states zero")
         found.append({"delay": block["Delay"] * time_scale, "transition": block["Slew"] * time_scale})
     return found
 
@@ -371,7 +379,7 @@ def measured(work, points, results):
     for point in points:
         group = group_of(work, point)
         found.append({figure: characterise.entry(group, results, point.slew, point.external, point.edge, figure)[1][figure]
-                      for figure in ("delay", "transition")})
+                      for figure in point.figures})
     return found
 
 
@@ -436,7 +444,7 @@ def check(kit, corner_name, cell_names, root=".", executor=None, name="vulpine_h
     rows = []
     for view, points, work, _ in plans:
         for point, opensta, reference in zip(points, read[view.name], measured(work, points, by_arc)):
-            for figure in ("delay", "transition"):
+            for figure in point.figures:
                 stated, ngspice_value = opensta[figure], reference[figure]
                 error, bound, good = meets(stated, ngspice_value)
                 rows.append({"cell": point.cell, "output": point.output, "related_pin": point.pin,

@@ -9,8 +9,10 @@ import numpy as np
 
 from .. import VulpineError
 
-NS, PF = 1e-9, 1e-12
-TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+NS, PF      = 1e-9, 1e-12
+TABLES      = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TRANSITIONS = ("rise_transition", "fall_transition")
+DISABLE     = "three_state_disable"
 TOKEN  = re.compile(r'\s+|/\*.*?\*/|\\\n|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"\\]+)', re.S)
 
 
@@ -196,6 +198,7 @@ class Table:
 
 @dataclasses.dataclass
 class Timing:
+    """One timing group; a three-state disable group holds its two delay tables alone."""
     related:  str
     sense:    str
     tables:   dict
@@ -210,8 +213,6 @@ class InputPin:
     rise:           float
     fall:           float
     max_transition: float
-    rise_range:     tuple = None
-    fall_range:     tuple = None
 
 
 @dataclasses.dataclass
@@ -223,8 +224,6 @@ class OutputPin:
     three_state:     str = None
     rise:            float = None
     fall:            float = None
-    rise_range:      tuple = None
-    fall_range:      tuple = None
 
 
 @dataclasses.dataclass
@@ -330,6 +329,12 @@ def _cell(cell, supplies):
             if timing.sdf_cond:
                 lines.append(f'        sdf_cond : "{timing.sdf_cond}";')
             for kind in TABLES:
+                if timing.kind == DISABLE and kind in TRANSITIONS:
+                    if kind in timing.tables:
+                        raise VulpineError(f"{cell.name} pin {pin.name}: a {DISABLE} timing group from "
+                                           f"{timing.related} states no {kind}, because a released output drives no edge")
+                    lines += [f"        {kind} (scalar) {{", '          values ("0");', "        }"]
+                    continue
                 if kind not in timing.tables:
                     raise VulpineError(f"{cell.name} pin {pin.name}: a {timing.kind} timing group from "
                                        f"{timing.related} has no {kind}")
@@ -348,15 +353,13 @@ def _cell(cell, supplies):
 
 def _capacitance(pin):
     # The mean of the printed figures, so that a view read back from this
-    # file writes the same text again.
+    # file writes the same text again. No range, because OpenSTA loads a
+    # driver with a range's ends in min and max analysis, never with the
+    # stated figures.
     rise, fall = f"{pin.rise / PF:.6g}", f"{pin.fall / PF:.6g}"
-    lines = [f"      capacitance : {(float(rise) + float(fall)) / 2:.6g};",
-             f"      rise_capacitance : {rise};",
-             f"      fall_capacitance : {fall};"]
-    for edge, span in (("rise", pin.rise_range), ("fall", pin.fall_range)):
-        if span:
-            lines.append(f"      {edge}_capacitance_range ({span[0] / PF:.6g}, {span[1] / PF:.6g});")
-    return lines
+    return [f"      capacitance : {(float(rise) + float(fall)) / 2:.6g};",
+            f"      rise_capacitance : {rise};",
+            f"      fall_capacitance : {fall};"]
 
 
 # ----------------------------------------------------------------------------
@@ -375,17 +378,21 @@ def _attribute(group, key, where, number=True):
         raise VulpineError(f"{where}: {group.kind} ({group.name}) {key} {text!r} is not a number") from error
 
 
-def _range(group, key, scale, where):
-    """(least, largest) of a range attribute in SI units, or None when the group has none."""
-    if key not in group.complex:
-        return None
-    try:
-        least, largest = group.numbers(key)
-    except (VulpineError, ValueError) as error:
-        raise VulpineError(f"{where}: {group.kind} ({group.name}) {key} is not two numbers") from error
-    if not least <= largest:
-        raise VulpineError(f"{where}: {group.kind} ({group.name}) {key} runs from {least:g} down to {largest:g}")
-    return least * scale, largest * scale
+def _no_range(group, where):
+    for key in ("capacitance_range", "rise_capacitance_range", "fall_capacitance_range"):
+        if key in group.complex:
+            raise VulpineError(f"{where}: {group.kind} ({group.name}) states a {key}, which this writer never writes")
+
+
+def _zero_transition(timing, name, cell, pin, where):
+    """Checks that a disable group states a scalar zero transition, as the writer does."""
+    table = timing.find(name)
+    if table is None:
+        raise VulpineError(f"{where}: {cell} pin {pin} has a {DISABLE} timing group without {name}")
+    values = table.numbers("values")
+    if table.name != "scalar" or values.size != 1 or values[0] != 0.0:
+        raise VulpineError(f"{where}: {cell} pin {pin} has a {DISABLE} timing group whose {name} is not a "
+                           f"scalar zero, as a released output that drives no edge states it")
 
 
 def cell_view(library, cell, where):
@@ -397,12 +404,11 @@ def cell_view(library, cell, where):
     inputs, outputs = [], []
     for pin in group.all("pin"):
         direction = _attribute(pin, "direction", where, number=False)
+        _no_range(pin, where)
         if direction == "input":
             inputs.append(InputPin(pin.name, _attribute(pin, "rise_capacitance", where) * load,
                                    _attribute(pin, "fall_capacitance", where) * load,
-                                   _attribute(pin, "max_transition", where) * time,
-                                   _range(pin, "rise_capacitance_range", load, where),
-                                   _range(pin, "fall_capacitance_range", load, where)))
+                                   _attribute(pin, "max_transition", where) * time))
             continue
         if direction != "output":
             raise VulpineError(f"{where}: {cell} pin {pin.name} has direction {direction!r}")
@@ -411,6 +417,9 @@ def cell_view(library, cell, where):
             kind = timing.attributes.get("timing_type", "combinational")
             tables = {}
             for name in TABLES:
+                if kind == DISABLE and name in TRANSITIONS:
+                    _zero_transition(timing, name, cell, pin.name, where)
+                    continue
                 table = timing.find(name)
                 if table is None:
                     raise VulpineError(f"{where}: {cell} pin {pin.name} has a {kind} timing group without {name}")
@@ -428,7 +437,5 @@ def cell_view(library, cell, where):
             output.three_state = pin.attributes["three_state"]
             output.rise = _attribute(pin, "rise_capacitance", where) * load
             output.fall = _attribute(pin, "fall_capacitance", where) * load
-            output.rise_range = _range(pin, "rise_capacitance_range", load, where)
-            output.fall_range = _range(pin, "fall_capacitance_range", load, where)
         outputs.append(output)
     return CellView(cell, _attribute(group, "area", where), inputs, outputs)

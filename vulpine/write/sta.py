@@ -77,27 +77,42 @@ def run(liberty_path, netlist, spefs, folder, design=spef.DESIGN):
 # ----------------------------------------------------------------------------
 # Log parser
 # ----------------------------------------------------------------------------
-def parse(log, where="read_spef log"):
-    """{net: Reading} of a read_spef.tcl log, refused on any OpenSTA error or warning."""
+def marked_lines(log, patterns, where, end="end"):
+    """(line number, kind, match) of each line of an OpenSTA log before its end marker.
+
+    The log is refused on any OpenSTA error or warning, a line that no pattern
+    reads, a line after the end marker and a log that ends without one.
+    """
     lines = log.splitlines()
     for number, line in enumerate(lines, 1):
         if MESSAGE.fullmatch(line):
             raise VulpineError(f"{where} line {number}: OpenSTA reports {line.strip()!r}")
 
-    readings, ended = {}, False
+    ended = False
     for number, line in enumerate(lines, 1):
         line = line.rstrip()
         if not line:
             continue
         if ended:
             raise VulpineError(f"{where} line {number}: {line!r} after the end marker")
-        kind, found = next(((kind, pattern.fullmatch(line)) for kind, pattern in LINES if pattern.fullmatch(line)),
+        kind, found = next(((kind, pattern.fullmatch(line)) for kind, pattern in patterns if pattern.fullmatch(line)),
                            (None, None))
         if kind is None:
             raise VulpineError(f"{where} line {number}: cannot read {line!r}")
-        if kind == "end":
+        if kind == end:
             ended = True
-        elif kind == "net":
+            continue
+        yield number, kind, found
+    if not ended:
+        marker = dict(patterns)[end].pattern
+        raise VulpineError(f"{where}: the log ends before its end marker {marker!r}")
+
+
+def parse(log, where="read_spef log"):
+    """{net: Reading} of a read_spef.tcl log, refused on any OpenSTA error or warning."""
+    readings = {}
+    for number, kind, found in marked_lines(log, LINES, where):
+        if kind == "net":
             if found[1] in readings:
                 raise VulpineError(f"{where} line {number}: net {found[1]} is reported twice")
             readings[found[1]] = Reading(found[1], float(found[2]))
@@ -108,8 +123,6 @@ def parse(log, where="read_spef log"):
             if pair in readings[net].loads:
                 raise VulpineError(f"{where} line {number}: net {net} reports {pair[0]} to {pair[1]} twice")
             readings[net].loads[pair] = {RISE: float(found[4]), FALL: float(found[5])}
-    if not ended:
-        raise VulpineError(f"{where}: the log ends before its end marker 'spef end'")
     return readings
 
 

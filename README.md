@@ -1,6 +1,6 @@
 # vulpine-coupler
 
-vulpine-coupler is being built to state the crosstalk glitch and delay push-out that sky130_fd_sc_hd cells suffer and cause on coupled met1 and met2 routes. Today it draws 36 sets of parallel met1 and met2 lines, extracts them and the six cells of its specification (sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4) with Magic at the three corners, turns each line into an RC ladder that it checks and writes as SPEF for OpenSTA, sweeps each ladder's port admittance in ngspice and fits it by its own relaxed fast Vector Fitting, and characterises the cells in ngspice into an NLDM Liberty file at the typical corner (tt), with the three-state arcs of ebufn_4, whose tables it also reads back through OpenSTA against ngspice. The passivity check, the order reduction, the driver models, the transient solver and the SDF and subcircuit writers are not built yet. Each of them stands in `signoff/pending` with the reason why it is open. `doc/datasheet.rst` gives the measured figures and `doc/design_review.rst` the project's review table.
+vulpine-coupler is being built to state the crosstalk glitch and delay push-out that sky130_fd_sc_hd cells suffer and cause on coupled met1 and met2 routes. Today it draws 36 sets of parallel met1 and met2 lines, extracts them, the six cells of its specification (sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4) and __nand2_1, which Yosys's ABC needs, with Magic at the three corners, turns each line into an RC ladder that it checks and writes as SPEF for OpenSTA, sweeps each ladder's port admittance in ngspice and fits it by its own relaxed fast Vector Fitting, and characterises the cells in ngspice into an NLDM Liberty file at the typical corner (tt), with the three-state arcs of ebufn_4, whose tables it also reads back through OpenSTA against ngspice, and maps a small design onto it through Yosys. The passivity check, the order reduction, the driver models, the transient solver and the SDF and subcircuit writers are not built yet. Each of them stands in `signoff/pending` with the reason why it is open. `doc/datasheet.rst` gives the measured figures and `doc/design_review.rst` the project's review table.
 
 ## 1 Tools
 
@@ -12,19 +12,20 @@ The project runs on a machine with the tools below on PATH and the sky130A kit u
 | ngspice 45 with the kit's libs.tech/combined device models | every simulation |
 | `signoff` | the project's sign-off |
 | OpenSTA (`sta`) | the delay calculation check of the written Liberty and the read check of the SPEF |
-| Yosys | checked for by `.ci/run`, for the timing steps to come |
+| Yosys | the mapping check of the written Liberty |
 | Python 3.11 with venv | the package and its tests (numpy, scipy, lmfit, spicelib, matplotlib, pytest and scikit-rf, installed by the commands below) |
 
 `signoff` is the tool that judges what the project builds. Its last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## 2 Commands
 
-The eight commands below are all that a user needs.
+The nine commands below are all that a user needs.
 
 ```
 make sample     # extract and characterise the embedded default sample
 make dcalc      # read the sample's three-state tables in OpenSTA and compare with ngspice
-make extract    # extract the six cells at tt, ss and ff
+make map        # map a small design onto the sample's Liberty through Yosys and read it in OpenSTA
+make extract    # extract the seven cells at tt, ss and ff
 make lines      # draw, extract, check and write the line sets at tt, ss and ff
 make sweep      # sweep the port admittance of every line set at tt, ss and ff
 make fit        # fit every swept line set and report its held-out error
@@ -51,15 +52,16 @@ The sample is the six cells at tt. On two cores `make sample` took about 1840 s 
 | `build/lib/CORNER/vulpine_hd.lib` | the corner's Liberty file, with the delay and slew tables, pin capacitances, functions and areas of every cell that meets the bound |
 | `build/lib/CORNER/characterisation.json` | the characterisation report, with each cell's index, refinement rounds, worst cell-centre error, pin capacitances at each slew of the pin driver, the own capacitance that a three-state output's load index holds, side states with the state that sets each table entry, and which cells were run, kept or left out |
 | `build/lib/CORNER/dcalc.json` | the delay calculation check of `make dcalc`, one row a figure |
+| `build/lib/CORNER/mapping.json` and `map/` | the cells that Yosys mapped, each mapped input pin with its timing arcs in OpenSTA, and the runs' scripts, logs and mapped netlist |
 | `build/runs/CORNER/CELL/` | the deck and ngspice log of each batch of the last run, one folder a batch |
 | `build/runs/CORNER/pins/` | the decks and ngspice logs of the last pin capacitance runs |
 | `build/signoff/vulpine/` | signoff's report.json and its tools' logs, written by `make signoff` |
 
-`.ci/run` runs `make test`, `make extract`, `make sample`, `make dcalc`, `make lines`, `make sweep` and `make fit`, prints `signoff/pending` and runs the sign-off whole. `make dcalc` exits with status 1 when any figure misses the bound, which fails CI. `make lines` needs the tt Liberty of `make sample`, which links the SPEF in OpenSTA, and exits with status 1 when the ladder's K is not converged, a resistance misses its limit, OpenSTA's figures differ from the ladders, or a capacitance item misses without its row in `signoff/pending` (datasheet, section 3). `make sweep` needs the ladders of `make lines` and exits with status 1 when ngspice's frequencies are not the sweep's or a sample is not finite or not reciprocal. `make fit` exits with status 1 when a net converges at no order of its list, or when a net misses the fit target without its row in `signoff/pending` (datasheet, section 6).
+`.ci/run` runs `make test`, `make extract`, `make sample`, `make dcalc`, `make map`, `make lines`, `make sweep` and `make fit`, prints `signoff/pending` and runs the sign-off whole. `make dcalc` exits with status 1 when any figure misses the bound, which fails CI. `make map` exits with status 1 when Yosys or ABC prints any warning or error, or when an input pin of a mapped instance has no timing arc in OpenSTA (datasheet, section 4.9). `make lines` needs the tt Liberty of `make sample`, which links the SPEF in OpenSTA, and exits with status 1 when the ladder's K is not converged, a resistance misses its limit, OpenSTA's figures differ from the ladders, or a capacitance item misses without its row in `signoff/pending` (datasheet, section 3). `make sweep` needs the ladders of `make lines` and exits with status 1 when ngspice's frequencies are not the sweep's or a sample is not finite or not reciprocal. `make fit` exits with status 1 when a net converges at no order of its list, or when a net misses the fit target without its row in `signoff/pending` (datasheet, section 6).
 
 ## 3 Single steps
 
-Single steps run as `.venv/bin/python -m vulpine lines --corner tt SET ...`, `.venv/bin/python -m vulpine sweep --corner tt SET ...`, `.venv/bin/python -m vulpine fit --corner tt SET ...`, `.venv/bin/python -m vulpine extract --corner tt CELL ...`, `.venv/bin/python -m vulpine characterise --corner tt CELL ...` and `.venv/bin/python -m vulpine dcalc --corner tt CELL ...`. Without cells or corners they take the sample's, except that `dcalc` without cells takes the cells of the corner's Liberty whose outputs state a capacitance, and `lines`, `sweep` and `fit` without sets or corners take every line set at every corner. `fit --rows` prints the pending rows of the nets that miss the fit target, and a fit of some sets keeps the report entries of the others. `lines --checks-only` draws, extracts and checks without the ladders, the study and the SPEF, and `lines --rows` prints the pending rows of the capacitance misses. A run of some line sets keeps the figures and report entries of the others, and the Verilog netlist beside the SPEF files links the sets of the last run.
+Single steps run as `.venv/bin/python -m vulpine lines --corner tt SET ...`, `.venv/bin/python -m vulpine sweep --corner tt SET ...`, `.venv/bin/python -m vulpine fit --corner tt SET ...`, `.venv/bin/python -m vulpine extract --corner tt CELL ...`, `.venv/bin/python -m vulpine characterise --corner tt CELL ...`, `.venv/bin/python -m vulpine dcalc --corner tt CELL ...` and `.venv/bin/python -m vulpine map --corner tt`. Without cells or corners they take the sample's, except that `dcalc` without cells takes the cells of the corner's Liberty whose outputs state a capacitance, and `lines`, `sweep` and `fit` without sets or corners take every line set at every corner. `fit --rows` prints the pending rows of the nets that miss the fit target, and a fit of some sets keeps the report entries of the others. `lines --checks-only` draws, extracts and checks without the ladders, the study and the SPEF, and `lines --rows` prints the pending rows of the capacitance misses. A run of some line sets keeps the figures and report entries of the others, and the Verilog netlist beside the SPEF files links the sets of the last run.
 
 A characterisation needs the extracted netlist of sky130_fd_sc_hd__inv_2 at the corner as well, because that cell drives every pin whose capacitance is measured (datasheet, section 4.5).
 
