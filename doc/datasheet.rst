@@ -12,7 +12,7 @@ vulpine-coupler datasheet
 
 vulpine-coupler states the crosstalk glitch and delay push-out of sky130_fd_sc_hd cells on coupled met1 and met2 routes. Its flow runs in eight steps, from drawing the line sets to the crosstalk figures, and every number it states comes from its own ngspice runs on netlists that Magic extracted from the kit's layouts.
 
-This release builds the first four steps and the cell half of the seventh. The project draws 36 sets of parallel met1 and met2 lines, and Magic extracts them and the six cells of the specification at all three corners. Each line becomes an RC ladder of Magic's figures, checked against closed-form capacitance and sheet resistance and written as SPEF that OpenSTA reads (section 3). ngspice sweeps each ladder's port admittance, and the project's own relaxed fast Vector Fitting turns it into a small rational model, held to a fit target at frequencies that the fit did not use (section 6). ngspice sweeps the six cells into an NLDM Liberty file at the typical corner. These are sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4. The file is written for the way OpenSTA reads it, and an own check reads ebufn_4's three-state tables through OpenSTA and compares them with ngspice (section 4.7). Everything else stands in ``signoff/pending`` with its reason.
+This release builds the first four steps and the cell half of the seventh. The project draws 36 sets of parallel met1 and met2 lines, and Magic extracts them, the six cells of the specification and sky130_fd_sc_hd__nand2_1 at all three corners. Each line becomes an RC ladder of Magic's figures, checked against closed-form capacitance and sheet resistance and written as SPEF that OpenSTA reads (section 3). ngspice sweeps each ladder's port admittance, and the project's own relaxed fast Vector Fitting turns it into a small rational model, held to a fit target at frequencies that the fit did not use (section 6). ngspice sweeps the seven cells into an NLDM Liberty file at the typical corner. These are sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4 of the specification and __nand2_1, which Yosys's ABC needs to map onto the file (section 4.9). The file is written for the way OpenSTA and Yosys read it. An own check reads ebufn_4's three-state tables through OpenSTA and compares them with ngspice (section 4.7), and another maps a small design onto the file through Yosys and reads the result in OpenSTA (section 4.9). Everything else stands in ``signoff/pending`` with its reason.
 
 2 Operation
 ===========
@@ -86,7 +86,7 @@ With the code of commit 4f0afb9 on eight cores, SIGINT to the main process of a 
 3 Extraction
 ============
 
-Magic 8.3.629 extracts two kinds of layout. The six cells come from the kit GDS, and the line sets are the project's own layouts. Both are extracted at the three RC styles of the corner table below.
+Magic 8.3.629 extracts two kinds of layout. The seven cells come from the kit GDS, and the line sets are the project's own layouts. Both are extracted at the three RC styles of the corner table below.
 
 3.1 Cells
 ---------
@@ -123,7 +123,7 @@ Magic 8.3.629 reads the kit GDS, takes each cell's port order from the kit's SPI
 
 Netlists go under the corner's name, because signoff fills ``{corner}`` from it. Each extracted netlist must carry the kit's ports in the kit's order and the same transistors (model, width and length) as the kit's netlist, or the run stops with an error that names the file. The earlier netlist stays in place until a new one has passed that check.
 
-``make extract`` writes all six cells at all three corners. Only tt is characterised so far.
+``make extract`` writes all seven cells at all three corners. Only tt is characterised so far.
 
 3.2 Line sets
 -------------
@@ -769,7 +769,7 @@ signoff does not simulate ``three_state_disable`` groups (its arcs check notes "
      - 8.2971 fF
      - 8.2960 fF
 
-The test holds the delays and slews to 0.5 ps or 0.5%, and held the charge figure of Z to 1%. The disable slews of the table are the sweep's measure of the released edge, which sets the disable runs' step and which no table states. The disable slew also agrees with a hand calculation. Once the driver is off, Z charges through the pull resistor, and its 20% to 80% edge takes R C ln 4, which is 394 ps for 10 kohm on the 20 fF load plus Z's own 8.4 fF of charge, against 377 ps simulated with A low. Z's own capacitance is not constant over the swing, which accounts for the rest.
+The test holds the delays and slews to 0.5 ps or 0.5%, and held the charge figure of Z to 1%. The disable slews in the table above are the sweep's measure of the released edge, which sets the step of the disable runs and which the Liberty file does not state. The disable slew also agrees with a hand calculation. Once the driver is off, Z charges through the pull resistor, and its 20% to 80% edge takes R C ln 4, which is 394 ps for 10 kohm on the 20 fF load plus Z's own 8.4 fF of charge, against 377 ps simulated with A low. Z's own capacitance is not constant over the swing, which accounts for the rest.
 
 Z's capacitance is measured with the driver off (TE_B high), for A low and A high, in the same way as an input pin's (section 4.5), and the larger of each edge is stated on the output pin. Section 4.7 gives what that figure does to Z's tables.
 
@@ -807,7 +807,7 @@ Yosys keeps a cache of the libraries that it reads under its temporary folder, k
 5 Results at tt
 ===============
 
-The figures in this section come from the ``.ci/run`` of commit 79310af on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME, on 2026-12-20. Its Liberty file was the same, byte for byte, as that of the ``.ci/run`` of commit c2ee8fd, which sections 4.5 and 4.7 cite. The worst arcs of section 5.3 were read from that run's signoff report by ``vulpine.report.arcs`` of the same commit.
+The figures in this section come from the ``.ci/run`` of commit 510b57d on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME, on 2026-12-21. The worst arcs of section 5.3 were read from that run's signoff report by ``vulpine.report.arcs``. The tables of inv_2, buf_8, nand3_1, a21oi_2 and mux2_1 and every delay table of ebufn_4 have the same index sizes as in the ``.ci/run`` of commit 79310af, the run of the six cells before nand2_1 joined and before the disable group stated zero transitions.
 
 5.1 Tables
 ----------
@@ -832,6 +832,11 @@ The table below gives each cell's index after refinement and its worst cell cent
      - 13 by 19
      - 864
      - fall_transition 6.0 ps of 14.1 ps allowed, at 3.79 ns and 443 fF
+   * - sky130_fd_sc_hd__nand2_1
+     - 2
+     - 11 by 13
+     - 960
+     - cell_fall 1.31 ps of 2.77 ps allowed, at 863 ps and 0.70 fF
    * - sky130_fd_sc_hd__nand3_1
      - 2
      - 11 by 13
@@ -850,10 +855,10 @@ The table below gives each cell's index after refinement and its worst cell cent
    * - sky130_fd_sc_hd__ebufn_4
      - 3
      - 13 by 16
-     - 2160
-     - fall_transition 2.51 ps of 5.28 ps allowed, at 162 ps and 11.5 fF of total load
+     - 1800
+     - cell_fall 0.84 ps of 2.0 ps allowed, at 757 ps and 142.6 fF of total load
 
-The indices and worst centres of inv_2 and buf_8 are those of the fixed-step build (commit 63e5cb7). Its delay and slew tables and this run's differ by at most 0.35 ps at any entry.
+The indices and worst centres of inv_2 and buf_8 are those of the fixed-step build (commit 63e5cb7). Its delay and slew tables and this run's differ by at most 0.35 ps at any entry. ebufn_4 checks 360 centres fewer than in the run of commit 79310af, because its disable group states no transition table. Its worst centre there was a fall_transition of the disable group, 2.51 ps of 5.28 ps allowed.
 
 The pin capacitances of this run's file are those of section 4.5's comparison, stated at the middle slew of the pin driver's index, 122.5 ps.
 
@@ -865,7 +870,7 @@ For a21oi_2's B1 arc the state with A1 high and A2 low set every entry of all fo
 5.3 Sign-off
 ------------
 
-signoff's arcs check simulated each arc again at one grid point and one cell centre, under each side state, and passed 97 of its 112 items. The 15 that it failed are ebufn_4's delay and slew items of A to Z and of the enable group, which it drives at the table's total load as an external capacitor (section 4.7). They stand under the two 'tool:' rows of ``signoff/pending``, so signoff's verdict was SIGNOFF OPEN. It no longer compared pin capacitance, which ``signoff/vulpine.toml`` declares as a different definition (section 4.5). In the ``.ci/run`` of commit 37cbfef signoff also planted the fault of section 3.8 and found it caught, with the same verdict. The table below gives each cell's arc furthest from the largest ngspice figure over its side states, and for ebufn_4 the figure of ``make dcalc`` furthest from its bound.
+signoff's arcs check simulated each arc again at one grid point and one cell centre, under each side state, and passed 113 of its 128 items, all 16 of nand2_1's among them. The 15 that it failed are ebufn_4's delay and slew items of A to Z and of the enable group, which it drives at the table's total load as an external capacitor (section 4.7). They stand under the two 'tool:' rows of ``signoff/pending``, so signoff's verdict was SIGNOFF OPEN. It did not compare pin capacitance, which ``signoff/vulpine.toml`` declares as a different definition (section 4.5), and it noted "entry types that are not simulated: three_state_disable". signoff also planted the faults of sections 3.8 and 6.6 and found both caught. The table below gives each cell's arc furthest from the largest ngspice figure over its side states, and for ebufn_4 the figure of ``make dcalc`` furthest from its bound.
 
 .. list-table::
    :header-rows: 1
@@ -885,6 +890,11 @@ signoff's arcs check simulated each arc again at one grid point and one cell cen
      - 133.6 ps
      - 134.6 ps
      - -0.74%
+   * - sky130_fd_sc_hd__nand2_1
+     - delay A to Y, fall, between grid points
+     - 85.44 ps
+     - 87.26 ps
+     - -2.09%
    * - sky130_fd_sc_hd__nand3_1
      - slew B to Y, rise
      - 65.57 ps
@@ -906,9 +916,11 @@ signoff's arcs check simulated each arc again at one grid point and one cell cen
      - -119.78 ps
      - 1.29 ps of 5.99 ps allowed
 
-``make dcalc`` met the bound with all 36 of its figures, and the one above lay furthest from it, at 0.21 of the bound. The largest share among its A to Z and enable figures was 0.05, a rising enable slew between grid points (227.49 ps in OpenSTA against 226.92 ps in ngspice, 11.35 ps allowed).
+``make dcalc`` met the bound with all 30 of its figures, and the one above lay furthest from it, at 0.21 of the bound. Its six disable slews read zero in OpenSTA, as the file states them. The largest share among its A to Z and enable figures was 0.05, a rising enable slew between grid points (227.49 ps in OpenSTA against 226.92 ps in ngspice, 11.35 ps allowed).
 
-The median error of the delay and slew tables against the kit's tt tables was 7.51% over 9676 entries, against a bound of 10% for extracted netlists (figure ``kit_median_error_tt_extracted_pct`` of signoff's report.json). By cell the medians, read from signoff's ``models/reference.tt.csv``, were 3.49% for a21oi_2, 5.93% for buf_8, 6.72% for inv_2, 9.00% for mux2_1, 9.26% for nand3_1 and 18.88% for ebufn_4, which lay furthest. ebufn_4's median was 12.21% in the run of commit cdc9338. Both files now index Z's tables by the total load, but the kit's holds Z's 5.204 fF and this one 9.625 fF rising and 10.355 fF falling, so at one index point the kit's runs had an external load 4.4 to 5.2 fF larger. signoff compared no disable table with the kit's. Its logic and liberty checks passed for all six cells. Its lock check was not applicable in that clone, because the clone had no shared lock folder beside it.
+The median error of the delay and slew tables against the kit's tt tables was 7.62% over 10,820 entries, against a bound of 10% for extracted netlists (figure ``kit_median_error_tt_extracted_pct`` of signoff's report.json). By cell the medians, read from signoff's ``models/reference.tt.csv``, were 3.49% for a21oi_2, 5.93% for buf_8, 6.72% for inv_2, 8.77% for nand2_1 over its 1144 entries, 9.00% for mux2_1, 9.26% for nand3_1 and 18.88% for ebufn_4, which lay furthest. Without nand2_1 the median was 7.51% over 9676 entries in the run of commit 79310af. ebufn_4's median was 12.21% in the run of commit cdc9338. Both files now index Z's tables by the total load, but the kit's holds Z's 5.204 fF and this one 9.625 fF rising and 10.355 fF falling, so at one index point the kit's runs had an external load 4.4 to 5.2 fF larger. signoff compared no disable table with the kit's. Its logic and liberty checks passed for all seven cells. Its lock check was not applicable in that clone, because the clone had no shared lock folder beside it.
+
+``make map`` mapped the design of section 4.9 onto one a21oi_2, one mux2_1 and one nand2_1, with no warning from Yosys or ABC, and OpenSTA found a timing arc from each of the 8 mapped input pins.
 
 6 Wire models
 =============
@@ -1195,6 +1207,8 @@ Fitting the upper triangle alone, as the project does for a reciprocal Y, the bu
 7 Run time
 ==========
 
+The ``.ci/run`` of commit 510b57d, the first with nand2_1 and ``make map``, took 2390 s on two cores, 40 of the 60 minutes that the plan gives CI, and 2359 s of it before the sign-off. The tests took 318 s and the characterisation of the seven cells 1756 s, of which the pin capacitance runs took 70 s, the rough runs at the index corners 82 s, and the three refinement rounds 410 s, 569 s and 622 s. The set-up, the extractions, ``make dcalc``, ``make map`` and the line sets' extraction, sweeps and fits took the other 285 s before the sign-off, and the sign-off about 31 s.
+
 In the ``.ci/run`` of commit 624a19a ``make sweep`` swept the 108 nets in 5 s and ``make fit`` fitted them in 34 s, on two cores, beside 49 s for ``make lines``. The run's whole time is not given, because a second ``.ci/run`` of the same commit shared its two cores for most of it.
 
 The ``.ci/run`` of commit 37cbfef, the first with the line sets, took 2453 s on two cores, 41 of the 60 minutes that the plan gives CI. The tests took 384 s, ``make extract`` 83 s for six cells at three corners, ``make sample`` 26 s of extraction and 1816 s of characterisation, ``make dcalc`` about 40 s, ``make lines`` 39 s for 36 line sets at three corners with their study, checks and SPEF, and the sign-off about 30 s, 10 s of it for the planted fault. The wire part of the plan's budget is 5 minutes.
@@ -1234,4 +1248,4 @@ Earlier runs of the sample, before these changes, are recorded here for their ru
 
 ``signoff/pending`` is the one list of what is unmet or not built yet. It holds the characterisation at ss and ff, the items that miss the capacitance check (section 3.5), passivity, order reduction, the Thevenin and current-source drivers and holders, the solver and its four figures, the written subcircuits and SDF, the timed paths, three of the five planted faults, the speed targets of the Vector Fitting benchmark that were missed (section 6.7) and the next release's pad routes and SRAM bitlines. No net misses the fit target, so no ``coupler:fit:`` row stands there.
 
-It also holds two rows whose reasons start with 'tool:', for ebufn_4's delay and slew items in signoff's arcs check, which ``make dcalc`` stands in for (section 4.7), and one open row of the Liberty in static timing. In max analysis OpenSTA takes the largest slew over every arc into a net, and ebufn_4's disable group states the released edge into its 10 kohm pull load. On the Liberty of the ``.ci/run`` of commit c2ee8fd, with a 100 ps input slew and 20 fF on Z, a path from A through Z into an inv_2 therefore carried 415.3 ps of falling slew at the inv_2, where min analysis, which takes the A to Z arc, gave 62.4 ps. The kit states zero there. ``tests/test_dcalc.py::test_max_analysis_of_a_path_carries_the_data_arc_slew`` holds the case as a listed miss.
+It also holds two rows whose reasons start with 'tool:', for ebufn_4's delay and slew items in signoff's arcs check, which ``make dcalc`` stands in for (section 4.7). The mapping of the timed paths' own design, with two ebufn_4 on a bus, waits with the timed paths (``coupler:sta:yosys-mapping``).

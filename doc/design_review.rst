@@ -577,3 +577,43 @@ The three findings below come from the fourth round of the plan's review (the pl
      - high
      - No file is read by two configurations. The main configuration holds the tt file, and the ss and ff files will have a configuration of their own.
      - not built yet (``coupler:corners:ss``, ``coupler:corners:ff``), and ``tests/test_kit.py::test_signoff_judges_the_sample_cells`` for the main configuration's cell list
+
+13 Findings of the Liberty repair
+=================================
+
+The findings below came up while the written Liberty was made right for OpenSTA and Yosys, most of them in probes of Yosys 0.69 and OpenSTA 3.1.0 on this machine during this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15.1
+     - ABC's default script for ``abc -liberty`` prints "Warning: The network is combinational" on every combinational design, from ``synth``'s own ABC pass and from the mapping pass alike, with the kit's library and the project's. A check that fails on any ABC warning could never pass.
+     - medium
+     - ``sta/map.ys`` runs ``synth -noabc`` and then ``abc -liberty`` with ABC's default script less ``scorr`` and ``dretime``, its sequential steps, which leave a combinational network as it is. The probe chose the same cells with both scripts. No warning is filtered out.
+     - ``tests/test_mapping.py::test_made_up_library_maps_with_an_arc_on_every_pin``, which requires a Yosys log without a warning
+   * - 15.2
+     - Yosys 0.69 keeps the libraries that it reads in a cache under its temporary folder, keyed by the file's path, and trusts an entry no older than the file to the second. A good library written over a bad one at the same path still failed on the old cells.
+     - medium
+     - The script turns the cache off, and each run has a temporary folder of its own, removed after it.
+     - ``tests/test_mapping.py::test_library_rewritten_at_the_same_path_maps_with_its_new_cells``
+   * - 15.3
+     - ABC hung where TERM was unset and the temporary folder's path was 36 characters or longer. An ABC that crashes also leaves its temporary folders behind.
+     - medium
+     - Each Yosys run gets a short temporary folder of its own under /tmp, and a run past its time limit is ended with its whole process group.
+     - ``tests/test_mapping.py::test_maps_without_term_under_a_long_temporary_folder``, which failed on its time limit with the caller's temporary folder passed on, and ``::test_run_past_the_time_limit_fails``
+   * - 15.4
+     - ABC's ``&nf`` mapper ended on a segmentation fault (status 139) on a made-up library with no buffer, before it came to the missing two-input gate.
+     - low
+     - None in the flow, since the sample holds buf_8. The made-up library without a two-input gate holds a buffer, so that its test fails on the assertion that it is meant to show.
+     - ``tests/test_mapping.py::test_library_without_a_two_input_gate_fails``
+   * - 15.5
+     - The OpenSTA runs of ``make dcalc`` and of the SPEF check write no log when they pass their time limit.
+     - low
+     - None. ``subprocess.run`` ends sta at the limit, sta starts no process of its own, and the error names the run's folder and the limit.
+     - not covered

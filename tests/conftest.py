@@ -176,6 +176,19 @@ report_slews -digits 6 [get_pins $pin]
 """
 
 
+def pair(driver):
+    """A netlist of one three-state driver whose Z drives a test_inv, the net between them named z."""
+    return f"""\
+module pair (A, TE_B, Y);
+  input A, TE_B;
+  output Y;
+  wire z;
+  {driver} dut (.A(A), .TE_B(TE_B), .Z(z));
+  test_inv next (.A(z), .Y(Y));
+endmodule
+"""
+
+
 def sta_slews(folder, liberty, netlist, top, pin, disable=True, slew=0.04, load=0.009, net="z"):
     """({"rise": (min, max), "fall": (min, max)} in seconds at the pin, edges disabled) from one OpenSTA run.
 

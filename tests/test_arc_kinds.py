@@ -17,7 +17,7 @@ from vulpine.drivers import sweep as sweeps
 from vulpine.drivers.sweep import Arc, Point, Setup
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
-from conftest import sta_slews
+from conftest import pair, sta_slews
 
 PS, FF = 1e-12, 1e-15
 
@@ -537,15 +537,7 @@ def test_ebufn_view_states_its_three_state_output(kit, ebuf, tmp_path):
     assert summary["meets_bound"]
 
 
-PAIR = """\
-module pair (A, TE_B, Y);
-  input A, TE_B;
-  output Y;
-  wire z;
-  sky130_fd_sc_hd__ebufn_4 dut (.A(A), .TE_B(TE_B), .Z(z));
-  test_inv next (.A(z), .Y(Y));
-endmodule
-"""
+PAIR = pair("sky130_fd_sc_hd__ebufn_4")
 
 
 def test_path_through_the_written_ebufn_carries_its_data_arc_slew(kit, ebuf, tmp_path):

@@ -15,7 +15,7 @@ from vulpine.drivers import characterise, dcalc, liberty
 from vulpine.drivers.sweep import Arc, Point
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
-from conftest import sta_slews
+from conftest import pair, sta_slews
 
 PS, FF = 1e-12, 1e-15
 
@@ -187,15 +187,7 @@ def test_opensta_reads_table_at_load_plus_pin_capacitance(tmp_path):
 # ----------------------------------------------------------------------------
 # Three-state outputs in a path
 # ----------------------------------------------------------------------------
-PAIR = """\
-module pair (A, TE_B, Y);
-  input A, TE_B;
-  output Y;
-  wire z;
-  test_ebuf dut (.A(A), .TE_B(TE_B), .Z(z));
-  test_inv next (.A(z), .Y(Y));
-endmodule
-"""
+PAIR = pair("test_ebuf")
 
 BUS = """\
 module bus (A1, E1, A2, E2, Y);

@@ -2,6 +2,7 @@
 # test_mapping.py  Yosys mapping and OpenSTA arcs of a Liberty
 # ----------------------------------------------------------------------------
 import json
+import os
 import shutil
 import types
 
@@ -107,6 +108,31 @@ def test_missing_timing_group_fails_naming_instance_cell_and_pin(tmp_path):
     with pytest.raises(VulpineError, match=r"no timing arc to an output: instance _\d+_ \(test_nand2\) pin B; see"):
         mapping.check(KIT, "tt", tmp_path)
     assert json.loads((tmp_path / "build/lib/tt/mapping.json").read_text())["verdict"] == "fail"
+
+
+def test_library_rewritten_at_the_same_path_maps_with_its_new_cells(tmp_path, cases):
+    library = tmp_path / "build/lib/tt/vulpine_hd.lib"
+    library.parent.mkdir(parents=True)
+    shutil.copy(cases / "no_two_input_gate.lib", library)
+    with pytest.raises(VulpineError, match="Nf_ManCutMatch"):
+        mapping.check(KIT, "tt", tmp_path)
+
+    # The same time stamp, as a file rewritten within one second has
+    stamp = library.stat().st_mtime
+    write_library(tmp_path)
+    os.utime(library, (stamp, stamp))
+    assert mapping.check(KIT, "tt", tmp_path)["verdict"] == "pass"
+
+
+def test_maps_without_term_under_a_long_temporary_folder(tmp_path, monkeypatch):
+    long = tmp_path / ("t" * 40)
+    long.mkdir()
+    monkeypatch.delenv("TERM", raising=False)
+    monkeypatch.setenv("TMPDIR", str(long))
+    monkeypatch.setattr(mapping, "TIMEOUT", 60)
+    write_library(tmp_path)
+
+    assert mapping.check(KIT, "tt", tmp_path)["verdict"] == "pass"
 
 
 def test_design_that_maps_to_no_cell_fails(tmp_path, monkeypatch):
