@@ -65,7 +65,7 @@ def run_rule(name, rule, share, works, run_all, folder):
             for start in range(0, len(points), CHUNK):
                 chunk = points[start:start + CHUNK]
                 settle = None if rule == "fixed 2 ps" else expected
-                stops = [work.setup.stop(point, attempt, settle and settle.at(point), arc.lead) for point in chunk]
+                stops = [work.setup.stop(point, attempt, settle and settle.at(point), arc.lead, arc.span) for point in chunk]
                 where = folder / name / characterise._safe(arc.label) / f"a{attempt}-{start:03d}"
                 batches.append(RuleBatch(work.setup, arc, where, chunk, stops, expected, share, rule=rule))
                 keys.append((cell, arc))

@@ -2,18 +2,19 @@
 * pin_capacitance.sp  library driver into pins and plain capacitors
 * ----------------------------------------------------------------------------
 * $driver drives each load through its own copy, corner $corner
-.lib "$models" $process
+$models
 $includes
 .temp $temp
-.param vdd=$vdd ramp=1e-11 start=0 finish=$vdd
+.param vdd=$vdd
 
 * Supplies
 $supplies
 
 * Driver input
 * The ramp is written as straight segments whose corners are breakpoints, as
-* in the delay sweep, and one source feeds every copy of the driver.
-vin drive 0 pwl(0 {start} $delay {start} $corners)
+* in the delay sweep, and one source feeds every copy of the driver. Each
+* later run sets its own ramp with alter.
+vin drive 0 pwl($ramp)
 
 * Loads
 $loads

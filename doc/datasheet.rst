@@ -402,7 +402,7 @@ The fault "coupling capacitance off by 1000" is ``tests/faults/coupling_off_by_1
 4.1 Decks
 ---------
 
-The sweep deck ``decks/delay_sweep.sp`` loads the tt section of libs.tech/combined/sky130.lib.spice and the extracted netlist once. It then steps its points with ``alterparam`` and ``reset``, because loading the whole model section costs as much as many runs (the plan, vulpine-coupler architecture section 9.1, gives 7.2 s on this machine). The switching input is a straight rail-to-rail ramp that lasts the table slew divided by 0.6, by the kit's thresholds (50% delay, 20% to 80% slew, derate 1.0). It is written as 16 equal straight segments, for the step control of section 4.4. The output carries a capacitor of the table load. Each batch has its own folder and one ngspice thread.
+The sweep deck ``decks/delay_sweep.sp`` loads the device models and the extracted netlist once and then steps its points. Of the corner's section of libs.tech/combined/sky130.lib.spice it loads the section's parameters and its FET parameter and model files (``models_global.spice``, ``models_fet.spice`` and the ``parameters_*.spice`` files that they read), which the cells' transistors need, and leaves out the section's other devices. On this machine an a21oi_2 deck without runs loaded in 0.24 to 0.26 s that way, against 6.0 to 7.4 s with the whole section, in three probes of each during this work. The first run's ramp and load are written into the circuit, and each later run sets its own with ``alter`` on the ramp source's PWL and on the load capacitor, which spares the re-parse of the circuit that ``alterparam`` and ``reset`` cost on every run. ``tests/test_sweep_cells.py`` and ``tests/test_three_state_cells.py`` run batches of inv_2, buf_8 and of every arc kind of ebufn_4 both ways, with ``alter`` against one fresh circuit a point and with the FET files against the whole section, and hold every figure to 0.01 ps. In their runs during this work no figure moved in the fourth decimal of a picosecond. The switching input is a straight rail-to-rail ramp that lasts the table slew divided by 0.6, by the kit's thresholds (50% delay, 20% to 80% slew, derate 1.0). It is written as 16 equal straight segments, for the step control of section 4.4. The output carries a capacitor of the table load. Each batch has its own folder and one ngspice thread.
 
 A three-state arc adds lines after the cell. An enable run starts the output at the other rail by ``.ic`` and holds it there through a switch while the data input takes its level, as in a bus handoff. A disable run ties the output to the other rail through a pull resistor of 10 kohm. Section 4.6 gives both measurements.
 
@@ -418,14 +418,16 @@ Where several side states sensitise an arc, the table holds the largest delay ov
 4.3 Index points
 ----------------
 
-The index starts from the kit's own slew and load points of each cell at that corner. Each cell centre (the mean of two neighbouring slews and of two neighbouring loads) is simulated as well and compared with the table's bilinear value there. An interval whose centre misses half of the specification's bound (5% or 2 ps, whichever is larger) is split at its centre, and the round repeats up to four times. A cell whose final tables miss the full bound at any centre is left out of the Liberty file and listed by name with its error.
+Each input pin's timing groups to one output have an index of their own, which their side-state groups and their four tables share. It starts from the kit's own slew and load points of the cell at that corner. Each cell centre (the mean of two neighbouring slews and of two neighbouring loads) is simulated as well and compared with the table's bilinear value there. An interval whose centre misses half of the specification's bound (5% or 2 ps, whichever is larger) in any table of the pin's groups is split at its centre, and the round repeats up to four times for as long as any index of the cell still splits. A pin's index that splits nothing stays as it is. A cell whose final tables miss the full bound at any centre is left out of the Liberty file and listed by name with its error.
+
+One index for the whole cell gave every pin the points that its worst pin needed. The ``when`` groups of one pin share its index, because Yosys's ABC, read in its source, merges the ``when`` groups of one arc only where their indexes agree and skips the others without a word. ebufn_4's enable and disable groups from TE_B share one index too. Every table names a template of its own size, because ABC stops on an assertion when a table's index differs in size from its template's, and ``make map`` reads every written file through ABC (section 4.9). The characterisation report gives each index's size and rounds under ``indexes``.
 
 4.4 Time step and run length
 ----------------------------
 
 Before the first round, every arc is run at the four corners of its kit index for both edges. These rough runs hold the whole ramp and a settling time that grows with load, with a longest step of a five-hundredth of the run. Their delays and output slews, interpolated bilinearly between the corners, give each later run of the arc its expected delay and its expected output edge, which is the expected slew divided by 0.6.
 
-Every later run takes a longest step of one eightieth of its expected output edge, held between 0.1 ps and 10 ps. The ceiling serves buffers and muxes, whose first stage switches in tens of picoseconds while the output under a heavy load takes nanoseconds. A disable run of a three-state output takes a tenth of that step, because its delay ends once the released output has left its level by a tenth of the supply, early in an edge that the pull resistor makes slow (section 4.6). The 16 corners of the input ramp are ngspice breakpoints, at which ngspice shortens its step, so the ramp is resolved without holding the step short over the whole run. A delay run is long enough that its expected output crossing falls within 80% of it, plus a settling time of twice the expected output edge, and so it may end before a slow input ramp does. A pin capacitance run holds the input's far slew threshold in the same way. A run that still ends too early is rerun as section 4.2 says.
+Every later run takes a longest step of one eightieth of its expected output edge, held between 0.1 ps and 10 ps. The ceiling serves buffers and muxes, whose first stage switches in tens of picoseconds while the output under a heavy load takes nanoseconds. A disable run of a three-state output takes a tenth of that step, because its delay ends once the released output has left its level by a tenth of the supply, early in an edge that the pull resistor makes slow (section 4.6). The 16 corners of the input ramp are ngspice breakpoints, at which ngspice shortens its step, so the ramp is resolved without holding the step short over the whole run. A delay run is long enough that its expected output crossing falls within 80% of it, plus a settling time of twice the expected output edge, and so it may end before a slow input ramp does. A disable run's settling time is twice the tenth of the released edge that its delay spans, since the run ends soon after the departure and measures no slew. Only the rough runs measure the released edge, whose expected length sets the step of the later disable runs. A pin capacitance run holds the input's far slew threshold in the same way. A run that still ends too early is rerun as section 4.2 says.
 
 Batches go to the pool longest first, by their count of time steps at the longest step, and each request's points are dealt to its batches in turn, so that a round does not end on one batch of slow points.
 
@@ -737,7 +739,7 @@ An enable run plays a bus handoff. The output starts at the other rail and a 1 k
 
 The disable delay is the output's departure from its driven level into a stated pull load. Z carries the table's load capacitance and a 10 kohm pull resistor to the other rail. The delay runs from TE_B's 50% crossing to the time at which Z has left the level that it held before the edge by 10% of the supply. With A low, Z is held near 0 V and departs upward, which gives cell_rise. With A high it departs downward, which gives cell_fall. The pull resistor holds Z off the rail before the edge (0.125 V with A low and 1.417 V with A high at tt), so the departure is measured from the held level. The delay includes the time that the pull resistor takes to move the load by 10% of the supply, so it grows with the load. Some entries at slow slews are negative, because the output leaves its level before TE_B reaches 50%.
 
-The disable group states scalar zero rise and fall transitions, as the kit does, because a released output drives no edge. OpenSTA 3.1.0 warns of a disable group without transitions, and in max analysis it takes the largest slew of every arc into a pin. A disable group that stated the released edge into its pull load therefore set the slew of every path through Z. On the Liberty of the ``.ci/run`` of commit c2ee8fd, with a 100 ps input slew and 20 fF on Z, a path from A through Z into an inv_2 carried 415.3 ps of falling slew at the inv_2, where min analysis, which took the A to Z arc, gave 62.4 ps. The sweeps still measure the released edge, whose expected length sets the step and length of each disable run (section 4.4), but no table states it and the refinement does not split an interval for it. The writer refuses a disable group with transition tables, and the reader refuses one whose transitions are not a scalar zero.
+The disable group states scalar zero rise and fall transitions, as the kit does, because a released output drives no edge. OpenSTA 3.1.0 warns of a disable group without transitions, and in max analysis it takes the largest slew of every arc into a pin. A disable group that stated the released edge into its pull load therefore set the slew of every path through Z. On the Liberty of the ``.ci/run`` of commit c2ee8fd, with a 100 ps input slew and 20 fF on Z, a path from A through Z into an inv_2 carried 415.3 ps of falling slew at the inv_2, where min analysis, which took the A to Z arc, gave 62.4 ps. The rough runs still measure the released edge, whose expected length sets the step and length of each later disable run (section 4.4), but no table states it and the refinement does not split an interval for it. The writer refuses a disable group with transition tables, and the reader refuses one whose transitions are not a scalar zero.
 
 signoff does not simulate ``three_state_disable`` groups (its arcs check notes "entry types that are not simulated: three_state_disable"), and it does not compare an output pin's capacitance. ``make dcalc`` (section 4.7) and the path tests of section 4.8 are therefore the project's own checks of the disable group. ``tests/test_three_state_cells.py`` also checks the disable figures and Z's capacitance at one point, a 100 ps slew and a 20 fF load, against second ngspice decks that measure the same quantities with ngspice's own ``meas`` statements. The table below gives its run at commit cdc9338, when Z's capacitance was still the charge between thresholds. Section 4.5 gives the chain that checks Z's capacitance since then.
 

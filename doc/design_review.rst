@@ -69,7 +69,7 @@ The ten findings below come from the review of the plan against the requirements
    * - 9
      - Scenario runs at 2.5 s per simulated nanosecond, over five passes at three corners, come to about 2.3 CPU-hours against 60 minutes on 2 cores.
      - high
-     - One ngspice process a batch loads the models once and steps its points with alterparam and reset. The cell sweeps are built this way. The scenario scan, the confirmation runs and the own-command fault tests are not built yet.
+     - One ngspice process a batch loads the models once and steps its points. The cell sweeps are built this way, with ``alter`` on the ramp and the load since the cost repair (row 16.1). The scenario scan, the confirmation runs and the own-command fault tests are not built yet.
      - CI's own time on 2 cores, in the datasheet section 7. The scenario budget is not built yet (``coupler:solver:recursive-convolution``).
    * - 10
      - A ramp source behind a fixed resistance gave 1534 to 1798 ps where ngspice gave 2398 ps on the 1000 um set.
@@ -359,7 +359,7 @@ The four findings below come from the third round of the plan's review (the plan
    * - 19
      - A table that names a template of another size stops Yosys's ABC on an assertion, and ABC merges an arc's ``when`` groups only where their indexes agree.
      - medium
-     - Every table names a template of its own size, and every group of one input pin to one output shares one index. Both hold today, since the writer names each table's template by its size and a cell has one index. ``make map`` reads every written Liberty through Yosys's ABC and fails on any warning or error (row 21).
+     - Every table names a template of its own size, and every group of one input pin to one output shares one index. Both hold today, since the writer names each table's template by its size and each input pin's groups to one output share the pin's index (row 16.3). ``make map`` reads every written Liberty through Yosys's ABC and fails on any warning or error (row 21).
      - ``tests/test_liberty.py`` for the templates, and ``make map`` with ``tests/test_mapping.py`` for the read through ABC
 
 9 Findings of the load-axis repair
@@ -617,3 +617,38 @@ The findings below came up while the written Liberty was made right for OpenSTA 
      - low
      - None. ``subprocess.run`` ends sta at the limit, sta starts no process of its own, and the error names the run's folder and the limit.
      - not covered
+
+14 Findings of the cost repair
+==============================
+
+The findings below came up while the characterisation was made cheaper, from the run folders of the ``.ci/run`` of commit 510b57d and from probes on this machine during this work. Datasheet section 7 gives the benchmark of the whole repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 16.1
+     - Each run's ``alterparam`` and ``reset`` re-parsed the circuit, a fixed cost of every one of about 15,000 runs.
+     - medium
+     - The first run's ramp and load are written into the circuit, and each later run sets its own with ``alter`` on the ramp source's PWL and on the load capacitor. The three-state decks are built the same way.
+     - ``tests/test_sweep_cells.py::test_runs_set_by_alter_give_the_figures_of_fresh_circuits`` and ``tests/test_three_state_cells.py::test_runs_set_by_alter_give_the_figures_of_fresh_circuits``, every figure to 0.01 ps on every arc kind
+   * - 16.2
+     - Every ngspice process loaded the corner's whole model section, 6.0 to 7.4 s on this machine, where the cells need its FET files alone, 0.24 to 0.26 s. The loads came to about a quarter of all batch time, and 87% of the rough runs' time in the plan's study.
+     - medium
+     - The decks load the section's parameters and its FET parameter and model files, which ``vulpine/kit.toml`` names by a pattern, and leave the other devices out. A model that a netlist needs and the files lack stops ngspice with an error, which voids the run. The repair asked for fewer and fuller batches, one model load serving a cell's rough runs and pin runs, against the same cost. They were not built, because a load now costs a quarter of a second.
+     - ``tests/test_sweep_cells.py::test_fet_model_files_give_the_figures_of_the_whole_section``, ``tests/test_three_state_cells.py::test_fet_model_files_give_the_figures_of_the_whole_section`` and ``tests/test_kit.py::test_device_models_keep_the_section_parameters_and_its_fet_files``
+   * - 16.3
+     - One index served every timing group of a cell, so a pin that needed points gave them to every other pin. ebufn_4's disable group set its cell's index before its transitions left the tables.
+     - medium
+     - Each input pin's timing groups to one output are refined on an index of their own, shared by their side-state groups and their four tables, so that Yosys's ABC still merges the ``when`` groups of one arc.
+     - ``tests/test_arc_kinds.py::test_each_input_pin_is_refined_on_its_own_index`` (either pin bent), ``::test_when_groups_of_one_pin_share_its_index``, ``tests/test_liberty.py::test_each_table_names_a_template_of_its_own_size`` and ``make map``
+   * - 16.4
+     - Every disable run measured the released output's whole edge into its pull load, which no table states since the Liberty repair, and ran long enough to hold it.
+     - low
+     - Only the rough runs measure the released edge, whose expected length sets the step. The later disable runs end soon after the departure and state their delay alone.
+     - ``tests/test_three_state_cells.py::test_disable_runs_hold_the_released_slew_only_when_rough`` and ``::test_disable_figure_matches_a_meas_deck``

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import pytest
 
+from vulpine.drivers import sweep as sweeps
+from vulpine.drivers.sweep import Point
 from vulpine.sim import executor as executors
 from vulpine.sim import ngspice
 from vulpine.solver.measure import RISE
@@ -97,6 +99,8 @@ def moves(whole, halved):
     found = []
     for point, figures in whole.items():
         for figure in ("delay", "transition"):
+            if figure not in figures:
+                continue
             moved = figures[figure] - halved[point][figure]
             limit = max(HALVING_PS * 1e-12, HALVING_SHARE * abs(halved[point][figure]))
             found.append((abs(moved) / limit, moved, figure, point))
@@ -106,6 +110,49 @@ def moves(whole, halved):
 def moved_past_limit(whole, halved):
     """[(point, figure, moved)] wherever halving the step moved a figure past the limit."""
     return [(point, figure, moved) for share, moved, figure, point in moves(whole, halved) if share > 1]
+
+
+# ----------------------------------------------------------------------------
+# Runs set by alter against fresh circuits
+# ----------------------------------------------------------------------------
+# A run whose ramp and load alter sets must give the figures of the same run
+# in a circuit of its own to this many picoseconds.
+ALTER_PS = 0.01
+
+
+def altered_and_fresh(work, arc, points, folder):
+    """[(point, figure, altered, fresh)] of one batch that alters each later run, against one fresh deck a point."""
+    expected = work.expected[arc]
+    stops = [work.setup.stop(point, 0, expected.at(point), arc.lead, arc.span) for point in points]
+    own = work.own.get(arc.output)
+    altered = dict(sweeps.run_batch(sweeps.Batch(work.setup, arc, folder / "altered", points, stops, expected, own=own)))
+    found = []
+    for number, (point, stop) in enumerate(zip(points, stops)):
+        (_, fresh), = sweeps.run_batch(sweeps.Batch(work.setup, arc, folder / f"fresh{number}", [point], [stop], expected,
+                                                    own=own))
+        found += [(point, figure, altered[point][figure], fresh[figure]) for figure in ("delay", "transition")
+                  if figure in fresh]
+    return found
+
+
+def with_whole_section(work, arc, points, folder, monkeypatch):
+    """[(point, figure, FET files alone, whole section)] of one batch run both ways."""
+    expected, own = work.expected[arc], work.own.get(arc.output)
+    stops = [work.setup.stop(point, 0, expected.at(point), arc.lead, arc.span) for point in points]
+    alone = dict(sweeps.run_batch(sweeps.Batch(work.setup, arc, folder / "fet", points, stops, expected, own=own)))
+    monkeypatch.setattr(sweeps, "device_models", lambda library, process: f'.lib "{library}" {process}')
+    whole = dict(sweeps.run_batch(sweeps.Batch(work.setup, arc, folder / "whole", points, stops, expected, own=own)))
+    assert f'.lib "{work.setup.models}" {work.setup.process}' in (folder / "whole" / "deck.sp").read_text()
+    assert ".lib " not in (folder / "fet" / "deck.sp").read_text()
+    return [(point, figure, alone[point][figure], whole[point][figure]) for point in points
+            for figure in ("delay", "transition") if figure in whole[point]]
+
+
+def spread_points(work, arc):
+    """Three points of an arc at each input edge, at different slews and loads, the last the slowest corner."""
+    slews, loads = work.slews, work.loads
+    return [Point(float(slew), float(load), sense) for sense in arc.inputs
+            for slew, load in ((slews[0], loads[0]), (slews[len(slews) // 2], loads[-2]), (slews[-1], loads[-1]))]
 
 
 # ----------------------------------------------------------------------------

@@ -5,6 +5,7 @@ import copy
 import dataclasses
 import re
 import types
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -206,14 +207,14 @@ def test_ebufn_enable_starts_from_the_other_data_level(ebuf, level):
 
 def ebufn_deck(ebuf, kind, level, load=5 * FF, own=None):
     setup = Setup(EBUF, ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"), ("A", "TE_B"), ("Z",), ("VPWR", "VPB"),
-                  ("VGND", "VNB"), "tt", "tt", 1.8, 25.0, "models.lib", "netlist.spice", Thresholds(), 1e5)
+                  ("VGND", "VNB"), "tt", "tt", 1.8, 25.0, str(kits.load().models), "netlist.spice", Thresholds(), 1e5)
     arc = one(ebuf.arcs, kind=kind, level=level)
     batch = sweeps.Batch(setup, arc, None, [Point(100 * PS, load, arc.inputs[0])], [3e-9], own=own)
     return sweeps.deck(batch)
 
 
 def run_load(text):
-    (found,) = re.findall(r"^alterparam load=(\S+)$", text, re.M)
+    (found,) = re.findall(r"^cload Z 0 (\S+)$", text, re.M)
     return found
 
 
@@ -253,7 +254,7 @@ def test_enable_deck_holds_the_output_at_the_other_rail_until_just_before_the_ed
     assert ".ic v(Z)=0" in text
     assert "vpull pull 0 0" in text
     assert "vhold hold 0 pwl(0 1 9.1e-10 1 9.2e-10 0)" in text
-    assert "vin TE_B 0 pwl(0 {start} 1.01e-09 {start} {1.01e-09+ramp*1/16}" in text
+    assert "vin TE_B 0 pwl(0.000000000e+00 1.8 1.010000000e-09 1.8 1.020416667e-09 1.6875 " in text
 
 
 def test_disable_deck_pulls_a_driven_low_output_towards_the_supply(ebuf):
@@ -263,7 +264,7 @@ def test_disable_deck_pulls_a_driven_low_output_towards_the_supply(ebuf):
     assert "rpull Z pull 10000" in text
     assert "vpull pull 0 {vdd}" in text
     assert ".ic" not in text
-    assert "vin TE_B 0 pwl(0 {start} 1e-11 {start}" in text
+    assert "vin TE_B 0 pwl(0.000000000e+00 0 1.000000000e-11 0 2.041666667e-11 0.1125 " in text
 
 
 @pytest.mark.parametrize("kind, level, edges", [
@@ -454,6 +455,50 @@ def test_disable_tables_take_each_table_from_its_driven_level(ebuf):
     assert sorted({check["table"] for check in checks}) == ["cell_fall", "cell_rise"]
     assert len(checks) == 2 * 2 * 2
     assert [check["stated"] for check in checks] == pytest.approx([check["measured"] for check in checks], rel=1e-9, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# An index for each input pin and output
+# ----------------------------------------------------------------------------
+def bent(point):
+    """Figures whose delay grows with the square of the slew, so that bilinear tables miss between points."""
+    return figures(point) | {"delay": figures(point)["delay"] + point.slew ** 2 / (20 * PS)}
+
+
+def swept_by(shapes):
+    def sweep(requests, run_all, workers=1, title=None):
+        return [{point: shapes[request.arc.pin](point) for point in request.points} for request in requests]
+    return sweep
+
+
+@pytest.mark.parametrize("shapes", [{"A": figures, "B": bent}, {"A": bent, "B": figures}], ids=["B bent", "A bent"])
+def test_each_input_pin_is_refined_on_its_own_index(kit, monkeypatch, shapes):
+    cell = kit.cell("sky130_fd_sc_hd__nand2_1")
+    work = dataclasses.replace(work_of(kit, cell, characterise.arcs(kit, cell)), folder=Path("unused"))
+    work.expected = dict.fromkeys(work.arcs)
+    monkeypatch.setattr(characterise, "sweep", swept_by(shapes))
+
+    characterise.run_rounds([work], None)
+
+    straight, curved = sorted(("A", "B"), key=lambda pin: shapes[pin] is bent)
+    assert work.done
+    assert work.index((straight, "Y"))[0] == pytest.approx(SLEWS, rel=1e-12, abs=0)
+    assert work.index((straight, "Y"))[1] == pytest.approx(LOADS, rel=1e-12, abs=0)
+    assert len(work.index((curved, "Y"))[0]) > len(SLEWS)
+    assert work.rounds[(straight, "Y")] == 1 and work.rounds[(curved, "Y")] > 1
+
+
+def test_when_groups_of_one_pin_share_its_index(mux):
+    groups = [key for key in mux.groups() if key[0] == "S"]
+
+    assert len(groups) == 2
+    assert {key[:2] for key in groups} == {("S", "X")}
+    assert mux.keys() == [("A0", "X"), ("S", "X"), ("A1", "X")]
+
+
+def test_enable_and_disable_groups_share_their_pin_index(ebuf):
+    assert {key[:2] for key in ebuf.groups() if key[0] == "TE_B"} == {("TE_B", "Z")}
+    assert ebuf.keys() == [("A", "Z"), ("TE_B", "Z")]
 
 
 # ----------------------------------------------------------------------------

@@ -96,15 +96,14 @@ def fake_rounds(offset):
     """Sweeps replaced by bilinear figures, with the cell centres moved by the offset."""
     def rounds(works, run_all, title="round"):
         for work in works:
-            grid = characterise.grid_points(work.slews, work.loads)
-            centres = characterise.grid_points(characterise.midpoints(work.slews), characterise.midpoints(work.loads))
             for arc in work.arcs:
+                slews, loads = work.index((arc.pin, arc.output))
+                grid = characterise.grid_points(slews, loads)
+                centres = characterise.grid_points(characterise.midpoints(slews), characterise.midpoints(loads))
                 work.results[arc] = {point: figures(point) for point in grid} | {point: figures(point, offset) for point in centres}
-            work.checks = {group: characterise.check_between(members, work.results,
-                                                             characterise.tables_of(members, work.results, work.slews, work.loads),
-                                                             work.slews, work.loads)
-                           for group, members in work.groups().items()}
-            work.rounds = 1
+            work.checks = characterise.checks_of(work)
+            work.rounds = dict.fromkeys(work.keys(), 1)
+            work.settled = set(work.keys())
     return rounds
 
 
@@ -326,7 +325,9 @@ def test_pin_runs_come_first_on_the_driver_index_before_it_is_refined(earlier, m
 
     def refining(works, run_all, title=None):
         for work in works:
-            work.slews = np.sort(np.concatenate([work.slews, characterise.midpoints(work.slews)]))
+            for key in work.keys():
+                slews, loads = work.index(key)
+                work.indexes[key] = (np.sort(np.concatenate([slews, characterise.midpoints(slews)])), loads)
         fake_rounds(0.0)(works, run_all, title)
 
     monkeypatch.setattr(characterise, "pin_capacitances", pins)
@@ -335,5 +336,5 @@ def test_pin_runs_come_first_on_the_driver_index_before_it_is_refined(earlier, m
 
     report = characterise.characterise(kits.load(), "tt", [CELL], root)
     assert seen == [("pin", CELL, 7, "build/runs/tt/pins"), ("expected", [7]), ("rounds", [7])]
-    assert report["cells"][CELL]["slews"] == 13
+    assert report["cells"][CELL]["indexes"] == {"A->Y": {"slews": 13, "loads": 7, "rounds": 1}}
     assert report["pin_driver"] == {"cell": CELL, "middle_slew_ps": pytest.approx(122.474, rel=1e-9, abs=0)}

@@ -80,3 +80,26 @@ def test_missing_subcircuit_names_the_file(tmp_path):
     spice.write_text(".subckt other A Y\n.ends\n")
     with pytest.raises(VulpineError, match="cells.spice: no subcircuit inv"):
         kits.subcircuit_ports(spice, "inv")
+
+
+# Device models
+def test_device_models_keep_the_section_parameters_and_its_fet_files(kit):
+    lines = kits.device_models(kit.models, "ss").splitlines()
+    includes = [Path(line.split('"')[1]).relative_to(kit.models.parent).as_posix() for line in lines
+                if line.startswith(".include")]
+
+    assert ".param corner_factor=1" in lines
+    assert includes == ["continuous/parameters_fet_ss.spice", "continuous/parameters_res_nom.spice",
+                        "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+                        "continuous/models_fet.spice"]
+
+
+def test_device_models_of_a_missing_section_or_file_fail(kit, tmp_path):
+    with pytest.raises(VulpineError, match="no section .lib nokit"):
+        kits.device_models(kit.models, "nokit")
+    library = tmp_path / "models.lib"
+    library.write_text(".lib tt\n.param corner_factor=1\n.include continuous/models_fet.spice\n.endl tt\n")
+    with pytest.raises(VulpineError, match="models_fet.spice: model file of section .lib tt not found"):
+        kits.device_models(library, "tt")
+    with pytest.raises(VulpineError, match="model library not found"):
+        kits.device_models(tmp_path / "absent.lib", "tt")

@@ -96,6 +96,27 @@ def test_index_points_of_the_written_library_come_back_in_seconds_and_farads(wri
 
 
 
+def test_each_table_names_a_template_of_its_own_size(tmp_path):
+    wide = np.array([10, 40, 100, 400, 1500]) * PS
+    tables = {kind: liberty.Table(SLEWS, LOADS, values) for kind, values in VALUES.items()}
+    refined = {kind: liberty.Table(wide, LOADS[:2], np.add.outer(wide, 1000 * LOADS[:2]) + (number + 1) * PS)
+               for number, kind in enumerate(VALUES)}
+    output = liberty.OutputPin("Y", "!(A&B)", 50 * FF, [liberty.Timing("A", "negative_unate", tables),
+                                                        liberty.Timing("B", "negative_unate", refined)])
+    pins = [liberty.InputPin(name, 2.1 * FF, 2.3 * FF, 1500 * PS) for name in ("A", "B")]
+    path = liberty.write(tmp_path / "sizes.lib", "test_lib", CORNER, Thresholds(), SUPPLIES,
+                         [liberty.CellView("test_nand2", 3.75, pins, [output])])
+    library = liberty.read(path)
+
+    templates = {group.name: (len(group.numbers("index_1")), len(group.numbers("index_2")))
+                 for group in library.all("lu_table_template")}
+    assert templates == {"delay_3x3": (3, 3), "delay_5x2": (5, 2)}
+    for timing in library.find("cell", "test_nand2").find("pin", "Y").all("timing"):
+        for table in timing.groups:
+            size = (len(table.numbers("index_1")), len(table.numbers("index_2")))
+            assert templates[table.name] == size
+
+
 def test_index_points_follow_a_load_by_slew_template(written):
     text = written.read_text().replace("variable_1 : input_net_transition;", "variable_1 : SWAP;")
     text = text.replace("variable_2 : total_output_net_capacitance;", "variable_2 : input_net_transition;")

@@ -124,9 +124,10 @@ def test_deck_holds_the_side_inputs_and_loads_the_other_outputs():
     assert "vn1_A0 n1_A0 0 {vdd}" in text and "vn1_A1 n1_A1 0 0" in text
     assert "cn1_X n1_X 0 5.000000e-16" in text
     assert "xcell1 n1_A0 n1_A1 n1 VGND VNB VPB VPWR n1_X sky130_fd_sc_hd__mux2_1" in text
-    assert re.search(r"^alterparam start=1\.8\nalterparam finish=0$", text, re.M)
+    assert "vin drive 0 pwl(0.000000000e+00 1.8 1.000000000e-11 1.8 " in text
     assert "write p0000.raw v(drive) v(n0) v(n1)" in text
-    assert text.count(".include") == 2
+    assert [line for line in text.splitlines() if line.startswith(".include") and "libs.tech" not in line] == [
+        f'.include "{CASES / "extracted_inv_2.spice"}"', '.include "mux.spice"']
 
 
 def test_a_pin_without_the_level_of_an_input_is_refused():
@@ -138,7 +139,8 @@ def test_a_pin_without_the_level_of_an_input_is_refused():
 
 def test_a_driver_that_is_also_the_cell_is_included_once():
     pin = Load(setup=inverter().setup, pin="A", least=0.5 * FF)
-    assert pin_capacitance.deck(inverter(), [pin], [(10 * PS, FALL)]).count(".include") == 1
+    text = pin_capacitance.deck(inverter(), [pin], [(10 * PS, FALL)])
+    assert text.count("extracted_inv_2.spice") == 1
 
 
 @pytest.mark.parametrize("slew, step", [(10 * PS, 0.5 * PS), (120 * PS, 2 * PS), (45 * PS, 1.5 * PS)])

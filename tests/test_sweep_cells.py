@@ -10,7 +10,8 @@ from vulpine.drivers import characterise, liberty
 from vulpine.drivers.sweep import Point, Request, sweep
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
-from conftest import CASES, chains, moved_past_limit, moves
+from conftest import (ALTER_PS, CASES, altered_and_fresh, chains, moved_past_limit, moves, spread_points,
+                      with_whole_section)
 
 pytestmark = pytest.mark.ngspice
 
@@ -97,3 +98,34 @@ def test_stated_pin_capacitance_gives_the_driver_the_delay_of_the_real_pin(state
 def test_inverter_pin_states_its_rising_and_falling_edges_apart(stated):
     rise, fall = (stated[("sky130_fd_sc_hd__inv_2", edge)][0] for edge in (RISE, FALL))
     assert rise - fall > 0.05 * rise
+
+
+# ----------------------------------------------------------------------------
+# Runs set by alter
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("cell", CELLS)
+def test_runs_set_by_alter_give_the_figures_of_fresh_circuits(works, cell, tmp_path):
+    work = works[cell]
+    arc = work.arcs[0]
+
+    found = altered_and_fresh(work, arc, spread_points(work, arc), tmp_path)
+
+    point, figure, altered, fresh = max(found, key=lambda entry: abs(entry[2] - entry[3]))
+    print(f"{arc.label}: largest gap {(altered - fresh) * 1e12:+.4f} ps, {figure} at slew {point.slew * 1e12:.4g} ps, "
+          f"load {point.load * 1e15:.4g} fF")
+    assert all(abs(altered - fresh) <= ALTER_PS * 1e-12 for _, _, altered, fresh in found)
+
+
+# ----------------------------------------------------------------------------
+# FET model files alone
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("cell", CELLS)
+def test_fet_model_files_give_the_figures_of_the_whole_section(works, cell, tmp_path, monkeypatch):
+    work = works[cell]
+    arc = work.arcs[0]
+
+    found = with_whole_section(work, arc, spread_points(work, arc), tmp_path, monkeypatch)
+
+    point, figure, alone, whole = max(found, key=lambda entry: abs(entry[2] - entry[3]))
+    print(f"{arc.label}: largest gap {(alone - whole) * 1e12:+.4f} ps, {figure} at slew {point.slew * 1e12:.4g} ps")
+    assert all(abs(alone - whole) <= ALTER_PS * 1e-12 for _, _, alone, whole in found)

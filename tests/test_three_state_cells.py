@@ -14,7 +14,8 @@ from vulpine.drivers.sweep import (DELAY, DEPARTURE, HANDOFF, HOLD_RESISTANCE, P
 from vulpine.sim import ngspice
 from vulpine.solver.measure import FALL, RISE, Thresholds
 
-from conftest import CASES, chains, measured, moved_past_limit, moves
+from conftest import (ALTER_PS, CASES, altered_and_fresh, chains, measured, moved_past_limit, moves, spread_points,
+                      with_whole_section)
 
 pytestmark = pytest.mark.ngspice
 
@@ -177,6 +178,12 @@ def swept(work, run_all, tmp_path_factory):
         requests.append(Request(work.setup, arc, [Point(SLEW, LOAD, sense)],
                                 folder / f"{kind}{level}", work.expected[arc]))
 
+    # A disable run states its released edge's slew only as a rough run.
+    for level in (0, 1):
+        arc = three_state_arc(work, "three_state_disable", level)
+        keys.append(("rough disable", level))
+        requests.append(Request(work.setup, arc, [Point(SLEW, LOAD, arc.inputs[0])], folder / f"rough{level}"))
+
     results = sweep(requests, run_all)
 
     return {key: next(iter(found.values())) for key, found in zip(keys, results)}
@@ -196,7 +203,7 @@ def test_disable_figure_matches_a_meas_deck(work, swept, level, figure, tmp_path
                          pull=f"{PULL_RESISTANCE:g}", load=f"{LOAD:g}",
                          departure=f"{direction * DEPARTURE * setup.vdd:g}", lower=f"{LOWER:g}", upper=f"{UPPER:g}",
                          direction="rise" if direction == RISE else "fall")
-    found = figures["delay" if figure == "delay" else "transition"]
+    found = figures["delay"] if figure == "delay" else swept[("rough disable", level)]["transition"]
     print(f"{CELL} disable A={level} {figure}: sweep {found * 1e12:.3f} ps, .meas {expected * 1e12:.3f} ps")
     assert agrees(found, expected)
 
@@ -204,6 +211,12 @@ def test_disable_figure_matches_a_meas_deck(work, swept, level, figure, tmp_path
 def test_disable_delays_feed_the_tables_of_their_levels(swept):
     assert swept[("three_state_disable", 0)]["output_sense"] == RISE
     assert swept[("three_state_disable", 1)]["output_sense"] == FALL
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_disable_runs_hold_the_released_slew_only_when_rough(swept, level):
+    assert "transition" not in swept[("three_state_disable", level)]
+    assert swept[("rough disable", level)]["transition"] > 0
 
 
 # ----------------------------------------------------------------------------
@@ -275,3 +288,33 @@ def test_halving_the_disable_step_moves_no_figure_past_the_limit(work, run_all, 
     share, moved, figure, _ = max(moves(whole, halved), key=lambda found: found[0])
     print(f"{CELL} disable A={level}: halving the step moved {figure} by {moved * 1e12:+.4f} ps, {share:.2f} of the limit")
     assert moved_past_limit(whole, halved) == []
+
+
+# ----------------------------------------------------------------------------
+# Runs set by alter
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("kind, level", [("combinational", None), ("three_state_enable", 1), ("three_state_disable", 0),
+                                         ("three_state_disable", 1)],
+                         ids=["A to Z", "enable, A high", "disable, A low", "disable, A high"])
+def test_runs_set_by_alter_give_the_figures_of_fresh_circuits(work, kind, level, tmp_path):
+    arc = three_state_arc(work, kind, level)
+
+    found = altered_and_fresh(work, arc, spread_points(work, arc), tmp_path)
+
+    point, figure, altered, fresh = max(found, key=lambda entry: abs(entry[2] - entry[3]))
+    print(f"{arc.label}: largest gap {(altered - fresh) * 1e12:+.4f} ps, {figure} at slew {point.slew * 1e12:.4g} ps, "
+          f"load {point.load * 1e15:.4g} fF")
+    assert all(abs(altered - fresh) <= ALTER_PS * 1e-12 for _, _, altered, fresh in found)
+
+
+# ----------------------------------------------------------------------------
+# FET model files alone
+# ----------------------------------------------------------------------------
+def test_fet_model_files_give_the_figures_of_the_whole_section(work, tmp_path, monkeypatch):
+    arc = three_state_arc(work, "three_state_enable", 1)
+
+    found = with_whole_section(work, arc, spread_points(work, arc), tmp_path, monkeypatch)
+
+    point, figure, alone, whole = max(found, key=lambda entry: abs(entry[2] - entry[3]))
+    print(f"{arc.label}: largest gap {(alone - whole) * 1e12:+.4f} ps, {figure} at slew {point.slew * 1e12:.4g} ps")
+    assert all(abs(alone - whole) <= ALTER_PS * 1e-12 for _, _, alone, whole in found)

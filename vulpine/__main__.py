@@ -34,7 +34,11 @@ def _characterise(kit, corners, names, root):
         for name in report["rebuilt"]:
             summary, worst = report["cells"][name], report["cells"][name]["worst"]
             verdict = "meets" if summary["meets_bound"] else "misses"
-            print(f"{name} at {corner}: {summary['slews']} slews by {summary['loads']} loads, worst centre "
+            sizes = sorted({(entry["slews"], entry["loads"]) for entry in summary["indexes"].values()},
+                           key=lambda size: size[0] * size[1])
+            spread = " to ".join(dict.fromkeys(f"{slews} by {loads}" for slews, loads in (sizes[0], sizes[-1])))
+            count = len(summary["indexes"])
+            print(f"{name} at {corner}: {count} {'index' if count == 1 else 'indexes'} of {spread} slews by loads, worst centre "
                   f"{worst['table']} {worst['error'] * 1e12:.3g} ps of {worst['bound'] * 1e12:.3g} ps allowed, {verdict} the bound")
         for name, state in report["kept"].items():
             print(f"{name} at {corner}: kept from the earlier library ({state})")

@@ -135,6 +135,34 @@ def load(name="sky130A", pdk_root=None):
     return Kit(name, root, table, corners, tuple(table["power"]), tuple(table["ground"]))
 
 
+def device_models(library, process):
+    """Deck lines that load the FET models of one section of the kit's model library.
+
+    The section's parameters and its FET parameter and model files are kept,
+    and its other devices are left out. The cells' figures are the same as
+    with the whole section, which a test holds.
+    """
+    library = Path(library)
+    if not library.is_file():
+        raise VulpineError(f"{library}: model library not found")
+    found = re.search(rf"^\.lib\s+{re.escape(process)}\s*$(.*?)^\.endl\b", library.read_text(errors="replace"),
+                      re.M | re.S)
+    if not found:
+        raise VulpineError(f"{library}: no section .lib {process}")
+    pattern = re.compile(tomllib.loads(TABLE.read_text())["fet_models"])
+    lines, files = [], []
+    for line in found[1].splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            lines.append(line.strip())
+        elif words and words[0].lower() == ".include" and pattern.fullmatch(words[1].strip('"')):
+            files.append(library.parent / words[1].strip('"'))
+    for path in files:
+        if not path.is_file():
+            raise VulpineError(f"{path}: model file of section .lib {process} not found")
+    return "\n".join(lines + [f'.include "{path}"' for path in files])
+
+
 def netlist_path(corner, cell, root="."):
     return Path(root) / NETLIST_TEMPLATE.format(corner=corner, cell=cell)
 

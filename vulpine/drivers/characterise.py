@@ -221,6 +221,15 @@ def refine(slews, loads, checks, target=TARGET):
 # ----------------------------------------------------------------------------
 @dataclasses.dataclass
 class Work:
+    """One cell's characterisation.
+
+    slews and loads are the index that every (input pin, output) starts from.
+    Each pin's timing groups to one output are refined on an index of their
+    own, shared by their side-state groups and their four tables, because
+    one index for the whole cell gives every pin the points that the worst
+    pin needs. Yosys's ABC merges the when groups of one arc only where their
+    indexes agree, so those groups share theirs.
+    """
     cell:    object
     setup:   Setup
     arcs:    list
@@ -231,8 +240,21 @@ class Work:
     checks:   dict = dataclasses.field(default_factory=dict)
     expected: dict = dataclasses.field(default_factory=dict)
     own:      dict = dataclasses.field(default_factory=dict)
-    rounds:   int = 0
-    done:     bool = False
+    indexes:  dict = dataclasses.field(default_factory=dict)
+    rounds:   dict = dataclasses.field(default_factory=dict)
+    settled:  set = dataclasses.field(default_factory=set)
+
+    def keys(self):
+        """(input pin, output) of each index, in the order of the arcs."""
+        return list(dict.fromkeys((arc.pin, arc.output) for arc in self.arcs))
+
+    def index(self, key):
+        """(slews, loads) of one (input pin, output)."""
+        return self.indexes.get(key, (self.slews, self.loads))
+
+    @property
+    def done(self):
+        return all(key in self.settled for key in self.keys())
 
     def groups(self):
         """{(pin, output, kind, state): arcs} of the timing groups.
@@ -349,10 +371,14 @@ def run_rounds(works, run_all, title="round"):
             break
         requests = []
         for work in active:
-            work.rounds = round_number
+            for key in work.keys():
+                if key not in work.settled:
+                    work.rounds[key] = round_number
             for arc in work.arcs:
-                wanted = (grid_points(work.slews, work.loads, arc.inputs)
-                          + grid_points(midpoints(work.slews), midpoints(work.loads), arc.inputs))
+                if (arc.pin, arc.output) in work.settled:
+                    continue
+                slews, loads = work.index((arc.pin, arc.output))
+                wanted = grid_points(slews, loads, arc.inputs) + grid_points(midpoints(slews), midpoints(loads), arc.inputs)
                 have = work.results.setdefault(arc, {})
                 points = [point for point in wanted if point not in have]
                 if points:
@@ -364,15 +390,25 @@ def run_rounds(works, run_all, title="round"):
             work = next(work for work in active if work.setup is request.setup)
             work.results[request.arc].update(figures)
         for work in active:
-            work.checks = {group: check_between(members, work.results, tables_of(members, work.results, work.slews, work.loads),
-                                                work.slews, work.loads)
-                           for group, members in work.groups().items()}
-            every = [check for checks in work.checks.values() for check in checks]
-            if round_number == ROUNDS:
-                work.done = True
-                continue
-            slews, loads, changed = refine(work.slews, work.loads, every)
-            work.slews, work.loads, work.done = slews, loads, not changed
+            work.checks = checks_of(work)
+            for key in work.keys():
+                if key in work.settled:
+                    continue
+                every = [check for group, checks in work.checks.items() if group[:2] == key for check in checks]
+                slews, loads, changed = refine(*work.index(key), every)
+                if round_number == ROUNDS or not changed:
+                    work.settled.add(key)
+                else:
+                    work.indexes[key] = (slews, loads)
+
+
+def checks_of(work):
+    """{group: cell-centre checks} of every timing group of the work, each on its own index."""
+    found = {}
+    for group, members in work.groups().items():
+        slews, loads = work.index(group[:2])
+        found[group] = check_between(members, work.results, tables_of(members, work.results, slews, loads), slews, loads)
+    return found
 
 
 def pin_states(work):
@@ -540,12 +576,13 @@ def view(kit, work, capacitances):
             if out != output:
                 continue
             condition, sdf = when(state) if state else (None, None)
-            timings.append(liberty.Timing(pin, group[0].sense, tables_of(group, work.results, work.slews, work.loads),
+            slews, loads = work.index((pin, out))
+            timings.append(liberty.Timing(pin, group[0].sense, tables_of(group, work.results, slews, loads),
                                           kind, condition, sdf))
             if len(group) > 1:
                 label = f"{pin}->{out}" + ("" if kind == "combinational" else f" {kind}")
                 side_states[label] = {"states": [",".join(f"{name}={level}" for name, level in arc.side) for arc in group],
-                                      "slowest": slowest_states(group, work.results, work.slews, work.loads)}
+                                      "slowest": slowest_states(group, work.results, slews, loads)}
         pin_view = liberty.OutputPin(output, cell.functions[output].text, float(work.loads[-1]), timings)
         if output in cell.three_state:
             pin_view.three_state = cell.three_state[output].text
@@ -558,7 +595,9 @@ def view(kit, work, capacitances):
     stated = {pin: stated_capacitance(capacitances[pin]) for pin in [*cell.inputs(kit), *cell.three_state]}
     every = [check for checks in work.checks.values() for check in checks]
     worst = worst_centre(every)
-    summary = {"rounds": work.rounds, "slews": len(work.slews), "loads": len(work.loads),
+    indexes = {f"{pin}->{output}": {"slews": len(work.index((pin, output))[0]), "loads": len(work.index((pin, output))[1]),
+                                    "rounds": work.rounds.get((pin, output), 0)} for pin, output in work.keys()}
+    summary = {"rounds": max((entry["rounds"] for entry in indexes.values()), default=0), "indexes": indexes,
                "centres_checked": len(every), "meets_bound": all(check["error"] <= check["bound"] for check in every),
                "worst": {key: worst[key] for key in ("table", "slew", "load", "stated", "measured", "error", "bound")},
                "pin_capacitance_pf": stated, "load_index_holds_pf": {output: [own[RISE] / PF, own[FALL] / PF]

@@ -9,10 +9,11 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from .. import VulpineError
+from ..kit import device_models
 from ..sim import ngspice
 from ..solver import measure
 from ..solver.measure import FALL, RISE
-from .sweep import DECKS, DELAY, Setup, _corners, _level
+from .sweep import DECKS, DELAY, Setup, _level, alter_lines, ramp_values
 
 DECK = DECKS / "pin_capacitance.sp"
 
@@ -130,19 +131,19 @@ def deck(driver, loads, points):
     supplies += [f"v{name.lower()} {name} 0 0" for name in setup.ground]
     blocks = ["\n".join(_load_lines(driver, number, load)) for number, load in enumerate(loads)]
     probes = " ".join(["v(drive)", *(f"v(n{number})" for number in range(len(loads)))])
-    runs = []
+    if not points:
+        raise VulpineError(f"{setup.cell}: a pin batch without points has no deck")
+    ramps, runs = [], []
     for number, (slew, edge) in enumerate(points):
         start, finish = (0.0, setup.vdd) if driver.input_sense(edge) == RISE else (setup.vdd, 0.0)
-        runs += [f"alterparam ramp={setup.thresholds.ramp(slew):.6e}",
-                 f"alterparam start={start:.6g}",
-                 f"alterparam finish={finish:.6g}",
-                 "reset",
+        ramps.append(ramp_values(DELAY, setup.thresholds.ramp(slew), start, finish))
+        runs += [*alter_lines(number, "vin", ramps[-1]),
                  f"tran {step(driver, slew):.4e} {stop(driver, slew):.6e} 0 {step(driver, slew):.4e}",
                  f"write p{number:04d}.raw {probes}",
                  "destroy all"]
-    fields = dict(driver=setup.cell, corner=setup.corner, models=setup.models, process=setup.process,
+    fields = dict(driver=setup.cell, corner=setup.corner, models=device_models(setup.models, setup.process),
                   includes="\n".join(f'.include "{path}"' for path in netlists), temp=f"{setup.temp:g}",
-                  vdd=f"{setup.vdd:g}", supplies="\n".join(supplies), delay=f"{DELAY:g}", corners=_corners(DELAY),
+                  vdd=f"{setup.vdd:g}", supplies="\n".join(supplies), ramp=ramps[0],
                   loads="\n\n".join(blocks), runs="\n".join(runs))
     try:
         return string.Template(DECK.read_text()).substitute(fields)

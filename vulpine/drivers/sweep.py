@@ -6,6 +6,7 @@ import string
 from pathlib import Path
 
 from .. import VulpineError
+from ..kit import device_models
 from ..sim import ngspice
 from ..solver import measure
 from ..solver.measure import FALL, RISE
@@ -89,7 +90,7 @@ class Arc:
 
     @property
     def span(self):
-        """Share of the output's edge that a delay spans, which sets the run's step.
+        """Share of the output's edge that a delay spans, which sets the run's step and settling time.
 
         A disable delay ends once the released output has left its level by a
         tenth of the supply, early in an edge that the pull resistor makes slow.
@@ -154,21 +155,23 @@ class Setup:
     thresholds: measure.Thresholds
     settle:     float
 
-    def stop(self, point, attempt, expected=None, lead=DELAY):
+    def stop(self, point, attempt, expected=None, lead=DELAY, span=1.0):
         """Run length, with a settling time that doubles each attempt.
 
         Without expected figures the run holds the whole ramp and a settling
         time that grows with load, as the rough runs that find those figures
         need. With them the last crossing that the run measures is expected
-        within 80% of the run, and the settling time is twice the output's
-        expected edge. A delay run may end before its input ramp does, since
-        nothing after the end of a run moves a crossing before it.
+        within 80% of the run, and the settling time is twice the span of the
+        output's expected edge that the delay covers. A delay run may end
+        before its input ramp does, since nothing after the end of a run moves
+        a crossing before it.
         """
         ramp = self.thresholds.ramp(point.slew)
         if expected is None:
             return lead + ramp + (2 ** attempt) * (0.2e-9 + ramp + self.settle * point.load)
         last = lead + self.thresholds.input * ramp + max(expected["delay"], 0.0)
-        return last / measure.USABLE + (2 ** attempt) * (0.2e-9 + 2 * self.thresholds.ramp(expected["transition"]))
+        edge = span * self.thresholds.ramp(expected["transition"])
+        return last / measure.USABLE + (2 ** attempt) * (0.2e-9 + 2 * edge)
 
     def step(self, point, stop, expected=None, span=1.0):
         """Longest time step: a share of the span of the output's expected edge, or of the whole run without one."""
@@ -221,13 +224,26 @@ def _sources(setup, arc):
     return "\n".join(lines)
 
 
-def _corners(lead):
-    """Corners of the ramp as equal straight segments, each an ngspice breakpoint."""
-    corners = []
-    for number in range(1, SEGMENTS + 1):
-        share = f"{number}/{SEGMENTS}"
-        corners.append(f"{{{lead:g}+ramp*{share}}} {{start+(finish-start)*{share}}}")
-    return " ".join(corners)
+def ramp_values(lead, ramp, start, finish):
+    """Time and level pairs of a PWL ramp of equal straight segments, each corner an ngspice breakpoint."""
+    pairs = [(0.0, start), (lead, start)]
+    pairs += [(lead + ramp * number / SEGMENTS, start + (finish - start) * number / SEGMENTS)
+              for number in range(1, SEGMENTS + 1)]
+    return " ".join(f"{time:.9e} {level:.9g}" for time, level in pairs)
+
+
+def alter_lines(point_number, source, ramp, capacitor=None, load=None):
+    """ngspice lines that set a run's ramp and load on the circuit as read, none for the first run.
+
+    alter sets the source's PWL and the capacitor in place, which spares the
+    circuit's re-parse that alterparam and reset cost on every run.
+    """
+    if point_number == 0:
+        return []
+    lines = [f"alter @{source}[pwl] = [ {ramp} ]"]
+    if capacitor:
+        lines.append(f"alter {capacitor} = {load:.6e}")
+    return lines
 
 
 def external(load, own, pin):
@@ -238,17 +254,20 @@ def external(load, own, pin):
     return load - own
 
 
-def _runs(batch, probes):
-    lines, own = [], batch.own or {}
-    for number, (point, stop, step) in enumerate(zip(batch.points, batch.stops, batch.steps())):
-        ramp = batch.setup.thresholds.ramp(point.slew)
+def _settings(batch):
+    """[(PWL of the switching input, external load)] of each run of a batch."""
+    found, own = [], batch.own or {}
+    for point in batch.points:
         start, finish = (0.0, batch.setup.vdd) if point.sense == RISE else (batch.setup.vdd, 0.0)
-        load = external(point.load, own.get(batch.arc.output_sense(point.sense), 0.0), batch.arc.output)
-        lines += [f"alterparam ramp={ramp:.6e}",
-                  f"alterparam load={load:.6e}",
-                  f"alterparam start={start:.6g}",
-                  f"alterparam finish={finish:.6g}",
-                  "reset",
+        ramp = ramp_values(batch.arc.lead, batch.setup.thresholds.ramp(point.slew), start, finish)
+        found.append((ramp, external(point.load, own.get(batch.arc.output_sense(point.sense), 0.0), batch.arc.output)))
+    return found
+
+
+def _runs(batch, settings, probes):
+    lines = []
+    for number, ((ramp, load), stop, step) in enumerate(zip(settings, batch.stops, batch.steps())):
+        lines += [*alter_lines(number, "vin", ramp, "cload", load),
                   f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
                   f"write p{number:04d}.raw {' '.join(probes)}",
                   "destroy all"]
@@ -277,11 +296,14 @@ def _output_state(setup, arc):
 
 def deck(batch):
     setup, arc = batch.setup, batch.arc
-    fields = dict(cell=setup.cell, pin=arc.pin, output=arc.output, corner=setup.corner, models=setup.models,
-                  process=setup.process, netlist=setup.netlist, temp=f"{setup.temp:g}", vdd=f"{setup.vdd:g}",
-                  sources=_sources(setup, arc), delay=f"{arc.lead:g}", corners=_corners(arc.lead), segments=SEGMENTS,
+    settings = _settings(batch)
+    if not settings:
+        raise VulpineError(f"{arc.label}: a batch without points has no deck")
+    fields = dict(cell=setup.cell, pin=arc.pin, output=arc.output, corner=setup.corner,
+                  models=device_models(setup.models, setup.process), netlist=setup.netlist, temp=f"{setup.temp:g}", vdd=f"{setup.vdd:g}",
+                  sources=_sources(setup, arc), ramp=settings[0][0], load=f"{settings[0][1]:.6e}", segments=SEGMENTS,
                   instance=f"xdut {' '.join(setup.ports)} {setup.cell}", output_state=_output_state(setup, arc),
-                  runs=_runs(batch, [f"v({arc.pin})", f"v({arc.output})"]))
+                  runs=_runs(batch, settings, [f"v({arc.pin})", f"v({arc.output})"]))
     template = DECKS / "delay_sweep.sp"
     try:
         return string.Template(template.read_text()).substitute(fields)
@@ -301,7 +323,7 @@ def run_batch(batch):
         what = f"{batch.folder} point {number} ({arc.label}, slew {point.slew:.4g} s, load {point.load:.4g} F)"
         try:
             waves = ngspice.waveforms(raw, [f"v({arc.pin})", f"v({arc.output})"])
-            figures = _delay_figures(waves, setup, arc, point, what)
+            figures = _delay_figures(waves, setup, arc, point, what, batch.expected is None)
         except measure.MeasureError as error:
             if not error.late:
                 raise
@@ -311,7 +333,14 @@ def run_batch(batch):
     return outcomes
 
 
-def _delay_figures(waves, setup, arc, point, what):
+def _delay_figures(waves, setup, arc, point, what, rough):
+    """{"delay", "transition", "output_sense"} of one run.
+
+    A disable run states its released edge's slew only as a rough run, whose
+    figure sets the step and length of the later runs. Those end soon after
+    the departure and hold no slew, since a released output drives no edge
+    that a table states.
+    """
     time, vin, vout = waves["time"], waves[f"v({arc.pin})"], waves[f"v({arc.output})"]
     out = arc.output_sense(point.sense)
     if arc.kind == "three_state_disable":
@@ -319,6 +348,8 @@ def _delay_figures(waves, setup, arc, point, what):
         # it rises away from a driven 0 (the 0 to Z table) and falls from a 1.
         # Its slew runs from that level to the pull's rail.
         delay = measure.departure(time, vin, vout, setup.vdd, point.sense, out, DEPARTURE, setup.thresholds, what)
+        if not rough:
+            return {"delay": delay, "output_sense": out}
         edge = measure.transition(time, vout, setup.vdd, out, setup.thresholds, what, start=float(vout[0]))
     else:
         delay = measure.delay(time, vin, vout, setup.vdd, point.sense, out, setup.thresholds, what)
@@ -358,7 +389,7 @@ def sweep(requests, run_all, workers=1, title=None):
                 chunk = points[part::count]
                 folder = Path(request.folder) / f"delay-a{attempt}-c{part:02d}"
                 stops = [request.setup.stop(point, attempt, request.expected.at(point) if request.expected else None,
-                                            request.arc.lead)
+                                            request.arc.lead, request.arc.span)
                          for point in chunk]
                 batches.append(Batch(request.setup, request.arc, folder, chunk, stops, request.expected,
                                      request.share, request.own))

@@ -50,7 +50,7 @@ The sample is the seven cells at tt. On two cores `make sample` took about 1780 
 | `build/models/CORNER/fits.json` and `fits.txt` | each net's order, poles, held-out error and verdict, and the orders tried |
 | `build/models/CORNER/histograms/SET.png` and `SET.txt` | the histogram of a net's held-out errors and the table of each element's root-mean-square and largest error |
 | `build/lib/CORNER/vulpine_hd.lib` | the corner's Liberty file, with the delay and slew tables, pin capacitances, functions and areas of every cell that meets the bound |
-| `build/lib/CORNER/characterisation.json` | the characterisation report, with each cell's index, refinement rounds, worst cell-centre error, pin capacitances at each slew of the pin driver, the own capacitance that a three-state output's load index holds, side states with the state that sets each table entry, and which cells were run, kept or left out |
+| `build/lib/CORNER/characterisation.json` | the characterisation report, with the index and refinement rounds of each input pin to each output, worst cell-centre error, pin capacitances at each slew of the pin driver, the own capacitance that a three-state output's load index holds, side states with the state that sets each table entry, and which cells were run, kept or left out |
 | `build/lib/CORNER/dcalc.json` | the delay calculation check of `make dcalc`, one row a figure |
 | `build/lib/CORNER/mapping.json` and `map/` | the cells that Yosys mapped, each mapped input pin with its timing arcs in OpenSTA, and the runs' scripts, logs and mapped netlist |
 | `build/runs/CORNER/CELL/` | the deck and ngspice log of each batch of the last run, one folder a batch |
@@ -82,3 +82,7 @@ An interrupt (Ctrl-C, or SIGINT to the main process) cancels the batches not yet
 `.venv/bin/python bench/vectfit_speed.py` fits a 48-port case, a bus of 24 met1 lines built from the Magic figures of `met1_3x1000_s1` at tt and swept in ngspice at 21 frequencies, and the 6-port `met1_3x1000_s1` at tt, each by the fast formulation, by the project's plain formulation and by scikit-rf's VectorFitting, on one core. It prints each fit's seconds, relocations and held-out errors and the ratios against the plan's targets. The plain fit of the bus holds a matrix of about 4.2 GB and takes over half an hour, and `--no-plain-bus` leaves it out. It needs the line sets of `make lines`. The datasheet, section 6.7, gives a run of it.
 
 The planted fault's own command, `.venv/bin/python -m vulpine.fit.case tests/cases/rlc_ladder.spice --order 3`, sweeps and fits the RLC case of section 6.6 of the datasheet and prints its held-out error.
+
+## 6 Characterisation cost benchmark
+
+`.venv/bin/python bench/characterise_cost.py BEFORE [AFTER]` characterises the sample at tt with two commits side by side, each from a copy of the commit's files under `build/bench/cost/` with the extracted netlists of `build/extracted/tt/`, each on two cores of its own (`--cores 0,1 2,3` by default) with `VULPINE_JOBS=2`. AFTER defaults to HEAD. It prints each run's wall and processor seconds, its ngspice runs and each cell's worst centre as a share of the bound, and writes `build/bench/cost/report.json`. It needs the netlists of `make extract`. The datasheet, section 7, gives a run of it.
