@@ -49,7 +49,7 @@ The table below lists what these runs write.
    * - ``build/lib/tt/vulpine_hd.lib``
      - delay and slew tables, pin capacitances, functions and areas of the cells that meet the bound
    * - ``build/lib/tt/characterisation.json``
-     - the pin driver and its middle slew, and per cell the index sizes, the refinement rounds, the worst cell-centre error, the pin capacitances at each slew of the pin driver, the capacitance that a three-state output's load index holds, the side states of each arc with the state that sets each table entry, the time of its run and its netlist's SHA-256, and which cells were run, kept or left out
+     - the pin driver and its middle slew, and per cell the index size and refinement rounds of each input pin to each output, the worst cell-centre error, the pin capacitances at each slew of the pin driver, the capacitance that a three-state output's load index holds, the side states of each arc with the state that sets each table entry, the time of its run and its netlist's SHA-256, and which cells were run, kept or left out
    * - ``build/lib/tt/dcalc.json``
      - the rows of ``make dcalc``, one a figure, with OpenSTA's and ngspice's value, the external and total load and the verdict
    * - ``build/lib/tt/mapping.json`` and ``build/lib/tt/map/``
@@ -809,58 +809,50 @@ Yosys keeps a cache of the libraries that it reads under its temporary folder, k
 5 Results at tt
 ===============
 
-The figures in this section come from the ``.ci/run`` of commit 510b57d on a clean clone, held to two cores with ``taskset -c 0,1`` and run with an empty HOME, on 2026-12-21. The worst arcs of section 5.3 were read from that run's signoff report by ``vulpine.report.arcs``. The tables of inv_2, buf_8, nand3_1, a21oi_2 and mux2_1 and every delay table of ebufn_4 have the same index sizes as in the ``.ci/run`` of commit 79310af, the run of the six cells before nand2_1 joined and before the disable group stated zero transitions.
+The figures in this section come from the ``.ci/run`` of commit e2798fe on a clean clone, held to two cores with ``taskset -c 4,5`` and run with an empty HOME, on 2026-12-21, while the benchmark of section 7 ran on four other cores. The worst arcs of section 5.3 were read from that run's signoff report by ``vulpine.report.arcs``. The ``.ci/run`` of commit 510b57d, before each input pin had an index of its own, gave the figures that this section names as the earlier run.
 
 5.1 Tables
 ----------
 
-The table below gives each cell's index after refinement and its worst cell centre as a share of the bound there.
+The table below gives the index of each input pin to the output after refinement, the rounds that it took, and each cell's worst cell centre as a share of the bound there.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - rounds
-     - index (slews by loads)
+     - index (slews by loads) and rounds
      - centres checked
      - worst centre
    * - sky130_fd_sc_hd__inv_2
-     - 3
-     - 14 by 18
+     - A 14 by 18 in 3
      - 884
      - rise_transition 0.76 ps of 2.0 ps allowed, at 38.1 ps and 2.56 fF
    * - sky130_fd_sc_hd__buf_8
-     - 3
-     - 13 by 19
+     - A 13 by 19 in 3
      - 864
      - fall_transition 6.0 ps of 14.1 ps allowed, at 3.79 ns and 443 fF
    * - sky130_fd_sc_hd__nand2_1
-     - 2
-     - 11 by 13
-     - 960
+     - A 11 by 13, B 11 by 12, each in 2
+     - 920
      - cell_fall 1.31 ps of 2.77 ps allowed, at 863 ps and 0.70 fF
    * - sky130_fd_sc_hd__nand3_1
-     - 2
-     - 11 by 13
-     - 1440
-     - cell_fall 6.1 ps of 16.0 ps allowed, at 863 ps and 11.9 fF
+     - A 11 by 13, B and C 11 by 12, each in 2
+     - 1360
+     - rise_transition 23.1 ps of 56.2 ps allowed, at 1.29 ns and 101.7 fF
    * - sky130_fd_sc_hd__a21oi_2
-     - 3
-     - 13 by 19
-     - 2592
+     - A1 11 by 13 and A2 10 by 13, each in 2, B1 13 by 19 in 3
+     - 1776
      - cell_fall 3.2 ps of 8.2 ps allowed, at 374 ps and 27.8 fF
    * - sky130_fd_sc_hd__mux2_1
-     - 2
-     - 9 by 10
+     - A0, S and A1 9 by 10, each in 2
      - 1152
      - cell_rise 2.95 ps of 8.2 ps allowed, at 202 ps and 0.71 fF
    * - sky130_fd_sc_hd__ebufn_4
-     - 3
-     - 13 by 16
-     - 1800
-     - cell_fall 0.84 ps of 2.0 ps allowed, at 757 ps and 142.6 fF of total load
+     - A 8 by 10 in 2, TE_B 13 by 16 in 3
+     - 1332
+     - cell_rise 4.76 ps of 10.3 ps allowed, at 467 ps and 11.1 fF of total load
 
-The indices and worst centres of inv_2 and buf_8 are those of the fixed-step build (commit 63e5cb7). Its delay and slew tables and this run's differ by at most 0.35 ps at any entry. ebufn_4 checks 360 centres fewer than in the run of commit 79310af, because its disable group states no transition table. Its worst centre there was a fall_transition of the disable group, 2.51 ps of 5.28 ps allowed.
+In the earlier run every pin of a cell took the cell's largest index here, and the cells checked 9692 centres against 8288 now. The indices and worst centres of inv_2 and buf_8 are those of the fixed-step build (commit 63e5cb7). Its delay and slew tables and this run's differ by at most 0.35 ps at any entry. ebufn_4's disable group states no transition table, so the refinement no longer splits intervals for the released edge.
 
 The pin capacitances of this run's file are those of section 4.5's comparison, stated at the middle slew of the pin driver's index, 122.5 ps.
 
@@ -872,7 +864,7 @@ For a21oi_2's B1 arc the state with A1 high and A2 low set every entry of all fo
 5.3 Sign-off
 ------------
 
-signoff's arcs check simulated each arc again at one grid point and one cell centre, under each side state, and passed 113 of its 128 items, all 16 of nand2_1's among them. The 15 that it failed are ebufn_4's delay and slew items of A to Z and of the enable group, which it drives at the table's total load as an external capacitor (section 4.7). They stand under the two 'tool:' rows of ``signoff/pending``, so signoff's verdict was SIGNOFF OPEN. It did not compare pin capacitance, which ``signoff/vulpine.toml`` declares as a different definition (section 4.5), and it noted "entry types that are not simulated: three_state_disable". signoff also planted the faults of sections 3.8 and 6.6 and found both caught. The table below gives each cell's arc furthest from the largest ngspice figure over its side states, and for ebufn_4 the figure of ``make dcalc`` furthest from its bound.
+signoff's arcs check simulated each arc again at one grid point and one cell centre, under each side state, and passed 114 of its 128 items, all 16 of nand2_1's among them. The 14 that it failed are ebufn_4's delay and slew items of A to Z and of the enable group, which it drives at the table's total load as an external capacitor (section 4.7). They stand under the two 'tool:' rows of ``signoff/pending``, so signoff's verdict was SIGNOFF OPEN. It did not compare pin capacitance, which ``signoff/vulpine.toml`` declares as a different definition (section 4.5), and it noted "entry types that are not simulated: three_state_disable". signoff also planted the faults of sections 3.8 and 6.6 and found both caught. The table below gives each cell's arc furthest from the largest ngspice figure over its side states, and for ebufn_4 the figure of ``make dcalc`` furthest from its bound.
 
 .. list-table::
    :header-rows: 1
@@ -904,8 +896,8 @@ signoff's arcs check simulated each arc again at one grid point and one cell cen
      - -0.50%
    * - sky130_fd_sc_hd__a21oi_2
      - delay A1 to Y, fall, between grid points
-     - 85.06 ps
-     - 86.01 ps
+     - 84.24 ps
+     - 85.19 ps
      - -1.11%
    * - sky130_fd_sc_hd__mux2_1
      - slew A0 to X, fall, between grid points
@@ -913,14 +905,14 @@ signoff's arcs check simulated each arc again at one grid point and one cell cen
      - 132.9 ps
      - -1.41%
    * - sky130_fd_sc_hd__ebufn_4
-     - ``make dcalc``, delay TE_B to Z, disable, fall, in the last interval
-     - -121.07 ps
-     - -119.78 ps
-     - 1.29 ps of 5.99 ps allowed
+     - ``make dcalc``, delay A to Z, rise, 0.3 into an interval
+     - 223.38 ps
+     - 227.49 ps
+     - 4.11 ps of 11.37 ps allowed
 
-``make dcalc`` met the bound with all 30 of its figures, and the one above lay furthest from it, at 0.21 of the bound. Its six disable slews read zero in OpenSTA, as the file states them. The largest share among its A to Z and enable figures was 0.05, a rising enable slew between grid points (227.49 ps in OpenSTA against 226.92 ps in ngspice, 11.35 ps allowed).
+``make dcalc`` met the bound with all 30 of its figures, and the one above lay furthest from it, at 0.36 of the bound, on A to Z's index of 8 slews by 10 loads. In the earlier run, on ebufn_4's one index of 13 by 16, the furthest lay at 0.21 of the bound. The six disable slews read zero in OpenSTA, as the file states them.
 
-The median error of the delay and slew tables against the kit's tt tables was 7.62% over 10,820 entries, against a bound of 10% for extracted netlists (figure ``kit_median_error_tt_extracted_pct`` of signoff's report.json). By cell the medians, read from signoff's ``models/reference.tt.csv``, were 3.49% for a21oi_2, 5.93% for buf_8, 6.72% for inv_2, 8.77% for nand2_1 over its 1144 entries, 9.00% for mux2_1, 9.26% for nand3_1 and 18.88% for ebufn_4, which lay furthest. Without nand2_1 the median was 7.51% over 9676 entries in the run of commit 79310af. ebufn_4's median was 12.21% in the run of commit cdc9338. Both files now index Z's tables by the total load, but the kit's holds Z's 5.204 fF and this one 9.625 fF rising and 10.355 fF falling, so at one index point the kit's runs had an external load 4.4 to 5.2 fF larger. signoff compared no disable table with the kit's. Its logic and liberty checks passed for all seven cells. Its lock check was not applicable in that clone, because the clone had no shared lock folder beside it.
+The median error of the delay and slew tables against the kit's tt tables was 7.77% over 9312 entries, against a bound of 10% for extracted netlists (figure ``kit_median_error_tt_extracted_pct`` of signoff's report.json). By cell the medians, read from signoff's ``models/reference.tt.csv``, were 3.30% for a21oi_2, 5.93% for buf_8, 6.72% for inv_2, 8.77% for nand2_1 over its 1100 entries, 9.00% for mux2_1, 9.26% for nand3_1 and 19.65% for ebufn_4, which lay furthest. In the earlier run the median was 7.62% over 10,820 entries and nand2_1's 8.77% over 1144. Without nand2_1 it was 7.51% over 9676 entries in the run of commit 79310af. ebufn_4's median was 12.21% in the run of commit cdc9338. Both files now index Z's tables by the total load, but the kit's holds Z's 5.204 fF and this one 9.625 fF rising and 10.355 fF falling, so at one index point the kit's runs had an external load 4.4 to 5.2 fF larger. signoff compared no disable table with the kit's. Its logic and liberty checks passed for all seven cells. Its lock check was not applicable in that clone, because the clone had no shared lock folder beside it.
 
 ``make map`` mapped the design of section 4.9 onto one a21oi_2, one mux2_1 and one nand2_1, with no warning from Yosys or ABC, and OpenSTA found a timing arc from each of the 8 mapped input pins.
 
@@ -1208,6 +1200,40 @@ Fitting the upper triangle alone, as the project does for a reciprocal Y, the bu
 
 7 Run time
 ==========
+
+7.1 Characterisation cost
+-------------------------
+
+``bench/characterise_cost.py`` characterised the seven cells of the sample at tt with commit 96f6618, before the cost repair, and with commit e2798fe, side by side on 2026-12-21, each from a copy of its commit's files with the same extracted netlists and on two cores of its own with ``VULPINE_JOBS=2``, while the ``.ci/run`` of section 5 held two further cores. The table below gives that run. The worst centre is each cell's largest error at a cell centre as a share of the bound there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - commit 96f6618
+     - commit e2798fe
+   * - wall time
+     - 1570 s
+     - 810 s
+   * - processor time
+     - 3086 s
+     - 1564 s
+   * - ngspice runs
+     - 15,319
+     - 13,547
+   * - worst centre, inv_2, buf_8, nand2_1
+     - 0.38, 0.43, 0.47
+     - 0.38, 0.43, 0.47
+   * - worst centre, nand3_1, a21oi_2, mux2_1, ebufn_4
+     - 0.38, 0.39, 0.36, 0.42
+     - 0.41, 0.39, 0.36, 0.46
+
+The repair made the characterisation 1.94 times faster in wall time and 1.97 times in processor time, against the 1.8 times that it was set. Every worst centre stayed below the half of the bound that the refinement aims at. Four changes share the gain. A model load takes 0.25 s in place of 6 to 7 s (section 4.1), ``alter`` spares the re-parse of the circuit on every run, each input pin's index splits only where its own groups need points (section 4.3), and the disable runs end soon after the departure (section 4.4). The batches' own time, read from the two runs' folders, came to 3051 s before and 1535 s after. After the repair ebufn_4 took 31% of it, a21oi_2 21%, buf_8 19%, mux2_1 13% and the pin capacitance runs 8%.
+
+The plan's budget for the characterisation at one corner is about 740 s on two cores, 650 s for the six cells of the specification and about 90 s for nand2_1. In the ``.ci/run`` of section 5, whose two cores shared the machine with the benchmark, the characterisation took 799 s. Section 7.2 gives a run on an otherwise idle machine.
+
+7.2 Continuous integration
+--------------------------
 
 The ``.ci/run`` of commit 510b57d, the first with nand2_1 and ``make map``, took 2390 s on two cores, 40 of the 60 minutes that the plan gives CI, and 2359 s of it before the sign-off. The tests took 318 s and the characterisation of the seven cells 1756 s, of which the pin capacitance runs took 70 s, the rough runs at the index corners 82 s, and the three refinement rounds 410 s, 569 s and 622 s. The set-up, the extractions, ``make dcalc``, ``make map`` and the line sets' extraction, sweeps and fits took the other 285 s before the sign-off, and the sign-off about 31 s.
 

@@ -155,7 +155,7 @@ def device_models(library, process):
         words = line.split()
         if words and words[0].lower() == ".param":
             lines.append(line.strip())
-        elif words and words[0].lower() == ".include" and pattern.fullmatch(words[1].strip('"')):
+        elif len(words) > 1 and words[0].lower() == ".include" and pattern.fullmatch(words[1].strip('"')):
             files.append(library.parent / words[1].strip('"'))
     for path in files:
         if not path.is_file():

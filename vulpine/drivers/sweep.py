@@ -300,8 +300,9 @@ def deck(batch):
     if not settings:
         raise VulpineError(f"{arc.label}: a batch without points has no deck")
     fields = dict(cell=setup.cell, pin=arc.pin, output=arc.output, corner=setup.corner,
-                  models=device_models(setup.models, setup.process), netlist=setup.netlist, temp=f"{setup.temp:g}", vdd=f"{setup.vdd:g}",
-                  sources=_sources(setup, arc), ramp=settings[0][0], load=f"{settings[0][1]:.6e}", segments=SEGMENTS,
+                  models=device_models(setup.models, setup.process), netlist=setup.netlist, temp=f"{setup.temp:g}",
+                  vdd=f"{setup.vdd:g}", sources=_sources(setup, arc), ramp=settings[0][0],
+                  load=f"{settings[0][1]:.6e}", segments=SEGMENTS,
                   instance=f"xdut {' '.join(setup.ports)} {setup.cell}", output_state=_output_state(setup, arc),
                   runs=_runs(batch, settings, [f"v({arc.pin})", f"v({arc.output})"]))
     template = DECKS / "delay_sweep.sp"
