@@ -1230,10 +1230,12 @@ Fitting the upper triangle alone, as the project does for a reciprocal Y, the bu
 
 The repair made the characterisation 1.94 times faster in wall time and 1.97 times in processor time, against the 1.8 times that it was set. Every worst centre stayed below the half of the bound that the refinement aims at. Four changes share the gain. A model load takes 0.25 s in place of 6 to 7 s (section 4.1), ``alter`` spares the re-parse of the circuit on every run, each input pin's index splits only where its own groups need points (section 4.3), and the disable runs end soon after the departure (section 4.4). The batches' own time, read from the two runs' folders, came to 3051 s before and 1535 s after. After the repair ebufn_4 took 31% of it, a21oi_2 21%, buf_8 19%, mux2_1 13% and the pin capacitance runs 8%.
 
-The plan's budget for the characterisation at one corner is about 740 s on two cores, 650 s for the six cells of the specification and about 90 s for nand2_1. In the ``.ci/run`` of section 5, whose two cores shared the machine with the benchmark, the characterisation took 799 s. Section 7.2 gives a run on an otherwise idle machine.
+The plan's budget for the characterisation at one corner is about 740 s on two cores, 650 s for the six cells of the specification and about 90 s for nand2_1. The characterisation took 799 s in the ``.ci/run`` of section 5, whose two cores shared the machine with the benchmark, and 811 s in that of section 7.2 on an otherwise idle machine, so it misses the budget by about 70 s. The plan's figure assumed an index for each timing group and output edge, where each pin's groups and their four tables share one index here, as the plan's section 9.4 gives it. The miss stands open in ``signoff/pending`` as ``coupler:budget:characterisation``. In a side-by-side probe about two hours later the same commit took 1183 s, and a variant whose delay runs settled for one expected output edge in place of two took 1107 s, so the settling time was left as it is. A bus handoff of 0.3 ns in place of 1 ns, which would have shortened ebufn_4's enable runs, moved their delays and slews by up to 20.6 ps in another probe, so the handoff stays at 1 ns. These were probes during this work.
 
 7.2 Continuous integration
 --------------------------
+
+The ``.ci/run`` of commit 653b991, on two cores of an otherwise idle machine, took 1447 s, 24 of the 60 minutes that the plan gives CI, and 1406 s of it before the sign-off. Its Liberty file was the same, byte for byte, as that of section 5. The tests took 298 s and the characterisation of the seven cells 811 s, of which the pin capacitance runs took 56 s, the rough runs at the index corners 10 s, and the three refinement rounds 146 s, 314 s and 282 s. The sign-off took about 41 s.
 
 The ``.ci/run`` of commit 510b57d, the first with nand2_1 and ``make map``, took 2390 s on two cores, 40 of the 60 minutes that the plan gives CI, and 2359 s of it before the sign-off. The tests took 318 s and the characterisation of the seven cells 1756 s, of which the pin capacitance runs took 70 s, the rough runs at the index corners 82 s, and the three refinement rounds 410 s, 569 s and 622 s. The set-up, the extractions, ``make dcalc``, ``make map`` and the line sets' extraction, sweeps and fits took the other 285 s before the sign-off, and the sign-off about 31 s.
 
@@ -1274,6 +1276,6 @@ Earlier runs of the sample, before these changes, are recorded here for their ru
 8 Unmet items
 =============
 
-``signoff/pending`` is the one list of what is unmet or not built yet. It holds the characterisation at ss and ff, the items that miss the capacitance check (section 3.5), passivity, order reduction, the Thevenin and current-source drivers and holders, the solver and its four figures, the written subcircuits and SDF, the timed paths, three of the five planted faults, the speed targets of the Vector Fitting benchmark that were missed (section 6.7) and the next release's pad routes and SRAM bitlines. No net misses the fit target, so no ``coupler:fit:`` row stands there.
+``signoff/pending`` is the one list of what is unmet or not built yet. It holds the characterisation at ss and ff, the items that miss the capacitance check (section 3.5), passivity, order reduction, the Thevenin and current-source drivers and holders, the solver and its four figures, the written subcircuits and SDF, the timed paths, three of the five planted faults, the speed targets of the Vector Fitting benchmark that were missed (section 6.7), the characterisation's run time against the plan's budget (section 7.1) and the next release's pad routes and SRAM bitlines. No net misses the fit target, so no ``coupler:fit:`` row stands there.
 
 It also holds two rows whose reasons start with 'tool:', for ebufn_4's delay and slew items in signoff's arcs check, which ``make dcalc`` stands in for (section 4.7). The mapping of the timed paths' own design, with two ebufn_4 on a bus, waits with the timed paths (``coupler:sta:yosys-mapping``).

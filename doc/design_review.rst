@@ -652,3 +652,8 @@ The findings below came up while the characterisation was made cheaper, from the
      - low
      - Only the rough runs measure the released edge, whose expected length sets the step. The later disable runs end soon after the departure and state their delay alone.
      - ``tests/test_three_state_cells.py::test_disable_runs_hold_the_released_slew_only_when_rough`` and ``::test_disable_figure_matches_a_meas_deck``
+   * - 16.5
+     - The plan's budget for one corner, 650 s for the six cells and about 90 s for nand2_1, assumed an index for each timing group and output edge, while the plan's section 9.4 and the repair have each input pin's groups and their four tables share one index. The characterisation of the seven cells took 811 s on an otherwise idle machine, and 1183 s for the same code two hours later.
+     - medium
+     - None yet. The index stays as section 9.4 gives it, and a handoff shortened to cut the cost of ebufn_4's enable runs moved their figures by up to 20.6 ps at 0.3 ns in a probe during this work, so it stays at 1 ns. The miss stands in ``signoff/pending``.
+     - ``coupler:budget:characterisation`` in ``signoff/pending``, and datasheet section 7

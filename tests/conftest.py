@@ -120,32 +120,36 @@ def moved_past_limit(whole, halved):
 ALTER_PS = 0.01
 
 
-def altered_and_fresh(work, arc, points, folder):
-    """[(point, figure, altered, fresh)] of one batch that alters each later run, against one fresh deck a point."""
+def batch_figures(work, arc, points, folder):
+    """{point: figures} of one batch of the arc, each run as long as the rule makes it."""
     expected = work.expected[arc]
     stops = [work.setup.stop(point, 0, expected.at(point), arc.lead, arc.span) for point in points]
-    own = work.own.get(arc.output)
-    altered = dict(sweeps.run_batch(sweeps.Batch(work.setup, arc, folder / "altered", points, stops, expected, own=own)))
-    found = []
-    for number, (point, stop) in enumerate(zip(points, stops)):
-        (_, fresh), = sweeps.run_batch(sweeps.Batch(work.setup, arc, folder / f"fresh{number}", [point], [stop], expected,
-                                                    own=own))
-        found += [(point, figure, altered[point][figure], fresh[figure]) for figure in ("delay", "transition")
-                  if figure in fresh]
-    return found
+    batch = sweeps.Batch(work.setup, arc, folder, points, stops, expected, own=work.own.get(arc.output))
+    return dict(sweeps.run_batch(batch))
+
+
+def compared(first, second):
+    """[(point, figure, first, second)] of every figure that both hold."""
+    return [(point, figure, figures[figure], second[point][figure]) for point, figures in first.items()
+            for figure in ("delay", "transition") if figure in figures]
+
+
+def altered_and_fresh(work, arc, points, folder):
+    """[(point, figure, altered, fresh)] of one batch that alters each later run, against one fresh deck a point."""
+    altered, fresh = batch_figures(work, arc, points, folder / "altered"), {}
+    for number, point in enumerate(points):
+        fresh |= batch_figures(work, arc, [point], folder / f"fresh{number}")
+    return compared(altered, fresh)
 
 
 def with_whole_section(work, arc, points, folder, monkeypatch):
     """[(point, figure, FET files alone, whole section)] of one batch run both ways."""
-    expected, own = work.expected[arc], work.own.get(arc.output)
-    stops = [work.setup.stop(point, 0, expected.at(point), arc.lead, arc.span) for point in points]
-    alone = dict(sweeps.run_batch(sweeps.Batch(work.setup, arc, folder / "fet", points, stops, expected, own=own)))
+    alone = batch_figures(work, arc, points, folder / "fet")
     monkeypatch.setattr(sweeps, "device_models", lambda library, process: f'.lib "{library}" {process}')
-    whole = dict(sweeps.run_batch(sweeps.Batch(work.setup, arc, folder / "whole", points, stops, expected, own=own)))
+    whole = batch_figures(work, arc, points, folder / "whole")
     assert f'.lib "{work.setup.models}" {work.setup.process}' in (folder / "whole" / "deck.sp").read_text()
     assert ".lib " not in (folder / "fet" / "deck.sp").read_text()
-    return [(point, figure, alone[point][figure], whole[point][figure]) for point in points
-            for figure in ("delay", "transition") if figure in whole[point]]
+    return compared(alone, whole)
 
 
 def spread_points(work, arc):
@@ -237,7 +241,7 @@ endmodule
 
 
 def sta_slews(folder, liberty, netlist, top, pin, disable=True, slew=0.04, load=0.009, net="z"):
-    """({"rise": (min, max), "fall": (min, max)} in seconds at the pin, edges disabled) from one OpenSTA run.
+    """({"rise": (min, max), "fall": (min, max)} in seconds at the pin, the count of edges disabled).
 
     With disable the run takes the three-state disable edges out as the
     project's path timing does. The slew and load are in the Liberty's units.

@@ -85,6 +85,21 @@ def test_parser_refuses_a_broken_report(capture, change, message):
         dcalc.readings(broken, CAPTURED, UNITS)
 
 
+@pytest.mark.parametrize("slew, refused", [("0.000000", False), ("0.000001", True), ("-0.000001", True)])
+def test_disable_slew_other_than_zero_fails(capture, slew, refused):
+    block = capture.index("TE_B ^ -> Z 0Z")
+    stated = "Slew = 0.000000\n"
+    at = capture.index(stated, block)
+    changed = capture[:at] + f"Slew = {slew}\n" + capture[at + len(stated):]
+
+    if refused:
+        with pytest.raises(VulpineError, match="point 1, arc TE_B \\^ -> Z 0Z: OpenSTA gave a slew of .* where the "
+                                               "disable group states zero"):
+            dcalc.readings(changed, CAPTURED, UNITS)
+    else:
+        assert dcalc.readings(changed, CAPTURED, UNITS)[2]["transition"] == 0.0
+
+
 def test_total_load_other_than_the_index_point_fails_with_both(capture):
     ranged = point(0, "A", "combinational", "positive_unate", RISE, 100 * PS, 10 * FF, 19.98 * FF)
 

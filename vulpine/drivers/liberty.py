@@ -13,7 +13,7 @@ NS, PF      = 1e-9, 1e-12
 TABLES      = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TRANSITIONS = ("rise_transition", "fall_transition")
 DISABLE     = "three_state_disable"
-TOKEN  = re.compile(r'\s+|/\*.*?\*/|\\\n|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"\\]+)', re.S)
+TOKEN       = re.compile(r'\s+|/\*.*?\*/|\\\n|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"\\]+)', re.S)
 
 
 # ----------------------------------------------------------------------------
@@ -392,7 +392,7 @@ def _zero_transition(timing, name, cell, pin, where):
     values = table.numbers("values")
     if table.name != "scalar" or values.size != 1 or values[0] != 0.0:
         raise VulpineError(f"{where}: {cell} pin {pin} has a {DISABLE} timing group whose {name} is not a "
-                           f"scalar zero, as a released output that drives no edge states it")
+                           f"scalar zero, though a released output drives no edge")
 
 
 def cell_view(library, cell, where):

@@ -35,7 +35,7 @@ make signoff    # make sample, then signoff run signoff/vulpine.toml
 
 Each command sets up the machine first. `scripts/install-system` installs make, ngspice, magic and python3-venv from Debian's packages where a command is missing (as root, or through sudo), and then a virtual environment in `.venv` gets the package and its Python dependencies. Nothing is installed when everything is there.
 
-The sample is the seven cells at tt. On two cores `make sample` took about 1780 s in the `.ci/run` of commit 510b57d (datasheet, section 7), 25 s of it in Magic and 1756 s in the ngspice sweeps. In the `.ci/run` of commit 37cbfef `make dcalc` took about 40 s, `make extract` 83 s and `make lines` 39 s. The table below gives what they write.
+The sample is the seven cells at tt. On two cores `make sample` took about 840 s in the `.ci/run` of commit 653b991 (datasheet, section 7), 27 s of it in Magic and 811 s in the ngspice sweeps. In the `.ci/run` of commit 37cbfef `make dcalc` took about 40 s, `make extract` 83 s and `make lines` 39 s. The table below gives what they write.
 
 | path | contents |
 |---|---|
