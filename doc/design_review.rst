@@ -615,8 +615,8 @@ The findings below came up while the written Liberty was made right for OpenSTA 
    * - 15.5
      - The OpenSTA runs of ``make dcalc`` and of the SPEF check write no log when they pass their time limit.
      - low
-     - None. ``subprocess.run`` ends sta at the limit, sta starts no process of its own, and the error names the run's folder and the limit.
-     - not covered
+     - None yet. ``subprocess.run`` ends sta at the limit, sta starts no process of its own, and the error names the run's folder and the limit.
+     - ``coupler:robustness:sta-time-out-log`` in ``signoff/pending``
 
 14 Findings of the cost repair
 ==============================
