@@ -88,7 +88,10 @@ def worst(results, reference):
     """(share of the limit, figure, arc, point, moved) furthest from the reference."""
     found = (0.0, None, None, None, 0.0)
     for key, figures in reference.items():
+        # A disable run after the rough ones states its delay alone.
         for figure in ("delay", "transition"):
+            if figure not in figures:
+                continue
             moved = results[key][figure] - figures[figure]
             share = abs(moved) / max(LIMIT_PS * 1e-12, LIMIT_SHARE * abs(figures[figure]))
             if share > found[0]:

@@ -802,7 +802,7 @@ Zero disable transitions become the smallest slew into a bus net in OpenSTA's mi
 
 Yosys's ABC maps onto a Liberty only when it holds a two-input AND, NAND, OR or NOR gate, and none of the six cells of the specification is one. sky130_fd_sc_hd__nand2_1 therefore joins every written library as its seventh cell. It is extracted at every corner and characterised with the other cells. In a run of ``python -m vulpine map`` during this work on a copy of a seven-cell tt Liberty without nand2_1, ``abc -liberty`` stopped on the assertion in ``Nf_ManCutMatch`` (giaNf.c, line 1330), and the same file with nand2_1 mapped the design below onto one a21oi_2, one mux2_1 and one nand2_1.
 
-``make map`` maps ``sta/map_check.v``, an and-or-invert, a 2-to-1 mux and a two-input NAND path, onto the Liberty of each corner of the sample. ``sta/map.ys`` runs ``read_liberty -lib``, ``synth -noabc`` and ``abc -liberty`` with ABC's default script less ``scorr`` and ``dretime``, because those sequential steps leave a combinational network as it is and ``scorr`` warns on every one. The step fails on any warning or error of Yosys or ABC. OpenSTA then reads the mapped netlist with the same Liberty, and the step fails when an input pin of a mapped instance has no timing arc to its output, because ABC maps a cell by its function even where a timing group is missing, and OpenSTA then times no path through that pin without a word. It writes ``build/lib/CORNER/mapping.json`` and keeps its scripts and logs in ``build/lib/CORNER/map/``. A corner that misses nand2_1 fails the step and CI. ``tests/test_mapping.py`` maps a made-up library of an inverter, a buffer, a two-input NAND, an and-or-invert and a mux, fails on a made-up library without a two-input gate (``tests/cases/no_two_input_gate.lib``), and fails on the made-up library with the NAND's B to Y group removed, naming the instance, the cell and the pin.
+``make map`` maps ``sta/map_check.v``, an and-or-invert, a 2-to-1 mux and a two-input NAND path, onto the Liberty of each corner of the sample. ``sta/map.ys`` runs ``read_liberty -lib``, ``synth -noabc`` and ``abc -liberty`` with ABC's default script less ``scorr`` and ``dretime``, because those sequential steps leave a combinational network as it is and ``scorr`` warns on every one. The step fails on any warning or error of Yosys or ABC. It also fails when ABC passes over a cell of the library other than a three-state one, which ABC does without a warning and records only in its count of the library's cells (a cell without a function, for example, or a sequential one), since the design would then be mapped onto the other cells without a word. ebufn_4 is the one cell passed over in the sample. OpenSTA then reads the mapped netlist with the same Liberty, and the step fails when an input pin of a mapped instance has no timing arc to its output, because ABC maps a cell by its function even where a timing group is missing, and OpenSTA then times no path through that pin without a word. It writes ``build/lib/CORNER/mapping.json`` and keeps its scripts and logs in ``build/lib/CORNER/map/``. A corner that misses nand2_1 fails the step and CI. ``tests/test_mapping.py`` maps a made-up library of an inverter, a buffer, a two-input NAND, an and-or-invert and a mux, fails on a made-up library without a two-input gate (``tests/cases/no_two_input_gate.lib``), fails on the made-up library with the NAND's B to Y group removed, naming the instance, the cell and the pin, and fails on the made-up library with the mux's function removed, which ABC passes over and still maps the design around.
 
 Yosys keeps a cache of the libraries that it reads under its temporary folder, keyed by the file's path, and trusts an entry no older than the file to the second, so the script turns that cache off. In probes on this machine during this work ABC hung where TERM was unset and the temporary folder's path was 36 characters or longer, so each run gets a short temporary folder of its own.
 

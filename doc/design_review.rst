@@ -617,6 +617,11 @@ The findings below came up while the written Liberty was made right for OpenSTA 
      - low
      - None yet. ``subprocess.run`` ends sta at the limit, sta starts no process of its own, and the error names the run's folder and the limit.
      - ``coupler:robustness:sta-time-out-log`` in ``signoff/pending``
+   * - 15.6
+     - ABC passes over a cell that it cannot map, such as one without a function, with no warning and names it only in its count of the library's cells. A made-up library whose mux had lost its function mapped the design around it, and the check passed, before the count was read. Found in the review of this work.
+     - medium
+     - ``make map`` reads ABC's count and fails when any cell other than a three-state one is passed over, or when the count is missing, doubled or disagrees with its reasons. The report gives the cells kept and those passed over.
+     - ``tests/test_mapping.py::test_cell_that_abc_passes_over_fails`` and ``::test_library_count_of_abc_refused``
 
 14 Findings of the cost repair
 ==============================

@@ -39,6 +39,12 @@ def test_worst_just_past_the_limit_is_above_one():
     assert step_rule.worst(results, reference)[0] == pytest.approx(1.01, rel=1e-6, abs=0)
 
 
+def test_worst_of_a_disable_run_takes_its_delay_alone():
+    reference = {("a", FAST): {"delay": 100 * PS}, ("b", SLOW): {"delay": 2000 * PS, "transition": 1000 * PS}}
+    results = {("a", FAST): {"delay": 100.08 * PS}, ("b", SLOW): {"delay": 2000.5 * PS, "transition": 1000.1 * PS}}
+    assert step_rule.worst(results, reference)[1:3] == ("delay", "a")
+
+
 def test_worst_without_a_run_fails():
     with pytest.raises(KeyError):
         step_rule.worst({}, {("a", FAST): {"delay": 100 * PS, "transition": 50 * PS}})

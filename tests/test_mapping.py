@@ -87,6 +87,7 @@ def test_made_up_library_maps_with_an_arc_on_every_pin(tmp_path):
     report = mapping.check(KIT, "tt", tmp_path)
 
     assert report["verdict"] == "pass"
+    assert (report["library_cells"], report["passed_over"]) == (5, {})
     assert report["cells"] == {"test_a21oi": 1, "test_mux2": 1, "test_nand2": 1}
     assert len(report["pins"]) == 8 and all(pin["arcs"] >= 1 for pin in report["pins"])
     assert mapping.yosys_messages((tmp_path / "build/lib/tt/map/yosys.log").read_text()) == []
@@ -133,6 +134,41 @@ def test_maps_without_term_under_a_long_temporary_folder(tmp_path, monkeypatch):
     write_library(tmp_path)
 
     assert mapping.check(KIT, "tt", tmp_path)["verdict"] == "pass"
+
+
+def test_cell_that_abc_passes_over_fails(tmp_path):
+    path = write_library(tmp_path)
+    text = path.read_text()
+    assert text.count('function : "(A0&!S)|(A1&S)";') == 1
+    path.write_text(text.replace('function : "(A0&!S)|(A1&S)";', ""))
+
+    with pytest.raises(VulpineError, match=r"ABC passed over cells of the library that it should map \(1 without a function\)"):
+        mapping.check(KIT, "tt", tmp_path)
+
+
+def library_line(skipped=0, seq=0, tri=0, func=0):
+    return (f'ABC: Library "tiny" from "/x/vulpine_hd.lib" has 6 cells ({skipped} skipped: {seq} seq; {tri} tri-state; '
+            f'{func} no func; 0 dont_use; 0 with 2 outputs; 0 with 3+ outputs).  Time =     0.01 sec\n')
+
+
+@pytest.mark.parametrize("line, found", [
+    (library_line(), (6, {})),
+    (library_line(1, tri=1), (6, {"three-state": 1})),
+], ids=["none passed over", "a three-state cell"])
+def test_library_count_of_abc_is_read(line, found):
+    assert mapping.library_cells("ABC: + strash\n" + line) == found
+
+
+@pytest.mark.parametrize("text, message", [
+    (library_line(1, seq=1), r"should map \(1 sequential\)"),
+    (library_line(2, tri=1, func=1), r"should map \(1 without a function\)"),
+    (library_line(2, tri=1), "skipped 2 cells but gives reasons for 1"),
+    ("ABC: + strash\n", "no counts of the library's cells"),
+    (library_line() * 2, "2 counts of the library's cells"),
+], ids=["a sequential cell", "a cell without a function", "counts that disagree", "no count", "two counts"])
+def test_library_count_of_abc_refused(text, message):
+    with pytest.raises(VulpineError, match=message):
+        mapping.library_cells(text)
 
 
 def test_design_that_maps_to_no_cell_fails(tmp_path, monkeypatch):

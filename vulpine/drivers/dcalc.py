@@ -374,7 +374,7 @@ def requests(work, points):
 
 
 def measured(work, points, results):
-    """[{"delay", "transition"}] of each point, each the largest over the side states that drive the point's edge."""
+    """[{figure: value}] of each point's figures, each the largest over the side states that drive its edge."""
     found = []
     for point in points:
         group = group_of(work, point)

@@ -31,6 +31,14 @@ TIMEOUT = 300
 MESSAGE   = re.compile(r"\s*(?:ABC:\s*)?(?:\*\* cmd )?(?:error|warning)s?\b.*", re.IGNORECASE)
 ASSERTION = re.compile(r".*\bAssertion\b.*\bfailed\b.*")
 
+# ABC's count of the library's cells
+# ABC passes over a cell that it cannot map without a warning, and names the
+# reason only in this count. Three-state cells are passed over by design.
+LIBRARY = re.compile(r"ABC: Library \"[^\"]*\" from \"[^\"]*\" has (\d+) cells \((\d+) skipped: (\d+) seq; (\d+) tri-state; "
+                     r"(\d+) no func; (\d+) dont_use; (\d+) with 2 outputs; (\d+) with 3\+ outputs\).*")
+SKIPS   = ("sequential", "three-state", "without a function", "marked dont_use", "with two outputs",
+           "with three or more outputs")
+
 # Mapped netlist
 CELL     = re.compile(r"\s*(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(\s*")
 KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule"}
@@ -80,6 +88,23 @@ def yosys_messages(text):
     """[(line number, line)] of the errors, warnings and failed assertions in a Yosys log."""
     return [(number, line.strip()) for number, line in enumerate(text.splitlines(), 1)
             if MESSAGE.fullmatch(line) or ASSERTION.fullmatch(line)]
+
+
+def library_cells(text, where="yosys log"):
+    """(cells that ABC kept, {reason: cells that it passed over}) from its count of the library's cells."""
+    found = [LIBRARY.fullmatch(line.strip()) for line in text.splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise VulpineError(f"{where}: {len(found) or 'no'} counts of the library's cells from ABC, where one belongs")
+    kept, skipped, *counts = (int(value) for value in found[0].groups())
+    if skipped != sum(counts):
+        raise VulpineError(f"{where}: ABC skipped {skipped} cells but gives reasons for {sum(counts)}")
+    passed = {reason: count for reason, count in zip(SKIPS, counts) if count}
+    unmapped = {reason: count for reason, count in passed.items() if reason != "three-state"}
+    if unmapped:
+        reasons = ", ".join(f"{count} {reason}" for reason, count in unmapped.items())
+        raise VulpineError(f"{where}: ABC passed over cells of the library that it should map ({reasons})")
+    return kept, passed
 
 
 def check_yosys_log(text, where="yosys log"):
@@ -186,6 +211,7 @@ def check(kit, corner_name, root=".", name="vulpine_hd"):
     netlist = netlist_instances(mapped.read_text())
     if not netlist:
         raise VulpineError(f"{work / 'mapped.v'}: the netlist mapped onto {library_path} holds no cell instances")
+    kept, passed = library_cells(log, work / "yosys.log")
 
     # OpenSTA
     (work / ARCS.name).write_text(fill(ARCS, dict(liberty=library, netlist=mapped, top=TOP, **MARKERS)))
@@ -203,6 +229,7 @@ def check(kit, corner_name, root=".", name="vulpine_hd"):
     shown = {path: str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
              for path in (library_path, folder / REPORT)}
     report = {"corner": corner.name, "liberty": shown[library_path], "report": shown[folder / REPORT],
+              "library_cells": kept, "passed_over": passed,
               "cells": cells_used(mapped.read_text()), "pins": pins, "missing_arcs": missing,
               "verdict": "fail" if missing else "pass"}
     publish(folder / REPORT, json.dumps(report, indent=1) + "\n")

@@ -57,7 +57,7 @@ The sample is the seven cells at tt. On two cores `make sample` took about 840 s
 | `build/runs/CORNER/pins/` | the decks and ngspice logs of the last pin capacitance runs |
 | `build/signoff/vulpine/` | signoff's report.json and its tools' logs, written by `make signoff` |
 
-`.ci/run` runs `make test`, `make extract`, `make sample`, `make dcalc`, `make map`, `make lines`, `make sweep` and `make fit`, prints `signoff/pending` and runs the sign-off whole. `make dcalc` exits with status 1 when any figure misses the bound, which fails CI. `make map` exits with status 1 when Yosys or ABC prints any warning or error, or when an input pin of a mapped instance has no timing arc in OpenSTA (datasheet, section 4.9). `make lines` needs the tt Liberty of `make sample`, which links the SPEF in OpenSTA, and exits with status 1 when the ladder's K is not converged, a resistance misses its limit, OpenSTA's figures differ from the ladders, or a capacitance item misses without its row in `signoff/pending` (datasheet, section 3). `make sweep` needs the ladders of `make lines` and exits with status 1 when ngspice's frequencies are not the sweep's or a sample is not finite or not reciprocal. `make fit` exits with status 1 when a net converges at no order of its list, or when a net misses the fit target without its row in `signoff/pending` (datasheet, section 6).
+`.ci/run` runs `make test`, `make extract`, `make sample`, `make dcalc`, `make map`, `make lines`, `make sweep` and `make fit`, prints `signoff/pending` and runs the sign-off whole. `make dcalc` exits with status 1 when any figure misses the bound, which fails CI. `make map` exits with status 1 when Yosys or ABC prints any warning or error, when ABC passes over a cell other than a three-state one, or when an input pin of a mapped instance has no timing arc in OpenSTA (datasheet, section 4.9). `make lines` needs the tt Liberty of `make sample`, which links the SPEF in OpenSTA, and exits with status 1 when the ladder's K is not converged, a resistance misses its limit, OpenSTA's figures differ from the ladders, or a capacitance item misses without its row in `signoff/pending` (datasheet, section 3). `make sweep` needs the ladders of `make lines` and exits with status 1 when ngspice's frequencies are not the sweep's or a sample is not finite or not reciprocal. `make fit` exits with status 1 when a net converges at no order of its list, or when a net misses the fit target without its row in `signoff/pending` (datasheet, section 6).
 
 ## 3 Single steps
 
