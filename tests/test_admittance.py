@@ -2,6 +2,7 @@
 # test_admittance.py  port admittance sweeps and Touchstone files
 # ----------------------------------------------------------------------------
 import concurrent.futures
+import dataclasses
 import io
 import types
 
@@ -11,7 +12,7 @@ import pytest
 from vulpine import VulpineError
 from vulpine.extract import ladder as ladders, subcircuit
 from vulpine.extract.lines import Figures, LineSet
-from vulpine.sim import admittance
+from vulpine.sim import admittance, ngspice
 from vulpine.write import touchstone
 
 FF = 1e-15
@@ -44,15 +45,20 @@ def samples(count, points=7, seed=1):
 
 
 def sweep_samples(count):
-    """Symmetric samples of count ports on the sweep's own grid, as a sweep writes them."""
+    """Symmetric samples of count ports on the sweep's own grid and unseen set, as a sweep writes them."""
     generator = np.random.default_rng(3)
+
+    def symmetric_values(points):
+        values = generator.normal(size=(points, count, count)) + 1j * generator.normal(size=(points, count, count))
+        return 1e-2 * (values + np.swapaxes(values, -1, -2))
+
     points = admittance.FREQUENCIES.size
-    values = generator.normal(size=(points, count, count)) + 1j * generator.normal(size=(points, count, count))
-    values = values + np.swapaxes(values, -1, -2)
+    values = symmetric_values(points)
     conductance = generator.normal(size=(count, count))
     ports = tuple(f"line{index // 2 + 1}_{('near', 'far')[index % 2]}" for index in range(count))
-    return admittance.Samples("met1_2x100_s1/tt", ports, admittance.FREQUENCIES, 1e-2 * values,
-                              conductance + conductance.T, admittance.held(points), "ab" * 32)
+    return admittance.Samples("met1_2x100_s1/tt", ports, admittance.FREQUENCIES, values,
+                              conductance + conductance.T, admittance.held(points), "ab" * 32,
+                              admittance.unseen_frequencies(), symmetric_values(40))
 
 
 def column_error(found, expected):
@@ -106,6 +112,69 @@ def test_frequency_check_names_the_worst_point(first, second, worst):
     values[90] *= 1 + second
     with pytest.raises(VulpineError, match=f"as point {worst},"):
         admittance.check_frequencies(values, "met1_2x100_s1/tt")
+
+
+# ----------------------------------------------------------------------------
+# Unseen set
+# ----------------------------------------------------------------------------
+def test_unseen_set_is_40_points_in_the_band_off_the_grid():
+    found = admittance.unseen_frequencies()
+
+    assert found.shape == (40,)
+    assert np.all(np.diff(found) > 0)
+    assert found[0] >= 1e6 and found[-1] <= 1e12
+    assert np.isclose(found, 817.066994e9, rtol=1e-9).any()
+    nearest = np.abs(found[:, None] - admittance.FREQUENCIES[None, :]).min(axis=1) / found
+    assert nearest.min() > 1e-3
+
+
+def test_unseen_set_is_the_same_on_every_call():
+    assert np.array_equal(admittance.unseen_frequencies(), admittance.unseen_frequencies())
+
+
+@pytest.mark.parametrize("shift, passes", [(-1.1e-3, True), (-0.9e-3, False), (0.9e-3, False), (1.1e-3, True)],
+                         ids=["below past 0.1%", "below within 0.1%", "above within 0.1%", "above past 0.1%"])
+def test_separation_limit(shift, passes):
+    values = admittance.unseen_frequencies().copy()
+    values[12] = admittance.FREQUENCIES[50] * (1 + shift)
+    if passes:
+        admittance.check_separation(values, "made-up set")
+    else:
+        with pytest.raises(VulpineError, match=r"made-up set: .* Hz as point 12 lies 0\.0\d\d% from the grid point "
+                                               r"316227766\.\d+ Hz, within 0\.1%"):
+            admittance.check_separation(values, "made-up set")
+
+
+@pytest.mark.parametrize("first, second, worst", [(1e-4, 1e-5, 30), (1e-5, 1e-4, 5)],
+                         ids=["first closer", "second closer"])
+def test_separation_check_names_the_closest_point(first, second, worst):
+    values = admittance.unseen_frequencies().copy()
+    values[5] = admittance.FREQUENCIES[10] * (1 + first)
+    values[30] = admittance.FREQUENCIES[90] * (1 + second)
+    with pytest.raises(VulpineError, match=f"as point {worst} lies"):
+        admittance.check_separation(values, "made-up set")
+
+
+@pytest.mark.parametrize("values", [np.array([]), np.array([np.nan])], ids=["empty", "not a number"])
+def test_separation_of_missing_or_garbled_set_fails(values):
+    with pytest.raises(VulpineError, match="made-up set: "):
+        admittance.check_separation(values, "made-up set")
+
+
+@pytest.mark.parametrize("shift, passes", [(0.9e-9, True), (1.1e-9, False)], ids=["within 1e-9", "past 1e-9"])
+def test_unseen_frequency_match_limit(shift, passes):
+    values = admittance.unseen_frequencies().copy()
+    values[7] *= 1 + shift
+    if passes:
+        admittance.check_unseen(values, "met1_2x100_s1/tt")
+    else:
+        with pytest.raises(VulpineError, match="met1_2x100_s1/tt: .* Hz as point 7, where the unseen set has"):
+            admittance.check_unseen(values, "met1_2x100_s1/tt")
+
+
+def test_unseen_set_of_wrong_length_fails():
+    with pytest.raises(VulpineError, match="met1_2x100_s1/tt: 39 frequencies where the unseen set has 40"):
+        admittance.check_unseen(admittance.unseen_frequencies()[1:], "met1_2x100_s1/tt")
 
 
 # ----------------------------------------------------------------------------
@@ -190,6 +259,32 @@ def test_missing_or_garbled_raw_file_fails(tmp_path):
         admittance._column(tmp_path / "column1.raw", ports, "met1_2x100_s1/tt")
 
 
+def test_missing_or_garbled_unseen_raw_file_fails(tmp_path):
+    ports = ["line1_near", "line1_far", "line2_near", "line2_far"]
+    with pytest.raises(VulpineError, match="column1_point1.raw: raw file missing or empty"):
+        admittance._point(tmp_path / "column1_point1.raw", ports, 1.3e6, "met1_2x100_s1/tt")
+    (tmp_path / "column1_point1.raw").write_text("Title: not a raw file\n")
+    with pytest.raises(VulpineError, match="column1_point1.raw: no trace frequency"):
+        admittance._point(tmp_path / "column1_point1.raw", ports, 1.3e6, "met1_2x100_s1/tt")
+
+
+@pytest.mark.ngspice
+def test_unseen_raw_file_holds_the_frequency_asked_for(tmp_path):
+    # One run at exactly 1 MHz and one of three points
+    text = subcircuit.text(ladders.build(two_lines(), 1), "tt", "nominal")
+    ports = ["line1_near", "line1_far", "line2_near", "line2_far"]
+    deck = admittance.unseen_deck_text(text, TWO.name, ports, "met1_2x100_s1/tt", [1e6])
+    deck = deck.replace("write column2_point1.raw", "ac lin 3 1e6 3e6\nwrite column2_point1.raw")
+    ngspice.run(tmp_path, deck)
+
+    admittance._point(tmp_path / "column1_point1.raw", ports, 1e6 * (1 + 0.9e-9), "met1_2x100_s1/tt")
+    with pytest.raises(VulpineError, match=r"met1_2x100_s1/tt \(column1_point1.raw\): 1000000 Hz, where the "
+                                           r"unseen set has 1000000.0011\d* Hz"):
+        admittance._point(tmp_path / "column1_point1.raw", ports, 1e6 * (1 + 1.1e-9), "met1_2x100_s1/tt")
+    with pytest.raises(VulpineError, match=r"\(column2_point1.raw\): 3 frequencies where an unseen run has 1"):
+        admittance._point(tmp_path / "column2_point1.raw", ports, 1e6, "met1_2x100_s1/tt")
+
+
 # ----------------------------------------------------------------------------
 # ngspice against nodal analysis
 # ----------------------------------------------------------------------------
@@ -209,6 +304,19 @@ def test_ngspice_sweep_is_nodal_analysis(tmp_path, figures, sections):
 
 
 @pytest.mark.ngspice
+@pytest.mark.parametrize("figures, sections", [(three_lines(), 3), (two_lines(), 1)], ids=["three lines", "two lines"])
+def test_ngspice_unseen_sweep_is_nodal_analysis(tmp_path, figures, sections):
+    ladder = ladders.build(figures, sections)
+    found = admittance.sweep(ladder, "tt", tmp_path, "nominal")
+
+    count = 2 * figures.line_set.count
+    assert np.array_equal(found.unseen_frequencies, admittance.unseen_frequencies())
+    assert found.unseen_admittance.shape == (40, count, count)
+    assert column_error(found.unseen_admittance, admittance.nodal(ladder, found.unseen_frequencies)) < 1e-6
+    assert (tmp_path / "unseen" / f"column{count}_point40.raw").is_file()
+
+
+@pytest.mark.ngspice
 def test_ngspice_one_section_admittance_by_hand(tmp_path):
     # The hand figures of test_one_section_admittance_by_hand, at 1 GHz, point 60
     found = admittance.sweep(ladders.build(two_lines(), 1), "tt", tmp_path, "nominal").admittance[60]
@@ -219,6 +327,23 @@ def test_ngspice_one_section_admittance_by_hand(tmp_path):
 
 
 @pytest.mark.ngspice
+def test_worker_failure_ends_as_one_error_that_names_the_net_and_the_step(tmp_path, monkeypatch):
+    ladder = ladders.build(two_lines(), 2)
+    source = admittance.source_path("tt", TWO.name, tmp_path)
+    source.parent.mkdir(parents=True)
+    source.write_text(subcircuit.text(ladder, "tt", "nominal"))
+    kit = types.SimpleNamespace(corner=lambda name: types.SimpleNamespace(rc_style="nominal"))
+
+    def broken(*_, **__):
+        raise IndexError("index 3 is out of bounds for axis 0 with size 3")
+    monkeypatch.setattr(admittance, "sweep", broken)
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        with pytest.raises(VulpineError) as caught:
+            admittance.run(kit, ["tt"], [TWO], tmp_path, pool)
+    assert str(caught.value) == ("met1_2x100_s1/tt: admittance sweep failed (IndexError: index 3 is out of bounds "
+                                 "for axis 0 with size 3)")
+
+
 def test_run_writes_samples_and_touchstone(tmp_path):
     ladder = ladders.build(two_lines(), 2)
     source = admittance.source_path("tt", TWO.name, tmp_path)
@@ -232,9 +357,13 @@ def test_run_writes_samples_and_touchstone(tmp_path):
     swept = found["met1_2x100_s1/tt"]
     stored = admittance.read(tmp_path / "build" / "yparams" / "tt" / "met1_2x100_s1.npz")
     count, frequencies, values = touchstone.load(tmp_path / "build" / "yparams" / "tt" / "met1_2x100_s1.y4p")
-    assert (tmp_path / "build" / "yparams" / "tt" / "runs" / "met1_2x100_s1" / "column4.raw").is_file()
+    runs = tmp_path / "build" / "yparams" / "tt" / "runs" / "met1_2x100_s1"
+    assert (runs / "column4.raw").is_file()
+    assert (runs / "unseen" / "column4_point40.raw").is_file()
     assert stored.net == swept.net and stored.ports == swept.ports
     assert np.array_equal(stored.admittance, swept.admittance)
+    assert np.array_equal(stored.unseen_frequencies, admittance.unseen_frequencies())
+    assert np.array_equal(stored.unseen_admittance, swept.unseen_admittance)
     assert count == 4 and np.array_equal(frequencies, swept.frequencies)
     assert np.array_equal(values, swept.admittance)
 
@@ -254,14 +383,30 @@ def test_samples_read_back(tmp_path):
     found = admittance.read(admittance.write(written, tmp_path / "set.npz"))
 
     assert found.net == written.net and found.ports == written.ports and found.source == written.source
-    for name in ("frequencies", "admittance", "dc", "held"):
+    for name in ("frequencies", "admittance", "dc", "held", "unseen_frequencies", "unseen_admittance"):
         assert np.array_equal(getattr(found, name), getattr(written, name))
+
+
+def test_samples_without_unseen_set_are_not_written(tmp_path):
+    written = sweep_samples(4)
+    for name in ("unseen_frequencies", "unseen_admittance"):
+        with pytest.raises(VulpineError, match="set.npz: met1_2x100_s1/tt has no unseen samples to write"):
+            admittance.write(dataclasses.replace(written, **{name: None}), tmp_path / "set.npz")
+    assert not (tmp_path / "set.npz").exists()
+
+
+def test_seven_fields_leave_the_unseen_set_empty():
+    written = sweep_samples(4)
+    found = admittance.Samples(*[getattr(written, field.name) for field in dataclasses.fields(written)][:7])
+
+    assert found.unseen_frequencies is None and found.unseen_admittance is None
 
 
 def npz(tmp_path, **changes):
     written = sweep_samples(4)
     arrays = dict(net=np.array(written.net), ports=np.array(written.ports), frequencies=written.frequencies,
-                  admittance=written.admittance, dc=written.dc, held=written.held, source=np.array(written.source))
+                  admittance=written.admittance, dc=written.dc, held=written.held, source=np.array(written.source),
+                  unseen_frequencies=written.unseen_frequencies, unseen_admittance=written.unseen_admittance)
     arrays.update(changes)
     arrays = {name: value for name, value in arrays.items() if value is not None}
     path = tmp_path / "set.npz"
@@ -281,8 +426,27 @@ def npz(tmp_path, **changes):
     (dict(admittance=sweep_samples(4).admittance * np.array([1, 1, 1, -1])), "not reciprocal"),
     (dict(dc=np.triu(np.ones((4, 4)))), "DC admittance is not symmetric"),
     (dict(source=None), "no array source"),
+    (dict(unseen_frequencies=None, unseen_admittance=None), "set.npz: no unseen samples; `make sweep` sweeps it again"),
+    (dict(unseen_frequencies=None), "set.npz: no unseen samples; `make sweep` sweeps it again"),
+    (dict(unseen_admittance=None), "set.npz: no unseen samples; `make sweep` sweeps it again"),
+    (dict(unseen_admittance=sweep_samples(4).unseen_admittance[1:]),
+     r"set.npz: unseen_admittance has shape \(39, 4, 4\) .* where 40 frequencies and 4 ports need \(40, 4, 4\)"),
+    (dict(unseen_admittance=sweep_samples(4).unseen_admittance.real), "unseen_admittance has shape .* type float64"),
+    (dict(unseen_frequencies=admittance.unseen_frequencies()[:-1]), r"unseen_frequencies has shape \(39,\)"),
+    (dict(unseen_admittance=np.where(np.arange(40)[:, None, None] == 9, np.nan, sweep_samples(4).unseen_admittance)),
+     "set.npz: unseen_admittance holds a value that is not finite"),
+    (dict(unseen_frequencies=np.full(40, np.inf)), "set.npz: unseen_frequencies holds a value that is not finite"),
+    (dict(unseen_frequencies=admittance.FREQUENCIES[1::3][:40]),
+     r"set.npz \(unseen set\): 6309573444.8019428 Hz as point 25, where the unseen set has 31302856971.48\d* Hz"),
+    (dict(unseen_frequencies=admittance.unseen_frequencies() * (1 + 1.1e-9)),
+     r"set.npz \(unseen set\): .* Hz as point \d+, where the unseen set has"),
+    (dict(unseen_admittance=sweep_samples(4).unseen_admittance * np.array([1, 1, 1, -1])),
+     r"set.npz \(unseen set\): Y is not reciprocal"),
 ], ids=["missing array", "wrong shape", "not finite", "falling frequencies", "scaled frequencies", "shifted mask",
-        "not reciprocal", "dc not symmetric", "no source"])
+        "not reciprocal", "dc not symmetric", "no source", "no unseen set", "no unseen frequencies",
+        "no unseen admittance", "unseen point dropped", "unseen admittance real", "unseen frequency dropped",
+        "unseen not finite", "unseen frequencies not finite", "unseen on the grid", "unseen shifted past 1e-9",
+        "unseen not reciprocal"])
 def test_faulty_samples_fail(tmp_path, changes, message):
     with pytest.raises(VulpineError, match=message):
         admittance.read(npz(tmp_path, **changes))

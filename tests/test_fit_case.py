@@ -260,15 +260,26 @@ def test_command_on_a_file_without_subckt_fails(tmp_path, capsys, monkeypatch):
 
 
 @pytest.mark.ngspice
-def test_command_on_a_fit_that_does_not_converge_fails(tmp_path, capsys, monkeypatch):
-    # Order 4 is one pole past the case's three, and its spare pole wanders.
+def test_command_one_pole_past_the_case_meets_with_a_surplus_pole(tmp_path, capsys, monkeypatch):
+    # Order 4 is one pole past the case's three, and its spare pole wanders
+    # with a residue near zero.
     monkeypatch.chdir(tmp_path)
 
-    assert case.main([str(RLC), "--order", "4"]) == 1
+    assert case.main([str(RLC), "--order", "4"]) == 0
     found = capsys.readouterr()
-    assert found.out == ""
-    assert found.err.startswith("case: error: rlc_ladder: the poles still moved by ")
-    assert "after 30 relocations at order 4" in found.err
+    assert found.err == ""
+    assert found.out.startswith("rlc_ladder: order 4 meets the fit target of 0.1% with a held-out error of ")
+    assert found.out.endswith(", its poles not settled, 1 surplus pole\n")
+
+
+@pytest.mark.ngspice
+def test_fit_that_neither_settles_nor_meets_has_the_held_out_error_of_its_least_error(swept, tmp_path, monkeypatch):
+    monkeypatch.setattr(case, "vectfit", patched_vectfit(tmp_path))
+
+    error, fit = case.fit(swept, 3)
+    assert not fit.settled
+    assert error == pytest.approx(case.held_out(fit, swept), rel=0)
+    assert case.line("rlc_ladder", 3, error, False, fit).startswith("rlc_ladder: order 3 misses the fit target of 0.1%")
 
 
 @pytest.mark.ngspice

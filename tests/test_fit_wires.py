@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_fit_wires.py  fitted line sets, their reports and listed misses
 # ----------------------------------------------------------------------------
+import dataclasses
 import json
 import shutil
 
@@ -30,9 +31,11 @@ def pair_ladder(corner="tt", ohms=38.0):
 
 def pair_samples(corner="tt", source=""):
     ladder = pair_ladder(corner)
+    unseen = admittance.unseen_frequencies()
     return admittance.Samples(admittance.net(PAIR.name, corner), ("line1_near", "line1_far", "line2_near",
                               "line2_far"), admittance.FREQUENCIES, admittance.nodal(ladder, admittance.FREQUENCIES),
-                              admittance.dc(ladder), admittance.held(admittance.FREQUENCIES.size), source)
+                              admittance.dc(ladder), admittance.held(admittance.FREQUENCIES.size), source,
+                              unseen, admittance.nodal(ladder, unseen))
 
 
 def swept(root, corner="tt"):
@@ -52,9 +55,9 @@ def project(tmp_path, rows=""):
     return tmp_path
 
 
-def entry(net, verdict, error, fitted=1e-4):
-    return {"net": net, "verdict": verdict, "max": error, "fitted_max": fitted, "error": max(error, fitted),
-            "order": 6, "element": "line1_near/line2_far"}
+def entry(net, verdict, unseen, held_back=1e-4, fitted=1e-4):
+    return {"net": net, "verdict": verdict, "max": held_back, "fitted_max": fitted, "unseen_max": unseen,
+            "error": unseen, "order": 6, "element": "line1_near/line2_far", "unseen_frequency": 817.066994e9}
 
 
 # ----------------------------------------------------------------------------
@@ -83,8 +86,8 @@ def test_miss_not_listed_fails():
     assert problems == ["a/tt misses the fit target with an error of 0.25% and is not listed"]
 
 
-def test_miss_at_the_fitted_points_counts_as_the_error():
-    problems = wires.judge({"a/tt": entry("a/tt", "misses", 0.5e-3, fitted=1.6e-3)}, {})
+def test_unseen_error_is_the_listed_error():
+    problems = wires.judge({"a/tt": entry("a/tt", "misses", 1.6e-3, held_back=0.4e-3, fitted=2e-3)}, {})
     assert problems == ["a/tt misses the fit target with an error of 0.16% and is not listed"]
 
 
@@ -108,13 +111,14 @@ def test_net_that_converged_at_no_order_must_be_listed_so():
     assert wires.row(lost).endswith("since it converged at no order of 2 to 24")
 
 
-@pytest.mark.parametrize("held_out, fitted", [(2.5e-3, 1e-4), (1e-4, 2.5e-3)])
-def test_listed_miss_with_its_error_passes_and_its_row_reads_back(tmp_path, held_out, fitted):
-    miss = entry("a/tt", "misses", held_out, fitted)
+@pytest.mark.parametrize("held_back, fitted", [(4e-4, 1e-4), (1e-4, 4e-4)])
+def test_listed_miss_with_its_error_passes_and_its_row_reads_back(tmp_path, held_back, fitted):
+    miss = entry("a/tt", "misses", 2.5e-3, held_back, fitted)
     root = project(tmp_path, wires.row(miss) + "\n")
 
     assert wires.listed(root) == {"a/tt": 0.25}
     assert wires.judge({"a/tt": miss}, wires.listed(root)) == []
+    assert "largest unseen error 0.25% on line1_near/line2_far at 817.1 GHz" in wires.row(miss)
 
 
 # ----------------------------------------------------------------------------
@@ -142,9 +146,11 @@ def test_net_table_and_picture():
     text = tables.table(selection, models.TARGET)
     picture = tables.picture(selection, models.TARGET)
 
-    assert text.startswith(f"met1_2x300_s1/tt  order {selection.model.order}, meets the fit target of 0.1%")
+    assert text.startswith(f"met1_2x300_s1/tt  order {selection.model.order}, meets the fit target of 0.1% on the "
+                           f"unseen frequencies")
     assert "line1_near/line2_far" in text
-    assert f"held-out points 30, elements 10" in text
+    assert "held-back points 30, unseen points 40, elements 10" in text
+    assert sum(int(line.split()[-1]) for line in text.split("weighted error, unseen")[1].splitlines()[1:]) == 400
     assert picture.startswith(b"\x89PNG")
 
 
@@ -206,7 +212,7 @@ def test_command_fails_on_a_miss_until_it_is_listed(tmp_path, monkeypatch, capsy
     from vulpine.__main__ import main
 
     monkeypatch.setattr(wires.executors, "run_all", serial)
-    monkeypatch.setattr(models, "TARGET", 1e-12)
+    monkeypatch.setattr(models, "TARGET", 1e-15)
     root = project(tmp_path)
     shutil.copytree(ROOT / "layouts", root / "layouts")
     monkeypatch.chdir(root)
@@ -262,3 +268,46 @@ def test_net_that_converges_at_no_order_is_a_listed_miss_without_a_model(tmp_pat
     assert listing == [wires.row(reports["tt"]["nets"][0])]
     assert not (wires.folder("tt", root) / f"{PAIR.name}.json").exists()
     assert "converged at no order" in (wires.folder("tt", root) / "fits.txt").read_text()
+
+
+@pytest.mark.parametrize("share, written", [(1.0001e-3, False), (0.9999e-3, True)],
+                         ids=["just past the target", "just inside"])
+def test_net_just_past_the_target_on_the_unseen_set_is_listed_without_a_model(tmp_path, share, written):
+    # One unseen point of line1_near's own admittance is moved so that the
+    # model's weighted error there is the share: |Y - Y / (1 - x)| over
+    # |Y / (1 - x)| is x. Every other point keeps an error near 1e-13.
+    clean = pair_samples()
+    model = models.select(clean).model
+    unseen = models.response(model, clean.unseen_frequencies)
+    unseen[5, 0, 0] = unseen[5, 0, 0] / (1 - share)
+    samples = dataclasses.replace(clean, unseen_admittance=unseen)
+    root = project(tmp_path)
+    (wires.folder("tt", root) / "histograms").mkdir(parents=True)
+
+    found = wires._fit((samples, str(root)))
+
+    assert found["error"] == pytest.approx(share, rel=1e-9)
+    assert found["element"] == "line1_near/line1_near"
+    assert found["unseen_frequency"] == clean.unseen_frequencies[5]
+    assert found["verdict"] == ("meets" if written else "misses")
+    assert (wires.folder("tt", root) / f"{PAIR.name}.json").is_file() is written
+    assert wires.judge({found["net"]: found}, {}) == ([] if written else [
+        "met1_2x300_s1/tt misses the fit target with an error of 0.1% and is not listed"])
+
+
+def test_worker_failure_ends_as_one_line_that_names_the_net_and_the_step(tmp_path, monkeypatch, capsys):
+    from vulpine.__main__ import main
+
+    def broken(samples, **_):
+        raise ValueError("max() arg is an empty sequence")
+    monkeypatch.setattr(wires.executors, "run_all", serial)
+    monkeypatch.setattr(wires.models, "select", broken)
+    root = project(tmp_path)
+    shutil.copytree(ROOT / "layouts", root / "layouts")
+    monkeypatch.chdir(root)
+    swept(root)
+
+    assert main(["fit", "--corner", "tt", PAIR.name]) == 1
+    error = capsys.readouterr().err
+    assert error == ("vulpine: error: met1_2x300_s1/tt: vector fitting failed (ValueError: max() arg is an empty "
+                     "sequence)\n")

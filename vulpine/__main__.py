@@ -91,7 +91,8 @@ def _sweep(kit, corners, names, root):
         raise executors.Interrupted(f"sweep left unfinished{where}; each samples file that it wrote is whole") from None
     for corner in corners:
         count = sum(name.endswith(f"/{corner}") for name in found)
-        print(f"sweep at {corner}: {count} nets, samples in {admittance.folder(corner, root)}")
+        print(f"sweep at {corner}: {count} nets at {admittance.FREQUENCIES.size} grid and "
+              f"{admittance.UNSEEN_COUNT} unseen frequencies, samples in {admittance.folder(corner, root)}")
     return 0
 
 
@@ -106,13 +107,14 @@ def _fit(corners, names, root, rows):
         mine = [entry for entry in report["nets"] if entry["net"] in report["last_run"]]
         misses = [entry["net"] for entry in mine if entry["verdict"] == "misses"]
         converged = [entry for entry in mine if entry["order"] is not None]
-        line = f"fit at {corner}: {len(mine)} nets, {len(misses)} miss the target of {report['target']:.1%}"
+        line = (f"fit at {corner}: {len(mine)} nets, {len(misses)} miss the target of {report['target']:.1%} on the "
+                f"unseen frequencies")
         if converged:
             worst = max(converged, key=lambda entry: entry["error"])
             line += (f"; orders {min(entry['order'] for entry in converged)} to "
                      f"{max(entry['order'] for entry in converged)}, "
-                     f"worst {worst['net']} at order {worst['order']}, error {worst['error']:.3e} on {worst['element']} "
-                     f"(held-out {worst['max']:.3e}, fitted points {worst['fitted_max']:.3e})")
+                     f"worst {worst['net']} at order {worst['order']}, unseen error {worst['error']:.3e} on "
+                     f"{worst['element']} (held-out {worst['max']:.3e}, fitted points {worst['fitted_max']:.3e})")
         print(line)
     if rows:
         print("\n".join(listing))

@@ -97,12 +97,16 @@ def fit(samples, order):
     """(held-out error, fit) at exactly the order, fitted on the points not held back.
 
     The fit is in the plain basis with d and e free, since a case brings no
-    DC sample.
+    DC sample. A fit whose poles neither settle nor meet the target still has
+    a held-out error, which is that of its fit of least error.
     """
     kept = ~np.asarray(samples.held, dtype=bool)
     responses, weights = _elements(samples)
-    result = vectfit.vector_fit(samples.frequencies[kept], responses[:, kept], weights[:, kept], order, dc=None,
-                                constant=True, proportional=True, net=samples.net)
+    try:
+        result = vectfit.vector_fit(samples.frequencies[kept], responses[:, kept], weights[:, kept], order, dc=None,
+                                    constant=True, proportional=True, net=samples.net, target=models.TARGET)
+    except vectfit.NotConverged as error:
+        result = error.fit
     return held_out(result, samples), result
 
 
@@ -117,9 +121,14 @@ def run(path, order, folder):
     return case.name, error, result
 
 
-def line(net, order, error, meets):
+def line(net, order, error, meets, result=None):
     verdict = "meets" if meets else "misses"
-    return f"{net}: order {order} {verdict} the fit target of {models.TARGET:.1%} with a held-out error of {error:.2e}"
+    text = f"{net}: order {order} {verdict} the fit target of {models.TARGET:.1%} with a held-out error of {error:.2e}"
+    if result is not None and not result.settled:
+        text += ", its poles not settled"
+    if result is not None and result.surplus:
+        text += f", {len(result.surplus)} surplus pole{'s' if len(result.surplus) > 1 else ''}"
+    return text
 
 
 # ----------------------------------------------------------------------------
@@ -134,12 +143,12 @@ def main(argv=None):
 
     try:
         name = read(arguments.case).name
-        net, error, _ = run(arguments.case, arguments.order, folder(name))
+        net, error, result = run(arguments.case, arguments.order, folder(name))
         meets = models.meets(error)
     except VulpineError as error:
         print(f"case: error: {error}", file=sys.stderr)
         return 1
-    print(line(net, arguments.order, error, meets))
+    print(line(net, arguments.order, error, meets, result))
     return 0 if meets else 1
 
 

@@ -13,8 +13,16 @@ from .. import VulpineError
 # Settings
 # ----------------------------------------------------------------------------
 ITERATIONS = 30        # pole relocations before a fit is not converged
-MOVEMENT   = 1e-6      # largest relative pole movement of a converged fit
+MOVEMENT   = 1e-6      # largest relative pole movement of a settled fit
 DAMPING    = 100       # starting poles: imaginary part over real part
+
+# Stopped error
+# The weighted fit error has stopped falling when STALL relocations in a row
+# bring it no lower than (1 - FALL) times the least error before them. The
+# surplus poles of an over-ordered fit wander with residues near zero, so
+# their movement alone never settles.
+STALL      = 3
+FALL       = 1e-3
 
 # Relaxed weighting function
 # A constant term of sigma outside these bounds is replaced by the bound and
@@ -38,7 +46,11 @@ class FitError(VulpineError):
 
 
 class NotConverged(FitError):
-    """A fit whose poles still moved after the last relocation."""
+    """A fit that neither settled nor met its target, with its fit of least error."""
+
+    def __init__(self, message, fit=None):
+        super().__init__(message)
+        self.fit = fit
 
 
 @dataclasses.dataclass
@@ -50,6 +62,9 @@ class Fit:
     dc:           np.ndarray       # the response at s = 0 that the basis holds, or None
     iterations:   int
     movement:     float
+    settled:      bool = True      # the poles stopped moving
+    error:        float = np.nan   # largest weighted error at the fitted samples
+    surplus:      tuple = ()       # compact poles whose terms stay below the target at every sample
 
 
 # ----------------------------------------------------------------------------
@@ -167,6 +182,8 @@ def movement(old, new):
     old, new = expand(old)[0], expand(new)[0]
     if len(old) != len(new):
         return np.inf
+    if not len(old):
+        return 0.0
     cost = np.abs(new[:, None] - old[None, :]) / np.abs(old[None, :])
     rows, columns = linear_sum_assignment(cost)
     return float(cost[rows, columns].max())
@@ -421,12 +438,14 @@ def _constrained(s, poles, matrix, right, dc, size, fixed_proportional):
 # Fit
 # ----------------------------------------------------------------------------
 def vector_fit(frequencies, responses, weights, order, dc=None, constant=True, proportional=True, net="",
-               poles=None, iterations=ITERATIONS, formulation="fast"):
+               poles=None, iterations=ITERATIONS, formulation="fast", target=None):
     """Common poles and the residues, d and e of every element.
 
-    frequencies in Hz, responses and weights one row an element. Raises
-    NotConverged, naming the net, when the poles still move after the last
-    relocation.
+    frequencies in Hz, responses and weights one row an element. Relocation
+    stops when the poles settle, when the weighted error has stopped
+    falling, or after the last relocation. A fit whose poles did not settle
+    is returned, with its least error and its surplus poles, when that error
+    meets the target, and raises NotConverged naming the net otherwise.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     responses = np.atleast_2d(np.asarray(responses, dtype=complex))
@@ -449,19 +468,68 @@ def vector_fit(frequencies, responses, weights, order, dc=None, constant=True, p
         if not np.all(np.isfinite(given)) or np.any(given == 0) or np.any(given.imag < 0):
             raise FitError(f"{net}: starting poles must be finite and non-zero, each pair given by its upper member")
         current = given / unit
-    moved, done = np.inf, 0
+
+    # Relocations
+    history, best = [], None
     for done in range(1, iterations + 1):
         new = relocate(s, current, responses, weights, constant or dc is not None, proportional, formulation)
         moved = movement(current, new)
         current = new
+        fit = residues_at(frequencies, current * unit, responses, weights, dc, constant, proportional, done=done,
+                          moved=moved)
+        fit.error = fit_error(fit, frequencies, responses, weights)
+        history.append(fit.error)
+        if best is None or fit.error < best.error:
+            best = fit
         if moved < MOVEMENT:
+            fit.surplus = surplus(fit, frequencies, weights, target)
+            return fit
+        if stalled(history):
             break
-    else:
-        raise NotConverged(f"{net}: the poles still moved by {moved:.3g} of their size after {iterations} "
-                           f"relocations at order {order}, against {MOVEMENT:g}")
 
-    return residues_at(frequencies, current * unit, responses, weights, dc, constant, proportional, done=done,
-                       moved=moved)
+    # Not settled
+    best.settled = False
+    if target is not None and best.error <= target:
+        best.surplus = surplus(best, frequencies, weights, target)
+        return best
+    why = "its error stopped falling" if stalled(history) else f"{iterations} relocations"
+    against = f", and its least error of {best.error:.3g} misses the target of {target:g}" if target is not None else ""
+    raise NotConverged(f"{net}: the poles still moved by {moved:.3g} of their size after {why} at order {order}, "
+                       f"against {MOVEMENT:g}{against}", best)
+
+
+def stalled(history, stall=STALL, fall=FALL):
+    """True when the last stall errors are none below (1 - fall) times the least error before them."""
+    if len(history) <= stall:
+        return False
+    return min(history[-stall:]) >= (1 - fall) * min(history[:-stall])
+
+
+def fit_error(fit, frequencies, responses, weights):
+    """Largest weighted error of any element at any sample."""
+    error = np.abs(response(fit, frequencies) - responses) * weights
+    if not np.all(np.isfinite(error)):
+        raise FitError("a fit error is not finite")
+    return float(error.max())
+
+
+def surplus(fit, frequencies, weights, target):
+    """Compact poles whose weighted terms, with their conjugates, stay below the target at every sample.
+
+    Such a pole holds nothing that the data hold, and a fit of more poles than
+    the data determine carries one for each pole too many.
+    """
+    if target is None:
+        return ()
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    every, owner, part = expand(fit.poles)
+    size = np.zeros((len(fit.poles), np.shape(weights)[0], len(s)), dtype=complex)
+    for pole, index, kind in zip(every, owner, part):
+        residue = fit.residues[index] if kind != 2 else np.conj(fit.residues[index])
+        term = s / (pole * (s - pole)) if fit.dc is not None else 1 / (s - pole)
+        size[index] += np.reshape(residue, (-1, 1)) * term
+    largest = (np.abs(size) * weights[None]).max(axis=(1, 2))
+    return tuple(int(index) for index in np.flatnonzero(largest < target))
 
 
 def residues_at(frequencies, poles, responses, weights, dc=None, constant=True, proportional=True,

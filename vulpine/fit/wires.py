@@ -73,45 +73,64 @@ def row(entry):
     if entry["error"] is None:
         return (f"{PREFIX}{entry['net']}  misses the fit target of {models.TARGET:.1%}, since it converged at no order "
                 f"of {entry['tried'][0]['order']} to {entry['tried'][-1]['order']}")
-    return (f"{PREFIX}{entry['net']}  misses the fit target of {models.TARGET:.1%} at every order it converged at; "
-            f"best order {entry['order']}, largest error {_figure(entry['error']):.3g}% on {entry['element']}, "
-            f"held-out {_figure(entry['max']):.3g}% and at the fitted points {_figure(entry['fitted_max']):.3g}%")
+    return (f"{PREFIX}{entry['net']}  misses the fit target of {models.TARGET:.1%} on the unseen frequencies; "
+            f"order {entry['order']}, largest unseen error {_figure(entry['error']):.3g}% on {entry['element']} at "
+            f"{entry['unseen_frequency'] / 1e9:.4g} GHz, held-back {_figure(entry['max']):.3g}% and fitted "
+            f"{_figure(entry['fitted_max']):.3g}%")
 
 
 # ----------------------------------------------------------------------------
 # One net
 # ----------------------------------------------------------------------------
-def _entry(selection):
+def _entry(selection, samples):
     tried = [{"order": order, "max": error, "note": note} for order, error, note in selection.tried]
     model, errors = selection.model, selection.errors
     if model is None:
         return {"net": selection.net, "order": None, "verdict": "misses", "error": None, "max": None,
-                "fitted_max": None, "tried": tried}
+                "fitted_max": None, "unseen_max": None, "chosen": selection.chosen, "tried": tried}
     largest, (first, second) = errors.worst
-    fitted, (fitted_first, fitted_second) = errors.worst_fitted
-    if fitted > largest:
-        first, second = fitted_first, fitted_second
+    fitted = errors.worst_fitted[0]
+    unseen, (unseen_first, unseen_second) = errors.worst_unseen
     real = int(np.count_nonzero(model.poles.imag == 0))
     return {"net": selection.net, "order": model.order, "real_poles": real, "pairs": len(model.poles) - real,
-            "iterations": model.iterations, "movement": model.movement, "max": largest, "fitted_max": fitted,
-            "error": max(largest, fitted), "rms": float(errors.rms.max()),
-            "element": tables.element_name(model.ports, first, second),
+            "iterations": model.iterations, "movement": model.movement, "settled": model.settled,
+            "surplus": len(model.surplus), "chosen": selection.chosen,
+            "max": largest, "rms": float(errors.rms.max()), "held_element": tables.element_name(model.ports, first, second),
+            "fitted_max": fitted, "unseen_max": unseen, "unseen_rms": float(errors.unseen_rms.max()),
+            "unseen_frequency": float(samples.unseen_frequencies[errors.worst_unseen_frequency]),
+            "error": unseen, "element": tables.element_name(model.ports, unseen_first, unseen_second),
             "verdict": "meets" if selection.meets else "misses", "projected": model.projected,
             "proportional_least_eigenvalue": float(np.linalg.eigvalsh(model.proportional).min()),
             "common_mode": models.common_mode(model), "tried": tried}
 
 
 def _fit(batch):
-    """Fits one net and writes its model, histogram and table."""
+    """Fits one net and writes its model, histogram and table; any failure ends as one error that names the net."""
     samples, root = batch
+    try:
+        return _fit_net(samples, root)
+    except VulpineError:
+        raise
+    except Exception as error:
+        raise VulpineError(f"{samples.net}: vector fitting failed ({type(error).__name__}: {error})") from None
+
+
+def _fit_net(samples, root):
     name, corner = samples.net.split("/")
     target = folder(corner, root)
     selection = models.select(samples)
-    entry = _entry(selection)
+    entry = _entry(selection, samples)
     path = target / f"{name}.json"
     if selection.meets:
         models.check(selection.model, samples.net)
         models.write(selection.model, path)
+
+        # The verdict is the written model's
+        written = models.errors(models.read(path), samples).worst_unseen[0]
+        if written != entry["error"]:
+            path.unlink(missing_ok=True)
+            raise VulpineError(f"{path}: the written model's unseen error {written:.6e} is not the fitted "
+                               f"model's {entry['error']:.6e}")
     else:
         # A net that misses is left out of the written models.
         path.unlink(missing_ok=True)
@@ -187,7 +206,7 @@ def read_report(corner, root="."):
         for entry in report["nets"]:
             if not isinstance(entry["net"], str) or entry["verdict"] not in ("meets", "misses"):
                 raise TypeError(f"entry {entry['net']!r}")
-            for key in ("order", "max", "fitted_max", "error", "tried"):
+            for key in ("order", "max", "fitted_max", "unseen_max", "error", "tried"):
                 entry[key]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise VulpineError(f"{path}: the earlier report does not read ({error!r}), so its figures would be lost") from None
@@ -200,8 +219,10 @@ def write_report(corner, root, entries):
     names = {entry["net"] for entry in entries}
     every = sorted([entry for entry in earlier["nets"] if entry["net"] not in names] + list(entries),
                    key=lambda entry: entry["net"])
-    report = {"corner": corner, "target": models.TARGET, "floor": models.FLOOR, "orders": list(models.ORDERS),
-              "held": f"every {admittance.HELD}th point from the third", "last_run": sorted(names), "nets": every}
+    report = {"corner": corner, "target": models.TARGET, "choice": models.CHOICE, "floor": models.FLOOR,
+              "orders": list(models.ORDERS), "held": f"every {admittance.HELD}th point from the third",
+              "unseen": f"{admittance.UNSEEN_COUNT} frequencies of seed {admittance.UNSEEN_SEED}",
+              "last_run": sorted(names), "nets": every}
     files.publish(folder(corner, root) / "fits.json", json.dumps(report, indent=1) + "\n")
     files.publish(folder(corner, root) / "fits.txt", tables.summary(every, models.TARGET))
     return report
