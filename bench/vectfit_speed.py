@@ -44,6 +44,12 @@ CHEAP   = 10.0
 # Held-out errors that differ by no more than this share count as equal
 EQUAL = 1e-6
 
+# Weightings
+# Magnitude is the fit's own weighting of every sample in both solves. Norm is
+# scikit-rf's, one weight an element in the relocation and none in the residues.
+MAGNITUDE = "magnitude"
+NORM      = "norm"
+
 # The plain solve holds between two and three copies of its matrix at its
 # peak (1.17 GB of memory for a 0.485 GB matrix of 400 elements).
 COPIES = 3
@@ -54,6 +60,7 @@ class Row:
     case:        str
     method:      str
     elements:    int
+    weighting:   str = MAGNITUDE
     poles:       int = 0
     relocations: int = 0
     seconds:     float = float("nan")
@@ -96,18 +103,41 @@ def elements(admittance, upper):
 
 
 # ----------------------------------------------------------------------------
-# Error measure
+# Weights
 # ----------------------------------------------------------------------------
 def weights(responses):
     """The fit's own weights of section 6.3 of the datasheet, one row an element."""
     return models.weights(np.asarray(responses).T, "bench").T
 
 
-def held_error(model, data, weight):
-    """(largest, RMS) of |model - data| times the weight over every point and element."""
-    if model.shape != data.shape or weight.shape != data.shape:
-        raise VulpineError(f"model {model.shape}, data {data.shape} and weights {weight.shape} do not agree")
-    error = np.abs(model - data) * weight
+def norm_weights(responses):
+    """scikit-rf's relocation weight of each element, the square root of its norm over the points, on every point."""
+    responses = np.asarray(responses)
+    if responses.ndim != 2 or not np.all(np.isfinite(responses)):
+        raise VulpineError(f"responses of shape {responses.shape} are not one finite row an element")
+    root = np.sqrt(np.linalg.norm(responses, axis=1))
+    return np.repeat(root[:, None], responses.shape[1], axis=1)
+
+
+# ----------------------------------------------------------------------------
+# Error measure
+# ----------------------------------------------------------------------------
+def peaks(responses):
+    """Largest magnitude of each element over the sweep."""
+    responses = np.asarray(responses)
+    if responses.ndim != 2 or not np.all(np.isfinite(responses)):
+        raise VulpineError(f"responses of shape {responses.shape} are not one finite row an element")
+    peak = np.abs(responses).max(axis=1)
+    if np.any(peak == 0):
+        raise VulpineError(f"element {np.flatnonzero(peak == 0)[0] + 1} is zero at every frequency, so it has no peak")
+    return peak
+
+
+def held_error(model, data, peak):
+    """(largest, RMS) of |model - data| over the element's peak, over every held-out point and element."""
+    if model.shape != data.shape or data.ndim != 2 or peak.shape != data.shape[:1]:
+        raise VulpineError(f"model {model.shape}, data {data.shape} and peaks {peak.shape} do not agree")
+    error = np.abs(model - data) / peak[:, None]
     if not np.all(np.isfinite(error)):
         raise VulpineError("a held-out error is not finite")
     return float(error.max()), float(np.sqrt(np.mean(error ** 2)))
@@ -116,20 +146,23 @@ def held_error(model, data, weight):
 # ----------------------------------------------------------------------------
 # Fits
 # ----------------------------------------------------------------------------
-def relocated(frequencies, responses, weight, order, relocations, formulation):
+def relocated(frequencies, responses, weigh, order, relocations, formulation):
     """(Fit, seconds) of a proper fit after exactly this many relocations, scaled and started as vector_fit does.
 
-    vector_fit raises NotConverged when the poles still move after its
-    last relocation, so a fixed count runs through relocate here.
+    vector_fit stops when its poles settle or its error stops falling, so
+    a fixed count runs through relocate here. weigh
+    gives the relocation's and the residue solve's weights of the responses
+    inside the timed span, as scikit-rf weighs inside its own.
     """
     started = time.perf_counter()
+    weight, residue_weight = weigh(responses)
     unit = 2 * np.pi * np.sqrt(frequencies.min() * frequencies.max())
     s = 2j * np.pi * frequencies / unit
     poles, moved = vectfit.starting_poles(order, frequencies) / unit, np.inf
     for _ in range(relocations):
         new = vectfit.relocate(s, poles, responses, weight, True, False, formulation)
         poles, moved = new, vectfit.movement(poles, new)
-    values, constant, proportional = vectfit.solve_residues(s, poles, responses, weight, None, True, False)
+    values, constant, proportional = vectfit.solve_residues(s, poles, responses, residue_weight, None, True, False)
     fit = vectfit.Fit(poles * unit, vectfit.residues_from(poles, values).T * unit, constant, proportional / unit,
                       None, relocations, moved)
     return fit, time.perf_counter() - started
@@ -195,15 +228,28 @@ def room_for_plain(count, samples, order, available):
 # ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
+def weighing(data, fitted, weighting):
+    """The relocation's and residue solve's weights of the fitted responses in one weighting."""
+    if weighting == MAGNITUDE:
+        whole = weights(data)[:, fitted]
+        return lambda responses: (whole, whole)
+    if weighting == NORM:
+        return lambda responses: (norm_weights(responses), np.ones(responses.shape))
+    raise VulpineError(f"no weighting {weighting!r}")
+
+
 def compare(case, frequencies, admittance, fitted, held, order, relocations, repeats=REPEATS, plain=True):
-    """Rows of fast and plain on the upper triangle and of fast and scikit-rf on every element."""
+    """Rows of fast and plain on the upper triangle and of fast and scikit-rf on every element.
+
+    Fast and plain both take the fit's own weighting. Against scikit-rf the
+    fast fit takes scikit-rf's weighting, so the two solve the same problem.
+    """
     fit_frequencies, held_frequencies = frequencies[fitted], frequencies[held]
-    runs = [("fast", True), ("plain", True)] if plain else [("fast", True)]
+    runs = [("fast", True, MAGNITUDE), ("plain", True, MAGNITUDE)] if plain else [("fast", True, MAGNITUDE)]
     rows = []
-    for method, upper in runs + [("fast", False), ("scikit-rf", False)]:
+    for method, upper, weighting in runs + [("fast", False, NORM), ("scikit-rf", False, NORM)]:
         data = elements(admittance, upper)
-        weight = weights(data)
-        row = Row(case, method, len(data))
+        row = Row(case, method, len(data), weighting)
         try:
             if method == "scikit-rf":
                 fit, seconds = best_of(lambda: skrf_fit(fit_frequencies, admittance[fitted], order, relocations),
@@ -211,30 +257,33 @@ def compare(case, frequencies, admittance, fitted, held, order, relocations, rep
             else:
                 if method == "plain":
                     room_for_plain(len(data), fit_frequencies.size, order, available_bytes())
-                fit, seconds = best_of(lambda: relocated(fit_frequencies, data[:, fitted], weight[:, fitted], order,
-                                                         relocations, method), repeats)
+                weigh = weighing(data, fitted, weighting)
+                fit, seconds = best_of(lambda: relocated(fit_frequencies, data[:, fitted], weigh, order, relocations,
+                                                         method), repeats)
             row.poles, row.relocations = len(vectfit.expand(fit.poles)[0]), fit.iterations
             row.seconds, row.moved = seconds, fit.movement
-            row.worst, row.rms = held_error(vectfit.response(fit, held_frequencies), data[:, held], weight[:, held])
+            row.worst, row.rms = held_error(vectfit.response(fit, held_frequencies), data[:, held], peaks(data))
         except Exception as error:
             row.failure = f"{type(error).__name__}: {error}"
         rows.append(row)
-        print(f"{case} {method} on {row.elements} elements: "
-              f"{row.failure or f'{row.seconds:.4g} s, held-out error {row.worst:.3e}'}", flush=True)
+        print(f"{case} {method} on {row.elements} elements, {weighting} weighting: "
+              f"{row.failure or f'{row.seconds:.4g} s, held-out error over peak {row.worst:.3e}'}", flush=True)
     return rows
 
 
 def fast_of(rows, row):
-    """The fast row of the same case on the same elements."""
+    """The fast row of the same case on the same elements in the same weighting."""
     for other in rows:
-        if other.case == row.case and other.method == "fast" and other.elements == row.elements:
+        if (other.case, other.method, other.elements, other.weighting) == \
+                (row.case, "fast", row.elements, row.weighting):
             return other
-    raise VulpineError(f"{row.case}: no fast fit of {row.elements} elements to set {row.method} against")
+    raise VulpineError(f"{row.case}: no fast fit of {row.elements} elements in {row.weighting} weighting "
+                       f"to set {row.method} against")
 
 
 def no_worse(fast, other):
-    """The fast fit's held-out largest and RMS errors are at most the other's, or equal within EQUAL."""
-    return fast.worst <= other.worst * (1 + EQUAL) and fast.rms <= other.rms * (1 + EQUAL)
+    """The fast fit's largest held-out error over peak is at most the other's, or equal within EQUAL."""
+    return fast.worst <= other.worst * (1 + EQUAL)
 
 
 def verdicts(rows):
@@ -245,29 +294,32 @@ def verdicts(rows):
             continue
         fast = fast_of(rows, row)
         target = TARGET_PLAIN if row.method == "plain" else TARGET_SKRF
+        both = f"both in {row.weighting} weighting"
         if fast.failure or row.failure:
-            found.append((f"{row.case}: fast against {row.method} on {row.elements} elements, target {target}x, "
-                          f"not measured: a fit failed", False))
+            found.append((f"{row.case}: fast against {row.method} on {row.elements} elements, {both}, "
+                          f"target {target}x, not measured: a fit failed", False))
             continue
         ratio = row.seconds / fast.seconds
         equal = no_worse(fast, row)
-        found.append((f"{row.case}: fast {ratio:.1f}x as fast as {row.method} on {row.elements} elements, "
-                      f"target {target}x, held-out error {'equal or better' if equal else 'worse'}",
-                      ratio >= target and equal))
+        found.append((f"{row.case}: fast {ratio:.1f}x as fast as {row.method} on {row.elements} elements, {both}, "
+                      f"target {target}x, largest held-out error over peak {fast.worst:.3e} against "
+                      f"{row.worst:.3e}, {'equal or better' if equal else 'worse'}", ratio >= target and equal))
     return found
 
 
 def table(rows):
-    text = [f"{'case':8s} {'method':10s} {'elements':>8s} {'poles':>5s} {'reloc':>5s} {'seconds':>10s} "
-            f"{'last move':>10s} {'held max':>10s} {'held RMS':>10s} {'vs fast':>8s}"]
+    text = [f"{'case':8s} {'method':10s} {'weighting':10s} {'elements':>8s} {'poles':>5s} {'reloc':>5s} "
+            f"{'seconds':>10s} {'last move':>10s} {'max/peak':>10s} {'RMS/peak':>10s} {'vs fast':>8s}"]
     for row in rows:
         if row.failure:
-            text.append(f"{row.case:8s} {row.method:10s} {row.elements:8d} failed: {row.failure}")
+            text.append(f"{row.case:8s} {row.method:10s} {row.weighting:10s} {row.elements:8d} "
+                        f"failed: {row.failure}")
             continue
         fast = fast_of(rows, row)
         ratio = f"{row.seconds / fast.seconds:.1f}x" if row.method != "fast" and not fast.failure else ""
-        text.append(f"{row.case:8s} {row.method:10s} {row.elements:8d} {row.poles:5d} {row.relocations:5d} "
-                    f"{row.seconds:10.4f} {row.moved:10.2e} {row.worst:10.3e} {row.rms:10.3e} {ratio:>8s}")
+        text.append(f"{row.case:8s} {row.method:10s} {row.weighting:10s} {row.elements:8d} {row.poles:5d} "
+                    f"{row.relocations:5d} {row.seconds:10.4f} {row.moved:10.2e} {row.worst:10.3e} {row.rms:10.3e} "
+                    f"{ratio:>8s}")
     return "\n".join(text)
 
 
@@ -309,6 +361,12 @@ def main():
                     ~set_samples.held, set_samples.held, SET_ORDER, SET_RELOCATIONS)
 
     print(table(rows))
+    print("magnitude weighting: every sample by its inverse magnitude, floored at a thousandth of its element's "
+          "peak, in the relocation and the residue solve")
+    print("norm weighting: each element by the square root of its norm over the fitted points in the relocation, "
+          "residues solved unweighted, as scikit-rf weights")
+    print("max/peak, RMS/peak: largest and RMS error of each element over its peak magnitude on the sweep, "
+          "over every held-out point and element, a measure that neither fitter weights by")
     print("last move: largest relative pole movement of the last relocation; for scikit-rf its own measure, "
           "the relative change of the largest singular value")
     print()

@@ -39,13 +39,13 @@ The table below lists what these runs write.
    * - ``build/extracted/CORNER/lines.json`` and ``lines.txt``
      - the convergence study, every check item with Magic's figure, the estimate, the error, the limit and whether the set lies within the formulas' range, and OpenSTA's figures against the ladders
    * - ``build/yparams/CORNER/SET.npz`` and ``SET.y4p`` or ``SET.y6p``
-     - the set's port admittance at the 121 frequencies, its Y(0), the held-back points and the SHA-256 of its subcircuit, and the same samples as a Touchstone file in Y form
+     - the set's port admittance at the 121 frequencies of the grid and at the 40 unseen frequencies, its Y(0), the held-back points and the SHA-256 of its subcircuit, and the grid's samples as a Touchstone file in Y form
    * - ``build/models/CORNER/SET.json``
-     - the set's fitted model, with its poles, residues, Y(0) and e, for a net that meets the fit target
+     - the set's fitted model, with its poles, residues, Y(0) and e, for a net that meets the fit target on the unseen frequencies
    * - ``build/models/CORNER/fits.json`` and ``fits.txt``
-     - each net's order, poles, relocations, errors, common-mode conductance at DC and verdict, with every order tried
+     - each net's order, poles, relocations, whether its poles settled, its surplus poles, errors, common-mode conductance at DC and verdict, with every order tried
    * - ``build/models/CORNER/histograms/SET.png`` and ``SET.txt``
-     - the histogram of the net's held-out errors and the table of each element's errors
+     - the histogram of the net's unseen errors and the table of each element's errors
    * - ``build/lib/tt/vulpine_hd.lib``
      - delay and slew tables, pin capacitances, functions and areas of the cells that meet the bound
    * - ``build/lib/tt/characterisation.json``
@@ -919,18 +919,20 @@ The median error of the delay and slew tables against the kit's tt tables was 7.
 6 Wire models
 =============
 
-Each line set's ladder is swept in ngspice as a multiport and fitted by the project's own relaxed Vector Fitting with common poles. ``make sweep`` writes the samples and ``make fit`` the models. The figures in this section come from the ``.ci/run`` of commit 624a19a on a clean clone, held to two cores and run with an empty HOME, on 2026-12-21, except where a paragraph names another run. Its fits were the same, net for net and to the last digit, as those of a run of ``make sweep`` and ``make fit`` on the working build of that code.
+Each line set's ladder is swept in ngspice as a multiport and fitted by the project's own relaxed Vector Fitting with common poles. ``make sweep`` writes the samples and ``make fit`` the models. The figures in this section come from the ``.ci/run`` of commit 303b286 on a clean clone, held to two cores and run with an empty HOME, on 2026-12-21, except where a paragraph names another run. Its fits were the same, net for net and to the last digit, as those of a run of ``make sweep`` and ``make fit`` on the working build of that code.
 
 6.1 Admittance sweep
 --------------------
 
 Every line end is a port, so a two-line set is a 4-port and a three-line set a 6-port. The deck ``decks/admittance_sweep.sp`` holds the set's ladder subcircuit (section 3.4) and one voltage source a port at 0 V. Its control block sets the AC magnitude of one source to 1 V and of the others to 0 with ``alter``, runs ``ac dec 20 1e+06 1e+12`` and writes the port currents, once for each port. Column j of Y(jw) is the current into each port with port j driven, so one ngspice process gives every column of one net. The sweep has 121 frequencies from 1 MHz to 1 THz. A run fails when ngspice's frequencies differ from these by more than 1e-9 relative, when a value is not finite, or when Y differs from its transpose by more than 1e-6 of its largest element.
 
-Every fourth frequency, from the third on (points 2, 6, ..., 118), is held back from the fit and used only for the held-out error, so both band edges stay in the fit. That holds back 30 points and fits 91. The DC admittance Y(0) is not swept. It is the Schur complement of the ladder's resistor matrix onto the ports, so each line's block is its end-to-end conductance, with no path to ground.
+Every fourth frequency, from the third on (points 2, 6, ..., 118), is held back from the fit and chooses the order, so both band edges stay in the fit. That holds back 30 points and fits 91. The DC admittance Y(0) is not swept. It is the Schur complement of the ladder's resistor matrix onto the ports, so each line's block is its end-to-end conductance, with no path to ground.
+
+A third set of 40 frequencies decides nothing and gives each net's verdict. They are drawn log-uniformly over the band by numpy's ``default_rng`` with the seed 20261222, which ``vulpine/sim/admittance.py`` states once, and run from 1.30 MHz to 817 GHz. None lies within 0.1% of a grid point, the closest being 0.16% from one, and the sweep fails when one does. A separate ngspice process of the same subcircuit, from ``decks/admittance_unseen.sp``, runs one single-point analysis, ``ac lin 1 F F``, for each frequency and column, and each analysis must report its frequency within 1e-9 of the one asked for. The unseen samples are checked for finite values and reciprocity as the grid's are, and they are stored in the same .npz file, which does not read without them.
 
 The samples go to ``build/yparams/CORNER/SET.npz`` and to a Touchstone version 1 file in Y form, ``SET.y4p`` or ``SET.y6p``, with the option line ``# HZ Y RI R 1``. Version 1 states Y normalised by R, so with R of 1 ohm the values are the admittances in siemens. scikit-rf 2.3.0 multiplies version 1 Y data by R where the format divides, and reads these files right only because R is 1. ``tests/test_admittance.py`` reads the files back with the project's reader and with scikit-rf.
 
-A second simulation checks the sweep. The project computes Y(jw) of the same ladder by nodal analysis in numpy, from G + jwC reduced onto the ports. Over the 108 nets of the run the two agreed within 1.1e-14 of each column's peak, the largest difference on ``met1_3x300_s2`` at ff. A one-section pair at 1 GHz is also checked against a hand calculation in the tests.
+A second simulation checks the sweep. The project computes Y(jw) of the same ladder by nodal analysis in numpy, from G + jwC reduced onto the ports. Over the 108 nets of the run the two agreed within 5.1e-15 of each column's peak over the band on the grid, the largest difference on ``met2_3x100_s4`` at ff, and within 5.0e-15 at the unseen frequencies, on ``met1_2x100_s4`` at ff. A one-section pair at 1 GHz is also checked against a hand calculation in the tests.
 
 6.2 Vector Fitting
 ------------------
@@ -940,28 +942,32 @@ The fit is the relaxed Vector Fitting of "Linear black-box macromodeling, a revi
 1. The starting poles are complex pairs whose imaginary parts are log-spaced from 1 MHz to 1 THz, with real parts of 1/100 of the imaginary parts.
 2. Each element's least-squares block, numerator and weighting function together, is reduced by QR on its own. Only the rows that bear on the weighting function's coefficients are kept and stacked, with the relaxed non-triviality row, which holds the real part of the weighting function summed over the samples at the sample count.
 3. The new poles are the eigenvalues of A minus b times the weighting coefficients over its constant. A pole in the right half plane is flipped into the left. When the weighting function's constant falls below 1e-18 or above 1e18, it is held at that bound and the step is solved without relaxation.
-4. The fit is converged when no pole moves by more than 1e-6 of its size, each new pole matched to one old pole. After 30 relocations without that, the fit fails with an error that names the net.
+4. Relocation stops when no pole moves by more than 1e-6 of its size, each new pole matched to one old pole, when the largest weighted error at the fitted points has stopped falling, or after 30 relocations. The error has stopped falling when three relocations in a row bring it no lower than 0.999 of the least error before them. A fit of more poles than the data hold leaves its surplus poles wandering with residues near zero, so their movement alone never settles. A fit whose poles did not settle is kept at its relocation of least error when that error meets the fit target, and its surplus poles are reported, which are the poles whose terms stay below the target at every fitted point. A fit that neither settles nor meets the target fails with an error that names the net.
 5. The residues and e are then solved at the final poles in a basis that holds Y(0) exactly, Y(s) = Y(0) + sum over k of R_k s / (p_k (s - p_k)) + s E. Every pole term vanishes at DC, and the constant term at infinity is Y(0) plus the sum of R_k / p_k. A fit without d holds that sum at minus Y(0) as an equality constraint, and a fit without e leaves out s E. The line sets are fitted with both.
 
-E must be symmetric and positive semidefinite. It is symmetric by construction. When its least eigenvalue is negative beyond 1e-12 of its largest, the negative eigenvalues are set to zero and the residues solved again with that E. No line-set fit needed this. The least eigenvalue of E over all 108 fits was 2.5e-16 F.
+E must be symmetric and positive semidefinite. It is symmetric by construction. When its least eigenvalue is negative beyond 1e-12 of its largest, the negative eigenvalues are set to zero and the residues solved again with that E. The check runs on every fit, over-ordered ones included, because a surplus pole above the band acts as a capacitance that trades with E. No line-set fit needed the projection. The least eigenvalue of E over all 108 fits was 2.5e-16 F.
 
 Frequencies and poles are scaled by the band's geometric middle, 2 pi times 1 GHz, inside the fit, and every least-squares matrix has its columns scaled to unit norm. ``expand()`` in ``vulpine/fit/vectfit.py`` is the one place where a complex pole is expanded into its conjugate pair, for the pole identification, the residue solve and the model's response alike.
 
 6.3 Weights, order and fit target
 ---------------------------------
 
-Each element is weighted by the inverse of its own magnitude, floored at 1e-3 of that element's peak over the sweep, so that coupling elements that vanish at DC do not drive the fit. The held-out error of an element is its weighted error at the 30 held-back frequencies, reported as its root-mean-square and its maximum. The largest weighted error at the 91 fitted frequencies is reported beside it.
+Each element is weighted by the inverse of its own magnitude, floored at 1e-3 of that element's peak over the sweep, so that coupling elements that vanish at DC do not drive the fit. The unseen points take the same weights, each point's own magnitude floored at 1e-3 of the element's peak over the grid. An element's error at a set of frequencies is its weighted error there, reported as its root-mean-square and its maximum.
 
-The order is the smallest of 2, 4, ..., 24 poles at which the largest error over all elements meets the fit target, both at the held-back and at the fitted frequencies. The fitted points are held too because no held-back point lies at a band edge, and a probe during this work found two order-2 fits at ss that met the target at every held-back point but missed it at 1 THz, by 1.56e-3 and 1.66e-3. The fit target is 1e-3, a tenth of a percent. The plan states no figure for it, and the project chose it to keep the fit's share of a crosstalk figure far below the solver's bounds of 5% and 15 mV. An order whose poles do not converge is noted in the report and passed over. In the run, 35 orders did not converge within 30 relocations, 31 of them at order 2 on the 1000 um sets and the others at orders 4 to 8 on the three-line 1000 um sets. An order above the ladder's own, 7 poles a line at K = 8, leaves poles that the samples do not determine, and in a trial during this work such orders did not converge either. A net that misses at every converged order keeps its best model in the report only, is left out of the written models and must stand in ``signoff/pending`` as ``coupler:fit:SET/CORNER`` with its largest error, or ``make fit`` fails. A net that converges at no order is left out and must stand there in the same way, as converged at no order. ``make fit`` also fails when a listed net meets the target.
+The fit target is 1e-3, a tenth of a percent. The plan states no figure for it, and the project chose it to keep the fit's share of a crosstalk figure far below the solver's bounds of 5% and 15 mV. The order is the smallest of 2, 4, ..., 24 poles at which the largest error over all elements meets half the fit target at the held-back frequencies and at the fitted ones, so that the model stays small and the unseen set has room. The fitted points are held too because no held-back point lies at a band edge, and a probe during this work found two order-2 fits at ss that met the target at every held-back point but missed it at 1 THz, by 1.56e-3 and 1.66e-3. When no order meets half the target, the order of least error is taken and judged in the same way. An order whose fit neither settles nor meets the target is noted in the report and passed over. In the run, 180 orders were passed over so, 57 of them at order 2, 59 at order 4 and the others at orders 6 to 10, all below the order that the net took. Of the 108 chosen fits 78 settled and 30 stopped when their error stopped falling, and none held a surplus pole.
+
+The verdict is the model's largest error at the 40 unseen frequencies against the whole fit target, on the model as written. Passivity enforcement, which will change the model, is not built yet, so the written model is the fitted one, and ``make fit`` reads each file back and requires the same unseen error from it. A net that misses on the unseen set gets no model file and must stand in ``signoff/pending`` as ``coupler:fit:SET/CORNER`` with its largest unseen error, or ``make fit`` fails. A net that converges at no order is left out and must stand there in the same way, as converged at no order. ``make fit`` also fails when a listed net meets the target.
+
+The held-back points alone had judged the fits before this rule. The order-8 fit of ``met2_2x1000_s4`` at tt, which they had passed at 9.40e-4 held back and 9.88e-4 at the fitted points, has an unseen error of 1.041e-3 at 817 GHz on ``line1_near/line2_far``, above the target. That fit was run again on the samples of this release in a probe during this work.
 
 The common-mode conductance at DC is the largest current out of a line whose two ends are both at 1 V. It was below 3.0e-17 S for every model, against the plan's limit of 1e-14 S for the models that the solver will use.
 
 6.4 Fits of the line sets
 -------------------------
 
-Every one of the 108 nets met the fit target. The table below gives each net's order, the number of complex pole pairs where the fit holds any, its largest held-out error and its largest error at the fitted points. The largest held-out error was 9.5e-4, on ``met1_3x300_s4`` at ss at order 6, and the largest at the fitted points 9.9e-4, on ``met2_2x1000_s4`` at tt at order 8. The 100 um sets needed 2 or 4 poles, the 300 um sets 4 to 8, the two-line 1000 um sets 8 or 10 and the three-line 1000 um sets 10 or 12. No fit took more than 16 relocations.
+Every one of the 108 nets met the fit target on the unseen frequencies, so no ``coupler:fit:`` row stands in ``signoff/pending``. The table below gives each net's order, the number of complex pole pairs where the fit holds any, and its largest error at the held-back, the fitted and the unseen frequencies, in that order. The largest unseen error was 4.97e-4, on ``met1_3x300_s2`` at tt at order 6, on ``line2_near/line2_far`` at 817 GHz. The largest held-back error was 4.94e-4 on the same net, and the largest at the fitted points 4.84e-4, on ``met1_2x1000_s1`` at ff at order 8. Each net's unseen error lay between 0.60 and 1.08 times the larger of its other two. The 100 um sets took 2 or 4 poles, the 300 um sets 4 to 8, the two-line 1000 um sets 8 or 10 and the three-line 1000 um sets 10 or 12. No chosen fit took more than 11 relocations.
 
-Every pole of an RC ladder is real, but 48 of the 108 fits hold one to three complex pairs. All of them are fits below the ladder's own order, 14 poles for two lines and 21 for three, and every pair lies in the left half plane. The passivity check of the fitted models is not built yet.
+Every pole of an RC ladder is real, but 49 of the 108 fits hold one to four complex pairs. All of them are fits below the ladder's own order, 14 poles for two lines and 21 for three, and every pair lies in the left half plane. The passivity check of the fitted models is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -971,232 +977,241 @@ Every pole of an RC ladder is real, but 48 of the 108 fits hold one to three com
      - ss
      - ff
    * - ``met1_2x1000_s1``
-     - 8 (1 pair), 9.4e-04, 9.6e-04
-     - 10 (2 pairs), 1.0e-04, 1.1e-04
-     - 8 (1 pair), 4.2e-04, 4.9e-04
+     - 10 (2 pairs), 1.4e-04, 9.5e-05, 1.4e-04
+     - 10 (2 pairs), 1.0e-04, 1.1e-04, 1.0e-04
+     - 8 (1 pair), 4.1e-04, 4.8e-04, 4.3e-04
    * - ``met1_2x1000_s2``
-     - 10 (2 pairs), 5.7e-05, 4.3e-05
-     - 10 (1 pair), 4.5e-05, 3.9e-05
-     - 10 (3 pairs), 6.7e-05, 6.1e-05
+     - 10 (2 pairs), 5.7e-05, 4.3e-05, 5.8e-05
+     - 10 (1 pair), 4.5e-05, 3.9e-05, 4.8e-05
+     - 10 (3 pairs), 6.0e-05, 5.5e-05, 5.4e-05
    * - ``met1_2x1000_s4``
-     - 10 (1 pair), 2.0e-05, 1.7e-05
-     - 10 (2 pairs), 5.7e-05, 4.8e-05
-     - 10 (1 pair), 6.1e-06, 7.0e-06
+     - 10 (1 pair), 1.8e-05, 1.6e-05, 1.9e-05
+     - 10 (2 pairs), 5.7e-05, 4.8e-05, 5.9e-05
+     - 10 (1 pair), 6.1e-06, 7.0e-06, 5.7e-06
    * - ``met1_2x100_s1``
-     - 4, 1.6e-06, 1.5e-06
-     - 4, 9.9e-06, 1.0e-05
-     - 4, 3.0e-07, 2.7e-07
+     - 4, 1.6e-06, 1.5e-06, 1.5e-06
+     - 4, 9.9e-06, 1.0e-05, 9.4e-06
+     - 4, 3.0e-07, 2.7e-07, 3.0e-07
    * - ``met1_2x100_s2``
-     - 2, 3.0e-04, 5.5e-04
-     - 4, 3.7e-06, 3.5e-06
-     - 2, 2.9e-04, 5.0e-04
+     - 4, 8.2e-07, 7.4e-07, 8.1e-07
+     - 4, 3.7e-06, 3.5e-06, 3.6e-06
+     - 4, 1.8e-07, 1.8e-07, 1.9e-07
    * - ``met1_2x100_s4``
-     - 2, 3.9e-04, 6.7e-04
-     - 4, 9.7e-07, 8.8e-07
-     - 2, 9.0e-05, 1.4e-04
+     - 4, 2.5e-07, 2.4e-07, 2.7e-07
+     - 4, 9.7e-07, 8.8e-07, 1.0e-06
+     - 2, 9.0e-05, 1.4e-04, 9.8e-05
    * - ``met1_2x300_s1``
-     - 6 (1 pair), 2.9e-04, 3.0e-04
-     - 6 (1 pair), 8.7e-04, 7.6e-04
-     - 6, 5.9e-05, 5.7e-05
+     - 6 (1 pair), 2.9e-04, 3.0e-04, 3.1e-04
+     - 8, 3.6e-06, 4.6e-06, 3.7e-06
+     - 6, 5.9e-05, 5.7e-05, 5.6e-05
    * - ``met1_2x300_s2``
-     - 6, 7.3e-05, 9.4e-05
-     - 6 (1 pair), 2.2e-04, 2.7e-04
-     - 6, 3.1e-05, 4.6e-05
+     - 6, 7.3e-05, 9.4e-05, 8.4e-05
+     - 6 (1 pair), 2.2e-04, 2.7e-04, 2.6e-04
+     - 6, 3.1e-05, 4.6e-05, 3.8e-05
    * - ``met1_2x300_s4``
-     - 6, 2.8e-05, 2.3e-05
-     - 6 (1 pair), 1.8e-04, 2.1e-04
-     - 6, 2.7e-06, 2.7e-06
+     - 6, 2.8e-05, 2.3e-05, 2.8e-05
+     - 6 (1 pair), 1.8e-04, 2.1e-04, 1.6e-04
+     - 6, 2.7e-06, 2.7e-06, 3.0e-06
    * - ``met1_3x1000_s1``
-     - 12 (2 pairs), 5.6e-05, 7.0e-05
-     - 12 (2 pairs), 7.4e-05, 6.5e-05
-     - 12 (2 pairs), 1.2e-04, 1.3e-04
+     - 12 (2 pairs), 5.6e-05, 7.0e-05, 5.8e-05
+     - 12 (2 pairs), 7.4e-05, 6.5e-05, 7.4e-05
+     - 12 (2 pairs), 1.2e-04, 1.3e-04, 1.3e-04
    * - ``met1_3x1000_s2``
-     - 12 (1 pair), 1.9e-05, 2.0e-05
-     - 12 (3 pairs), 2.3e-04, 2.4e-04
-     - 12 (2 pairs), 3.7e-05, 3.4e-05
+     - 12 (1 pair), 1.9e-05, 2.0e-05, 2.0e-05
+     - 12 (3 pairs), 2.3e-04, 2.4e-04, 2.3e-04
+     - 12 (2 pairs), 3.7e-05, 3.4e-05, 3.3e-05
    * - ``met1_3x1000_s4``
-     - 10 (2 pairs), 6.6e-04, 8.1e-04
-     - 12 (3 pairs), 9.7e-05, 8.3e-05
-     - 10 (2 pairs), 4.3e-04, 4.6e-04
+     - 12 (2 pairs), 1.5e-04, 1.3e-04, 1.6e-04
+     - 12 (3 pairs), 9.7e-05, 8.3e-05, 8.3e-05
+     - 10 (2 pairs), 4.3e-04, 4.6e-04, 4.4e-04
    * - ``met1_3x100_s1``
-     - 4, 3.2e-05, 3.3e-05
-     - 4, 1.5e-04, 1.7e-04
-     - 4, 2.1e-05, 2.1e-05
+     - 4, 3.2e-05, 3.3e-05, 3.0e-05
+     - 4, 1.5e-04, 1.7e-04, 1.4e-04
+     - 4, 2.1e-05, 2.1e-05, 2.1e-05
    * - ``met1_3x100_s2``
-     - 4, 1.4e-05, 1.3e-05
-     - 4, 5.7e-05, 5.4e-05
-     - 4, 4.8e-06, 4.5e-06
+     - 4, 1.4e-05, 1.3e-05, 1.4e-05
+     - 4, 5.7e-05, 5.4e-05, 5.5e-05
+     - 4, 4.8e-06, 4.5e-06, 4.7e-06
    * - ``met1_3x100_s4``
-     - 4, 5.0e-06, 4.2e-06
-     - 4, 1.4e-05, 1.4e-05
-     - 4, 9.9e-07, 8.7e-07
+     - 4, 5.0e-06, 4.2e-06, 5.2e-06
+     - 4, 1.4e-05, 1.4e-05, 1.3e-05
+     - 4, 9.9e-07, 8.7e-07, 1.0e-06
    * - ``met1_3x300_s1``
-     - 8 (1 pair), 3.1e-05, 3.4e-05
-     - 8 (1 pair), 1.0e-04, 1.4e-04
-     - 8, 2.3e-05, 3.3e-05
+     - 8 (1 pair), 3.1e-05, 3.4e-05, 3.5e-05
+     - 8 (1 pair), 1.0e-04, 1.4e-04, 1.2e-04
+     - 8, 2.5e-05, 2.9e-05, 2.7e-05
    * - ``met1_3x300_s2``
-     - 6, 4.9e-04, 3.7e-04
-     - 8, 7.7e-05, 9.9e-05
-     - 6, 3.5e-04, 3.1e-04
+     - 6, 4.9e-04, 3.7e-04, 5.0e-04
+     - 8, 7.7e-05, 9.9e-05, 8.9e-05
+     - 6, 3.5e-04, 3.1e-04, 3.6e-04
    * - ``met1_3x300_s4``
-     - 6, 9.4e-04, 7.9e-04
-     - 6 (1 pair), 9.5e-04, 8.0e-04
-     - 6, 2.9e-04, 3.0e-04
+     - 8 (1 pair), 1.5e-05, 1.9e-05, 1.7e-05
+     - 8 (1 pair), 5.2e-05, 7.8e-05, 5.8e-05
+     - 6, 3.1e-04, 2.9e-04, 3.2e-04
    * - ``met2_2x1000_s1``
-     - 8 (1 pair), 6.5e-04, 6.6e-04
-     - 10 (2 pairs), 1.6e-04, 1.6e-04
-     - 8 (1 pair), 4.7e-04, 5.1e-04
+     - 10 (3 pairs), 1.3e-04, 1.4e-04, 1.3e-04
+     - 10 (2 pairs), 1.5e-04, 1.6e-04, 1.5e-04
+     - 10 (1 pair), 2.7e-05, 2.7e-05, 2.7e-05
    * - ``met2_2x1000_s2``
-     - 10 (2 pairs), 8.7e-05, 7.5e-05
-     - 10 (2 pairs), 6.0e-05, 5.3e-05
-     - 8 (1 pair), 8.8e-04, 9.2e-04
+     - 10 (2 pairs), 8.6e-05, 7.4e-05, 9.1e-05
+     - 10 (2 pairs), 6.0e-05, 5.3e-05, 5.8e-05
+     - 10 (2 pairs), 5.9e-05, 6.2e-05, 4.8e-05
    * - ``met2_2x1000_s4``
-     - 8 (2 pairs), 9.4e-04, 9.9e-04
-     - 10 (1 pair), 3.3e-05, 3.6e-05
-     - 8 (2 pairs), 9.8e-05, 1.3e-04
+     - 10 (1 pair), 1.6e-05, 1.5e-05, 1.7e-05
+     - 10 (1 pair), 3.3e-05, 3.6e-05, 3.8e-05
+     - 8 (2 pairs), 9.8e-05, 1.3e-04, 8.6e-05
    * - ``met2_2x100_s1``
-     - 4, 1.1e-06, 1.0e-06
-     - 4, 7.4e-06, 7.6e-06
-     - 4, 2.5e-07, 2.2e-07
+     - 4, 1.1e-06, 1.0e-06, 1.1e-06
+     - 4, 7.4e-06, 7.6e-06, 7.0e-06
+     - 4, 2.5e-07, 2.2e-07, 2.6e-07
    * - ``met2_2x100_s2``
-     - 2, 5.4e-04, 9.6e-04
-     - 4, 3.7e-06, 3.5e-06
-     - 2, 3.8e-04, 6.6e-04
+     - 4, 6.4e-07, 5.7e-07, 6.3e-07
+     - 4, 3.7e-06, 3.5e-06, 3.6e-06
+     - 4, 1.6e-07, 1.5e-07, 1.6e-07
    * - ``met2_2x100_s4``
-     - 2, 1.7e-04, 2.9e-04
-     - 4, 9.0e-07, 8.6e-07
-     - 2, 5.4e-05, 9.4e-05
+     - 2, 1.7e-04, 2.9e-04, 1.9e-04
+     - 4, 9.0e-07, 8.6e-07, 9.6e-07
+     - 2, 5.4e-05, 9.4e-05, 6.0e-05
    * - ``met2_2x300_s1``
-     - 6 (1 pair), 2.5e-04, 2.5e-04
-     - 6 (1 pair), 5.8e-04, 5.2e-04
-     - 6, 2.9e-05, 4.0e-05
+     - 6 (1 pair), 2.5e-04, 2.5e-04, 2.7e-04
+     - 8 (1 pair), 7.1e-06, 8.5e-06, 7.3e-06
+     - 6, 2.9e-05, 4.0e-05, 3.5e-05
    * - ``met2_2x300_s2``
-     - 6, 9.3e-05, 1.2e-04
-     - 6, 2.7e-04, 2.9e-04
-     - 6 (1 pair), 3.3e-05, 4.7e-05
+     - 6, 9.3e-05, 1.2e-04, 1.1e-04
+     - 6, 2.7e-04, 2.9e-04, 3.0e-04
+     - 6 (1 pair), 3.3e-05, 4.7e-05, 4.0e-05
    * - ``met2_2x300_s4``
-     - 6, 9.0e-06, 1.0e-05
-     - 6, 9.2e-05, 9.5e-05
-     - 4, 2.0e-04, 3.4e-04
+     - 6, 9.0e-06, 1.0e-05, 9.3e-06
+     - 6, 9.2e-05, 9.5e-05, 8.5e-05
+     - 4, 2.0e-04, 3.4e-04, 2.1e-04
    * - ``met2_3x1000_s1``
-     - 12 (2 pairs), 8.4e-05, 8.7e-05
-     - 12 (1 pair), 1.7e-04, 1.4e-04
-     - 12 (1 pair), 8.8e-05, 8.9e-05
+     - 12 (2 pairs), 8.4e-05, 8.7e-05, 8.7e-05
+     - 12 (1 pair), 1.7e-04, 1.4e-04, 1.8e-04
+     - 12 (1 pair), 8.8e-05, 8.9e-05, 8.9e-05
    * - ``met2_3x1000_s2``
-     - 12 (2 pairs), 4.9e-05, 5.1e-05
-     - 12 (1 pair), 2.8e-05, 2.8e-05
-     - 12 (2 pairs), 4.2e-05, 4.2e-05
+     - 12 (2 pairs), 5.3e-05, 5.0e-05, 5.5e-05
+     - 12 (1 pair), 2.8e-05, 2.8e-05, 2.8e-05
+     - 12 (2 pairs), 4.4e-05, 4.2e-05, 4.7e-05
    * - ``met2_3x1000_s4``
-     - 10 (2 pairs), 5.3e-04, 5.5e-04
-     - 12 (3 pairs), 1.6e-04, 1.3e-04
-     - 10 (2 pairs), 2.8e-04, 3.9e-04
+     - 12 (4 pairs), 1.5e-04, 1.3e-04, 1.5e-04
+     - 12 (3 pairs), 1.1e-04, 1.1e-04, 1.1e-04
+     - 10 (2 pairs), 2.8e-04, 3.9e-04, 2.6e-04
    * - ``met2_3x100_s1``
-     - 4, 2.8e-05, 2.8e-05
-     - 4, 1.8e-04, 1.6e-04
-     - 4, 2.9e-05, 2.7e-05
+     - 4, 2.8e-05, 2.8e-05, 2.6e-05
+     - 4, 1.8e-04, 1.6e-04, 1.8e-04
+     - 4, 2.9e-05, 2.7e-05, 2.8e-05
    * - ``met2_3x100_s2``
-     - 4, 1.2e-05, 1.2e-05
-     - 4, 5.2e-05, 5.1e-05
-     - 4, 5.0e-06, 4.7e-06
+     - 4, 1.2e-05, 1.2e-05, 1.2e-05
+     - 4, 5.2e-05, 5.1e-05, 5.0e-05
+     - 4, 5.0e-06, 4.7e-06, 4.8e-06
    * - ``met2_3x100_s4``
-     - 4, 4.2e-06, 3.6e-06
-     - 4, 1.5e-05, 1.2e-05
-     - 4, 9.4e-07, 8.1e-07
+     - 4, 4.2e-06, 3.6e-06, 4.1e-06
+     - 4, 1.5e-05, 1.2e-05, 1.5e-05
+     - 4, 9.4e-07, 8.1e-07, 9.4e-07
    * - ``met2_3x300_s1``
-     - 8, 3.7e-05, 4.4e-05
-     - 8 (1 pair), 1.5e-04, 1.3e-04
-     - 8, 2.1e-05, 2.6e-05
+     - 8, 4.3e-05, 3.9e-05, 4.5e-05
+     - 8 (1 pair), 1.5e-04, 1.3e-04, 1.6e-04
+     - 8, 2.3e-05, 2.3e-05, 2.5e-05
    * - ``met2_3x300_s2``
-     - 6 (1 pair), 6.6e-04, 6.7e-04
-     - 8, 2.2e-05, 4.4e-05
-     - 6, 4.8e-04, 3.9e-04
+     - 8 (1 pair), 1.1e-05, 1.8e-05, 1.4e-05
+     - 8, 2.2e-05, 4.4e-05, 2.6e-05
+     - 6, 4.8e-04, 3.9e-04, 4.8e-04
    * - ``met2_3x300_s4``
-     - 6, 8.0e-04, 6.9e-04
-     - 6, 9.4e-04, 7.5e-04
-     - 6, 2.3e-04, 2.4e-04
+     - 8, 5.1e-06, 6.2e-06, 5.8e-06
+     - 8 (1 pair), 4.0e-05, 4.5e-05, 4.5e-05
+     - 6, 2.3e-04, 2.4e-04, 2.6e-04
 
-6.5 Held-out error report
--------------------------
+6.5 Error report
+----------------
 
-``make fit`` writes, for each net, ``build/models/CORNER/histograms/SET.png`` and ``SET.txt``. The table gives each element's root-mean-square and largest held-out error and its largest error at the fitted points, and the histogram counts every held-back point of every element by decade of its weighted error, with the fit target marked. Each decade is closed at its upper edge, so an error at the target counts with those that meet it. ``build/models/CORNER/fits.txt`` lists every net of the corner with its order, its real poles and pairs, its relocations, its errors and its verdict, and ``fits.json`` adds each order tried.
+``make fit`` writes, for each net, ``build/models/CORNER/histograms/SET.png`` and ``SET.txt``. The table gives each element's root-mean-square and largest error at the held-back and at the unseen frequencies and its largest error at the fitted points, and the histogram counts every unseen point of every element by decade of its weighted error, with the fit target marked. Each decade is closed at its upper edge, so an error at the target counts with those that meet it. ``build/models/CORNER/fits.txt`` lists every net of the corner with its order, its real poles and pairs, its relocations, whether its poles settled, its surplus poles, its errors and its verdict, and ``fits.json`` adds each order tried and how the order was chosen.
 
 6.6 Planted fault
 -----------------
 
-The fault "one conjugate pole pair dropped" is ``tests/faults/conjugate_pair_dropped.patch``. It makes ``expand()`` leave out the last complex pole and its conjugate. The line sets' models are not its target, because an RC ladder's true poles are real. Its case is ``tests/cases/rlc_ladder.spice``, a two-port with a series R and L to a shunt C, which rings as one pair at -2.25e9 +- j7.0666e9 /s, and a shunt R and C at the far port, a real pole at -1e9 /s. ``python -m vulpine.fit.case tests/cases/rlc_ladder.spice --order 3`` sweeps it with the same deck and fits it at order 3 in the plain basis with d and e. The fitted pair and real pole agree with the hand calculation to 2e-16 relative, and the held-out error is 4.1e-14. Patched, the fit keeps one real pole, the held-out error is 1.0 and the command fails with "rlc_ladder: order 3 misses the fit target of 0.1%", which its [[fault]] entry requires.
+The fault "one conjugate pole pair dropped" is ``tests/faults/conjugate_pair_dropped.patch``. It makes ``expand()`` leave out the last complex pole and its conjugate. The line sets' models are not its target, because an RC ladder's true poles are real. Its case is ``tests/cases/rlc_ladder.spice``, a two-port with a series R and L to a shunt C, which rings as one pair at -2.25e9 +- j7.0666e9 /s, and a shunt R and C at the far port, a real pole at -1e9 /s. ``python -m vulpine.fit.case tests/cases/rlc_ladder.spice --order 3`` sweeps it with the same deck and fits it at order 3 in the plain basis with d and e. The fitted pair and real pole agree with the hand calculation to 2e-16 relative, and the held-out error is 4.1e-14. Patched, the fit keeps one real pole, the held-out error is 1.0 and the command fails with "rlc_ladder: order 3 misses the fit target of 0.1%", which its [[fault]] entry requires. The patched fit's poles do not settle either, and its held-out error is that of its relocation of least error. The command fits a case at the fixed order with the fit target as its target, so a fit one pole past the case's own, at order 4, meets the target with one surplus pole and says so.
 
 6.7 Speed against the plain formulation and scikit-rf
 -----------------------------------------------------
 
-``bench/vectfit_speed.py`` fits two cases three ways on one core with one BLAS thread. The 48-port case follows the second reference's section 3. It is a bus of 24 parallel met1 lines, 1000 um long at the minimum spacing, with K = 8, whose inner lines take the figures of the middle line of ``met1_3x1000_s1`` at tt and whose outer lines take those of its edge line. ngspice sweeps it, and 21 of the sweep's frequencies, 1 MHz to 1 THz at 0.3 decade, are fitted with 8 common poles, d and no e, over 3 relocations. The other 100 frequencies give the held-out error. The 6-port case is ``met1_3x1000_s1`` at tt itself, with the sweep's own held-back points, at order 12 over 13 relocations, the most that any of the three methods needed there by its own rule. The plain formulation sets up one least-squares matrix that holds every element, 4.2 GB for the bus, and solves it by a dense QR. scikit-rf fits every element of the matrix where the project fits the upper triangle, so the fast formulation is timed on both sets of elements. scikit-rf starts from the same poles, runs the same number of relocations (its ``max_tol`` set to 0 and ``max_iterations`` to the count) and is timed by its own clock, which stops before its passivity check.
+``bench/vectfit_speed.py`` fits two cases three ways on one core with one BLAS thread. The 48-port case follows the second reference's section 3. It is a bus of 24 parallel met1 lines, 1000 um long at the minimum spacing, with K = 8, whose inner lines take the figures of the middle line of ``met1_3x1000_s1`` at tt and whose outer lines take those of its edge line. ngspice sweeps it, and 21 of the sweep's frequencies, 1 MHz to 1 THz at 0.3 decade, are fitted with 8 common poles, d and no e, over 3 relocations. The other 100 frequencies give the held-out error. The 6-port case is ``met1_3x1000_s1`` at tt itself, with the sweep's own held-back points, at order 12 over 13 relocations. The plain formulation sets up one least-squares matrix that holds every element, 4.2 GB for the bus, and solves it by a dense QR.
 
-The table below gives the run of 2026-12-21, with the fitting code of commit 624a19a. It ran on one core while a ``.ci/run`` used two others, took 31.5 minutes and held at most 9.2 GB. The error is the project's weighted error of section 6.3, the largest over the held-out points of every element.
+The fast and the plain formulation fit the upper triangle with the project's own weighting, every sample by its inverse magnitude floored at a thousandth of its element's peak, in the relocation and in the residue solve. The comparison with scikit-rf gives both fitters the same samples, starting poles and relocation count, and the project's fitter takes scikit-rf's weighting there. Each element is weighted by the square root of its norm over the fitted points in the relocation, and the residues are solved unweighted. scikit-rf fits every element of the matrix, so the fast formulation does too in that comparison. scikit-rf runs its relocations with its ``max_tol`` set to 0 and ``max_iterations`` to the count and is timed by its own clock, which stops before its passivity check. Every fit is scored by one measure that neither fitter uses, the largest error of each element relative to that element's peak magnitude over the sweep, over every held-out point and element.
+
+The table below gives the run that started on 2026-12-21 at 11:36 UTC, with the fitting code of commit 78dc619, whose relocation and residue solve the repair of section 6.2 left as they were. It ran on one core while other work used six others, took 30.8 minutes and held at most 9.2 GB.
 
 .. list-table::
    :header-rows: 1
 
    * - case
      - method
+     - weighting
      - elements
      - seconds
-     - held-out error
+     - largest error over peak
      - fast formulation faster by
    * - 48-port
      - fast
+     - magnitude
      - 1176
      - 0.237
-     - 2.41
+     - 0.989
      -
    * - 48-port
      - plain
+     - magnitude
      - 1176
-     - 1869
-     - 2.41
-     - 7886 times
+     - 1834
+     - 0.989
+     - 7738 times
    * - 48-port
      - fast
+     - norm
      - 2304
-     - 0.390
-     - 2.43
+     - 0.401
+     - 0.553
      -
    * - 48-port
      - scikit-rf 2.3.0
+     - norm
      - 2304
-     - 0.817
-     - 146
-     - 2.1 times
+     - 0.508
+     - 0.559
+     - 1.3 times
    * - 6-port
      - fast
+     - magnitude
      - 21
-     - 0.0717
-     - 2.3e-4
+     - 0.0425
+     - 1.48e-4
      -
    * - 6-port
      - plain
+     - magnitude
      - 21
-     - 1.14
-     - 2.3e-4
-     - 15.9 times
+     - 0.867
+     - 1.48e-4
+     - 20.4 times
    * - 6-port
      - fast
+     - norm
      - 36
-     - 0.103
-     - 2.3e-4
+     - 0.0681
+     - 1.01e-4
      -
    * - 6-port
      - scikit-rf 2.3.0
+     - norm
      - 36
-     - 0.126
-     - 2.0e-2
+     - 0.0827
+     - 1.01e-4
      - 1.2 times
 
-The plan asks for the fast formulation to be at least 60 times faster than the plain one and at least 3 times faster than scikit-rf, at equal or better held-out error. The error was equal to the plain formulation's and better than scikit-rf's in every case. The speed target against the plain formulation was met on the 48-port case and missed on the 6-port set, and the target against scikit-rf was missed on both. ``signoff/pending`` holds the misses as ``coupler:bench:vectfit-speed``.
+The plan asks for the fast formulation to be at least 60 times faster than the plain one on both cases and at least 3 times faster than scikit-rf, at equal or better error. The error was equal or better in every comparison. The target against the plain formulation was met on the bus and missed on the 6-port set, and the target against scikit-rf was missed on both. ``signoff/pending`` holds the misses as ``coupler:bench:vectfit-speed``.
 
-The reference's factor of 60 was measured against a sparse formulation, while the plain formulation here is dense, so the factor on the bus is not comparable with it. scikit-rf 2.3.0 implements the same QR-based identification, reducing each element's block on its own. In a profile during this work numpy's QR of the 2304 blocks of the bus, one LAPACK call a block, took about 60 ms of each relocation, which no rearrangement of the rest of the step removes, and scikit-rf's own loop of the same factorisations took about 100 ms. A fit with a weight common to all the frequencies of an element could share one factorisation among the elements, but the plan weights each sample.
+The gain over the plain formulation grows with the element count, since the plain matrix's QR grows about as the cube of the elements while the fast step reduces each element's block on its own. scikit-rf 2.3.0 runs the same QR-based identification, so at equal weighting the two fitters do the same arithmetic and differ only in overhead. The project reduces all the blocks in one batched call where scikit-rf loops over the elements, and scikit-rf adds a condition-number estimate and an SVD solve to each relocation. In three runs of the bench without the plain fit of the bus during this work, the bus's ratio against scikit-rf was 2.7, 1.3 and 1.8 times, and the 6-port set's 1.07 to 1.2 times, while other work loaded the machine. An earlier version of the bench had scored both fitters in the project's own weighting, which gave scikit-rf a largest held-out error of 146 on the bus against the project's 2.43 and did not compare like with like.
 
-Eight common poles do not fit the bus. Its largest held-out error was 2.4 in all three methods, and it stayed at 1.8 after 20 relocations in a trial during this work, so the case measures the cost of a relocation at the reference's size. scikit-rf weights each element by its overall size alone, which gives the coupling between the outer lines, whose peak is 7.6e-6 of a self term's, almost no weight, and its weighted error was larger. Timings moved by up to 40% between runs on this shared machine. An earlier run during this work, before the block assembly and the plain matrix were reworked, gave 1.7 and 1.3 times against scikit-rf.
-
-Fitting the upper triangle alone, as the project does for a reciprocal Y, the bus took 0.237 s against scikit-rf's 0.817 s for the whole matrix, 3.4 times. The target is judged on equal elements, so that figure does not count as met.
+Eight common poles over three relocations do not fit the bus with either weighting, and its poles were still moving, so the case measures the cost of a relocation at the reference's size and not a usable model. The reference's factor of 60 was measured against a sparse formulation, while the plain formulation here is dense.
 
 7 Run time
 ==========

@@ -485,8 +485,8 @@ The findings below came up while the line sets were swept and fitted, most of th
    * - 13.1
      - An order above the ladder's own, 7 poles a line at K = 8, leaves poles that the samples do not determine, and they do not converge. Low orders can creep too. In the run of datasheet section 6, 35 orders did not converge within 30 relocations, 31 of them at order 2 on the 1000 um sets.
      - low
-     - The order list passes over an order that does not converge and notes it in the report. A net that converges at no order is a listed miss.
-     - ``tests/test_vectfit.py::test_non_converging_case_fails_with_its_net_name`` and ``tests/test_fit_wires.py::test_net_that_converges_at_no_order_is_a_listed_miss_without_a_model``
+     - The order list passes over an order whose fit neither settles nor meets the target and notes it in the report. A net that converges at no order is a listed miss. Since the Vector Fitting repair an over-ordered fit that meets the target is kept (row 17.2).
+     - ``tests/test_vectfit.py::test_too_few_poles_that_miss_the_target_are_not_converged_with_the_net_name``, ``::test_over_ordered_fit_without_a_target_is_not_converged_with_its_net_name`` and ``tests/test_fit_wires.py::test_net_that_converges_at_no_order_is_a_listed_miss_without_a_model``
    * - 13.2
      - One net that converged at no order stopped ``vulpine fit`` for every net. No pending row was printed, the report was not rewritten and still called that net's earlier model a pass, and the earlier model stayed on disk.
      - medium
@@ -505,8 +505,8 @@ The findings below came up while the line sets were swept and fitted, most of th
    * - 13.5
      - No held-back point lies at a band edge. Two order-2 fits at ss met the fit target at every held-back point (8.97e-4 and 9.27e-4) but missed it at 1 THz (1.56e-3 and 1.66e-3).
      - low
-     - The fit target holds at the fitted points as well, and the report gives both errors.
-     - ``tests/test_fit_wires.py::test_miss_at_the_fitted_points_counts_as_the_error`` and ``make fit``
+     - The order is chosen at half the fit target at the fitted points as well as the held-back ones, and the report gives both errors. Since the Vector Fitting repair the verdict comes from the unseen set (row 17.1).
+     - ``tests/test_vectfit.py::test_order_choice_at_half_the_target_and_verdict_at_the_target`` (fitted just past half) and ``make fit``
    * - 13.6
      - The histogram picture left out errors of 1 or more, and an error of exactly the target was counted in the decade above it.
      - low
@@ -551,7 +551,7 @@ The findings below came up while the line sets were swept and fitted, most of th
 12 Fourth round of the plan's review
 ====================================
 
-The three findings below come from the fourth round of the plan's review (the plan's design review, section 5), which read the written Liberty in OpenSTA and Yosys. Their fixes are part of the plan. Findings 23 and 24 of that round bear on the fits and are carried with the repair of the fits, which is not built yet.
+The five findings below come from the fourth round of the plan's review (the plan's design review, section 5), which read the written Liberty in OpenSTA and Yosys and the rules of the fits. Their fixes are part of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -577,6 +577,16 @@ The three findings below come from the fourth round of the plan's review (the pl
      - high
      - No file is read by two configurations. The main configuration holds the tt file, and the ss and ff files will have a configuration of their own.
      - not built yet (``coupler:corners:ss``, ``coupler:corners:ff``), and ``tests/test_kit.py::test_signoff_judges_the_sample_cells`` for the main configuration's cell list
+   * - 23
+     - The held-back points chose the order against the same target that the unseen set was to judge, so ``met2_2x1000_s4`` at tt would have had no model on any run, and the verdict judged the fit before enforcement rather than the model as written.
+     - high
+     - The order is the smallest within half the target at the held-back and fitted points, and the verdict is the unseen error of the model read back from its file. Enforcement is not built yet, so the written model is the fitted one.
+     - ``tests/test_vectfit.py::test_order_choice_at_half_the_target_and_verdict_at_the_target``, ``tests/test_fit_wires.py::test_net_just_past_the_target_on_the_unseen_set_is_listed_without_a_model`` and ``coupler:passivity:enforcement`` for the verdict after enforcement
+   * - 24
+     - PRIMA was to be compared with the fit on the held-back points, which now choose the fit's order.
+     - low
+     - Both are to be compared on the unseen set. The order reduction is not built yet.
+     - ``coupler:reduction:prima``
 
 13 Findings of the Liberty repair
 =================================
@@ -662,3 +672,48 @@ The findings below came up while the characterisation was made cheaper, from the
      - medium
      - None yet. The index stays as section 9.4 gives it, and a handoff shortened to cut the cost of ebufn_4's enable runs moved their figures by up to 20.6 ps at 0.3 ns in a probe during this work, so it stays at 1 ns. The miss stands in ``signoff/pending``.
      - ``coupler:budget:characterisation`` in ``signoff/pending``, and datasheet section 7
+
+15 Findings of the Vector Fitting repair
+========================================
+
+The first four findings below come from an audit of the fits at commit f58d364, and the repair of the fits answers each of them. The others came up during the repair. Datasheet section 6 gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17.1
+     - The fit target was judged at the sweep's 121 frequencies alone, and the held-back points also chose the order. ngspice at 40 frequencies off the grid gave ``met2_2x1000_s4`` at tt an error of 1.041e-3 at 817 GHz on ``line1_near/line2_far``, where the grid had passed it at 9.88e-4.
+     - high
+     - A third set of 40 frequencies, drawn log-uniformly by the seed 20261222 and none within 0.1% of a grid point, is swept in a separate ngspice run of the same subcircuit. It chooses nothing and gives each net's verdict, histogram and pending row. The order is chosen at half the target, and that net now takes order 10 with an unseen error of 1.74e-5.
+     - ``tests/test_admittance.py`` (the set, its separation limit, its ngspice run against nodal analysis, and garbled unseen arrays), ``tests/test_fit_wires.py::test_net_just_past_the_target_on_the_unseen_set_is_listed_without_a_model`` and ``make fit``
+   * - 17.2
+     - ``vector_fit`` raised NotConverged whenever the order was above what the data hold, because the surplus poles keep moving. Responses that it matched to 1e-16 returned no model, and so did a made-up response of two real poles and four complex pairs at order 12.
+     - medium
+     - Relocation also stops when the error has stopped falling, three relocations in a row no lower than 0.999 of the least before them. A fit that did not settle is kept at its relocation of least error when that error meets the target, with its surplus poles reported, and raises NotConverged with the net's name otherwise. E's semidefinite check runs on every fit.
+     - ``tests/test_vectfit.py::test_made_up_response_at_twice_its_order_returns_a_model_within_the_target``, ``::test_over_ordered_fit_that_meets_its_target_returns_its_model_and_surplus_poles``, ``::test_too_few_poles_that_miss_the_target_are_not_converged_with_the_net_name`` and ``::test_error_stops_falling_after_three_relocations_within_a_thousandth``
+   * - 17.3
+     - The benchmark against scikit-rf was not like for like. The project weighted every sample and its residue solve, scikit-rf weights each element by the square root of its norm and solves its residues unweighted, and the held-out error was scored in the project's own weighting.
+     - medium
+     - For the comparison with scikit-rf the project's fitter takes scikit-rf's weighting, and every fit is scored by the largest error of each element relative to its own peak, which neither fitter uses.
+     - ``bench/vectfit_speed.py`` (datasheet, section 6.7) and ``tests/test_bench_vectfit.py``
+   * - 17.4
+     - ``model.read`` did not compare the stored constant with the one that the poles, residues and Y(0) give, so a constant 1000 times too large read without a word, and an order of 6.7 was cut to 6. A worker's exception other than the project's own ended ``vulpine fit`` in a traceback, and an empty pole set gave a ValueError in ``movement()``.
+     - medium
+     - The reader recomputes the constant and refuses a stored one that differs by more than 1e-9 of the largest term, and refuses an order, count or surplus pole that is not a whole number. Every worker exception in sweep and fit ends as one line that names the net and the step, with status 1, and two empty pole sets have no movement.
+     - ``tests/test_vectfit.py::test_stored_constant_must_be_the_one_that_the_terms_give``, ``::test_model_file_with_a_garbled_count_fails_and_names_the_file``, ``::test_movement_of_no_poles_is_none``, ``tests/test_fit_wires.py::test_worker_failure_ends_as_one_line_that_names_the_net_and_the_step`` and ``tests/test_admittance.py::test_worker_failure_ends_as_one_error_that_names_the_net_and_the_step``
+   * - 17.5
+     - A frequency written into the unseen deck by numpy's repr, ``np.float64(...)``, was run by ngspice at 0 Hz without an error.
+     - medium
+     - The deck writes plain numbers, and each single-point analysis must report its frequency within 1e-9 of the one asked for.
+     - ``tests/test_admittance.py``, the frequency match of the unseen raw files
+   * - 17.6
+     - The planted fault's patched fit no longer settles under the new stopping rule, and it raised NotConverged where its [[fault]] entry needs the line that says it misses the target.
+     - low
+     - The case command fits at its fixed order with the fit target as its target and reports the held-out error of the fit of least error, so the patched fit still prints that it misses, and says that its poles did not settle.
+     - ``tests/test_fit_case.py::test_command_misses_with_the_pair_dropped`` and ``::test_fit_that_neither_settles_nor_meets_has_the_held_out_error_of_its_least_error``

@@ -23,7 +23,7 @@ FREQUENCIES = admittances.FREQUENCIES
 
 
 # ----------------------------------------------------------------------------
-# Error measure
+# Weights
 # ----------------------------------------------------------------------------
 def test_weight_floor_is_a_thousandth_of_the_peak():
     # Peak 2 S, floor 2 mS: 2.1 mS lies above it, 1.9 mS below
@@ -31,33 +31,92 @@ def test_weight_floor_is_a_thousandth_of_the_peak():
     assert weight[0] == pytest.approx([0.5, 1 / 0.0021, 500.0], rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_held_error_is_the_largest_and_rms_over_points_and_elements_in_either_order(order):
-    data = np.array([[2.0, 1.0, 0.001j], [10.0, 10.0, 10.0]])[::order]
-    model = data + np.array([[0.2, -0.1j, 0.0005], [0.0, 0.0, 3.0]])[::order]
-
-    # Weights 1/2, 1, 1/0.002 and 1/10: errors 0.1, 0.1, 0.25 and 0, 0, 0.3
-    worst, rms = bench.held_error(model, data, bench.weights(data))
-
-    assert worst == pytest.approx(0.3, rel=1e-12, abs=0)
-    assert rms == pytest.approx(np.sqrt((0.01 + 0.01 + 0.0625 + 0.09) / 6), rel=1e-12, abs=0)
-
-
 def test_an_element_zero_everywhere_fails():
     with pytest.raises(VulpineError, match="bench: element 2 of the admittance is zero at every frequency"):
         bench.weights(np.array([[1.0, 2.0], [0.0, 0.0]]))
 
 
-def test_a_model_of_another_shape_fails():
-    data = np.ones((2, 3), dtype=complex)
+def test_norm_weight_is_the_root_of_the_element_norm_on_every_point():
+    # Norms 5 S and 0.25 S
+    weight = bench.norm_weights(np.array([[3.0, 4.0j, 0.0], [0.0, -0.15, 0.2j]]))
+
+    assert weight.shape == (2, 3)
+    assert weight[0] == pytest.approx([np.sqrt(5)] * 3, rel=1e-12, abs=0)
+    assert weight[1] == pytest.approx([0.5] * 3, rel=1e-12, abs=0)
+
+
+def test_norm_weighting_solves_the_residues_unweighted():
+    data = np.array([[3.0, 4.0j, 1.0], [0.0, -0.15, 0.2j]])
+    fitted = np.array([True, True, False])
+    relocation, residues = bench.weighing(data, fitted, "norm")(data[:, fitted])
+
+    assert relocation[:, 0] == pytest.approx([5 ** 0.5, 0.15 ** 0.5], rel=1e-12, abs=0)
+    assert residues.tolist() == [[1.0, 1.0], [1.0, 1.0]]
+
+
+def test_magnitude_weighting_takes_the_fit_weights_in_both_solves():
+    data = np.array([[2.0, 0.5j, 0.0021]])
+    relocation, residues = bench.weighing(data, np.array([False, True, True]), "magnitude")(None)
+
+    assert relocation[0] == pytest.approx([2.0, 1 / 0.0021], rel=1e-12, abs=0)
+    assert residues is relocation
+
+
+def test_an_unknown_weighting_fails():
+    with pytest.raises(VulpineError, match="no weighting 'flat'"):
+        bench.weighing(np.ones((1, 2)), np.array([True, True]), "flat")
+
+
+@pytest.mark.parametrize("responses", [np.array([[1.0, np.nan]]), np.array([[1.0, np.inf * 1j]]), np.ones(3),
+                                       np.ones((1, 2, 2))])
+def test_garbled_responses_have_no_norm_weight(responses):
+    with pytest.raises(VulpineError, match="not one finite row an element"):
+        bench.norm_weights(responses)
+
+
+# ----------------------------------------------------------------------------
+# Error measure
+# ----------------------------------------------------------------------------
+def test_peak_is_the_largest_magnitude_of_each_element():
+    assert bench.peaks(np.array([[3.0, 4.0j, -1.0], [0.1, -0.2, 0.0]])).tolist() == [4.0, 0.2]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_error_is_relative_to_each_element_peak_in_either_order(order):
+    # Peaks 10 and 0.5 over the sweep, held-out errors 3 and 0.2: the small element is worst
+    sweep = np.array([[10.0, 1.0, 1.0, 1.0], [0.5j, 0.1, 0.1, 0.1]])[::order]
+    data = sweep[:, 1:]
+    model = data + np.array([[3.0, 0.0, 0.0], [0.0, -0.2j, 0.1]])[::order]
+
+    worst, rms = bench.held_error(model, data, bench.peaks(sweep))
+
+    # Relative errors 0.3, 0, 0 and 0, 0.4, 0.2
+    assert worst == pytest.approx(0.4, rel=1e-12, abs=0)
+    assert rms == pytest.approx(np.sqrt((0.09 + 0.16 + 0.04) / 6), rel=1e-12, abs=0)
+
+
+def test_an_element_without_a_peak_fails():
+    with pytest.raises(VulpineError, match="element 2 is zero at every frequency"):
+        bench.peaks(np.array([[1.0, 2.0], [0.0, 0.0]]))
+
+
+@pytest.mark.parametrize("responses", [np.array([[1.0, np.nan]]), np.ones(3)])
+def test_garbled_responses_have_no_peak(responses):
+    with pytest.raises(VulpineError, match="not one finite row an element"):
+        bench.peaks(responses)
+
+
+@pytest.mark.parametrize("model, peak", [(np.ones((2, 2)), np.ones(2)), (np.ones((2, 3)), np.ones(3)),
+                                         (np.ones((2, 3)), np.ones((2, 3)))])
+def test_a_model_or_peaks_of_another_shape_fail(model, peak):
     with pytest.raises(VulpineError, match="do not agree"):
-        bench.held_error(np.ones((2, 2)), data, np.ones((2, 3)))
+        bench.held_error(model, np.ones((2, 3), dtype=complex), peak)
 
 
 def test_a_model_that_is_not_finite_fails():
     data = np.ones((1, 2), dtype=complex)
     with pytest.raises(VulpineError, match="not finite"):
-        bench.held_error(np.array([[1.0, np.nan]]), data, np.ones((1, 2)))
+        bench.held_error(np.array([[1.0, np.nan]]), data, np.ones(1))
 
 
 # ----------------------------------------------------------------------------
@@ -117,9 +176,10 @@ def test_bus_takes_the_middle_line_inside_and_the_edge_ground_outside():
 # ----------------------------------------------------------------------------
 # Targets
 # ----------------------------------------------------------------------------
-def rows(fast_seconds, other, other_seconds, fast_worst=1.0, other_worst=1.0):
-    return [bench.Row("case", "fast", 6, seconds=fast_seconds, worst=fast_worst, rms=0.1),
-            bench.Row("case", other, 6, seconds=other_seconds, worst=other_worst, rms=0.1)]
+def rows(fast_seconds, other, other_seconds, fast_worst=1.0, other_worst=1.0, fast_rms=0.1, other_rms=0.1):
+    weighting = "magnitude" if other == "plain" else "norm"
+    return [bench.Row("case", "fast", 6, weighting, seconds=fast_seconds, worst=fast_worst, rms=fast_rms),
+            bench.Row("case", other, 6, weighting, seconds=other_seconds, worst=other_worst, rms=other_rms)]
 
 
 @pytest.mark.parametrize("other, seconds, met", [("plain", 0.601, True), ("plain", 0.599, False),
@@ -130,12 +190,25 @@ def test_targets_are_60_times_plain_and_3_times_scikit_rf(other, seconds, met):
     assert f"{seconds / 0.01:.1f}x as fast as {other}" in text
 
 
+@pytest.mark.parametrize("other, weighting", [("plain", "magnitude"), ("scikit-rf", "norm")])
+def test_verdict_names_the_weighting_and_the_measure(other, weighting):
+    ((text, _),) = bench.verdicts(rows(0.01, other, 1.0, 2e-3, 3e-3))
+    assert f"both in {weighting} weighting" in text
+    assert "largest held-out error over peak 2.000e-03 against 3.000e-03" in text
+
+
 @pytest.mark.parametrize("fast, other, equal", [(1.0000009, 1.0, True), (1.0000011, 1.0, False),
                                                 (0.5, 0.7, True), (0.7, 0.5, False)])
 def test_held_out_error_equal_within_a_millionth_or_better(fast, other, equal):
     ((text, met),) = bench.verdicts(rows(0.01, "plain", 1.0, fast, other))
     assert met is equal
     assert ("equal or better" if equal else "worse") in text
+
+
+@pytest.mark.parametrize("fast_rms, other_rms", [(0.2, 0.1), (0.1, 0.2)])
+def test_largest_error_alone_decides_in_either_order_of_rms(fast_rms, other_rms):
+    ((text, met),) = bench.verdicts(rows(0.01, "scikit-rf", 1.0, 0.5, 0.5, fast_rms, other_rms))
+    assert met is True and "equal or better" in text
 
 
 @pytest.mark.parametrize("failed", ["fast", "plain"])
@@ -149,6 +222,12 @@ def test_a_target_whose_fit_failed_is_not_met(failed):
 def test_a_method_without_a_fast_fit_of_its_elements_fails():
     with pytest.raises(VulpineError, match="no fast fit of 9 elements"):
         bench.verdicts([bench.Row("case", "fast", 6, seconds=1.0), bench.Row("case", "scikit-rf", 9, seconds=1.0)])
+
+
+def test_a_method_without_a_fast_fit_in_its_weighting_fails():
+    with pytest.raises(VulpineError, match="no fast fit of 9 elements in norm weighting"):
+        bench.verdicts([bench.Row("case", "fast", 9, "magnitude", seconds=1.0),
+                        bench.Row("case", "scikit-rf", 9, "norm", seconds=1.0)])
 
 
 # ----------------------------------------------------------------------------
@@ -196,7 +275,8 @@ def test_three_ports_two_poles_through_all_three_methods():
     held = admittances.held(FREQUENCIES.size)
     found = bench.compare("3-port", FREQUENCIES, three_ports(), ~held, held, 2, 6, repeats=1)
 
-    assert [(row.method, row.elements) for row in found] == [("fast", 6), ("plain", 6), ("fast", 9), ("scikit-rf", 9)]
+    assert [(row.method, row.elements, row.weighting) for row in found] == \
+        [("fast", 6, "magnitude"), ("plain", 6, "magnitude"), ("fast", 9, "norm"), ("scikit-rf", 9, "norm")]
     for row in found:
         assert row.failure == ""
         assert (row.poles, row.relocations) == (2, 6)

@@ -28,7 +28,7 @@ make map        # map a small design onto the sample's Liberty through Yosys and
 make extract    # extract the seven cells at tt, ss and ff
 make lines      # draw, extract, check and write the line sets at tt, ss and ff
 make sweep      # sweep the port admittance of every line set at tt, ss and ff
-make fit        # fit every swept line set and report its held-out error
+make fit        # fit every swept line set and judge it on the unseen frequencies
 make test       # run the tests
 make signoff    # make sample, then signoff run signoff/vulpine.toml
 ```
@@ -45,10 +45,10 @@ The sample is the seven cells at tt. On two cores `make sample` took about 840 s
 | `build/extracted/CORNER/SET.spice` | a line set's ladder of K sections a line |
 | `build/extracted/CORNER/spef/` | the SPEF of each line set, the Verilog netlist that links them and OpenSTA's log |
 | `build/extracted/CORNER/lines.json` | the convergence study, the capacitance and resistance checks and OpenSTA's figures against the ladders |
-| `build/yparams/CORNER/SET.npz` and `SET.yNp` | a line set's port admittance samples as numpy arrays and as a Touchstone file in Y form (N ports) |
-| `build/models/CORNER/SET.json` | a line set's fitted model, its poles, residues, Y(0) and e, written only when it meets the fit target |
-| `build/models/CORNER/fits.json` and `fits.txt` | each net's order, poles, held-out error and verdict, and the orders tried |
-| `build/models/CORNER/histograms/SET.png` and `SET.txt` | the histogram of a net's held-out errors and the table of each element's root-mean-square and largest error |
+| `build/yparams/CORNER/SET.npz` and `SET.yNp` | a line set's port admittance samples on the grid and at the 40 unseen frequencies as numpy arrays, and the grid's as a Touchstone file in Y form (N ports) |
+| `build/models/CORNER/SET.json` | a line set's fitted model, its poles, residues, Y(0) and e, written only when it meets the fit target on the unseen frequencies |
+| `build/models/CORNER/fits.json` and `fits.txt` | each net's order, poles, held-back, fitted and unseen errors and verdict, and the orders tried |
+| `build/models/CORNER/histograms/SET.png` and `SET.txt` | the histogram of a net's unseen errors and the table of each element's root-mean-square and largest error at the held-back and unseen frequencies |
 | `build/lib/CORNER/vulpine_hd.lib` | the corner's Liberty file, with the delay and slew tables, pin capacitances, functions and areas of every cell that meets the bound |
 | `build/lib/CORNER/characterisation.json` | the characterisation report, with the index and refinement rounds of each input pin to each output, worst cell-centre error, pin capacitances at each slew of the pin driver, the own capacitance that a three-state output's load index holds, side states with the state that sets each table entry, and which cells were run, kept or left out |
 | `build/lib/CORNER/dcalc.json` | the delay calculation check of `make dcalc`, one row a figure |
@@ -57,7 +57,7 @@ The sample is the seven cells at tt. On two cores `make sample` took about 840 s
 | `build/runs/CORNER/pins/` | the decks and ngspice logs of the last pin capacitance runs |
 | `build/signoff/vulpine/` | signoff's report.json and its tools' logs, written by `make signoff` |
 
-`.ci/run` runs `make test`, `make extract`, `make sample`, `make dcalc`, `make map`, `make lines`, `make sweep` and `make fit`, prints `signoff/pending` and runs the sign-off whole. `make dcalc` exits with status 1 when any figure misses the bound, which fails CI. `make map` exits with status 1 when Yosys or ABC prints any warning or error, when ABC passes over a cell other than a three-state one, or when an input pin of a mapped instance has no timing arc in OpenSTA (datasheet, section 4.9). `make lines` needs the tt Liberty of `make sample`, which links the SPEF in OpenSTA, and exits with status 1 when the ladder's K is not converged, a resistance misses its limit, OpenSTA's figures differ from the ladders, or a capacitance item misses without its row in `signoff/pending` (datasheet, section 3). `make sweep` needs the ladders of `make lines` and exits with status 1 when ngspice's frequencies are not the sweep's or a sample is not finite or not reciprocal. `make fit` exits with status 1 when a net converges at no order of its list, or when a net misses the fit target without its row in `signoff/pending` (datasheet, section 6).
+`.ci/run` runs `make test`, `make extract`, `make sample`, `make dcalc`, `make map`, `make lines`, `make sweep` and `make fit`, prints `signoff/pending` and runs the sign-off whole. `make dcalc` exits with status 1 when any figure misses the bound, which fails CI. `make map` exits with status 1 when Yosys or ABC prints any warning or error, when ABC passes over a cell other than a three-state one, or when an input pin of a mapped instance has no timing arc in OpenSTA (datasheet, section 4.9). `make lines` needs the tt Liberty of `make sample`, which links the SPEF in OpenSTA, and exits with status 1 when the ladder's K is not converged, a resistance misses its limit, OpenSTA's figures differ from the ladders, or a capacitance item misses without its row in `signoff/pending` (datasheet, section 3). `make sweep` needs the ladders of `make lines` and exits with status 1 when ngspice's frequencies are not the grid's or the unseen set's, or a sample is not finite or not reciprocal. `make fit` exits with status 1 when a net converges at no order of its list, or when a net misses the fit target on the unseen frequencies without its row in `signoff/pending` (datasheet, section 6). A failure inside either step ends as one line that names the net and the step.
 
 ## 3 Single steps
 
@@ -79,7 +79,7 @@ An interrupt (Ctrl-C, or SIGINT to the main process) cancels the batches not yet
 
 ## 5 Vector Fitting benchmark
 
-`.venv/bin/python bench/vectfit_speed.py` fits a 48-port case, a bus of 24 met1 lines built from the Magic figures of `met1_3x1000_s1` at tt and swept in ngspice at 21 frequencies, and the 6-port `met1_3x1000_s1` at tt, each by the fast formulation, by the project's plain formulation and by scikit-rf's VectorFitting, on one core. It prints each fit's seconds, relocations and held-out errors and the ratios against the plan's targets. The plain fit of the bus holds a matrix of about 4.2 GB and takes over half an hour, and `--no-plain-bus` leaves it out. It needs the line sets of `make lines`. The datasheet, section 6.7, gives a run of it.
+`.venv/bin/python bench/vectfit_speed.py` fits a 48-port case, a bus of 24 met1 lines built from the Magic figures of `met1_3x1000_s1` at tt and swept in ngspice at 21 frequencies, and the 6-port `met1_3x1000_s1` at tt, each by the fast formulation, by the project's plain formulation and by scikit-rf's VectorFitting, on one core. The fast and plain fits take the project's own weighting, and the comparison with scikit-rf gives the project's fitter scikit-rf's weighting. It prints each fit's seconds, relocations and held-out errors relative to each element's peak, and the ratios against the plan's targets. The plain fit of the bus builds a matrix of about 4.2 GB, holds about 9.2 GB at its peak and takes over half an hour, and `--no-plain-bus` leaves it out. It needs the line sets of `make lines`. The datasheet, section 6.7, gives a run of it.
 
 The planted fault's own command, `.venv/bin/python -m vulpine.fit.case tests/cases/rlc_ladder.spice --order 3`, sweeps and fits the RLC case of section 6.6 of the datasheet and prints its held-out error.
 
