@@ -13,6 +13,7 @@ from vulpine.extract import ladder as ladders
 from vulpine.extract import subcircuit
 from vulpine.extract.lines import Figures, LineSet
 from vulpine.fit import model as models
+from vulpine.fit import passivity
 from vulpine.fit import wires
 from vulpine.report import fits as tables
 from vulpine.sim import admittance
@@ -311,3 +312,157 @@ def test_worker_failure_ends_as_one_line_that_names_the_net_and_the_step(tmp_pat
     error = capsys.readouterr().err
     assert error == ("vulpine: error: met1_2x300_s1/tt: vector fitting failed (ValueError: max() arg is an empty "
                      "sequence)\n")
+
+
+# ----------------------------------------------------------------------------
+# Passivity
+# ----------------------------------------------------------------------------
+def test_passivity_rows_read_their_net_and_singular_value(tmp_path):
+    root = project(tmp_path, "coupler:passivity:met1_2x300_s1/ss  not passive after 20 rounds of enforcement; largest "
+                             "singular value 1.000012345 at 3.1e+09 Hz, common-mode conductance at DC 3e-18 S\n"
+                             "coupler:fit:met1_2x300_s1/ff  misses the fit target, since it converged at no order\n")
+    assert wires.listed_passivity(root) == {"met1_2x300_s1/ss": 1.000012345}
+
+
+@pytest.mark.parametrize("row", ["coupler:passivity:met1_2x300_s1  largest singular value 1.000012345",
+                                 "coupler:passivity:met1_2x300_s1/tt  largest singular value 1.00001",
+                                 "coupler:passivity:enforcement  not built yet"])
+def test_garbled_passivity_row_fails(tmp_path, row):
+    with pytest.raises(VulpineError, match="names no net as SET/CORNER, or gives not one largest singular value"):
+        wires.listed_passivity(project(tmp_path, row + "\n"))
+
+
+def passivity_entry(net, passive, largest=1.000012345):
+    found = {"passive": passive, "failure": None if passive else "not passive after 20 rounds of enforcement",
+             "largest": largest, "frequency": 3.1e9, "common_mode": 3e-18}
+    return {"net": net, "verdict": "meets" if passive else "not passive", "passivity": found}
+
+
+def test_net_not_passive_must_be_listed_with_its_singular_value():
+    failed = {"a/tt": passivity_entry("a/tt", False)}
+    assert wires.judge_passivity(failed, {}) == [
+        "a/tt is not passive after enforcement, largest singular value 1.000012345, and is not listed"]
+    assert wires.judge_passivity(failed, {"a/tt": 1.000012346}) == [
+        "a/tt is not passive after enforcement with a largest singular value of 1.000012345 where the list says "
+        "1.000012346"]
+    assert wires.judge_passivity(failed, {"a/tt": 1.000012345}) == []
+    assert wires.judge_passivity({"a/tt": passivity_entry("a/tt", True)}, {"a/tt": 1.000012345}) == [
+        "a/tt is listed as not passive but is passive after enforcement"]
+
+
+def broken_pair(depth):
+    """The pair's model with a residue change along line 1's difference mode that cancels at DC and at infinity,
+    depth times the least change that makes the real part of Y lose its semidefiniteness."""
+    model = models.select(pair_samples()).model
+    mode = np.array([1.0, -1.0, 0.0, 0.0]) / np.sqrt(2)
+    first, second = sorted(-model.poles.real)[:2]
+    index = [int(np.argmin(np.abs(model.poles + value))) for value in (first, second)]
+    frequencies = np.geomspace(1e6, 1e13, 2000)
+    w = 2 * np.pi * frequencies
+    shape = w ** 2 / first * (1 / (w ** 2 + first ** 2) - 1 / (w ** 2 + second ** 2))
+    # Re Y less x v v^T first loses its semidefiniteness at x = 1 / (v^T (Re Y)^-1 v).
+    inverse = np.linalg.inv(models.response(model, frequencies).real)
+    delta = depth * (1 / (shape * np.einsum("i,kij,j->k", mode, inverse, mode))).min()
+    residues = model.residues.copy()
+    residues[index[0]] += delta * np.outer(mode, mode)
+    residues[index[1]] -= delta * second / first * np.outer(mode, mode)
+    return dataclasses.replace(model, residues=residues)
+
+
+def broken_samples(model):
+    clean = pair_samples()
+    return dataclasses.replace(clean, admittance=models.response(model, clean.frequencies),
+                               unseen_admittance=models.response(model, clean.unseen_frequencies))
+
+
+def fitted_as(monkeypatch, model):
+    def select(samples, **_):
+        errors = models.errors(model, samples)
+        return models.Selection(samples.net, model, errors, [(model.order, errors.worst[0], "meets")],
+                                models.meets(errors.worst_unseen[0]), "the smallest order within 0.5 of the target")
+    monkeypatch.setattr(wires.models, "select", select)
+
+
+def test_model_that_is_not_passive_is_enforced_and_written_passive(tmp_path, monkeypatch):
+    broken = broken_pair(1.0001)
+    samples = broken_samples(broken)
+    fitted_as(monkeypatch, broken)
+    root = project(tmp_path)
+    (wires.folder("tt", root) / "histograms").mkdir(parents=True)
+
+    found = wires._fit((samples, str(root)))
+    written = models.read(wires.folder("tt", root) / f"{PAIR.name}.json")
+    check = passivity.check(written, 1e12)
+
+    assert found["verdict"] == "meets"
+    assert found["passivity"]["bands_before"] and not found["passivity"]["bands_after"]
+    assert found["passivity"]["rounds"] >= 1
+    assert 0 < found["passivity"]["added_held"] < models.TARGET
+    assert check.passive and np.array_equal(written.dc, broken.dc)
+    assert found["passivity"]["common_mode"] == models.common_mode(written) < 1e-14
+    text = (wires.folder("tt", root) / "histograms" / f"{PAIR.name}.txt").read_text()
+    assert "bands before enforcement: 1" in text and "added by enforcement, held" in text
+    assert (wires.folder("tt", root) / "histograms" / f"{PAIR.name}.added.png").read_bytes().startswith(b"\x89PNG")
+
+
+def test_model_left_not_passive_is_listed_without_a_model(tmp_path, monkeypatch):
+    broken = broken_pair(1.0001)
+    fitted_as(monkeypatch, broken)
+    enforce = passivity.enforce
+    monkeypatch.setattr(wires.passivity, "enforce", lambda model, samples: enforce(model, samples, rounds=0))
+    root = project(tmp_path)
+    (wires.folder("tt", root) / "histograms").mkdir(parents=True)
+
+    found = wires._fit((broken_samples(broken), str(root)))
+
+    assert found["verdict"] == "not passive"
+    assert found["passivity"]["failure"] == "not passive after 20 rounds of enforcement"
+    assert found["passivity"]["largest"] > 1
+    assert not (wires.folder("tt", root) / f"{PAIR.name}.json").exists()
+    row = wires.passivity_row(found)
+    assert row.startswith(f"coupler:passivity:{PAIR.name}/tt  not passive after 20 rounds of enforcement; largest "
+                          f"singular value 1.")
+    (tmp_path / "listed").mkdir()
+    listed = project(tmp_path / "listed", row + "\n")
+    assert wires.judge_passivity({found["net"]: found}, wires.listed_passivity(listed)) == []
+
+
+@pytest.mark.parametrize("conductance, verdict", [(1.0001e-14, "not passive"), (0.9999e-14, "meets")],
+                         ids=["just past 1e-14 S", "just inside"])
+def test_common_mode_conductance_after_enforcement_at_its_limit(tmp_path, monkeypatch, conductance, verdict):
+    monkeypatch.setattr(passivity.models, "common_mode", lambda model: conductance)
+    root = project(tmp_path)
+    (wires.folder("tt", root) / "histograms").mkdir(parents=True)
+
+    found = wires._fit((pair_samples(), str(root)))
+    assert found["verdict"] == verdict
+    assert (wires.folder("tt", root) / f"{PAIR.name}.json").is_file() is (verdict == "meets")
+
+
+def test_passivity_command_checks_every_written_model_again(tmp_path, monkeypatch, capsys):
+    from vulpine.__main__ import main
+
+    monkeypatch.setattr(wires.executors, "run_all", serial)
+    root = project(tmp_path)
+    shutil.copytree(ROOT / "layouts", root / "layouts")
+    monkeypatch.chdir(root)
+    swept(root)
+    wires.run(["tt"], [PAIR], root)
+
+    assert main(["passivity", "--corner", "tt", PAIR.name]) == 0
+    output = capsys.readouterr().out.splitlines()
+    assert output[0].startswith(f"{PAIR.name}/tt{'':<6} passive, largest singular value 1 ")
+    assert output[1:3] == ["nets = 1", "sigma_max = 1.000000000000"]
+    assert output[3].startswith("common_mode = ") and float(output[3].split()[-1]) < 10
+
+    # A model file that is missing must be listed, and one that is garbled fails
+    (wires.folder("tt") / f"{PAIR.name}.json").write_text("{")
+    assert main(["passivity", "--corner", "tt", PAIR.name]) == 1
+    assert "model does not read" in capsys.readouterr().err
+    (wires.folder("tt") / f"{PAIR.name}.json").unlink()
+    assert main(["passivity", "--corner", "tt", PAIR.name]) == 1
+    assert "signoff/pending lists no miss of it" in capsys.readouterr().err
+    (root / "signoff" / "pending").write_text(f"coupler:fit:{PAIR.name}/tt  misses the fit target, since it "
+                                              f"converged at no order\n")
+    assert main(["passivity", "--corner", "tt", PAIR.name]) == 1
+    assert "vulpine: error: no written model to check" in capsys.readouterr().err

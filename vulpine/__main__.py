@@ -123,6 +123,29 @@ def _fit(corners, names, root, rows):
     return 1 if problems else 0
 
 
+def _passivity(corners, names, root):
+    """Checks every written model again and prints the figures that signoff's passivity rows judge.
+
+    The largest singular value is printed to twelve decimals, the check's
+    rounding tolerance, because the common mode of every floating line
+    touches 1 at DC within rounding.
+    """
+    found = fitted.written(corners, _sets(names), root)
+    checked = [(net, check, common_mode) for net, check, common_mode, _ in found if check is not None]
+    for net, check, common_mode, note in found:
+        if check is None:
+            print(f"{net:<22} {note}")
+            continue
+        print(f"{net:<22} {note}, largest singular value 1 {check.largest - 1:+.3e} at {check.frequency:.4g} Hz, "
+              f"{len(check.hamiltonian)} bands, common-mode conductance at DC {common_mode:.3e} S")
+    if not checked:
+        raise VulpineError("no written model to check")
+    print(f"nets = {len(checked)}")
+    print(f"sigma_max = {max(check.largest for _, check, _ in checked):.12f}")
+    print(f"common_mode = {max(common_mode for _, _, common_mode in checked) * 1e15:.6g}")
+    return 0 if all(check.passive for _, check, _ in checked) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="vulpine", description="crosstalk models for sky130_fd_sc_hd cells")
     parser.add_argument("--kit", default="sky130A")
@@ -148,17 +171,22 @@ def main(argv=None):
     command.add_argument("--corner", action="append", help="corner name (repeatable)")
     command.add_argument("--rows", action="store_true", help="print the pending rows of the nets that miss")
     command.add_argument("sets", nargs="*")
+    command = steps.add_parser("passivity", help="check every written wire model's passivity again")
+    command.add_argument("--corner", action="append", help="corner name (repeatable)")
+    command.add_argument("sets", nargs="*")
     arguments = parser.parse_args(argv)
 
     try:
         executors.default_jobs()
         kit = kits.load(arguments.kit)
-        if arguments.step in ("sweep", "fit"):
+        if arguments.step in ("sweep", "fit", "passivity"):
             corners = arguments.corner or list(kit.corners)
             for corner in corners:
                 kit.corner(corner)
             if arguments.step == "sweep":
                 return _sweep(kit, corners, arguments.sets, arguments.root)
+            if arguments.step == "passivity":
+                return _passivity(corners, arguments.sets, arguments.root)
             return _fit(corners, arguments.sets, arguments.root, arguments.rows)
         if arguments.step == "map":
             corners = arguments.corner or kit.sample["corners"]
