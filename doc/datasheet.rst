@@ -12,7 +12,7 @@ vulpine-coupler datasheet
 
 vulpine-coupler states the crosstalk glitch and delay push-out of sky130_fd_sc_hd cells on coupled met1 and met2 routes. Its flow runs in eight steps, from drawing the line sets to the crosstalk figures, and every number it states comes from its own ngspice runs on netlists that Magic extracted from the kit's layouts.
 
-This release builds the first four steps and the cell half of the seventh. The project draws 36 sets of parallel met1 and met2 lines, and Magic extracts them, the six cells of the specification and sky130_fd_sc_hd__nand2_1 at all three corners. Each line becomes an RC ladder of Magic's figures, checked against closed-form capacitance and sheet resistance and written as SPEF that OpenSTA reads (section 3). ngspice sweeps each ladder's port admittance, and the project's own relaxed fast Vector Fitting turns it into a small rational model, held to a fit target at frequencies that the fit did not use (section 6). ngspice sweeps the seven cells into an NLDM Liberty file at the typical corner. These are sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4 of the specification and __nand2_1, which Yosys's ABC needs to map onto the file (section 4.9). The file is written for the way OpenSTA and Yosys read it. An own check reads ebufn_4's three-state tables through OpenSTA and compares them with ngspice (section 4.7), and another maps a small design onto the file through Yosys and reads the result in OpenSTA (section 4.9). Everything else stands in ``signoff/pending`` with its reason.
+This release builds the first four steps and the cell half of the seventh. The project draws 36 sets of parallel met1 and met2 lines, and Magic extracts them, the six cells of the specification and sky130_fd_sc_hd__nand2_1 at all three corners. Each line becomes an RC ladder of Magic's figures, checked against closed-form capacitance and sheet resistance and written as SPEF that OpenSTA reads (section 3). ngspice sweeps each ladder's port admittance, and the project's own relaxed fast Vector Fitting turns it into a small rational model, held to a fit target at frequencies that the fit did not use (section 6), whose passivity it checks and enforces (section 6.8). ngspice sweeps the seven cells into an NLDM Liberty file at the typical corner. These are sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4 of the specification and __nand2_1, which Yosys's ABC needs to map onto the file (section 4.9). The file is written for the way OpenSTA and Yosys read it. An own check reads ebufn_4's three-state tables through OpenSTA and compares them with ngspice (section 4.7), and another maps a small design onto the file through Yosys and reads the result in OpenSTA (section 4.9). Everything else stands in ``signoff/pending`` with its reason.
 
 2 Operation
 ===========
@@ -956,7 +956,7 @@ Each element is weighted by the inverse of its own magnitude, floored at 1e-3 of
 
 The fit target is 1e-3, a tenth of a percent. The plan states no figure for it, and the project chose it to keep the fit's share of a crosstalk figure far below the solver's bounds of 5% and 15 mV. The order is the smallest of 2, 4, ..., 24 poles at which the largest error over all elements meets half the fit target at the held-back frequencies and at the fitted ones, so that the model stays small and the unseen set has room. The fitted points are held too because no held-back point lies at a band edge, and a probe during this work found two order-2 fits at ss that met the target at every held-back point but missed it at 1 THz, by 1.56e-3 and 1.66e-3. When no order meets half the target, the order of least error is taken and judged in the same way. An order whose fit neither settles nor meets the target is noted in the report and passed over. In the run, 180 orders were passed over so, 57 of them at order 2, 59 at order 4 and the others at orders 6 to 10, all below the order that the net took. Of the 108 chosen fits 78 settled and 30 stopped when their error stopped falling, and none held a surplus pole.
 
-The verdict is the model's largest error at the 40 unseen frequencies against the whole fit target, on the model as written. Passivity enforcement, which will change the model, is not built yet, so the written model is the fitted one, and ``make fit`` reads each file back and requires the same unseen error from it. A net that misses on the unseen set gets no model file and must stand in ``signoff/pending`` as ``coupler:fit:SET/CORNER`` with its largest unseen error, or ``make fit`` fails. A net that converges at no order is left out and must stand there in the same way, as converged at no order. ``make fit`` also fails when a listed net meets the target.
+The verdict is the model's largest error at the 40 unseen frequencies against the whole fit target, on the model as written, after the passivity enforcement of section 6.8, and ``make fit`` reads each file back and requires the same unseen error from it. A net that misses on the unseen set gets no model file and must stand in ``signoff/pending`` as ``coupler:fit:SET/CORNER`` with its largest unseen error, or ``make fit`` fails. A net that converges at no order is left out and must stand there in the same way, as converged at no order. ``make fit`` also fails when a listed net meets the target.
 
 The held-back points alone had judged the fits before this rule. The order-8 fit of ``met2_2x1000_s4`` at tt, which they had passed at 9.40e-4 held back and 9.88e-4 at the fitted points, has an unseen error of 1.041e-3 at 817 GHz on ``line1_near/line2_far``, above the target. That fit was run again on the samples of this release in a probe during this work.
 
@@ -967,7 +967,7 @@ The common-mode conductance at DC is the largest current out of a line whose two
 
 Every one of the 108 nets met the fit target on the unseen frequencies, so no ``coupler:fit:`` row stands in ``signoff/pending``. The table below gives each net's order, the number of complex pole pairs where the fit holds any, and its largest error at the held-back, the fitted and the unseen frequencies, in that order. The largest unseen error was 4.97e-4, on ``met1_3x300_s2`` at tt at order 6, on ``line2_near/line2_far`` at 817 GHz. The largest held-back error was 4.94e-4 on the same net, and the largest at the fitted points 4.84e-4, on ``met1_2x1000_s1`` at ff at order 8. Each net's unseen error lay between 0.60 and 1.08 times the larger of its other two. The 100 um sets took 2 or 4 poles, the 300 um sets 4 to 8, the two-line 1000 um sets 8 or 10 and the three-line 1000 um sets 10 or 12. No chosen fit took more than 11 relocations.
 
-Every pole of an RC ladder is real, but 49 of the 108 fits hold one to four complex pairs. All of them are fits below the ladder's own order, 14 poles for two lines and 21 for three, and every pair lies in the left half plane. The passivity check of the fitted models is not built yet.
+Every pole of an RC ladder is real, but 49 of the 108 fits hold one to four complex pairs. All of them are fits below the ladder's own order, 14 poles for two lines and 21 for three, and every pair lies in the left half plane. Section 6.8 checks their passivity.
 
 .. list-table::
    :header-rows: 1
@@ -1213,6 +1213,176 @@ The gain over the plain formulation grows with the element count, since the plai
 
 Eight common poles over three relocations do not fit the bus with either weighting, and its poles were still moving, so the case measures the cost of a relocation at the reference's size and not a usable model. The reference's factor of 60 was measured against a sparse formulation, while the plain formulation here is dense.
 
+6.8 Passivity
+-------------
+
+``make fit`` checks each fitted model's passivity before its verdict and enforces it where the check finds a band, with ``vulpine/fit/passivity.py``. The term s E is purely reactive on the jw axis. It is checked on its own, symmetric and with no eigenvalue below -1e-12 of its largest, and taken out. The proper part, D plus the sum of R_k / (s - p_k), is realised in real state-space form, a real pole as the block p I and a pair a + jb as the block [[a I, b I], [-b I, a I]], and converted to scattering form, S = (I - Z0 Y)(I + Z0 Y)^-1, with 50 ohm at every port. The check then holds the three conditions of the first reference's section IV inset. Every pole has a negative real part. Poles and residues come in conjugate pairs, which the model file holds by construction for its pairs and which the check holds for its real poles, whose residues must be real within 1e-12 of their size. No singular value of S(jw) exceeds 1. D + D^T must be positive definite, since S at infinity would otherwise reach 1, and the check fails when it is not.
+
+The third condition is tested by two methods, which must give the same bands. The eigenvalues of the Hamiltonian matrix of the scattering realisation that lie on the imaginary axis, within 1e-6 of the largest eigenvalue's magnitude, are the frequencies at which a singular value crosses 1. Each interval between them is judged by the largest singular value at its middle, and a band is an interval where that value exceeds 1 by more than 1e-12, with its peak found by a bounded search. The dense sweep samples the largest singular value at DC and at 200 points a decade from 1e-9 to 1000 times the top fitted frequency, 1 kHz to 1 PHz, and finds each band's edges between its samples by root finding. The two methods' edges must agree within 1e-6 of their frequency.
+
+Each line's common mode, both ends at one voltage, is a null vector of Y(0), because a line has no path to ground at DC. S(0) therefore holds a singular value of exactly 1 on it, and the Hamiltonian holds two eigenvalues at zero for each line, which rounding splits apart. The check takes the 2L eigenvalues of least magnitude, for L lines, as this touching point at DC and reports it, never as a band. Each of them must lie within 1e-5 of the largest eigenvalue's magnitude and every other eigenvalue outside it, or the check fails, so a crossing near DC cannot pass for the touching point. In the ``.ci/run`` of commit 7e8fdd7 on a clean clone, held to two cores with an empty HOME, every model held L common modes, one a line, and their cluster reached at most 3.1e-8 of the largest eigenvalue, on ``met1_3x100_s2`` at ss. The tolerance is the geometric middle of the gap measured over the 108 models, from 3.1e-8 for the cluster to 3.3e-3 for the nearest other eigenvalue, in a probe during this work, and as a frequency it ran from 4.2 MHz to 218 MHz over the models. The largest singular value of S(0) lay within 1.4e-15 of 1.
+
+Enforcement perturbs the residues with the poles and E held. Each round takes the least change of the response at the fitted frequencies, weighted as the fit is, under a constraint at each band's peak that brings its largest singular value to 1 - 1e-5. The constraint is linearised through the peak's singular vectors u and v, with d sigma = Re(u^H dS v) and dS = -2 (I + Z0 Y)^-1 Z0 dY (I + Z0 Y)^-1. The residues are those of the DC-exact basis of section 6.2, so Y(0) does not change, each residue stays symmetric, a real pole's residue stays real and each pair's conjugate follows it. The loop ends when no band remains or after 20 rounds. A model with a band after 20 rounds is not written and must stand in ``signoff/pending`` as ``coupler:passivity:SET/CORNER`` with its largest singular value to nine decimals, or ``make fit`` fails, and so does a listed net that is passive. A model whose common-mode conductance at DC passes 1e-14 S a line after enforcement is held the same way, since that conductance would move a floating victim that the disabled ebufn_4 holds through about 16 pS by 1 mV. The verdict of section 6.3 is then given on the enforced model. The report gives, for each net, the touching point, the bands before and after with their edges and peaks, the rounds, the largest singular value after, the common-mode conductance at DC and the error that enforcement added at the held-back and the unseen frequencies. ``histograms/SET.added.png`` and the end of ``SET.txt`` count the added error at every held-back point of every element by decade.
+
+Every one of the 108 models of that run was passive as fitted. Neither method found a band, the two agreed on every net, no model took a round of enforcement, and so none changed. The largest singular value over all of them was 1 + 2.0e-15, on ``met1_3x100_s2`` at tt at 6.7 kHz, which is a common mode touching 1 within rounding near DC. The largest common-mode conductance at DC was 2.9e-17 S, on ``met1_2x100_s1`` at ss. ``make fit`` took 66 s for the 108 nets with the check, against 29 s without it in the ``.ci/run`` of commit 0d411df. The table below gives each net's bands found before enforcement, its rounds and its largest added error at the held-back frequencies, at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line set
+     - tt
+     - ss
+     - ff
+   * - ``met1_2x1000_s1``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_2x1000_s2``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_2x1000_s4``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_2x100_s1``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_2x100_s2``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_2x100_s4``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_2x300_s1``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_2x300_s2``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_2x300_s4``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_3x1000_s1``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_3x1000_s2``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_3x1000_s4``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_3x100_s1``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_3x100_s2``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_3x100_s4``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_3x300_s1``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_3x300_s2``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met1_3x300_s4``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_2x1000_s1``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_2x1000_s2``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_2x1000_s4``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_2x100_s1``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_2x100_s2``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_2x100_s4``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_2x300_s1``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_2x300_s2``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_2x300_s4``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_3x1000_s1``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_3x1000_s2``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_3x1000_s4``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_3x100_s1``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_3x100_s2``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_3x100_s4``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_3x300_s1``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_3x300_s2``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+   * - ``met2_3x300_s4``
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+     - 0, 0, 0.0e+00
+
+
+No line-set model needed enforcement, so the tests carry it. ``tests/test_passivity.py`` builds a one-port whose constant term and one complex pair make its real part negative over a band known in closed form, and both methods find its edges and agree with the closed form. It holds peaks of 1 + 1e-6 and 1 - 1e-6 on either side of the limit, 1 + 1.1e-12 and 1 + 0.9e-12 on either side of the rounding, two bands of unequal peaks in both orders, an unstable pole, a real pole's complex residue and a negative eigenvalue of E, each named by its net. Enforcement removes the one-port's band to the margin, moves the response least where the samples weigh most, and keeps Y(0) of two floating lines to the last bit with a common-mode conductance below 1e-14 S. ``tests/test_fit_wires.py`` plants a band in the fitted model of a two-line ladder through ``make fit``'s own path, which enforces it in one round with an added error of 7.7e-5 and writes a passive model, and holds the row of a model left with a band and the common-mode limit at 1e-14 S just past and just inside. In a probe during this work the enforcement was also run on dips planted in 18 of the line-set models, 4-ports and 6-ports, at two depths. All 36 were passive after 1 to 4 rounds, with a largest singular value of at most 1 + 6.7e-16 and a common-mode conductance of at most 3e-18 S, and the added error was 0.3% to 1.4% for the shallow dips and about 9% for the deep ones.
+
+``.venv/bin/python -m vulpine passivity`` checks every written model again, by both methods, and prints the largest singular value over them to twelve decimals, the check's rounding, and the largest common-mode conductance at DC in fS. It fails when a model file does not read or a net has no model and no row. signoff runs it as the bench ``passivity``, and the rows ``wire_singular_value`` (at most 1) and ``wire_common_mode`` (at most 10 fS) of ``signoff/vulpine.toml`` hold its figures. In the sign-off of the same run the bench printed a largest singular value of 1.000000000000 over the 108 models and a largest common-mode conductance of 0.0295 fS, and both rows passed.
+
 7 Run time
 ==========
 
@@ -1291,6 +1461,6 @@ Earlier runs of the sample, before these changes, are recorded here for their ru
 8 Unmet items
 =============
 
-``signoff/pending`` is the one list of what is unmet or not built yet. It holds the characterisation at ss and ff, the items that miss the capacitance check (section 3.5), passivity, order reduction, the Thevenin and current-source drivers and holders, the solver and its four figures, the written subcircuits and SDF, the timed paths, three of the five planted faults, the speed targets of the Vector Fitting benchmark that were missed (section 6.7), the characterisation's run time against the plan's budget (section 7.1) and the next release's pad routes and SRAM bitlines. No net misses the fit target, so no ``coupler:fit:`` row stands there.
+``signoff/pending`` is the one list of what is unmet or not built yet. It holds the characterisation at ss and ff, the items that miss the capacitance check (section 3.5), order reduction, the Thevenin and current-source drivers and holders, the solver and its four figures, the written subcircuits and SDF, the timed paths, three of the five planted faults, the speed targets of the Vector Fitting benchmark that were missed (section 6.7), the characterisation's run time against the plan's budget (section 7.1) and the next release's pad routes and SRAM bitlines. No net misses the fit target and every model is passive, so no ``coupler:fit:`` or ``coupler:passivity:`` row stands there, and the row that stood for the passivity check before it was built is gone.
 
 It also holds two rows whose reasons start with 'tool:', for ebufn_4's delay and slew items in signoff's arcs check, which ``make dcalc`` stands in for (section 4.7). The mapping of the timed paths' own design, with two ebufn_4 on a bus, waits with the timed paths (``coupler:sta:yosys-mapping``).

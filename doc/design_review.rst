@@ -50,12 +50,12 @@ The ten findings below come from the review of the plan against the requirements
      - The common mode of a floating line gives a singular value of S(0) of exactly 1, and a small DC fit error opens a spurious band.
      - medium
      - The DC sample is an equality constraint of the residue solve, and the common modes are deflated before the Hamiltonian test.
-     - The residue solve's basis holds Y(0) exactly, ``tests/test_vectfit.py::test_dc_basis_holds_dc_exactly_and_vanishes_there`` and ``::test_two_section_line_holds_its_dc_conductance_and_port_capacitance``, and ``make fit`` reports each model's common-mode conductance at DC (datasheet, section 6.3). The deflation before the Hamiltonian test is not built yet (``coupler:passivity:enforcement``).
+     - The residue solve's basis holds Y(0) exactly, ``tests/test_vectfit.py::test_dc_basis_holds_dc_exactly_and_vanishes_there`` and ``::test_two_section_line_holds_its_dc_conductance_and_port_capacitance``, and ``make fit`` reports each model's common-mode conductance at DC (datasheet, section 6.3). The passivity check deflates the 2L Hamiltonian eigenvalues of the common modes and reports them as a touching point (datasheet, section 6.8), ``tests/test_passivity.py::test_floating_lines_touch_one_at_dc_and_open_no_band`` and ``::test_dc_cluster_holds_within_a_hundred_thousandth_of_the_largest_eigenvalue``.
    * - 6
      - With the e term S(infinity) = -I, so the Hamiltonian test needs the inverse of a zero matrix.
      - high
      - sE is checked on its own and taken out before the conversion to S.
-     - not built yet (``coupler:passivity:enforcement``)
+     - ``tests/test_passivity.py::test_unstable_pole_real_pole_with_complex_residue_and_negative_e_fail_naming_the_net`` (a negative eigenvalue of E fails) and every line-set model, fitted with E, checked in ``make fit`` (datasheet, section 6.8)
    * - 7
      - Cell netlists written under RC-style folders are not found by signoff, which fills {corner} with tt, ss or ff.
      - medium
@@ -105,7 +105,7 @@ The five findings below come from the second round of the plan's review (the pla
      - The rest levels of a disabled ebufn_4 (0.448 V and 1.344 V) are set by ngspice's junction gmin, about 16 pS in all. A model whose common-mode conductance passes a 1e-12 S limit moves the rest by 26 to 79 mV, and a written subcircuit printed to nine digits can do the same.
      - high
      - Fit, enforcement, solver and writer use a basis in which Y(0) is the ladder's exact DC matrix and every pole term vanishes at DC, and the limit is 1e-14 S per line. A disabled victim starts from its last driven level by initial condition in both simulators.
-     - The fit's DC-exact basis, ``tests/test_vectfit.py::test_common_mode_at_dc_is_the_current_out_of_a_line_at_one_volt`` and the common-mode figure of ``make fit`` (datasheet, section 6.3). Enforcement, the writer and the disabled victim are not built yet (``coupler:passivity:enforcement``, ``coupler:write:subcircuit``, ``coupler:drivers:holders``).
+     - The fit's DC-exact basis, ``tests/test_vectfit.py::test_common_mode_at_dc_is_the_current_out_of_a_line_at_one_volt`` and the common-mode figure of ``make fit`` (datasheet, section 6.3). ``tests/test_passivity.py::test_enforcement_of_floating_lines_keeps_dc_to_the_last_bit`` and ``tests/test_fit_wires.py::test_common_mode_conductance_after_enforcement_at_its_limit`` for the enforced model. The writer and the disabled victim are not built yet (``coupler:write:subcircuit``, ``coupler:drivers:holders``).
    * - 14
      - A stop time from the Miller-load estimate (4 ns at tt) cuts off the late end of the window, where the last 80% crossing comes near 5 ns, so every late-end slew measurement fails by the 80% rule.
      - medium
@@ -150,7 +150,7 @@ The five cases below come from the second review of the plan and the specificati
      - Passivity enforcement that constrains only the violation peaks can leave a small conductance to ground, which moves a floating victim held by ebufn_4 off its operating point.
      - high
      - Fit, enforcement, solver and written subcircuit share a DC-exact basis in which Y(0) is the ladder's own DC matrix and every pole term vanishes at DC, so enforcement, which moves only the residues, cannot change Y(0). The common-mode conductance of the enforced model and of the written subcircuit is held to 1e-14 S per line (vulpine-coupler architecture, sections 6 and 7).
-     - The fit's DC-exact basis, as for finding 13. Enforcement and the writer are not built yet (``coupler:passivity:enforcement``, ``coupler:write:subcircuit``).
+     - The fit's DC-exact basis, as for finding 13, and ``tests/test_passivity.py::test_enforcement_of_floating_lines_keeps_dc_to_the_last_bit``. The writer is not built yet (``coupler:write:subcircuit``).
    * - 6.5
      - A Thevenin source of one ramp and one fixed resistance is known to miss the 1000 um set by 25% to 36%, so its pending row can never clear and no release can be cut.
      - high
@@ -530,8 +530,8 @@ The findings below came up while the line sets were swept and fitted, most of th
    * - 13.10
      - Every pole of an RC ladder is real, but 48 of the 108 fits hold one to three complex pairs, all at orders below the ladder's own.
      - low
-     - None. The pairs lie in the left half plane and the fits meet the target. The passivity check is still to judge the models.
-     - ``make fit`` and ``coupler:passivity:enforcement`` in ``signoff/pending``
+     - None. The pairs lie in the left half plane, the fits meet the target, and the passivity check finds every model passive.
+     - ``make fit`` (datasheet, section 6.8)
    * - 13.11
      - The Schur complement that gives Y(0) left its two halves a rounding apart, so a model could not hold Y(0) symmetric exactly.
      - low
@@ -581,7 +581,7 @@ The five findings below come from the fourth round of the plan's review (the pla
      - The held-back points chose the order against the same target that the unseen set was to judge, so ``met2_2x1000_s4`` at tt would have had no model on any run, and the verdict judged the fit before enforcement rather than the model as written.
      - high
      - The order is the smallest within half the target at the held-back and fitted points, and the verdict is the unseen error of the model read back from its file. Enforcement is not built yet, so the written model is the fitted one.
-     - ``tests/test_vectfit.py::test_order_choice_at_half_the_target_and_verdict_at_the_target``, ``tests/test_fit_wires.py::test_net_just_past_the_target_on_the_unseen_set_is_listed_without_a_model`` and ``coupler:passivity:enforcement`` for the verdict after enforcement
+     - ``tests/test_vectfit.py::test_order_choice_at_half_the_target_and_verdict_at_the_target``, ``tests/test_fit_wires.py::test_net_just_past_the_target_on_the_unseen_set_is_listed_without_a_model`` and ``::test_model_that_is_not_passive_is_enforced_and_written_passive`` for the verdict after enforcement
    * - 24
      - PRIMA was to be compared with the fit on the held-back points, which now choose the fit's order.
      - low
@@ -717,3 +717,38 @@ The first four findings below come from an audit of the fits at commit f58d364, 
      - low
      - The case command fits at its fixed order with the fit target as its target and reports the held-out error of the fit of least error, so the patched fit still prints that it misses, and says that its poles did not settle.
      - ``tests/test_fit_case.py::test_command_misses_with_the_pair_dropped`` and ``::test_fit_that_neither_settles_nor_meets_has_the_held_out_error_of_its_least_error``
+
+16 Findings of the passivity work
+=================================
+
+The findings below came up while the passivity check and its enforcement were built, in probes on the line sets' models during this work. Datasheet section 6.8 gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 18.1
+     - With the DC cluster held to 1e-6 of the largest Hamiltonian eigenvalue, a line-set model repaired after a planted dip (``met1_3x1000_s2`` at ff) failed the check, because its common mode touched 1 so flatly that rounding split the pair to 1.37e-6. Enforcement does not constrain that curvature near DC.
+     - medium
+     - The cluster is held to 1e-5, the geometric middle of the gap measured over the 108 models, from 3.1e-8 for the cluster to 3.3e-3 for the nearest other eigenvalue. A crossing inside the tolerance still fails the check, since it adds eigenvalues to the cluster.
+     - ``tests/test_passivity.py::test_dc_cluster_holds_within_a_hundred_thousandth_of_the_largest_eigenvalue``
+   * - 18.2
+     - A band whose peak lies about 1e-12 above 1 crosses 1 so slowly that rounding moved the two methods' edges about 5e-5 apart, and a right result was reported as a disagreement.
+     - low
+     - Two edges also agree where the largest singular value is within the rounding of 1e-12 at both.
+     - ``tests/test_passivity.py::test_exceeding_one_by_rounding_is_no_band_and_a_band_from_dc_starts_at_zero`` and ``::test_edges_agree_within_a_millionth_where_the_crossing_is_steep``
+   * - 18.3
+     - Y(jw) less s E, taken far above the band, loses the digits that a singular value near 1 needs, because s E outgrows the proper part.
+     - low
+     - The singular values are taken from the proper part in the DC-exact basis, without E.
+     - ``tests/test_passivity.py::test_realisation_and_its_scattering_form_match_the_response``
+   * - 18.4
+     - The signoff figure of the largest singular value is at least 1 for every model, since each line's common mode touches 1 at DC within rounding, up to 2e-15 above it.
+     - low
+     - ``vulpine passivity`` prints it to twelve decimals, the check's own rounding, so a spec row of at most 1 holds it. A value rounded up past 1 fails that row while the check passes, which errs on the strict side.
+     - ``tests/test_fit_wires.py::test_passivity_command_checks_every_written_model_again`` and signoff's row ``wire_singular_value``

@@ -1,6 +1,6 @@
 # vulpine-coupler
 
-vulpine-coupler is being built to state the crosstalk glitch and delay push-out that sky130_fd_sc_hd cells suffer and cause on coupled met1 and met2 routes. Today it draws 36 sets of parallel met1 and met2 lines, extracts them, the six cells of its specification (sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4) and __nand2_1, which Yosys's ABC needs, with Magic at the three corners, turns each line into an RC ladder that it checks and writes as SPEF for OpenSTA, sweeps each ladder's port admittance in ngspice and fits it by its own relaxed fast Vector Fitting, and characterises the cells in ngspice into an NLDM Liberty file at the typical corner (tt), with the three-state arcs of ebufn_4, whose tables it also reads back through OpenSTA against ngspice, and maps a small design onto it through Yosys. The passivity check, the order reduction, the driver models, the transient solver and the SDF and subcircuit writers are not built yet. Each of them stands in `signoff/pending` with the reason why it is open. `doc/datasheet.rst` gives the measured figures and `doc/design_review.rst` the project's review table.
+vulpine-coupler is being built to state the crosstalk glitch and delay push-out that sky130_fd_sc_hd cells suffer and cause on coupled met1 and met2 routes. Today it draws 36 sets of parallel met1 and met2 lines, extracts them, the six cells of its specification (sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4) and __nand2_1, which Yosys's ABC needs, with Magic at the three corners, turns each line into an RC ladder that it checks and writes as SPEF for OpenSTA, sweeps each ladder's port admittance in ngspice, fits it by its own relaxed fast Vector Fitting and checks and enforces the model's passivity, and characterises the cells in ngspice into an NLDM Liberty file at the typical corner (tt), with the three-state arcs of ebufn_4, whose tables it also reads back through OpenSTA against ngspice, and maps a small design onto it through Yosys. The order reduction, the driver models, the transient solver and the SDF and subcircuit writers are not built yet. Each of them stands in `signoff/pending` with the reason why it is open. `doc/datasheet.rst` gives the measured figures and `doc/design_review.rst` the project's review table.
 
 ## 1 Tools
 
@@ -57,11 +57,11 @@ The sample is the seven cells at tt. On two cores `make sample` took about 840 s
 | `build/runs/CORNER/pins/` | the decks and ngspice logs of the last pin capacitance runs |
 | `build/signoff/vulpine/` | signoff's report.json and its tools' logs, written by `make signoff` |
 
-`.ci/run` runs `make test`, `make extract`, `make sample`, `make dcalc`, `make map`, `make lines`, `make sweep` and `make fit`, prints `signoff/pending` and runs the sign-off whole. `make dcalc` exits with status 1 when any figure misses the bound, which fails CI. `make map` exits with status 1 when Yosys or ABC prints any warning or error, when ABC passes over a cell other than a three-state one, or when an input pin of a mapped instance has no timing arc in OpenSTA (datasheet, section 4.9). `make lines` needs the tt Liberty of `make sample`, which links the SPEF in OpenSTA, and exits with status 1 when the ladder's K is not converged, a resistance misses its limit, OpenSTA's figures differ from the ladders, or a capacitance item misses without its row in `signoff/pending` (datasheet, section 3). `make sweep` needs the ladders of `make lines` and exits with status 1 when ngspice's frequencies are not the grid's or the unseen set's, or a sample is not finite or not reciprocal. `make fit` exits with status 1 when a net converges at no order of its list, or when a net misses the fit target on the unseen frequencies without its row in `signoff/pending` (datasheet, section 6). A failure inside either step ends as one line that names the net and the step.
+`.ci/run` runs `make test`, `make extract`, `make sample`, `make dcalc`, `make map`, `make lines`, `make sweep` and `make fit`, prints `signoff/pending` and runs the sign-off whole. `make dcalc` exits with status 1 when any figure misses the bound, which fails CI. `make map` exits with status 1 when Yosys or ABC prints any warning or error, when ABC passes over a cell other than a three-state one, or when an input pin of a mapped instance has no timing arc in OpenSTA (datasheet, section 4.9). `make lines` needs the tt Liberty of `make sample`, which links the SPEF in OpenSTA, and exits with status 1 when the ladder's K is not converged, a resistance misses its limit, OpenSTA's figures differ from the ladders, or a capacitance item misses without its row in `signoff/pending` (datasheet, section 3). `make sweep` needs the ladders of `make lines` and exits with status 1 when ngspice's frequencies are not the grid's or the unseen set's, or a sample is not finite or not reciprocal. `make fit` exits with status 1 when a net converges at no order of its list, when a net misses the fit target on the unseen frequencies, or when enforcement leaves a model with a band of singular values above 1, without its row in `signoff/pending` (datasheet, sections 6.3 and 6.8). A failure inside either step ends as one line that names the net and the step.
 
 ## 3 Single steps
 
-Single steps run as `.venv/bin/python -m vulpine lines --corner tt SET ...`, `.venv/bin/python -m vulpine sweep --corner tt SET ...`, `.venv/bin/python -m vulpine fit --corner tt SET ...`, `.venv/bin/python -m vulpine extract --corner tt CELL ...`, `.venv/bin/python -m vulpine characterise --corner tt CELL ...`, `.venv/bin/python -m vulpine dcalc --corner tt CELL ...` and `.venv/bin/python -m vulpine map --corner tt`. Without cells or corners they take the sample's, except that `dcalc` without cells takes the cells of the corner's Liberty whose outputs state a capacitance, and `lines`, `sweep` and `fit` without sets or corners take every line set at every corner. `fit --rows` prints the pending rows of the nets that miss the fit target, and a fit of some sets keeps the report entries of the others. `lines --checks-only` draws, extracts and checks without the ladders, the study and the SPEF, and `lines --rows` prints the pending rows of the capacitance misses. A run of some line sets keeps the figures and report entries of the others, and the Verilog netlist beside the SPEF files links the sets of the last run.
+Single steps run as `.venv/bin/python -m vulpine lines --corner tt SET ...`, `.venv/bin/python -m vulpine sweep --corner tt SET ...`, `.venv/bin/python -m vulpine fit --corner tt SET ...`, `.venv/bin/python -m vulpine passivity --corner tt SET ...`, `.venv/bin/python -m vulpine extract --corner tt CELL ...`, `.venv/bin/python -m vulpine characterise --corner tt CELL ...`, `.venv/bin/python -m vulpine dcalc --corner tt CELL ...` and `.venv/bin/python -m vulpine map --corner tt`. Without cells or corners they take the sample's, except that `dcalc` without cells takes the cells of the corner's Liberty whose outputs state a capacitance, and `lines`, `sweep` and `fit` without sets or corners take every line set at every corner. `fit --rows` prints the pending rows of the nets that miss the fit target or are not passive, `passivity` checks every written model again and prints the figures of signoff's passivity rows, and a fit of some sets keeps the report entries of the others. `lines --checks-only` draws, extracts and checks without the ladders, the study and the SPEF, and `lines --rows` prints the pending rows of the capacitance misses. A run of some line sets keeps the figures and report entries of the others, and the Verilog netlist beside the SPEF files links the sets of the last run.
 
 A characterisation needs the extracted netlist of sky130_fd_sc_hd__inv_2 at the corner as well, because that cell drives every pin whose capacitance is measured (datasheet, section 4.5).
 
