@@ -5,7 +5,7 @@ PYTHON ?= python3
 VENV   := .venv
 RUN    := $(VENV)/bin/python
 
-.PHONY: sample dcalc map extract lines sweep fit test signoff system
+.PHONY: sample dcalc map extract lines sweep fit drivers test signoff system
 
 sample: system $(VENV)/installed
 	$(RUN) -m vulpine sample
@@ -27,6 +27,10 @@ sweep: system $(VENV)/installed
 
 fit: system $(VENV)/installed
 	$(RUN) -m vulpine fit
+
+drivers: system $(VENV)/installed
+	$(RUN) -m vulpine.drivers.tables --corner tt sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_8
+	$(RUN) -m vulpine.drivers.validate --corner tt --sample sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_8
 
 test: system $(VENV)/installed
 	$(RUN) -m pytest -q

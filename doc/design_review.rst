@@ -70,7 +70,7 @@ The ten findings below come from the review of the plan against the requirements
      - Scenario runs at 2.5 s per simulated nanosecond, over five passes at three corners, come to about 2.3 CPU-hours against 60 minutes on 2 cores.
      - high
      - One ngspice process a batch loads the models once and steps its points. The cell sweeps are built this way, with ``alter`` on the ramp and the load since the cost repair (row 16.1). The scenario scan, the confirmation runs and the own-command fault tests are not built yet.
-     - CI's own time on 2 cores, in the datasheet section 7. The scenario budget is not built yet (``coupler:solver:recursive-convolution``).
+     - CI's own time on 2 cores, in the datasheet section 8. The scenario budget is not built yet (``coupler:solver:recursive-convolution``).
    * - 10
      - A ramp source behind a fixed resistance gave 1534 to 1798 ps where ngspice gave 2398 ps on the 1000 um set.
      - high
@@ -135,7 +135,7 @@ The five cases below come from the second review of the plan and the specificati
      - A DC current table of buf_8, mux2_1 or ebufn_4 takes the output stage as switching once the input passes its threshold, while in ngspice the internal stage must first charge the large output gates. On a short line the victim delay misses and aggressor edges arrive early.
      - high
      - Each stage is a current table against its own input and output voltage, and the internal nodes of buf_8, mux2_1 and ebufn_4 are kept as states. In the plan's buf_8 study a single table switched 86 to 128 ps early and missed the crosstalk delay by up to 330 ps, while the two-stage tables met every bound on the coupled line (vulpine-coupler architecture, section 9.3).
-     - not built yet (``coupler:drivers:current-source``)
+     - ``make drivers`` (datasheet, section 7), which keeps buf_8's internal node as a state between its two stage tables and validates the model on plain loads and on the coupled 1000 um pair. mux2_1 and ebufn_4 are not built yet (``coupler:drivers:current-source``).
    * - 6.2
      - A victim that crosses 50% twice under a late opposite aggressor edge has its push-out understated by a first-crossing measurement, in the solver and ngspice alike.
      - high
@@ -636,7 +636,7 @@ The findings below came up while the written Liberty was made right for OpenSTA 
 14 Findings of the cost repair
 ==============================
 
-The findings below came up while the characterisation was made cheaper, from the run folders of the ``.ci/run`` of commit 510b57d and from probes on this machine during this work. Datasheet section 7 gives the benchmark of the whole repair.
+The findings below came up while the characterisation was made cheaper, from the run folders of the ``.ci/run`` of commit 510b57d and from probes on this machine during this work. Datasheet section 8 gives the benchmark of the whole repair.
 
 .. list-table::
    :header-rows: 1
@@ -671,7 +671,7 @@ The findings below came up while the characterisation was made cheaper, from the
      - The plan's budget for one corner, 650 s for the six cells and about 90 s for nand2_1, assumed an index for each timing group and output edge, while the plan's section 9.4 and the repair have each input pin's groups and their four tables share one index. The characterisation of the seven cells took 811 s on an otherwise idle machine, and 1183 s for the same code two hours later.
      - medium
      - None yet. The index stays as section 9.4 gives it, and a handoff shortened to cut the cost of ebufn_4's enable runs moved their figures by up to 20.6 ps at 0.3 ns in a probe during this work, so it stays at 1 ns. The miss stands in ``signoff/pending``.
-     - ``coupler:budget:characterisation`` in ``signoff/pending``, and datasheet section 7
+     - ``coupler:budget:characterisation`` in ``signoff/pending``, and datasheet section 8
 
 15 Findings of the Vector Fitting repair
 ========================================
@@ -752,3 +752,43 @@ The findings below came up while the passivity check and its enforcement were bu
      - low
      - ``vulpine passivity`` prints it to twelve decimals, the check's own rounding, so a spec row of at most 1 holds it. A value rounded up past 1 fails that row while the check passes, which errs on the strict side.
      - ``tests/test_fit_wires.py::test_passivity_command_checks_every_written_model_again`` and signoff's row ``wire_singular_value``
+
+17 Findings of the current-source drivers
+=========================================
+
+The findings below came up while the current-source drivers of inv_2 and buf_8 were built and played back in ngspice, in probes on this machine during this work. Datasheet section 7 gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 19.1
+     - A capacitance table played back as a B source of ``ddt()`` gave inv_2 on 10 fF with a 30 ps falling input a delay of 53.10 ps, against 64.73 ps for the transistor cell, about 11.6 ps past the bound, and a node held only by a table capacitance ended in "Timestep too small".
+     - high
+     - Each node's rate of change is read as the current of a 1 fF sensor capacitor on a copy of the node, and a B source multiplies it by the table's capacitance. That form gave 64.69 ps, and the hand result of an RC case to 0.01%.
+     - ``tests/test_playback.py`` (a capacitance table on a ramped node against its hand calculation) and ``make drivers``
+   * - 19.2
+     - ngspice's table2D source keeps its last output outside its table and says so only when its ``verbose`` flag is set, so a run could leave a table without a word.
+     - high
+     - Every table2D instance is written with ``verbose=1``, and a run fails on its range message.
+     - ``tests/test_playback.py``, a 1 uA table charging 1 pF past the table's top
+   * - 19.3
+     - The stage capacitances are not reciprocal. On buf_8's output stage c_oi and c_io differ by up to 3.46 fF within the rails, and c_oi reaches 2.9 times c_io, where a transistor is saturated.
+     - medium
+     - The four tables are kept apart, and the playback takes each as measured.
+     - ``tests/test_driver_tables.py`` (a plain-capacitor stage gives c_io = c_oi by hand) and the validation of datasheet section 7.3
+   * - 19.4
+     - The plan gives buf_8's internal-to-output coupling as 2.9 to 10 fF over the swing. The small-signal tables give c_oi from -4.5 to -7.1 fF and c_io from -1.8 to -6.1 fF along the transfer curve, beside 0.67 fF of extracted coupling, so the two figures are not measured the same way.
+     - low
+     - None. The tables come from the project's own small-signal runs at their bias points, as the plan asks, and the validation judges them.
+     - ``make drivers`` and datasheet section 7.1
+   * - 19.5
+     - table2D interpolates bilinearly at every order on this machine, and at order 3 it ended in a segmentation fault on a three-point axis.
+     - low
+     - The tables are written at order 2, and the grid of 50 mV places both rails on grid points, so the kink of c_oo where the output's transistor has no drain-source voltage falls where the table bends.
+     - ``tests/test_playback.py`` (the table files by hand on a table whose corners all differ)

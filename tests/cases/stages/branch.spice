@@ -1,0 +1,11 @@
+* ----------------------------------------------------------------------------
+* branch.spice  a chain from A to Y whose middle node n1 also drives z
+* ----------------------------------------------------------------------------
+.subckt branch A VGND VNB VPB VPWR Y
+X0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X2 Y n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X3 Y n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X4 z n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X5 z n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------------
+* garbled.spice  a chain whose second transistor lost its gate and body
+* ----------------------------------------------------------------------------
+.subckt garbled A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 Y VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+C0 A Y 0.1f
+.ends

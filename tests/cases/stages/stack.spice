@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------------
+* stack.spice  a series pull-down whose middle node joins two channels
+* ----------------------------------------------------------------------------
+.subckt stack A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 Y A m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X2 m A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
