@@ -809,7 +809,7 @@ Yosys keeps a cache of the libraries that it reads under its temporary folder, k
 5 Results at tt
 ===============
 
-The figures in this section come from the ``.ci/run`` of commit e2798fe on a clean clone, held to two cores with ``taskset -c 4,5`` and run with an empty HOME, on 2026-12-21, while the benchmark of section 7 ran on four other cores. The worst arcs of section 5.3 were read from that run's signoff report by ``vulpine.report.arcs``. The ``.ci/run`` of commit 510b57d, before each input pin had an index of its own, gave the figures that this section names as the earlier run.
+The figures in this section come from the ``.ci/run`` of commit e2798fe on a clean clone, held to two cores with ``taskset -c 4,5`` and run with an empty HOME, on 2026-12-21, while the benchmark of section 8 ran on four other cores. The worst arcs of section 5.3 were read from that run's signoff report by ``vulpine.report.arcs``. The ``.ci/run`` of commit 510b57d, before each input pin had an index of its own, gave the figures that this section names as the earlier run.
 
 5.1 Tables
 ----------
@@ -1383,10 +1383,489 @@ No line-set model needed enforcement, so the tests carry it. ``tests/test_passiv
 
 ``.venv/bin/python -m vulpine passivity`` checks every written model again, by both methods, and prints the largest singular value over them to twelve decimals, the check's rounding, and the largest common-mode conductance at DC in fS. It fails when a model file does not read or a net has no model and no row. signoff runs it as the bench ``passivity``, and the rows ``wire_singular_value`` (at most 1) and ``wire_common_mode`` (at most 10 fS) of ``signoff/vulpine.toml`` hold its figures. In the sign-off of the same run the bench printed a largest singular value of 1.000000000000 over the 108 models and a largest common-mode conductance of 0.0295 fS, and both rows passed.
 
-7 Run time
+7 Driver models
+===============
+
+A current-source driver models each stage of a cell as a DC current table of its output against its own input and output voltage, with four capacitance tables that carry its charges, and keeps a multi-stage cell's internal node as a state. ``make drivers`` builds the drivers of inv_2 and buf_8 at tt, writes each as an ngspice subcircuit and validates it against the transistor cell in ngspice. The drivers of the other cells and of the other corners are not built yet and stand in ``signoff/pending``.
+
+7.1 Current and capacitance tables
+----------------------------------
+
+The stages are found in the extracted netlist by their channel-connected structure. A stage is the set of transistors whose drain or source touches one signal node, its output, and its input is the one signal node at their gates. The stages are ordered from the cell's input to its output, so inv_2 has one stage, A to Y, and buf_8 two, A to ``a_27_47#`` and ``a_27_47#`` to X. A series stack, gates on two signal nodes, a node that no stage drives, a fan-out or a cycle stops the command with an error that names the cell, so the drivers of nand3_1, a21oi_2, mux2_1 and ebufn_4 are refused as they stand.
+
+``decks/stage_dc.sp`` and ``decks/stage_ac.sp`` hold one stage's transistors alone, with its input and output each forced by a DC source and the rails at VDD and 0 V, and load the FET model files as the sweep decks do. The netlist's parasitic capacitors are left out there and written into the driver as linear capacitors. Both axes run from 1.5 V below ground to 1.5 V above VDD at 50 mV, 97 points at tt, so both rails fall on grid points. One ``dc`` analysis with two sweeps gives the stage's current into its output node at every point. At each point two AC runs at 1 MHz, one with the input driven and one with the output driven, give the four capacitances c_oo, c_oi, c_io and c_ii, where c_xy is the derivative of the charge that the stage takes in at node x by the voltage of node y. The device models run without non-quasi-static effects, so a capacitance moves only with the square of the frequency, and from 0.1 MHz to 1 MHz buf_8's output stage moved by 1.7e-12 of itself in a probe during this work. ``vulpine/drivers/tables.py`` writes ``build/drivers/tt/CELL.json`` and reads it back with its shapes, values and axis checked. Its lookup is bilinear and refuses a point outside a table rather than hold the edge value.
+
+The capacitances are not reciprocal, so all four tables are kept. On buf_8's output stage c_oi and c_io differed by up to 3.46 fF within the rails and by 2.34 fF on average, largest where a transistor is saturated. c_oo bends sharply where the output's conducting transistor has no drain-source voltage, at the rails, which the grid places on its points. In the ``.ci/run`` of commit 46dbb4c the tables took 61 s for both cells on two cores, in 42 ngspice processes, one DC run and 13 slices of AC runs a stage, with 28.5 s of ngspice time for inv_2's stage and 32.6 s and 57.3 s for buf_8's two.
+
+7.2 Playback in ngspice
+-----------------------
+
+``vulpine/drivers/playback.py`` writes a driver as the subcircuit ``CELL_driver`` with the cell's own ports, so that it takes the transistor cell's place in a deck, and writes its tables beside it in the file format of ngspice's XSPICE ``table2D`` source. Each stage's DC current is one ``table2D`` current source driven by the stage's output and input voltages against VGND. Each capacitance table drives an auxiliary node through a ``table2D`` voltage output, each node's rate of change is read as the current of a 1 fF capacitor on a copy of that node, and a B source sets the stage's capacitive currents, c_oo dVo/dt + c_oi dVi/dt at the output and c_ii dVi/dt + c_io dVo/dt at the input. A B source of ``ddt()`` of the node voltages was tried first in a probe during this work. It gave inv_2 on 10 fF with a 30 ps falling input a delay of 53.10 ps against 64.73 ps for the transistor cell, while the sensor form gave 64.69 ps. The tables are written at order 2, at which ``table2D`` interpolates bilinearly, and with ``verbose=1``, so that a voltage outside a table prints ngspice's range message, and a playback run fails on that message.
+
+7.3 Validation
+--------------
+
+``vulpine/drivers/validate.py`` runs each driver and its transistor cell on the same straight input ramp as the Liberty sweeps and measures delay and slew by the thresholds of section 4.1. The plain loads are 10 fF and 100 fF at input slews of 30, 100 and 500 ps, both input edges. The coupled case drives line 1 of ``met1_2x1000_s1``, the 1000 um minimum-spaced met1 pair of section 3, with an inv_2 input at its far end, while a transistor inv_2 drives line 2 on the victim's ramp the same way, the opposite way or not at all, and an inv_2 input loads line 2's far end as well. Delay and slew are measured at line 1's far end. Each figure is held to the specification's bound, the larger of 5% and 2 ps. Every run takes a longest step of 0.25 ps, and halving it moved no figure by more than 0.005 ps in a probe during this work. ``make drivers`` runs the plain loads and one coupled scenario a cell, the aggressor switching opposite to a rising input of 100 ps, and ``--coupled`` runs every coupled case as the whole study. A driver that misses in any case must stand in ``signoff/pending`` as ``coupler:drivers:CELL/CORNER`` with its worst error, or the command fails.
+
+The tables below give the whole study, run with ``python -m vulpine.drivers.validate --corner tt --coupled`` on 2026-12-21 with the code of commit 46dbb4c and the extracted netlists and the ladder of the ``.ci/run`` of commit 78dc619, on four cores with ``VULPINE_JOBS=4``. The errors are the driver's figure less the transistor cell's. Every case of both cells met the bound. The largest error was -0.37 ps of 4.86 ps allowed on inv_2's delay at 500 ps and 10 fF, and buf_8's largest was +0.16 ps of 2 ps on its slew at 500 ps and 10 fF. The drivers ran the 60 cases in 131 s of ngspice time against 204 s for the transistor cells, and on the coupled line, where the ladder and three transistor inv_2 dominate, they saved little.
+
+The first table gives inv_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - input slew, ps
+     - input
+     - delay, ps
+     - model error, ps
+     - slew, ps
+     - model error, ps
+   * - 10 fF
+     - 30
+     - rise
+     - 34.62
+     - +0.01
+     - 25.57
+     - +0.00
+   * - 10 fF
+     - 30
+     - fall
+     - 64.73
+     - -0.04
+     - 63.07
+     - +0.04
+   * - 10 fF
+     - 100
+     - rise
+     - 56.55
+     - -0.04
+     - 39.46
+     - +0.05
+   * - 10 fF
+     - 100
+     - fall
+     - 96.52
+     - -0.09
+     - 66.21
+     - +0.07
+   * - 10 fF
+     - 500
+     - rise
+     - 97.12
+     - -0.37
+     - 104.17
+     - +0.34
+   * - 10 fF
+     - 500
+     - fall
+     - 235.02
+     - -0.29
+     - 141.54
+     - +0.31
+   * - 100 fF
+     - 30
+     - rise
+     - 179.56
+     - -0.01
+     - 215.40
+     - +0.07
+   * - 100 fF
+     - 30
+     - fall
+     - 397.79
+     - -0.03
+     - 535.05
+     - +0.16
+   * - 100 fF
+     - 100
+     - rise
+     - 206.17
+     - -0.02
+     - 215.40
+     - +0.07
+   * - 100 fF
+     - 100
+     - fall
+     - 429.82
+     - -0.07
+     - 535.05
+     - +0.16
+   * - 100 fF
+     - 500
+     - rise
+     - 355.99
+     - -0.16
+     - 267.56
+     - +0.20
+   * - 100 fF
+     - 500
+     - fall
+     - 615.98
+     - -0.21
+     - 537.40
+     - +0.19
+   * - line, same
+     - 30
+     - rise
+     - 109.33
+     - +0.01
+     - 121.82
+     - +0.03
+   * - line, same
+     - 30
+     - fall
+     - 228.35
+     - -0.03
+     - 289.75
+     - +0.06
+   * - line, same
+     - 100
+     - rise
+     - 135.82
+     - -0.03
+     - 122.66
+     - +0.03
+   * - line, same
+     - 100
+     - fall
+     - 260.23
+     - -0.06
+     - 289.75
+     - +0.05
+   * - line, same
+     - 500
+     - rise
+     - 256.17
+     - -0.14
+     - 203.97
+     - +0.14
+   * - line, same
+     - 500
+     - fall
+     - 446.83
+     - -0.13
+     - 315.36
+     - +0.12
+   * - line, opposite
+     - 30
+     - rise
+     - 251.83
+     - +0.01
+     - 362.67
+     - +0.37
+   * - line, opposite
+     - 30
+     - fall
+     - 1354.82
+     - +0.00
+     - 959.83
+     - +0.38
+   * - line, opposite
+     - 100
+     - rise
+     - 275.95
+     - -0.05
+     - 363.50
+     - +0.38
+   * - line, opposite
+     - 100
+     - fall
+     - 1385.96
+     - -0.04
+     - 959.79
+     - +0.38
+   * - line, opposite
+     - 500
+     - rise
+     - 414.41
+     - -0.16
+     - 409.16
+     - +0.50
+   * - line, opposite
+     - 500
+     - fall
+     - 1563.71
+     - -0.32
+     - 959.63
+     - +0.38
+   * - line, quiet
+     - 30
+     - rise
+     - 198.67
+     - +0.01
+     - 279.59
+     - +0.20
+   * - line, quiet
+     - 30
+     - fall
+     - 524.09
+     - -0.01
+     - 915.54
+     - +0.46
+   * - line, quiet
+     - 100
+     - rise
+     - 225.51
+     - -0.04
+     - 279.67
+     - +0.20
+   * - line, quiet
+     - 100
+     - fall
+     - 556.16
+     - -0.05
+     - 915.37
+     - +0.46
+   * - line, quiet
+     - 500
+     - rise
+     - 386.74
+     - -0.12
+     - 332.08
+     - +0.30
+   * - line, quiet
+     - 500
+     - fall
+     - 743.61
+     - -0.18
+     - 907.66
+     - +0.43
+
+The second table gives buf_8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - input slew, ps
+     - input
+     - delay, ps
+     - model error, ps
+     - slew, ps
+     - model error, ps
+   * - 10 fF
+     - 30
+     - rise
+     - 74.23
+     - -0.02
+     - 27.28
+     - +0.04
+   * - 10 fF
+     - 30
+     - fall
+     - 104.01
+     - -0.09
+     - 23.56
+     - +0.02
+   * - 10 fF
+     - 100
+     - rise
+     - 99.55
+     - -0.05
+     - 27.71
+     - +0.04
+   * - 10 fF
+     - 100
+     - fall
+     - 135.53
+     - -0.15
+     - 23.61
+     - +0.02
+   * - 10 fF
+     - 500
+     - rise
+     - 166.73
+     - -0.32
+     - 38.14
+     - +0.16
+   * - 10 fF
+     - 500
+     - fall
+     - 290.31
+     - -0.34
+     - 35.38
+     - +0.09
+   * - 100 fF
+     - 30
+     - rise
+     - 160.76
+     - -0.02
+     - 143.49
+     - +0.13
+   * - 100 fF
+     - 30
+     - fall
+     - 153.93
+     - -0.06
+     - 68.44
+     - +0.04
+   * - 100 fF
+     - 100
+     - rise
+     - 185.73
+     - -0.06
+     - 143.50
+     - +0.13
+   * - 100 fF
+     - 100
+     - fall
+     - 185.39
+     - -0.13
+     - 68.48
+     - +0.04
+   * - 100 fF
+     - 500
+     - rise
+     - 255.20
+     - -0.26
+     - 145.43
+     - +0.19
+   * - 100 fF
+     - 500
+     - fall
+     - 347.96
+     - -0.36
+     - 75.95
+     - +0.13
+   * - line, same
+     - 30
+     - rise
+     - 146.57
+     - -0.01
+     - 124.24
+     - +0.09
+   * - line, same
+     - 30
+     - fall
+     - 140.93
+     - -0.06
+     - 79.94
+     - +0.05
+   * - line, same
+     - 100
+     - rise
+     - 172.72
+     - -0.05
+     - 124.03
+     - +0.09
+   * - line, same
+     - 100
+     - fall
+     - 172.12
+     - -0.12
+     - 80.60
+     - +0.04
+   * - line, same
+     - 500
+     - rise
+     - 254.74
+     - -0.25
+     - 136.45
+     - +0.17
+   * - line, same
+     - 500
+     - fall
+     - 334.80
+     - -0.30
+     - 94.93
+     - +0.14
+   * - line, opposite
+     - 30
+     - rise
+     - 278.17
+     - +0.05
+     - 525.20
+     - +0.76
+   * - line, opposite
+     - 30
+     - fall
+     - 181.22
+     - -0.02
+     - 106.64
+     - +0.09
+   * - line, opposite
+     - 100
+     - rise
+     - 302.20
+     - +0.02
+     - 527.20
+     - +0.79
+   * - line, opposite
+     - 100
+     - fall
+     - 212.63
+     - -0.09
+     - 106.69
+     - +0.10
+   * - line, opposite
+     - 500
+     - rise
+     - 318.47
+     - -0.17
+     - 617.87
+     - +1.14
+   * - line, opposite
+     - 500
+     - fall
+     - 372.49
+     - -0.31
+     - 111.10
+     - +0.14
+   * - line, quiet
+     - 30
+     - rise
+     - 183.86
+     - +0.02
+     - 220.38
+     - +0.24
+   * - line, quiet
+     - 30
+     - fall
+     - 170.32
+     - -0.06
+     - 101.23
+     - +0.08
+   * - line, quiet
+     - 100
+     - rise
+     - 209.14
+     - -0.01
+     - 220.42
+     - +0.24
+   * - line, quiet
+     - 100
+     - fall
+     - 201.82
+     - -0.13
+     - 101.26
+     - +0.08
+   * - line, quiet
+     - 500
+     - rise
+     - 279.82
+     - -0.24
+     - 222.47
+     - +0.31
+   * - line, quiet
+     - 500
+     - fall
+     - 365.07
+     - -0.31
+     - 107.58
+     - +0.15
+
+In the ``.ci/run`` of commit 46dbb4c ``make drivers`` validated the 12 plain cases and the one coupled scenario of each cell, and every case met the bound, with the same errors on the plain cases as in the study. On the coupled scenario inv_2's far end took 275.95 ps with an error of -0.05 ps in delay and 363.50 ps with +0.38 ps in slew, and buf_8's took 302.20 ps with +0.02 ps and 527.20 ps with +0.79 ps. The validation took 24 s on two cores, and the tables 61 s.
+
+7.4 Tests
+---------
+
+``tests/test_driver_tables.py`` finds the stages of a hand-written inverter chain and refuses a stack, two gate nodes, an undriven node, a cycle, a fan-out and a garbled netlist. It holds the bilinear lookup off the grid in both axes and in the last interval on a table whose corners all differ, refuses a lookup just outside each edge, checks a plain-capacitor stage's four capacitances against the hand values through the same AC deck, checks inv_2's current at 0 V in and 0.9 V out against an operating point of the whole extracted cell to 1e-9, and fails on a garbled or missing sweep output with the run folder named. ``tests/test_playback.py`` checks the table files by hand, charges 1 pF from a 1 uA table at 1 V a microsecond, draws 2 fF dV/dt from a 2 fF table, fails a run that drives a node past its table and a garbled or missing driver file, and holds the validation's bound, its worst pick in both orders and its pending rows.
+
+8 Run time
 ==========
 
-7.1 Characterisation cost
+8.1 Characterisation cost
 -------------------------
 
 ``bench/characterise_cost.py`` characterised the seven cells of the sample at tt with commit 96f6618, before the cost repair, and with commit e2798fe, side by side on 2026-12-21, each from a copy of its commit's files with the same extracted netlists and on two cores of its own with ``VULPINE_JOBS=2``, while the ``.ci/run`` of section 5 held two further cores. The table below gives that run. The worst centre is each cell's largest error at a cell centre as a share of the bound there.
@@ -1415,9 +1894,9 @@ No line-set model needed enforcement, so the tests carry it. ``tests/test_passiv
 
 The repair made the characterisation 1.94 times faster in wall time and 1.97 times in processor time, against the 1.8 times that it was set. Every worst centre stayed below the half of the bound that the refinement aims at. Four changes share the gain. A model load takes 0.25 s in place of 6 to 7 s (section 4.1), ``alter`` spares the re-parse of the circuit on every run, each input pin's index splits only where its own groups need points (section 4.3), and the disable runs end soon after the departure (section 4.4). The batches' own time, read from the two runs' folders, came to 3051 s before and 1535 s after. After the repair ebufn_4 took 31% of it, a21oi_2 21%, buf_8 19%, mux2_1 13% and the pin capacitance runs 8%.
 
-The plan's budget for the characterisation at one corner is about 740 s on two cores, 650 s for the six cells of the specification and about 90 s for nand2_1. The characterisation took 799 s in the ``.ci/run`` of section 5, whose two cores shared the machine with the benchmark, and 811 s in that of section 7.2 on an otherwise idle machine, so it misses the budget by about 70 s. The plan's figure assumed an index for each timing group and output edge, where each pin's groups and their four tables share one index here, as the plan's section 9.4 gives it. The miss stands open in ``signoff/pending`` as ``coupler:budget:characterisation``. In a side-by-side probe about two hours later the same commit took 1183 s, and a variant whose delay runs settled for one expected output edge in place of two took 1107 s, so the settling time was left as it is. A bus handoff of 0.3 ns in place of 1 ns, which would have shortened ebufn_4's enable runs, moved their delays and slews by up to 20.6 ps in another probe, so the handoff stays at 1 ns. These were probes during this work.
+The plan's budget for the characterisation at one corner is about 740 s on two cores, 650 s for the six cells of the specification and about 90 s for nand2_1. The characterisation took 799 s in the ``.ci/run`` of section 5, whose two cores shared the machine with the benchmark, and 811 s in that of section 8.2 on an otherwise idle machine, so it misses the budget by about 70 s. The plan's figure assumed an index for each timing group and output edge, where each pin's groups and their four tables share one index here, as the plan's section 9.4 gives it. The miss stands open in ``signoff/pending`` as ``coupler:budget:characterisation``. In a side-by-side probe about two hours later the same commit took 1183 s, and a variant whose delay runs settled for one expected output edge in place of two took 1107 s, so the settling time was left as it is. A bus handoff of 0.3 ns in place of 1 ns, which would have shortened ebufn_4's enable runs, moved their delays and slews by up to 20.6 ps in another probe, so the handoff stays at 1 ns. These were probes during this work.
 
-7.2 Continuous integration
+8.2 Continuous integration
 --------------------------
 
 The ``.ci/run`` of commit 653b991, on two cores of an otherwise idle machine, took 1447 s, 24 of the 60 minutes that the plan gives CI, and 1406 s of it before the sign-off. Its Liberty file was the same, byte for byte, as that of section 5. The tests took 298 s and the characterisation of the seven cells 811 s, of which the pin capacitance runs took 56 s, the rough runs at the index corners 10 s, and the three refinement rounds 146 s, 314 s and 282 s. The sign-off took about 41 s.
@@ -1458,9 +1937,9 @@ The new build was 1.45 times faster. It wrote half as many time points, but a ti
 
 Earlier runs of the sample, before these changes, are recorded here for their run times. The ``.ci/run`` of commit 420e2bf, with inv_2 and buf_8 alone, took 347 s, 242 s of it characterisation. That of commit b8fe520 took 260 s, 223 s of it characterisation, and that of commit 9dfb743 took 377 s, 319 s of it characterisation, on a slower day. The samples of commits a9e2db9 and 9dfb743, run side by side on two cores each, characterised in 372 s and 373 s, so the progress lines, stop checks and library merge added then cost no measurable time.
 
-8 Unmet items
+9 Unmet items
 =============
 
-``signoff/pending`` is the one list of what is unmet or not built yet. It holds the characterisation at ss and ff, the items that miss the capacitance check (section 3.5), order reduction, the Thevenin and current-source drivers and holders, the solver and its four figures, the written subcircuits and SDF, the timed paths, three of the five planted faults, the speed targets of the Vector Fitting benchmark that were missed (section 6.7), the characterisation's run time against the plan's budget (section 7.1) and the next release's pad routes and SRAM bitlines. No net misses the fit target and every model is passive, so no ``coupler:fit:`` or ``coupler:passivity:`` row stands there, and the row that stood for the passivity check before it was built is gone.
+``signoff/pending`` is the one list of what is unmet or not built yet. It holds the characterisation at ss and ff, the items that miss the capacitance check (section 3.5), order reduction, the Thevenin and current-source drivers and holders, the solver and its four figures, the written subcircuits and SDF, the timed paths, three of the five planted faults, the speed targets of the Vector Fitting benchmark that were missed (section 6.7), the characterisation's run time against the plan's budget (section 8.1) and the next release's pad routes and SRAM bitlines. No net misses the fit target and every model is passive, so no ``coupler:fit:`` or ``coupler:passivity:`` row stands there, and the row that stood for the passivity check before it was built is gone.
 
 It also holds two rows whose reasons start with 'tool:', for ebufn_4's delay and slew items in signoff's arcs check, which ``make dcalc`` stands in for (section 4.7). The mapping of the timed paths' own design, with two ebufn_4 on a bus, waits with the timed paths (``coupler:sta:yosys-mapping``).
