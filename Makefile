@@ -31,6 +31,8 @@ fit: system $(VENV)/installed
 drivers: system $(VENV)/installed
 	$(RUN) -m vulpine.drivers.tables --corner tt sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_8
 	$(RUN) -m vulpine.drivers.validate --corner tt --sample sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_8
+	$(RUN) -m vulpine.drivers.holders --corner tt sky130_fd_sc_hd__inv_2
+	$(RUN) -m vulpine.drivers.holding --corner tt sky130_fd_sc_hd__inv_2
 
 test: system $(VENV)/installed
 	$(RUN) -m pytest -q

@@ -30,17 +30,17 @@ The ten findings below come from the review of the plan against the requirements
      - One least-squares resistance for the inv_2 holder misses the far-end glitch by 64 to 74 mV, because the held output measured 713 ohm at 0 V and 1551 ohm at +0.8 V.
      - high
      - The holder is the held state's output-current table from 1.5 V below ground to 1.5 V above VDD (finding 15), solved by Newton iteration at its port.
-     - not built yet (``coupler:drivers:holders``, ``coupler:solver:glitch-peak``)
+     - ``python -m vulpine.drivers.holding`` (datasheet, section 7.5), whose inv_2 holders met the glitch peak to 0.43 mV on the 1000 um pair in ngspice playback against the transistor cell, and ``make drivers`` for inv_2. The solver's glitch is not built yet (``coupler:solver:glitch-peak``).
    * - 2
      - ebufn_4 with its driver off rests at 0.448 V or 1.344 V and clamps below ground, so a leakage conductance gives -1.47 V where ngspice gives -0.82 to -0.91 V, and the excursion does not end within 1 ns.
      - high
      - Off-state current table, a common operating point for solver and ngspice, A low and A high as separate scenarios, and a victim that is not restored is reported so with its end level.
-     - not built yet (``coupler:drivers:holders``)
+     - The disabled holders of ebufn_4, A low and A high, each from 0 V and from VDD by initial condition in both simulators, reported not restored with their end level (datasheet, section 7.5), and ``tests/test_measure.py`` for a glitch that is not back by the window's end. The solver's operating point is not built yet (``coupler:solver:recursive-convolution``).
    * - 3
      - The planted fault "holding transistor length doubled" in the one extracted netlist moves the fit, the reference and signoff alike, so nothing fails.
      - high
      - The patch acts on a copy of the hold-sweep deck read only by the holder fit, and the fault test confirms that the reference netlist is unchanged.
-     - not built yet (``coupler:faults:holder-length``)
+     - The [[fault]] entry ``holder_length_doubled`` of ``signoff/vulpine.toml``, and ``tests/test_holding.py``, which applies the patch to a copy and finds the extracted netlist byte for byte unchanged
    * - 4
      - "One conjugate pole pair dropped" has no target, because converged RC-ladder fits hold real poles only.
      - medium
@@ -115,7 +115,7 @@ The five findings below come from the second round of the plan's review (the pla
      - Tables that stop 1 V beyond the rails leave 0.23 V of margin at tt on a pair. A three-line set doubles the injected current and ff at -40 C needs about 0.1 V more, so the near end can leave the table.
      - medium
      - Tables span 1.5 V beyond each rail, and Newton steps are damped at a table's edge, so that only a converged value outside a table is an error.
-     - not built yet (``coupler:drivers:current-source``, ``coupler:drivers:holders``, ``coupler:solver:recursive-convolution``)
+     - The driver and holder tables span 1.5 V beyond each rail, and their ngspice playback fails on any range message (datasheet, sections 7.2 and 7.5). The run at ff and the solver's damped Newton steps are not built yet (``coupler:drivers:holders``, ``coupler:solver:recursive-convolution``).
 
 4 Cases of the second review
 ============================
@@ -145,7 +145,7 @@ The five cases below come from the second review of the plan and the specificati
      - One holder table per polarity hides the weakest holding state of multi-input cells, such as nand3_1 holding high with one pull-up on.
      - high
      - A holder is characterised for each distinct static input state, such as nand3_1 holding high through three pull-ups with inputs 000 and through one with 011. Each scenario names its state, ngspice runs the quiet victim in that same state, and a cell's glitch is stated from its weakest state (vulpine-coupler architecture, section 9.3).
-     - not built yet (``coupler:drivers:holders``)
+     - ``python -m vulpine.drivers.holders``, one holder a static input state of each of the seven cells at tt with the weakest of each level named (datasheet, section 7.5), and ``tests/test_holders.py::test_the_weakest_of_two_states_is_picked_in_either_order``. The solver's per-state glitch is not built yet (``coupler:solver:glitch-peak``).
    * - 6.4
      - Passivity enforcement that constrains only the violation peaks can leave a small conductance to ground, which moves a floating victim held by ebufn_4 off its operating point.
      - high
@@ -792,3 +792,33 @@ The findings below came up while the current-source drivers of inv_2 and buf_8 w
      - low
      - The tables are written at order 2, and the grid of 50 mV places both rails on grid points, so the kink of c_oo where the output's transistor has no drain-source voltage falls where the table bends.
      - ``tests/test_playback.py`` (the table files by hand on a table whose corners all differ)
+
+18 Findings of the holders
+==========================
+
+The findings below came up while the holders were built and played back in ngspice, in probes on this machine during this work. Datasheet section 7.5 gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 20.1
+     - States with the same pull-up or pull-down, such as nand3_1's 011, 101 and 110, restore currents that agree to a few parts in a billion, so the weakest state was chosen by rounding. Their output capacitances differ, 2.58 fF against 5.10 fF for nand3_1 at 0.9 V, and less capacitance gives a larger glitch.
+     - medium
+     - Restoring currents within a millionth of the least count as one, and of those the state with the least output capacitance at the probe is the weakest.
+     - ``tests/test_holders.py::test_currents_within_a_millionth_are_one_pull_and_the_least_capacitance_is_weaker``
+   * - 20.2
+     - mux2_1's small-signal output capacitance is negative, down to -3.83 fF, between -1.2 V and -0.45 V in its states that hold low, where the output inverter's gate is an internal node that the output pulls.
+     - medium
+     - None yet. The holder takes the table as measured, and its glitches met the bound on the 1000 um pair, whose near end did not reach that range. A glitch that reaches it would run on a negative capacitance.
+     - ``python -m vulpine.drivers.holding`` on mux2_1 (datasheet, section 7.5)
+   * - 20.3
+     - Doubling the length of only the nfet whose drain the netlist names Y moved inv_2's held-low glitch by 26 to 43 mV, short of the plan's estimate of about 107 mV, because the other pull-down finger names Y as its source.
+     - low
+     - The planted fault doubles both pull-down fingers, the nfets with a diffusion on Y, which moved the glitch by 66 to 101 mV.
+     - ``tests/test_holding.py`` and the [[fault]] entry ``holder_length_doubled``

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_measure.py  crossings, delays and slews
+# test_measure.py  crossings, delays, slews and glitches
 # ----------------------------------------------------------------------------
 import numpy as np
 import pytest
@@ -248,3 +248,110 @@ def test_ramp_is_slew_times_derate_over_the_threshold_span(thresholds, slew, ram
 def test_bad_thresholds_raise(fields):
     with pytest.raises(VulpineError):
         Thresholds(**fields)
+
+
+# Glitches
+WINDOW = (0, 1000 * PS)
+
+
+def test_triangle_glitch_by_hand():
+    # 200 mV above a 100 mV rest at 300 ps, from 200 ps back to rest at 500 ps:
+    # half the peak is passed at 250 ps and 400 ps. The 4 ps samples miss both.
+    time  = run(step=4 * PS)
+    volts = piecewise(time, [(200 * PS, 0.1), (300 * PS, 0.3), (500 * PS, 0.1)])
+
+    found = measure.glitch(time, volts, 0.1, WINDOW)
+
+    assert found.peak     == pytest.approx(0.2, rel=1e-12, abs=0)
+    assert found.time     == pytest.approx(300 * PS, rel=1e-12, abs=0)
+    assert found.width    == pytest.approx(150 * PS, rel=1e-9, abs=0)
+    assert found.restored
+    assert found.level    == pytest.approx(0.1, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("rest, sign", [(0.0, 1), (0.0, -1), (VDD, 1), (VDD, -1)])
+def test_glitch_of_either_sign_from_either_rail(rest, sign):
+    time  = run()
+    volts = piecewise(time, [(100 * PS, rest), (150 * PS, rest + sign * 0.08), (350 * PS, rest)])
+
+    found = measure.glitch(time, volts, rest, WINDOW)
+
+    # Half of 80 mV at 125 ps and 250 ps
+    assert found.peak  == pytest.approx(sign * 0.08, rel=1e-9, abs=0)
+    assert found.width == pytest.approx(125 * PS, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_larger_of_two_bumps_is_the_peak(order):
+    # 60 mV wide 100 ps at half and 150 mV wide 50 ps at half, in either order
+    small = [(0, 0.0), (50 * PS, 0.06), (100 * PS, 0.0)]
+    large = [(0, 0.0), (50 * PS, 0.15), (100 * PS, 0.0)]
+    first, second = [small, large][::order]
+    corners = [(100 * PS + at, volts) for at, volts in first] + [(500 * PS + at, volts) for at, volts in second]
+    time  = run()
+    volts = piecewise(time, corners)
+
+    found = measure.glitch(time, volts, 0.0, WINDOW)
+
+    assert found.peak  == pytest.approx(0.15, rel=1e-9, abs=0)
+    assert found.time  == pytest.approx((150 if order == -1 else 550) * PS, rel=1e-9, abs=0)
+    assert found.width == pytest.approx(50 * PS, rel=1e-9, abs=0)
+
+
+def test_larger_of_two_bumps_of_opposite_sign_is_the_peak():
+    time  = run()
+    volts = piecewise(time, [(100 * PS, 0.0), (150 * PS, 0.07), (200 * PS, 0.0), (500 * PS, 0.0),
+                             (550 * PS, -0.09), (600 * PS, 0.0)])
+
+    assert measure.glitch(time, volts, 0.0, WINDOW).peak == pytest.approx(-0.09, rel=1e-9, abs=0)
+
+
+def test_glitch_not_back_by_the_window_end_is_not_restored():
+    # Up 120 mV by 200 ps, down to 80 mV by 600 ps and held there
+    time  = run()
+    volts = piecewise(time, [(100 * PS, 0.0), (200 * PS, 0.12), (600 * PS, 0.08)])
+
+    found = measure.glitch(time, volts, 0.0, (0, 800 * PS))
+
+    # Half the peak at 150 ps, and beyond it to the window's end
+    assert not found.restored
+    assert found.level == pytest.approx(0.08, rel=1e-9, abs=0)
+    assert found.width == pytest.approx(650 * PS, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("left, restored", [(0.099, True), (0.101, False)])
+def test_victim_is_restored_within_a_tenth_of_its_peak(left, restored):
+    # Documented: back within 10% of the peak at the window's end
+    time  = run()
+    volts = piecewise(time, [(100 * PS, 0.0), (200 * PS, 0.2), (400 * PS, 0.2 * left)])
+
+    assert measure.glitch(time, volts, 0.0, WINDOW).restored is restored
+
+
+def test_glitch_only_counts_inside_the_window():
+    # A larger bump before the window is passed over
+    time  = run()
+    volts = piecewise(time, [(50 * PS, 0.0), (100 * PS, 0.3), (150 * PS, 0.0), (400 * PS, 0.0), (450 * PS, 0.1),
+                             (500 * PS, 0.0)])
+
+    found = measure.glitch(time, volts, 0.0, (200 * PS, 900 * PS))
+
+    assert found.peak == pytest.approx(0.1, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("time, volts, rest, window, message", [
+    ([0, 1, 2],      [0, 1],             0.0,    (0, 2),      "not two equal vectors"),
+    ([0, 1, 2],      [0, np.nan, 0],     0.0,    (0, 2),      "not finite"),
+    ([0, 1, 2],      [0, np.inf, 0],     0.0,    (0, 2),      "not finite"),
+    ([0, 1, 2],      [0, 1, 0],          np.nan, (0, 2),      "not finite"),
+    ([0, 1, 2],      [0, 1, 0],          0.0,    (0, np.inf), "not finite"),
+    ([0, 1, 2],      [0, 1, 0],          0.0,    (1, 3),      "does not lie within the run"),
+    ([0, 1, 2],      [0, 1, 0],          0.0,    (2, 1),      "does not lie within the run"),
+    ([0, 1, 2],      [0, 1, 0],          0.0,    (0,),        "not two times"),
+    ([0, 1, 2],      [0.5, 0.5, 0.5],    0.5,    (0, 2),      "never leaves its rest level"),
+    ([0, 1, 2, 3],   [0.8, 1, 0, 0],     0.0,    (0, 3),      "began before the window"),
+], ids=["unequal lengths", "nan", "infinite", "rest nan", "window infinite", "window past the run",
+        "window backwards", "window one time", "flat", "already beyond half"])
+def test_garbled_glitch_input_fails(time, volts, rest, window, message):
+    with pytest.raises(MeasureError, match=f"victim near: .*{message}"):
+        measure.glitch(time, volts, rest, window, what="victim near")

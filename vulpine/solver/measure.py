@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# measure.py  threshold crossings, delays and slews
+# measure.py  threshold crossings, delays, slews and glitches
 # ----------------------------------------------------------------------------
 import dataclasses
 
@@ -107,3 +107,68 @@ def transition(time, volts, vdd, sense, thresholds=Thresholds(), what="arc", sta
     upper = last_crossing(time, volts, start + thresholds.upper * (end - start), sense, f"{what} output")
     return abs(upper - lower) / thresholds.derate
 
+
+# ----------------------------------------------------------------------------
+# Glitches
+# ----------------------------------------------------------------------------
+# A victim has come back when, at the window's end, it lies within this share
+# of the peak of its rest level.
+RESTORED = 0.1
+
+
+@dataclasses.dataclass(frozen=True)
+class Glitch:
+    peak:     float
+    time:     float
+    width:    float
+    restored: bool
+    level:    float
+
+
+def glitch(time, volts, rest, window, what="victim"):
+    """The largest excursion from the rest level inside the window and its width above half of it.
+
+    The peak is signed, positive above the rest level. The width runs over
+    the one stretch around the peak where the victim lies beyond half of it,
+    between interpolated crossings, and to the window's end when it is still
+    there. The level is the victim's voltage at the window's end.
+    """
+    time, volts = _waveform(time, volts, what)
+    try:
+        start, end = (float(edge) for edge in window)
+        rest = float(rest)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what}: the window is not two times or the rest level not a number") from None
+    if not (np.isfinite(rest) and np.isfinite(start) and np.isfinite(end)):
+        raise MeasureError(f"{what}: the rest level or the window is not finite")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"{what}: the window {start:.4g} s to {end:.4g} s does not lie within the run's "
+                           f"{time[0]:.4g} s to {time[-1]:.4g} s")
+
+    # Samples of the window, its edges interpolated
+    inside = (time > start) & (time < end)
+    times = np.concatenate(([start], time[inside], [end]))
+    offsets = np.interp(times, time, volts) - rest
+    at = int(np.argmax(np.abs(offsets)))
+    peak = float(offsets[at])
+    if peak == 0:
+        raise MeasureError(f"{what}: the victim never leaves its rest level of {rest:.4g} V in the window")
+
+    # Stretch beyond half the peak
+    beyond = np.sign(peak) * offsets - abs(peak) / 2
+    before = np.flatnonzero(beyond[:at] < 0)
+    if not before.size:
+        raise MeasureError(f"{what}: the victim lies beyond half its peak of {peak * 1e3:+.2f} mV at the window's "
+                           f"start, so the glitch began before the window")
+    first = _between(times, beyond, before[-1])
+    after = np.flatnonzero(beyond[at:] < 0)
+    last = _between(times, beyond, at + after[0] - 1) if after.size else end
+
+    return Glitch(peak, float(times[at]), last - first, bool(abs(offsets[-1]) <= RESTORED * abs(peak)),
+                  float(offsets[-1] + rest))
+
+
+def _between(times, values, index):
+    """The time at which values pass zero between one sample and the next."""
+    share = values[index] / (values[index] - values[index + 1])
+    return float(times[index] + share * (times[index + 1] - times[index]))

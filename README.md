@@ -29,7 +29,7 @@ make extract    # extract the seven cells at tt, ss and ff
 make lines      # draw, extract, check and write the line sets at tt, ss and ff
 make sweep      # sweep the port admittance of every line set at tt, ss and ff
 make fit        # fit every swept line set and judge it on the unseen frequencies
-make drivers    # build the current-source drivers of inv_2 and buf_8 at tt and play them back in ngspice
+make drivers    # build the drivers of inv_2 and buf_8 and inv_2's holders at tt and play them back in ngspice
 make test       # run the tests
 make signoff    # make sample, then signoff run signoff/vulpine.toml
 ```
@@ -51,6 +51,8 @@ The sample is the seven cells at tt. On two cores `make sample` took about 840 s
 | `build/models/CORNER/fits.json` and `fits.txt` | each net's order, poles, held-back, fitted and unseen errors and verdict, and the orders tried |
 | `build/models/CORNER/histograms/SET.png` and `SET.txt` | the histogram of a net's unseen errors and the table of each element's root-mean-square and largest error at the held-back and unseen frequencies |
 | `build/drivers/CORNER/CELL.json` | a cell's current-source driver, each stage's DC current and four capacitance tables over -1.5 V to VDD + 1.5 V and the netlist's parasitic capacitors |
+| `build/drivers/CORNER/CELL.holders.json` | one holder a static input state of the cell, its output current and capacitance over the same axis |
+| `build/drivers/CORNER/holding/` and `holding.json` | each holder as an ngspice subcircuit, and its DC and glitch validation against the transistor cell |
 | `build/drivers/CORNER/playback/` and `validation.json` | each driver as an ngspice subcircuit of table2D sources with its table files, and its validation against the transistor cell |
 | `build/lib/CORNER/vulpine_hd.lib` | the corner's Liberty file, with the delay and slew tables, pin capacitances, functions and areas of every cell that meets the bound |
 | `build/lib/CORNER/characterisation.json` | the characterisation report, with the index and refinement rounds of each input pin to each output, worst cell-centre error, pin capacitances at each slew of the pin driver, the own capacitance that a three-state output's load index holds, side states with the state that sets each table entry, and which cells were run, kept or left out |
@@ -60,11 +62,11 @@ The sample is the seven cells at tt. On two cores `make sample` took about 840 s
 | `build/runs/CORNER/pins/` | the decks and ngspice logs of the last pin capacitance runs |
 | `build/signoff/vulpine/` | signoff's report.json and its tools' logs, written by `make signoff` |
 
-`.ci/run` runs `make test`, `make extract`, `make sample`, `make dcalc`, `make map`, `make lines`, `make sweep`, `make fit` and `make drivers`, prints `signoff/pending` and runs the sign-off whole. `make dcalc` exits with status 1 when any figure misses the bound, which fails CI. `make map` exits with status 1 when Yosys or ABC prints any warning or error, when ABC passes over a cell other than a three-state one, or when an input pin of a mapped instance has no timing arc in OpenSTA (datasheet, section 4.9). `make lines` needs the tt Liberty of `make sample`, which links the SPEF in OpenSTA, and exits with status 1 when the ladder's K is not converged, a resistance misses its limit, OpenSTA's figures differ from the ladders, or a capacitance item misses without its row in `signoff/pending` (datasheet, section 3). `make sweep` needs the ladders of `make lines` and exits with status 1 when ngspice's frequencies are not the grid's or the unseen set's, or a sample is not finite or not reciprocal. `make fit` exits with status 1 when a net converges at no order of its list, when a net misses the fit target on the unseen frequencies, or when enforcement leaves a model with a band of singular values above 1, without its row in `signoff/pending` (datasheet, sections 6.3 and 6.8). A failure inside either step ends as one line that names the net and the step. `make drivers` needs the cells of `make extract` and the ladders of `make lines`, and exits with status 1 when a driver model misses the bound against its transistor cell on a plain load or on CI's coupled scenario without its row in `signoff/pending` (datasheet, section 7).
+`.ci/run` runs `make test`, `make extract`, `make sample`, `make dcalc`, `make map`, `make lines`, `make sweep`, `make fit` and `make drivers`, prints `signoff/pending` and runs the sign-off whole. `make dcalc` exits with status 1 when any figure misses the bound, which fails CI. `make map` exits with status 1 when Yosys or ABC prints any warning or error, when ABC passes over a cell other than a three-state one, or when an input pin of a mapped instance has no timing arc in OpenSTA (datasheet, section 4.9). `make lines` needs the tt Liberty of `make sample`, which links the SPEF in OpenSTA, and exits with status 1 when the ladder's K is not converged, a resistance misses its limit, OpenSTA's figures differ from the ladders, or a capacitance item misses without its row in `signoff/pending` (datasheet, section 3). `make sweep` needs the ladders of `make lines` and exits with status 1 when ngspice's frequencies are not the grid's or the unseen set's, or a sample is not finite or not reciprocal. `make fit` exits with status 1 when a net converges at no order of its list, when a net misses the fit target on the unseen frequencies, or when enforcement leaves a model with a band of singular values above 1, without its row in `signoff/pending` (datasheet, sections 6.3 and 6.8). A failure inside either step ends as one line that names the net and the step. `make drivers` needs the cells of `make extract` and the ladders of `make lines`, and exits with status 1 when a driver model misses the bound against its transistor cell on a plain load or on CI's coupled scenario or a holder misses its DC or glitch bounds, without its row in `signoff/pending` (datasheet, sections 7.3 and 7.5).
 
 ## 3 Single steps
 
-Single steps run as `.venv/bin/python -m vulpine lines --corner tt SET ...`, `.venv/bin/python -m vulpine sweep --corner tt SET ...`, `.venv/bin/python -m vulpine fit --corner tt SET ...`, `.venv/bin/python -m vulpine passivity --corner tt SET ...`, `.venv/bin/python -m vulpine.drivers.tables --corner tt CELL ...`, `.venv/bin/python -m vulpine.drivers.validate --corner tt [--sample | --coupled] CELL ...`, `.venv/bin/python -m vulpine extract --corner tt CELL ...`, `.venv/bin/python -m vulpine characterise --corner tt CELL ...`, `.venv/bin/python -m vulpine dcalc --corner tt CELL ...` and `.venv/bin/python -m vulpine map --corner tt`. Without cells or corners they take the sample's, except that `dcalc` without cells takes the cells of the corner's Liberty whose outputs state a capacitance, and `lines`, `sweep` and `fit` without sets or corners take every line set at every corner. `fit --rows` prints the pending rows of the nets that miss the fit target or are not passive, `passivity` checks every written model again and prints the figures of signoff's passivity rows, and a fit of some sets keeps the report entries of the others. `lines --checks-only` draws, extracts and checks without the ladders, the study and the SPEF, and `lines --rows` prints the pending rows of the capacitance misses. A run of some line sets keeps the figures and report entries of the others, and the Verilog netlist beside the SPEF files links the sets of the last run. `drivers.validate` runs the plain loads alone, with `--sample` also CI's one coupled scenario a cell, and with `--coupled` the whole study of every coupled case (datasheet, section 7.3).
+Single steps run as `.venv/bin/python -m vulpine lines --corner tt SET ...`, `.venv/bin/python -m vulpine sweep --corner tt SET ...`, `.venv/bin/python -m vulpine fit --corner tt SET ...`, `.venv/bin/python -m vulpine passivity --corner tt SET ...`, `.venv/bin/python -m vulpine.drivers.tables --corner tt CELL ...`, `.venv/bin/python -m vulpine.drivers.validate --corner tt [--sample | --coupled] CELL ...`, `.venv/bin/python -m vulpine.drivers.holders --corner tt CELL ...`, `.venv/bin/python -m vulpine.drivers.holding --corner tt [CELL ...] [--state NAME ...]`, `.venv/bin/python -m vulpine extract --corner tt CELL ...`, `.venv/bin/python -m vulpine characterise --corner tt CELL ...`, `.venv/bin/python -m vulpine dcalc --corner tt CELL ...` and `.venv/bin/python -m vulpine map --corner tt`. Without cells or corners they take the sample's, except that `dcalc` without cells takes the cells of the corner's Liberty whose outputs state a capacitance, and `lines`, `sweep` and `fit` without sets or corners take every line set at every corner. `fit --rows` prints the pending rows of the nets that miss the fit target or are not passive, `passivity` checks every written model again and prints the figures of signoff's passivity rows, and a fit of some sets keeps the report entries of the others. `lines --checks-only` draws, extracts and checks without the ladders, the study and the SPEF, and `lines --rows` prints the pending rows of the capacitance misses. A run of some line sets keeps the figures and report entries of the others, and the Verilog netlist beside the SPEF files links the sets of the last run. `drivers.validate` runs the plain loads alone, with `--sample` also CI's one coupled scenario a cell, and with `--coupled` the whole study of every coupled case (datasheet, section 7.3).
 
 A characterisation needs the extracted netlist of sky130_fd_sc_hd__inv_2 at the corner as well, because that cell drives every pin whose capacitance is measured (datasheet, section 4.5).
 
