@@ -12,7 +12,7 @@ vulpine-coupler datasheet
 
 vulpine-coupler states the crosstalk glitch and delay push-out of sky130_fd_sc_hd cells on coupled met1 and met2 routes. Its flow runs in eight steps, from drawing the line sets to the crosstalk figures, and every number it states comes from its own ngspice runs on netlists that Magic extracted from the kit's layouts.
 
-This release builds the first four steps and the cell half of the seventh. The project draws 36 sets of parallel met1 and met2 lines, and Magic extracts them, the six cells of the specification and sky130_fd_sc_hd__nand2_1 at all three corners. Each line becomes an RC ladder of Magic's figures, checked against closed-form capacitance and sheet resistance and written as SPEF that OpenSTA reads (section 3). ngspice sweeps each ladder's port admittance, and the project's own relaxed fast Vector Fitting turns it into a small rational model, held to a fit target at frequencies that the fit did not use (section 6), whose passivity it checks and enforces (section 6.8). ngspice sweeps the seven cells into an NLDM Liberty file at the typical corner. These are sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4 of the specification and __nand2_1, which Yosys's ABC needs to map onto the file (section 4.9). The file is written for the way OpenSTA and Yosys read it. An own check reads ebufn_4's three-state tables through OpenSTA and compares them with ngspice (section 4.7), and another maps a small design onto the file through Yosys and reads the result in OpenSTA (section 4.9). Everything else stands in ``signoff/pending`` with its reason.
+This release builds the first four steps, the cell half of the seventh and part of the drivers. The project draws 36 sets of parallel met1 and met2 lines, and Magic extracts them, the six cells of the specification and sky130_fd_sc_hd__nand2_1 at all three corners. Each line becomes an RC ladder of Magic's figures, checked against closed-form capacitance and sheet resistance and written as SPEF that OpenSTA reads (section 3). ngspice sweeps each ladder's port admittance, and the project's own relaxed fast Vector Fitting turns it into a small rational model, held to a fit target at frequencies that the fit did not use (section 6), whose passivity it checks and enforces (section 6.8). ngspice sweeps the seven cells into an NLDM Liberty file at the typical corner. These are sky130_fd_sc_hd__inv_2, __buf_8, __nand3_1, __a21oi_2, __mux2_1 and __ebufn_4 of the specification and __nand2_1, which Yosys's ABC needs to map onto the file (section 4.9). The file is written for the way OpenSTA and Yosys read it. An own check reads ebufn_4's three-state tables through OpenSTA and compares them with ngspice (section 4.7), and another maps a small design onto the file through Yosys and reads the result in OpenSTA (section 4.9). Current-source drivers of inv_2 and buf_8 and a holder for every static input state of the seven cells are built at tt and played back in ngspice against the transistor cells (section 7). Everything else stands in ``signoff/pending`` with its reason.
 
 2 Operation
 ===========
@@ -1861,6 +1861,284 @@ In the ``.ci/run`` of commit 46dbb4c ``make drivers`` validated the 12 plain cas
 ---------
 
 ``tests/test_driver_tables.py`` finds the stages of a hand-written inverter chain and refuses a stack, two gate nodes, an undriven node, a cycle, a fan-out and a garbled netlist. It holds the bilinear lookup off the grid in both axes and in the last interval on a table whose corners all differ, refuses a lookup just outside each edge, checks a plain-capacitor stage's four capacitances against the hand values through the same AC deck, checks inv_2's current at 0 V in and 0.9 V out against an operating point of the whole extracted cell to 1e-9, and fails on a garbled or missing sweep output with the run folder named. ``tests/test_playback.py`` checks the table files by hand, charges 1 pF from a 1 uA table at 1 V a microsecond, draws 2 fF dV/dt from a 2 fF table, fails a run that drives a node past its table and a garbled or missing driver file, and holds the validation's bound, its worst pick in both orders and its pending rows.
+
+7.5 Holders
+-----------
+
+A quiet victim is held by a cell output in one static input state. Its holder is the cell's measured output current in that state against the output voltage, over the driver tables' axis, with its small-signal output capacitance at each point, and every static input state of a cell is a holder of its own. ``vulpine/drivers/holders.py`` enumerates the states from the kit's functions, refuses a holder asked of a state that does not hold that level, with the cell and state named, and builds each holder from ``decks/hold_dc.sp`` and ``decks/hold_ac.sp``. These hold the whole extracted cell, its transistors and parasitic capacitors written into the deck, with the inputs at their levels and the output forced by a DC source, one DC sweep and one AC run at 1 MHz at each point. A three-state output that is turned off holds neither level, and its holder serves a victim that starts from either rail by initial condition, because its rest level in ngspice is set by junction gmin, not by the cell. ``build/drivers/tt/CELL.holders.json`` holds each state's name, level, current and capacitance.
+
+The weakest holder of each level is the driven state with the least restoring current at 0.8 V from its rail, the voltage that a glitch reaches, where every holder carries no current at its own rail. States whose currents agree within a millionth are one pull-up or pull-down, and of those the one with the least output capacitance there is the weakest, since a glitch on less capacitance rises further. ``python -m vulpine.drivers.holders --corner tt`` built the 36 holders of the seven cells in 8 s on four cores, and named these weakest states. inv_2 holds low weakest with A=1 and high with A=0, buf_8 with A=0 and A=1, nand2_1 with ``A=1,B=1`` and ``A=0,B=1``, nand3_1 with ``A=1,B=1,C=1`` and ``A=0,B=1,C=1``, a21oi_2 with ``A1=1,A2=1,B1=0`` and ``A1=0,A2=1,B1=0``, mux2_1 with ``A0=0,A1=0,S=1`` and ``A0=1,A1=1,S=1``, and ebufn_4 with ``A=0,TE_B=0`` and ``A=1,TE_B=0``. nand3_1 holding high restores 314.8 uA with inputs 000 and 104.9 uA with 011, a third of it. inv_2's held-low table gives 713 ohm at 0 V, 702 to 709 ohm below ground and 1551 ohm at 0.8 V, as the plan gives.
+
+``vulpine/drivers/holding.py`` writes each holder as an ngspice subcircuit, a ``table2D`` current source with a second axis of two equal rows and its capacitance drawn as the drivers' are (section 7.2), and validates it against the transistor cell in the same state. The DC check compares the holder's current at -0.8, 0.05, 0.9, 1.75 and 2.6 V with a DC run of the transistor cell, to the larger of 0.1% and 1 nA, which is ngspice's own relative tolerance. The glitch check holds the victim on line 1 of ``met1_2x1000_s1``, with inv_2 inputs at both far ends and a transistor inv_2 aggressor on line 2 whose input ramps at 100 ps, rising and falling, and measures the victim's glitch at line 1's far and near ends. The peak is the largest excursion from the victim's rest level, held to 15 mV, and the width is the span beyond half the peak around it, held to the larger of 5% and 2 ps, inside a window from the aggressor's edge to 4 ns after it. A victim that is not within a tenth of its peak of its rest level at the window's end is reported as not restored, with its level there held to 15 mV as well, and a case where only one of the two runs is restored misses. A holder that misses must stand in ``signoff/pending`` as ``coupler:holders:CELL/CORNER`` with its worst error, or the command fails. ``make drivers`` validates inv_2's two holders in CI, and ``python -m vulpine.drivers.holding --corner tt`` validates every holder.
+
+The table below gives each holder of that whole run, on 2026-12-21 with the code of commit f56a677 and the extracted netlists and the ladder of the ``.ci/run`` of commit 78dc619, on four cores with ``VULPINE_JOBS=4``. The restoring current is that at 0.8 V from the held rail. The peak is the transistor cell's largest glitch over the four cases, and the errors are the holder's worst over them. Every holder met both bounds, and every DC point lay within 0.5 pA of the transistor cell. The disabled ebufn_4 victims did not come back inside the window in either run, and their end levels agreed within 3.9 mV. mux2_1's output capacitance is negative, down to -3.83 fF, between -1.2 V and -0.45 V in its states that hold low, and its glitches did not reach that range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - state
+     - holds
+     - restoring current, uA
+     - glitch peak, mV
+     - peak error, mV
+     - width error of allowed, ps
+   * - inv_2
+     - ``A=0``
+     - high
+     - 209.9
+     - -734
+     - -0.27
+     - +0.39 of 36.99
+   * - inv_2
+     - ``A=1``
+     - low
+     - 515.7
+     - -380
+     - +0.43
+     - +1.45 of 58.31
+   * - buf_8
+     - ``A=0``
+     - low
+     - 2063.0
+     - -223
+     - +0.43
+     - +6.88 of 57.37
+   * - buf_8
+     - ``A=1``
+     - high
+     - 839.6
+     - -347
+     - -0.34
+     - -0.42 of 59.09
+   * - nand2_1
+     - ``A=0,B=0``
+     - high
+     - 209.9
+     - -734
+     - -0.24
+     - +0.38 of 36.97
+   * - nand2_1
+     - ``A=0,B=1``
+     - high
+     - 104.9
+     - -926
+     - -0.11
+     - +0.43 of 59.18
+   * - nand2_1
+     - ``A=1,B=0``
+     - high
+     - 104.9
+     - -924
+     - -0.47
+     - +3.15 of 60.27
+   * - nand2_1
+     - ``A=1,B=1``
+     - low
+     - 156.1
+     - -693
+     - +0.35
+     - +0.51 of 69.12
+   * - nand3_1
+     - ``A=0,B=0,C=0``
+     - high
+     - 314.8
+     - -601
+     - -0.36
+     - +0.23 of 30.95
+   * - nand3_1
+     - ``A=0,B=0,C=1``
+     - high
+     - 209.9
+     - -731
+     - -0.28
+     - +0.39 of 37.08
+   * - nand3_1
+     - ``A=0,B=1,C=0``
+     - high
+     - 209.9
+     - -731
+     - -0.28
+     - +0.39 of 37.08
+   * - nand3_1
+     - ``A=0,B=1,C=1``
+     - high
+     - 104.9
+     - -921
+     - -0.15
+     - +0.47 of 59.34
+   * - nand3_1
+     - ``A=1,B=0,C=0``
+     - high
+     - 209.9
+     - -731
+     - +0.31
+     - +1.01 of 37.09
+   * - nand3_1
+     - ``A=1,B=0,C=1``
+     - high
+     - 104.9
+     - -920
+     - +0.46
+     - +3.49 of 60.43
+   * - nand3_1
+     - ``A=1,B=1,C=0``
+     - high
+     - 104.9
+     - -920
+     - +2.27
+     - +6.85 of 60.39
+   * - nand3_1
+     - ``A=1,B=1,C=1``
+     - low
+     - 110.8
+     - -781
+     - +0.29
+     - +0.50 of 79.57
+   * - a21oi_2
+     - ``A1=0,A2=0,B1=0``
+     - high
+     - 143.6
+     - -838
+     - -0.23
+     - +0.40 of 46.96
+   * - a21oi_2
+     - ``A1=0,A2=0,B1=1``
+     - low
+     - 515.7
+     - -380
+     - +0.43
+     - +1.45 of 58.33
+   * - a21oi_2
+     - ``A1=0,A2=1,B1=0``
+     - high
+     - 107.2
+     - -908
+     - -0.27
+     - +0.51 of 58.09
+   * - a21oi_2
+     - ``A1=0,A2=1,B1=1``
+     - low
+     - 515.7
+     - -380
+     - +0.43
+     - +1.45 of 58.33
+   * - a21oi_2
+     - ``A1=1,A2=0,B1=0``
+     - high
+     - 107.2
+     - -905
+     - +1.21
+     - +6.56 of 59.20
+   * - a21oi_2
+     - ``A1=1,A2=0,B1=1``
+     - low
+     - 515.7
+     - -379
+     - +0.43
+     - +1.44 of 58.42
+   * - a21oi_2
+     - ``A1=1,A2=1,B1=0``
+     - low
+     - 312.1
+     - -519
+     - +0.34
+     - +0.71 of 61.47
+   * - a21oi_2
+     - ``A1=1,A2=1,B1=1``
+     - low
+     - 827.9
+     - -313
+     - +0.40
+     - +0.27 of 57.95
+   * - mux2_1
+     - ``A0=0,A1=0,S=0``
+     - low
+     - 257.9
+     - -536
+     - +0.71
+     - +0.56 of 30.44
+   * - mux2_1
+     - ``A0=0,A1=0,S=1``
+     - low
+     - 257.9
+     - -536
+     - +0.71
+     - +0.55 of 30.44
+   * - mux2_1
+     - ``A0=0,A1=1,S=0``
+     - low
+     - 257.9
+     - -536
+     - +0.67
+     - +0.64 of 30.44
+   * - mux2_1
+     - ``A0=0,A1=1,S=1``
+     - high
+     - 104.9
+     - -927
+     - -0.33
+     - +0.46 of 59.15
+   * - mux2_1
+     - ``A0=1,A1=0,S=0``
+     - high
+     - 104.9
+     - -927
+     - -0.29
+     - +0.43 of 59.15
+   * - mux2_1
+     - ``A0=1,A1=0,S=1``
+     - low
+     - 257.9
+     - -536
+     - +0.67
+     - +0.64 of 30.44
+   * - mux2_1
+     - ``A0=1,A1=1,S=0``
+     - high
+     - 104.9
+     - -927
+     - -0.37
+     - +0.46 of 59.15
+   * - mux2_1
+     - ``A0=1,A1=1,S=1``
+     - high
+     - 104.9
+     - -927
+     - -0.37
+     - +0.46 of 59.15
+   * - ebufn_4
+     - ``A=0,TE_B=0``
+     - low
+     - 624.2
+     - -373
+     - +0.39
+     - -0.37 of 27.81
+   * - ebufn_4
+     - ``A=0,TE_B=1``
+     - off
+     - off
+     - -1186
+     - -4.51
+     - -1.62 of 195.00
+   * - ebufn_4
+     - ``A=1,TE_B=0``
+     - high
+     - 207.5
+     - -715
+     - -0.97
+     - -0.91 of 66.90
+   * - ebufn_4
+     - ``A=1,TE_B=1``
+     - off
+     - off
+     - +1183
+     - +6.34
+     - -1.06 of 185.20
+
+The planted fault "holding transistor length doubled" is ``tests/faults/holder_length_doubled.patch``. It doubles the length of inv_2's two pull-down nfets, those with a diffusion on Y, in the hold-sweep decks of the state that holds Y low, and leaves the extracted netlist, which the transistor runs read, as it is. Its [[fault]] entry builds inv_2's holders and validates the held-low holder, whose glitch peak must miss. In a run of it during this work the patched holder's peaks lay 66 to 101 mV from the transistor cell's, against the plan's estimate of about 107 mV, and all five DC points missed. ``tests/test_holding.py`` applies the patch to a copy and finds the netlist byte for byte unchanged.
+
+``tests/test_holders.py`` picks the weaker of two states in both orders, with currents just within and just past a millionth of each other, refuses a state that does not hold the asked level, checks a resistor held by 1 kohm against its hand current and inv_2 held low at 0.8 V against an operating point of the extracted cell, and fails on a garbled or missing sweep output with the run folder named. ``tests/test_measure.py`` measures a triangle glitch of each sign by hand, picks the larger of two bumps in both orders and reports a victim that is not back by the window's end. ``tests/test_holding.py`` charges 1 pF from a held 1 uA table at 1 V a microsecond and fails a run that leaves the table.
 
 8 Run time
 ==========
