@@ -6,10 +6,11 @@ $models
 .temp $temp
 
 * Stage
-* The stage's transistors alone, as in the DC deck.
+* The stage as in the DC deck.
 $subcircuit
 
 * Rails and forced nodes
+* The stage's other inputs, if any, sit at the side levels of the arc.
 * Each bias point is set with alter on the DC sources, and each point runs
 * twice, once with 1 V AC on the input and once on the output.
 $rails

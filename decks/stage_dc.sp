@@ -6,11 +6,13 @@ $models
 .temp $temp
 
 * Stage
-* The stage's transistors alone. Its parasitic capacitors are linear, and the
+* The stage's transistors and the capacitors on its inner nodes, which the
+* playback has no node for. Its other parasitic capacitors are linear, and the
 * cell's playback adds them beside the tables.
 $subcircuit
 
 * Rails and forced nodes
+* The stage's other inputs, if any, sit at the side levels of the arc.
 $rails
 vin in 0 dc 0
 vout out 0 dc 0

@@ -11,7 +11,7 @@ import pytest
 from vulpine import VulpineError
 from vulpine import kit as kits
 from vulpine.drivers import stages, tables
-from vulpine.drivers.stages import BETWEEN, RAIL, WITHIN
+from vulpine.drivers.stages import BETWEEN, INNER, RAIL, WITHIN
 from vulpine.sim import executor as executors
 from vulpine.sim import ngspice
 
@@ -19,6 +19,7 @@ from conftest import CASES
 
 INV   = "sky130_fd_sc_hd__inv_2"
 BUF   = "sky130_fd_sc_hd__buf_8"
+NAND3 = "sky130_fd_sc_hd__nand3_1"
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
 FF    = 1e-15
 
@@ -66,18 +67,54 @@ def test_extracted_buf_8_has_two_stages():
     assert len(chain.capacitors) == 21
 
 
+def test_nand3_is_one_stage_of_three_inputs_with_its_stack_inside():
+    chain = stages.find(CASES / "stages" / "nand3.spice", "nand3", RAILS)
+
+    (stage,) = chain.stages
+    assert (chain.inputs, chain.output) == (("A", "B", "C"), "Y")
+    assert (stage.inputs, stage.output, stage.inner) == (("A", "B", "C"), "Y", ("m2", "m1"))
+    assert [transistor.name for transistor in stage.transistors] == ["X0", "X1", "X2", "X3", "X4", "X5"]
+    assert [(capacitor.name, capacitor.kind) for capacitor in chain.capacitors] == [
+        ("C0", INNER), ("C1", INNER), ("C2", INNER), ("C3", WITHIN), ("C4", INNER), ("C5", RAIL)]
+    assert [capacitor.name for capacitor in chain.played] == ["C3", "C5"]
+
+    # The zero capacitor C2 is left out of the stage's lines
+    assert stage.lines[6:] == ("C0 VGND m1 1.000000e-15", "C1 Y m2 2.000000e-15", "C4 m2 B 4.000000e-15")
+
+
+@pytest.mark.parametrize("case, cell, inputs, inner", [
+    ("two_inputs.spice", "two_inputs", ("A", "B"), ()),
+    ("stack.spice", "stack", ("A",), ("m",)),
+], ids=["two inputs", "series stack"])
+def test_parallel_and_stacked_channels_make_one_stage(case, cell, inputs, inner):
+    (stage,) = stages.find(CASES / "stages" / case, cell, RAILS).stages
+
+    assert (stage.inputs, stage.output, stage.inner) == (inputs, "Y", inner)
+
+
+def test_extracted_nand3_1_is_one_stage_with_two_inner_nodes():
+    chain = stages.find(CASES / "extracted_nand3_1.spice", NAND3, RAILS)
+
+    (stage,) = chain.stages
+    assert (stage.inputs, stage.output, stage.inner) == (("A", "B", "C"), "Y", ("a_193_47#", "a_109_47#"))
+    assert len(chain.capacitors) == 35 and len(chain.played) == 27
+
+
 @pytest.mark.parametrize("case, cell, message", [
-    ("two_inputs.spice", "two_inputs", "two_inputs stage driving Y has its gates on A and B"),
-    ("stack.spice", "stack", "stack transistor X1 joins Y and m through its channel"),
+    ("reconvergent.spice", "reconvergent", "reconvergent input S reaches the stage driving Y through S and SN"),
+    ("fed_stage.spice", "fed_stage", "fed_stage stage driving Y has inputs B, n1, where a stage of several inputs "
+                                     "takes the cell's inputs alone"),
+    ("two_outputs.spice", "two_outputs", "two_outputs stage of X0, X1, X2, X3 drives Y and n1"),
     ("undriven.spice", "undriven", "undriven node n9 at the gates of the stage driving Y is driven by no stage"),
     ("cycle.spice", "cycle", "cycle stages driving r1, r2, r3 close a cycle"),
-    ("branch.spice", "branch", "branch node n1 drives Y, z, where each node of a chain drives one stage"),
-    ("tail.spice", "tail", "tail stage driving z lies off the path from A to Y"),
+    ("branch.spice", "branch", "branch stage of X4, X5 drives no node outside it"),
+    ("tail.spice", "tail", "tail stage of X2, X3 drives no node outside it"),
     ("garbled.spice", "garbled", "garbled.spice:6: transistor X1 needs drain, gate, source, body and a model"),
     ("missing.spice", "missing", "missing.spice: netlist of missing not found"),
     ("chain.spice", "no_such_cell", "no subcircuit no_such_cell"),
-], ids=["two inputs", "series stack", "undriven node", "cycle", "branch", "tail", "garbled", "missing", "no such cell"])
-def test_a_structure_other_than_a_chain_fails_naming_the_cell(case, cell, message):
+], ids=["reconvergent", "stage of several inputs fed by a stage", "two outputs", "undriven node", "cycle", "branch",
+        "tail", "garbled", "missing", "no such cell"])
+def test_a_structure_the_model_cannot_hold_fails_naming_the_cell(case, cell, message):
     with pytest.raises(VulpineError, match=message):
         stages.find(CASES / "stages" / case, cell, RAILS)
 
@@ -226,6 +263,76 @@ def test_tables_that_are_not_json_or_missing_fail(tmp_path):
         tables.read(path)
     with pytest.raises(VulpineError, match="driver tables not found"):
         tables.read(tmp_path / "none.json")
+
+
+def multi_data():
+    """Tables of NAND3's one stage, one for each arc, whose values differ from arc to arc."""
+    data, stage = table_data(), table_data()["stages"][0]
+    arcs = [("A", {"B": 1, "C": 1}), ("B", {"A": 1, "C": 1}), ("C", {"A": 1, "B": 1})]
+    data["stages"] = [{"inputs": ["A", "B", "C"], "output": "Y",
+                       "tables": [{"input": pin, "side": side,
+                                   **{table: (np.asarray(stage[table]) * number).tolist() for table in tables.TABLES}}
+                                  for number, (pin, side) in enumerate(arcs, 1)]}]
+    del data["input"]
+    return data | {"cell": NAND3, "inputs": ["A", "B", "C"], "ports": ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]}
+
+
+def test_tables_of_each_arc_read_back(tmp_path):
+    path = tmp_path / "nand3.json"
+    path.write_text(json.dumps(multi_data()))
+
+    (stage,) = tables.read(path)["stages"]
+
+    assert [(table["input"], table["side"]) for table in stage["tables"]] == [
+        ("A", {"B": 1, "C": 1}), ("B", {"A": 1, "C": 1}), ("C", {"A": 1, "B": 1})]
+    assert stage["tables"][2]["c_oi"][3, 5] == pytest.approx(3 * 2 * FF * (1 + 0.1 * -1.35 + 0.01 * -1.25), rel=1e-12)
+
+
+def _multi_garbled(change):
+    data = multi_data()
+    change(data, data["stages"][0]["tables"])
+    return data
+
+
+@pytest.mark.parametrize("data, message", [
+    (_multi_garbled(lambda data, found: found[0]["side"].pop("C")), "stage 1 table 1 side does not hold a level"),
+    (_multi_garbled(lambda data, found: found[1]["side"].update(A=2)), "stage 1 table 2 side does not hold a level"),
+    (_multi_garbled(lambda data, found: found[1]["side"].update(A=True)), "stage 1 table 2 side does not hold a level"),
+    (_multi_garbled(lambda data, found: found[2].update(input="D")), "stage 1 table 3 switches D"),
+    (_multi_garbled(lambda data, found: found[2].update(found[1])), "stage 1 table 3 repeats the arc"),
+    (_multi_garbled(lambda data, found: found.pop()), "stage 1 has no table switched from C"),
+    (_multi_garbled(lambda data, found: found[0].pop("c_io")), "stage 1 table 1 does not hold exactly"),
+    (_multi_garbled(lambda data, found: found[1]["current"].pop()), "stage 1 table 2 current has shape \\(96, 97\\)"),
+    (_multi_garbled(lambda data, found: data.update(inputs=["A"])), "inputs are not a list of two or more names"),
+    (_multi_garbled(lambda data, found: data.update(input="A")), "keys differ \\(missing none, extra input\\)"),
+    (_multi_garbled(lambda data, found: data["stages"][0].update(inputs=["A", "B", "Y"])),
+     "stage 1 inputs are not two or more of the cell's inputs"),
+], ids=["side level missing", "side level 2", "side level true", "unknown input", "repeated arc", "input unswitched",
+        "missing table", "short table", "one input named as several", "input and inputs", "stage input not a cell input"])
+def test_garbled_tables_of_arcs_fail_naming_the_file(tmp_path, data, message):
+    path = tmp_path / "nand3.json"
+    path.write_text(json.dumps(data))
+
+    with pytest.raises(VulpineError, match=f"^{path}: .*{message}"):
+        tables.read(path)
+
+
+def test_nand3_1_takes_a_table_for_each_arc(tmp_path):
+    kit = kits.load()
+    chain = stages.find(CASES / "extracted_nand3_1.spice", NAND3, RAILS)
+    switched = tables.switching(kit, kit.cell(NAND3), chain)
+    setup = tables.Setup(NAND3, "tt", 1.8, 25.0, "", ("VPWR", "VPB"), ("VGND", "VNB"), tables.axis(1.8))
+
+    runs = tables.plan(setup, chain, tmp_path, switched=switched)
+
+    assert switched == [[("A", (("B", 1), ("C", 1))), ("B", (("A", 1), ("C", 1))), ("C", (("A", 1), ("B", 1)))]]
+    assert len(runs) == 3 * (1 + 13)
+    deck = tables.dc_deck(runs[0])
+    assert ".subckt stage A B C Y VPWR VPB VGND VNB" in deck
+    assert "xstage in side1 side2 out VPWR VPB VGND VNB stage" in deck
+    assert "vside1 side1 0 1.8\nvside2 side2 0 1.8" in deck
+    assert "C7 Y a_193_47# 1.172000e-17" in deck
+    assert runs[0].folder == tmp_path / "stage1" / "table1" / "dc"
 
 
 # ----------------------------------------------------------------------------

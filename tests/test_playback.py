@@ -17,6 +17,7 @@ from conftest import CASES
 
 VDD   = 1.8
 CELL  = "sky130_fd_sc_hd__inv_2"
+NAND3 = "sky130_fd_sc_hd__nand3_1"
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 PS    = 1e-12
 
@@ -241,6 +242,68 @@ def test_missing_table_file_fails_naming_it(tmp_path):
     deck = bench_deck(subcircuit, ["va A 0 0", "vy Y 0 0"], ["op"])
     with pytest.raises(ngspice.SimulationError, match=f"cannot open file {table.resolve()}"):
         playback.run(tmp_path / "missing", deck)
+
+
+# ----------------------------------------------------------------------------
+# Models of several inputs
+# ----------------------------------------------------------------------------
+NAND3_ARCS = [("A", {"B": 1, "C": 1}), ("B", {"A": 1, "C": 1}), ("C", {"A": 1, "B": 1})]
+
+
+def nand3_data(arcs=NAND3_ARCS, sha256="0" * 64):
+    """A NAND3 model whose arc tables hold constant currents of 1, 2 and 3 uA."""
+    stage = model_data()["stages"][0]
+    tables = [{"input": pin, "side": side, **{table: stage[table] for table in playback.TABLES}} for pin, side in arcs]
+    for number, table in enumerate(tables, 1):
+        table["current"] = np.full(np.shape(stage["current"]), number * 1e-6).tolist()
+    data = model_data() | {"cell": NAND3, "netlist_sha256": sha256, "inputs": ["A", "B", "C"],
+                           "ports": ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                           "stages": [{"inputs": ["A", "B", "C"], "output": "Y", "tables": tables}],
+                           "capacitors": [["B", "Y", 0.5e-15]]}
+    del data["input"]
+    return data
+
+
+def test_arc_subcircuit_takes_its_own_tables_and_keeps_every_port(tmp_path):
+    path = tmp_path / f"{NAND3}.json"
+    path.write_text(json.dumps(nand3_data()))
+    model = playback.load(path)
+
+    subcircuit = playback.write(model, tmp_path / "playback", "B", (("A", 1), ("C", 1)))
+    text = subcircuit.read_text()
+
+    assert model.arcs == [("A", (("B", 1), ("C", 1))), ("B", (("A", 1), ("C", 1))), ("C", (("A", 1), ("B", 1)))]
+    assert subcircuit.name == f"{NAND3}.B_A1_C1.spice"
+    assert f".subckt {NAND3}_driver_B_A1_C1 A B C VGND VNB VPB VPWR Y" in text
+    assert "%vd(Y VGND) %vd(B VGND) %id(VGND Y) current_1" in text
+    assert "c_1 B Y 5.000000e-16" in text
+    current = (tmp_path / "playback" / f"{NAND3}.B_A1_C1.stage1.current.table").read_text().splitlines()
+    assert current[-1].split()[0] == "2e-06"
+
+
+@pytest.mark.parametrize("pin, side", [("B", (("A", 0), ("C", 1))), ("D", (("A", 1), ("B", 1)))],
+                         ids=["side state of no table", "input of no table"])
+def test_arc_without_a_table_fails_naming_the_model(tmp_path, pin, side):
+    path = tmp_path / f"{NAND3}.json"
+    path.write_text(json.dumps(nand3_data()))
+
+    with pytest.raises(VulpineError, match=f"^{path}: {NAND3} has no arc from {pin}"):
+        playback.write(playback.load(path), tmp_path / "playback", pin, side)
+
+
+@pytest.mark.parametrize("how, message", [
+    ("no table from C", "has no arc from C"),
+    ("a side level missing", "stage 1 table 1 side does not hold a level"),
+    ("a repeated arc", "stage 1 table 3 repeats the arc"),
+])
+def test_garbled_model_of_arcs_fails_naming_the_file(tmp_path, how, message):
+    arcs = {"no table from C": NAND3_ARCS[:2], "a side level missing": [("A", {"B": 1}), *NAND3_ARCS[1:]],
+            "a repeated arc": [*NAND3_ARCS[:2], NAND3_ARCS[1]]}[how]
+    path = tmp_path / f"{NAND3}.json"
+    path.write_text(json.dumps(nand3_data(arcs)))
+
+    with pytest.raises(VulpineError, match=f"^{path}: .*{message}"):
+        playback.write(playback.load(path), tmp_path / "playback", "C", (("A", 1), ("B", 1)))
 
 
 # ----------------------------------------------------------------------------
@@ -498,3 +561,57 @@ def test_longer_runs_double_their_settling_time():
 
     assert [validate.stop(bench, case, attempt) for attempt in (0, 1)] == \
         pytest.approx([10 * PS + ramp + 1e-9 + ramp, 10 * PS + ramp + 2 * (1e-9 + ramp)], rel=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Arcs of a cell of several inputs
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def nand3_root(tmp_path):
+    netlist = kits.netlist_path("tt", NAND3, tmp_path)
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text((CASES / "extracted_nand3_1.spice").read_text())
+    path = validate.model_path("tt", NAND3, tmp_path)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(nand3_data(sha256=hashlib.sha256(netlist.read_bytes()).hexdigest())))
+    return tmp_path
+
+
+def test_every_arc_of_nand3_1_gets_a_bench(nand3_root):
+    kit = kits.load()
+    arcs = validate.arcs_of(kit, NAND3)
+
+    benches = [validate.prepare(kit, kit.corner("tt"), NAND3, nand3_root, Thresholds(), False, arc)[0] for arc in arcs]
+
+    assert [bench.label for bench in benches] == [f"{NAND3}:A:B=1,C=1", f"{NAND3}:B:A=1,C=1", f"{NAND3}:C:A=1,B=1"]
+    assert [(bench.pin, bench.positive, bench.driver) for bench in benches][1] == \
+        ("B", False, f"{NAND3}_driver_B_A1_C1")
+    assert validate.arcs_of(kit, CELL) == [None]
+
+
+def test_arc_deck_holds_the_side_inputs(nand3_root, tmp_path):
+    kit = kits.load()
+    arc = validate.arcs_of(kit, NAND3)[2]
+    bench, _ = validate.prepare(kit, kit.corner("tt"), NAND3, nand3_root, Thresholds(), False, arc)
+
+    deck = validate.deck(validate.Batch(bench, "model", validate.plain_cases(bench.label)[:1], tmp_path))
+
+    assert "vside_a A 0 1.8\nvside_b B 0 1.8\n" in deck
+    assert "vin C 0 pwl(" in deck
+    assert f"xdut A B C VGND VNB VPB VPWR Y {NAND3}_driver_C_A1_B1" in deck
+
+
+@pytest.mark.ngspice
+def test_one_arc_of_nand3_1_switches_its_transistor_cell(nand3_root, tmp_path):
+    # A held side input at 0 would hold Y high and no delay would be found.
+    kit = kits.load()
+    arc = validate.arcs_of(kit, NAND3)[0]
+    bench, _ = validate.prepare(kit, kit.corner("tt"), NAND3, nand3_root, Thresholds(), False, arc)
+    cases = validate.plain_cases(bench.label)[:2]
+
+    outcomes, _ = validate.run_batch(validate.Batch(bench, "transistor", cases, tmp_path / "plain-transistor-a0"))
+
+    assert [case.sense for case, _ in outcomes] == [RISE, FALL]
+    for case, figures in outcomes:
+        assert 0 < figures["delay"] < 500 * PS
+        assert 0 < figures["transition"] < 500 * PS

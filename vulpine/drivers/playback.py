@@ -47,10 +47,29 @@ CODE_MODEL    = re.compile(r"^\s*Instance: \S+\s+Message: ")
 
 
 @dataclasses.dataclass(frozen=True)
-class Stage:
+class Table:
+    """A stage's tables against one switching input, its other inputs at the side levels."""
     input:  str
+    side:   tuple
+    values: dict
+
+
+@dataclasses.dataclass(frozen=True)
+class Stage:
+    inputs: tuple
     output: str
-    tables: dict
+    tables: tuple
+
+    def table(self, pin, side):
+        """The tables of the arc from the pin under the side state; a stage of one input has one."""
+        if len(self.inputs) == 1:
+            return self.tables[0]
+        levels = dict(side)
+        for table in self.tables:
+            if table.input == pin and all(levels.get(name) == level for name, level in table.side):
+                return table
+        raise VulpineError(f"the stage driving {self.output} has no table of the arc from {pin} "
+                           f"{arc_name(pin, side)}")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -66,26 +85,41 @@ class Model:
     stages:         tuple
     capacitors:     tuple
     ports:          tuple
-    input:          str
+    inputs:         tuple
     output:         str
 
     @property
-    def name(self):
-        return subcircuit_name(self.cell)
+    def input(self):
+        if len(self.inputs) != 1:
+            raise VulpineError(f"{self.path}: {self.cell} has inputs {', '.join(self.inputs)}, not one")
+        return self.inputs[0]
+
+    @property
+    def arcs(self):
+        """[(pin, side)] of the tables of the stages of several inputs, or [(input, ())] of a cell of one input."""
+        if len(self.inputs) == 1:
+            return [(self.inputs[0], ())]
+        return list(dict.fromkeys((table.input, table.side) for stage in self.stages if len(stage.inputs) > 1
+                                  for table in stage.tables))
 
     @property
     def nodes(self):
         """Every node of the stages and capacitors, ports first."""
         found = dict.fromkeys(self.ports)
         for stage in self.stages:
-            found |= dict.fromkeys((stage.input, stage.output))
+            found |= dict.fromkeys((*stage.inputs, stage.output))
         for first, second, _ in self.capacitors:
             found |= dict.fromkeys((first, second))
         return tuple(found)
 
 
-def subcircuit_name(cell):
-    return f"{cell}_driver"
+def arc_name(pin, side):
+    """The pin and side levels of an arc as a name part, as A_B1_C1; empty for a cell of one input."""
+    return "_".join([pin, *(f"{name}{level}" for name, level in side)]) if side else ""
+
+
+def subcircuit_name(cell, pin=None, side=()):
+    return f"{cell}_driver" + (f"_{arc_name(pin, side)}" if side else "")
 
 
 # ----------------------------------------------------------------------------
@@ -102,14 +136,19 @@ def load(path):
         raise VulpineError(f"{path}: driver model does not read as JSON ({error})") from None
     if not isinstance(data, dict):
         raise VulpineError(f"{path}: driver model is not a JSON object")
-    missing = [key for key in KEYS if key not in data]
+    keys = KEYS if "inputs" not in data else tuple("inputs" if key == "input" else key for key in KEYS)
+    missing = [key for key in keys if key not in data]
     if missing:
         raise VulpineError(f"{path}: driver model has no {', '.join(missing)}")
 
     # Header
-    for key in ("cell", "corner", "netlist", "netlist_sha256", "input", "output"):
+    for key in ("cell", "corner", "netlist", "netlist_sha256", "output"):
         if not isinstance(data[key], str) or not data[key]:
             raise VulpineError(f"{path}: {key} is not a name")
+    inputs = [data["input"]] if "input" in data else data["inputs"]
+    if (not isinstance(inputs, list) or len(inputs) < ("inputs" in data) + 1
+            or not all(isinstance(node, str) and node for node in inputs) or len(set(inputs)) != len(inputs)):
+        raise VulpineError(f"{path}: {'input is not a name' if 'input' in data else 'inputs is not a list of two or more names'}")
     vdd, temp = _number(path, "vdd", data["vdd"]), _number(path, "temp", data["temp"])
     if vdd <= 0:
         raise VulpineError(f"{path}: vdd {vdd:g} V is not positive")
@@ -118,9 +157,9 @@ def load(path):
         raise VulpineError(f"{path}: ports is not a list of names")
     if len(set(ports)) != len(ports):
         raise VulpineError(f"{path}: ports name a port twice")
-    for key in ("input", "output"):
-        if data[key] not in ports:
-            raise VulpineError(f"{path}: {key} {data[key]} is not a port")
+    for node in [*inputs, data["output"]]:
+        if node not in ports:
+            raise VulpineError(f"{path}: {'output' if node == data['output'] else 'input'} {node} is not a port")
     for rail in RAILS:
         if rail not in ports:
             raise VulpineError(f"{path}: rail {rail} is not a port")
@@ -136,11 +175,11 @@ def load(path):
     if coarsest > COARSEST_STEP + SLACK:
         raise VulpineError(f"{path}: voltages step by up to {coarsest:g} V, coarser than {COARSEST_STEP:g} V")
 
-    stages = _stages(path, data["stages"], len(voltages), data["input"], data["output"])
+    stages = _stages(path, data["stages"], len(voltages), inputs, data["output"])
     capacitors = _capacitors(path, data["capacitors"])
     model = Model(path, data["cell"], data["corner"], vdd, temp, data["netlist"], data["netlist_sha256"], voltages,
-                  stages, capacitors, tuple(ports), data["input"], data["output"])
-    inner = {node for stage in model.stages for node in (stage.input, stage.output)} | set(ports)
+                  stages, capacitors, tuple(ports), tuple(inputs), data["output"])
+    inner = {node for stage in model.stages for node in (*stage.inputs, stage.output)} | set(ports)
     for first, second, _ in capacitors:
         for node in (first, second):
             if node not in inner:
@@ -166,34 +205,65 @@ def _array(path, what, value, dimensions):
     return found
 
 
-def _stages(path, stages, size, first, last):
+def _stages(path, stages, size, inputs, last):
     if not isinstance(stages, list) or not stages:
         raise VulpineError(f"{path}: stages is not a list of stages")
-    found = []
+    found, known = [], set(inputs)
     for number, stage in enumerate(stages, 1):
         what = f"stage {number}"
         if not isinstance(stage, dict):
             raise VulpineError(f"{path}: {what} is not an object")
-        for key in ("input", "output"):
-            if not isinstance(stage.get(key), str) or not stage[key]:
-                raise VulpineError(f"{path}: {what} has no {key} node")
-        tables = {}
-        for table in TABLES:
-            if table not in stage:
-                raise VulpineError(f"{path}: {what} has no {table} table")
-            tables[table] = _array(path, f"{what} {table}", stage[table], 2)
-            if tables[table].shape != (size, size):
-                raise VulpineError(f"{path}: {what} {table} is {tables[table].shape[0]} by {tables[table].shape[1]}, "
-                                   f"not {size} by {size} on the voltages")
-        found.append(Stage(stage["input"], stage["output"], tables))
-
-    # Chain from the cell's input to its output
-    if found[0].input != first or found[-1].output != last:
-        raise VulpineError(f"{path}: stages run from {found[0].input} to {found[-1].output}, not from {first} to {last}")
-    for before, after in zip(found, found[1:]):
-        if after.input != before.output:
-            raise VulpineError(f"{path}: a stage's input {after.input} is not the output {before.output} before it")
+        if not isinstance(stage.get("output"), str) or not stage["output"]:
+            raise VulpineError(f"{path}: {what} has no output node")
+        if "inputs" in stage:
+            found.append(_several(path, what, stage, size, set(inputs)))
+        else:
+            if not isinstance(stage.get("input"), str) or not stage["input"]:
+                raise VulpineError(f"{path}: {what} has no input node")
+            if stage["input"] not in known:
+                raise VulpineError(f"{path}: {what}'s input {stage['input']} neither is a cell input nor ends a "
+                                   f"stage before it")
+            found.append(Stage((stage["input"],), stage["output"], (Table(stage["input"], (), _tables(path, what, stage, size)),)))
+        known.add(stage["output"])
+    if found[-1].output != last:
+        raise VulpineError(f"{path}: stages run to {found[-1].output}, not to {last}")
     return tuple(found)
+
+
+def _tables(path, what, holder, size):
+    tables = {}
+    for table in TABLES:
+        if table not in holder:
+            raise VulpineError(f"{path}: {what} has no {table} table")
+        tables[table] = _array(path, f"{what} {table}", holder[table], 2)
+        if tables[table].shape != (size, size):
+            raise VulpineError(f"{path}: {what} {table} is {tables[table].shape[0]} by {tables[table].shape[1]}, "
+                               f"not {size} by {size} on the voltages")
+    return tables
+
+
+def _several(path, what, stage, size, inputs):
+    """A stage of several of the cell's inputs with a table of each arc that switches it."""
+    nodes = stage["inputs"]
+    if (not isinstance(nodes, list) or len(nodes) < 2 or not all(isinstance(node, str) for node in nodes)
+            or len(set(nodes)) != len(nodes) or not set(nodes) <= inputs):
+        raise VulpineError(f"{path}: {what} inputs are not two or more of the cell's inputs")
+    if not isinstance(stage.get("tables"), list) or not stage["tables"]:
+        raise VulpineError(f"{path}: {what} has no tables")
+    found = []
+    for number, table in enumerate(stage["tables"], 1):
+        named = f"{what} table {number}"
+        if not isinstance(table, dict) or table.get("input") not in nodes:
+            raise VulpineError(f"{path}: {named} switches no input of the stage")
+        side = table.get("side")
+        if (not isinstance(side, dict) or set(side) != set(nodes) - {table["input"]}
+                or not all(level in (0, 1) and not isinstance(level, bool) for level in side.values())):
+            raise VulpineError(f"{path}: {named} side does not hold a level 0 or 1 of each other input of the stage")
+        key = (table["input"], tuple(sorted(side.items())))
+        if key in {(earlier.input, earlier.side) for earlier in found}:
+            raise VulpineError(f"{path}: {named} repeats the arc of an earlier table")
+        found.append(Table(*key, _tables(path, named, table, size)))
+    return Stage(tuple(nodes), stage["output"], tuple(found))
 
 
 def _capacitors(path, capacitors):
@@ -252,17 +322,29 @@ def node_names(model):
     return names
 
 
-def write(model, folder):
-    """Writes the model's subcircuit and its table files into the folder; the subcircuit's path."""
+def write(model, folder, pin=None, side=()):
+    """Writes the model's subcircuit of one arc and its table files into the folder; the subcircuit's path.
+
+    A cell of several inputs has a subcircuit for each arc, which keeps every
+    port; the deck holds the side inputs at their levels.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     names = node_names(model)
     ground = names[GROUND]
-    sensed = dict.fromkeys(names[node] for stage in model.stages for node in (stage.input, stage.output))
+    pin = model.input if pin is None else pin
+    if (pin, tuple(side)) not in model.arcs:
+        raise VulpineError(f"{model.path}: {model.cell} has no arc from {pin} {arc_name(pin, side)}")
+    chosen = [stage.table(pin, side) for stage in model.stages]
+    sensed = dict.fromkeys(names[node] for stage, table in zip(model.stages, chosen)
+                           for node in (table.input, stage.output))
+    name = subcircuit_name(model.cell, pin, side)
+    stem = f"{model.cell}.{arc_name(pin, side)}" if side else model.cell
+    under = f", {pin} switching with {' '.join(f'{node}={level}' for node, level in side)}" if side else ""
 
-    lines = [f"* {model.name}  driver model of {model.cell} at {model.corner}",
+    lines = [f"* {name}  driver model of {model.cell} at {model.corner}{under}",
              f"* From {model.path.resolve()}, netlist sha256 {model.netlist_sha256}",
-             f".subckt {model.name} {' '.join(names[port] for port in model.ports)}",
+             f".subckt {name} {' '.join(names[port] for port in model.ports)}",
              "",
              "* Rate sensors"]
     for node in sensed:
@@ -270,14 +352,14 @@ def write(model, folder):
                   f"c_rate_{node} rate_{node} sense_{node} {SENSOR:g}",
                   f"v_rate_{node} sense_{node} 0 0"]
 
-    for number, stage in enumerate(model.stages, 1):
-        into, out = names[stage.input], names[stage.output]
-        lines += ["", f"* Stage {number}, {stage.input} to {stage.output}"]
+    for number, (stage, chosen_table) in enumerate(zip(model.stages, chosen), 1):
+        into, out = names[chosen_table.input], names[stage.output]
+        lines += ["", f"* Stage {number}, {chosen_table.input} to {stage.output}"]
         for table in TABLES:
-            path = folder / f"{model.cell}.stage{number}.{table}.table"
-            files.publish(path, table_text(model.voltages, stage.tables[table],
-                                           f"{model.cell} at {model.corner}, stage {number} {stage.input} to "
-                                           f"{stage.output}, {table} in {'A' if table == 'current' else 'F'}"))
+            path = folder / f"{stem}.stage{number}.{table}.table"
+            files.publish(path, table_text(model.voltages, chosen_table.values[table],
+                                           f"{model.cell} at {model.corner}, stage {number} {chosen_table.input} to "
+                                           f"{stage.output}{under}, {table} in {'A' if table == 'current' else 'F'}"))
             label = f"{table}_{number}"
             if table == "current":
                 lines.append(f"a_{label} %vd({out} {ground}) %vd({into} {ground}) %id({ground} {out}) {label}")
@@ -295,7 +377,7 @@ def write(model, folder):
     lines += [f"c_{number} {names[first]} {names[second]} {farads:.6e}"
               for number, (first, second, farads) in enumerate(model.capacitors, 1)]
     lines += [".ends", ""]
-    return files.publish(folder / f"{model.cell}.spice", "\n".join(lines))
+    return files.publish(folder / f"{stem}.spice", "\n".join(lines))
 
 
 # ----------------------------------------------------------------------------

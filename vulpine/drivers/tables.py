@@ -19,6 +19,7 @@ from .. import kit as kits
 from ..kit import device_models, netlist_path
 from ..sim import executor as executors
 from ..sim import ngspice
+from . import characterise
 from . import stages as stage_finder
 
 DECKS   = Path(__file__).resolve().parents[2] / "decks"
@@ -49,10 +50,15 @@ BIAS_MATCH      = 1e-9
 FREQUENCY_MATCH = 1e-9
 
 # Keys of a table file
+# A cell of several inputs names them in inputs where a cell of one names it
+# in input, and a stage of several inputs holds a table of each arc that
+# switches it.
 TABLES     = ("current", "c_oo", "c_oi", "c_io", "c_ii")
 KEYS       = ("cell", "corner", "vdd", "temp", "netlist", "netlist_sha256", "voltages", "stages", "capacitors",
               "ports", "input", "output")
 STAGE_KEYS = ("input", "output", *TABLES)
+MULTI_KEYS = ("inputs", "output", "tables")
+ARC_KEYS   = ("input", "side", *TABLES)
 
 # Stored vectors of an AC run: the current at x with y driven is x_from_y
 CURRENTS = {"c_ii": "in_from_in", "c_oi": "out_from_in", "c_io": "in_from_out", "c_oo": "out_from_out"}
@@ -74,7 +80,11 @@ class Setup:
 
 @dataclasses.dataclass(frozen=True)
 class Run:
-    """One ngspice process: a stage's DC grid, or its small-signal runs at some rows of the grid."""
+    """One ngspice process: a stage's DC grid, or its small-signal runs at some rows of the grid.
+
+    A stage of several inputs runs once for each arc that switches it, its
+    other inputs held at the arc's side levels.
+    """
     setup:  Setup
     kind:   str
     number: int
@@ -83,6 +93,8 @@ class Run:
     lines:  tuple
     folder: Path
     rows:   tuple = ()
+    side:   tuple = ()
+    table:  int = 0
 
     @property
     def raw(self):
@@ -114,7 +126,9 @@ def runs_folder(corner, cell, root="."):
 # ----------------------------------------------------------------------------
 def _rails(run):
     return [*(f"v{name.lower()} {name} 0 {run.setup.vdd:g}" for name in run.setup.power),
-            *(f"v{name.lower()} {name} 0 0" for name in run.setup.ground)]
+            *(f"v{name.lower()} {name} 0 0" for name in run.setup.ground),
+            *(f"vside{number} side{number} 0 {level * run.setup.vdd:g}"
+              for number, (_, level) in enumerate(run.side, 1))]
 
 
 def _touched(run):
@@ -125,10 +139,13 @@ def _touched(run):
 
 def _fields(run):
     rails = _touched(run)
-    subcircuit = "\n".join([f".subckt stage {run.input} {run.output} {' '.join(rails)}", *run.lines, ".ends stage"])
-    return dict(cell=run.setup.cell, number=run.number + 1, input=run.input, output=run.output,
+    inputs = " ".join([run.input, *(name for name, _ in run.side)])
+    held = "".join(f" side{number}" for number in range(1, len(run.side) + 1))
+    named = run.input + "".join(f" {name}={level}" for name, level in run.side)
+    subcircuit = "\n".join([f".subckt stage {inputs} {run.output} {' '.join(rails)}", *run.lines, ".ends stage"])
+    return dict(cell=run.setup.cell, number=run.number + 1, input=named, output=run.output,
                 corner=run.setup.corner, models=run.setup.models, temp=f"{run.setup.temp:g}", subcircuit=subcircuit,
-                rails="\n".join(_rails(run)), instance=f"xstage in out {' '.join(rails)} stage", raw=run.raw.name)
+                rails="\n".join(_rails(run)), instance=f"xstage in{held} out {' '.join(rails)} stage", raw=run.raw.name)
 
 
 def _fill(template, fields):
@@ -223,34 +240,66 @@ def read_ac(run):
             for table, name in CURRENTS.items()}
 
 
-def plan(setup, chain, folder, rows=ROWS):
-    """The runs of every stage of a chain, one DC run and a run a slice of rows each."""
+def switching(kit, cell, chain):
+    """[[(input, side)] of each stage]: one table of a stage of one input, one an arc of a stage of several."""
+    found = []
+    for stage in chain.stages:
+        if len(stage.inputs) == 1:
+            found.append([(stage.input, ())])
+            continue
+        states = []
+        for arc in characterise.arcs(kit, cell):
+            if arc.kind != "combinational":
+                raise VulpineError(f"{cell.name}: its {arc.kind} arc from {arc.pin} has no driver table")
+            if arc.pin in stage.inputs:
+                side = tuple((name, level) for name, level in arc.side if name in stage.inputs)
+                if {name for name, _ in side} != set(stage.inputs) - {arc.pin}:
+                    raise VulpineError(f"{cell.name}: the arc from {arc.pin} sets no level of some input of the "
+                                       f"stage driving {stage.output}")
+                states.append((arc.pin, side))
+        states = list(dict.fromkeys(states))
+        unswitched = [node for node in stage.inputs if node not in {pin for pin, _ in states}]
+        if unswitched:
+            raise VulpineError(f"{cell.name}: no arc switches the stage driving {stage.output} from "
+                               f"{', '.join(unswitched)}")
+        found.append(states)
+    return found
+
+
+def plan(setup, chain, folder, rows=ROWS, switched=None):
+    """The runs of every table of a chain, one DC run and a run a slice of rows each."""
     runs, count = [], len(setup.voltages)
-    for number, stage in enumerate(chain.stages):
-        where = Path(folder) / f"stage{number + 1}"
-        runs.append(Run(setup, "dc", number, stage.input, stage.output, stage.lines, where / "dc"))
-        slices = np.array_split(np.arange(count), math.ceil(count / rows))
-        for part, chosen in enumerate(slices):
-            runs.append(Run(setup, "ac", number, stage.input, stage.output, stage.lines, where / f"ac{part:02d}",
-                            tuple(int(row) for row in chosen)))
+    switched = switched or [[(stage.input, ())] for stage in chain.stages]
+    for number, (stage, states) in enumerate(zip(chain.stages, switched)):
+        for table, (pin, side) in enumerate(states):
+            where = Path(folder) / f"stage{number + 1}"
+            if len(stage.inputs) > 1:
+                where = where / f"table{table + 1}"
+            runs.append(Run(setup, "dc", number, pin, stage.output, stage.lines, where / "dc", side=side, table=table))
+            slices = np.array_split(np.arange(count), math.ceil(count / rows))
+            for part, chosen in enumerate(slices):
+                runs.append(Run(setup, "ac", number, pin, stage.output, stage.lines, where / f"ac{part:02d}",
+                                tuple(int(row) for row in chosen), side, table))
     return runs
 
 
-def assemble(setup, count_stages, outcomes):
-    """[{table: (n, n)}] of each stage from its runs' outcomes, each row of each table filled once."""
+def assemble(setup, switched, outcomes):
+    """[[{table: (n, n)}] of each table] of each stage from its runs' outcomes, each row of each table filled once."""
     size = len(setup.voltages)
-    found = [{table: np.full((size, size), np.nan) for table in TABLES} for _ in range(count_stages)]
-    filled = [{table: np.zeros(size, dtype=int) for table in TABLES} for _ in range(count_stages)]
+    found = [[{table: np.full((size, size), np.nan) for table in TABLES} for _ in states] for states in switched]
+    filled = [[{table: np.zeros(size, dtype=int) for table in TABLES} for _ in states] for states in switched]
     for run, values, _ in outcomes:
         rows = list(range(size)) if run.kind == "dc" else list(run.rows)
         for table, block in values.items():
-            found[run.number][table][rows] = block
-            filled[run.number][table][rows] += 1
-    for number, tables in enumerate(filled):
-        for table, counts in tables.items():
-            if np.any(counts != 1):
-                raise VulpineError(f"{setup.cell} stage {number + 1}: {table} rows filled "
-                                   f"{counts.min()} to {counts.max()} times, where each is filled once")
+            found[run.number][run.table][table][rows] = block
+            filled[run.number][run.table][table][rows] += 1
+    for number, states in enumerate(filled):
+        for part, tables in enumerate(states):
+            for table, counts in tables.items():
+                if np.any(counts != 1):
+                    which = f" table {part + 1}" if len(states) > 1 else ""
+                    raise VulpineError(f"{setup.cell} stage {number + 1}{which}: {table} rows filled "
+                                       f"{counts.min()} to {counts.max()} times, where each is filled once")
     return found
 
 
@@ -259,11 +308,12 @@ def assemble(setup, count_stages, outcomes):
 # ----------------------------------------------------------------------------
 @dataclasses.dataclass
 class Work:
-    setup:   Setup
-    chain:   stage_finder.Chain
-    netlist: Path
-    source:  str
-    folder:  Path
+    setup:    Setup
+    chain:    stage_finder.Chain
+    netlist:  Path
+    source:   str
+    folder:   Path
+    switched: list = None
 
 
 def prepare(kit, corner_name, cell_name, root="."):
@@ -274,27 +324,38 @@ def prepare(kit, corner_name, cell_name, root="."):
         raise VulpineError(f"{netlist}: extracted netlist not found; extract {cell.name} at {corner.name} first")
     chain = stage_finder.find(netlist, cell.name, (*kit.power, *kit.ground))
     inputs, outputs = cell.inputs(kit), cell.outputs
-    if (chain.input,) != inputs or (chain.output,) != outputs:
-        raise VulpineError(f"{netlist}: the stages of {cell.name} run from {chain.input} to {chain.output}, where the "
-                           f"kit's cell has inputs {', '.join(inputs)} and outputs {', '.join(outputs)}")
+    if set(chain.inputs) != set(inputs) or (chain.output,) != outputs:
+        raise VulpineError(f"{netlist}: the stages of {cell.name} run from {', '.join(chain.inputs)} to "
+                           f"{chain.output}, where the kit's cell has inputs {', '.join(inputs)} and outputs "
+                           f"{', '.join(outputs)}")
     if chain.ports != cell.ports:
         raise VulpineError(f"{netlist}: ports {' '.join(chain.ports)} differ from the kit's {' '.join(cell.ports)}")
     setup = Setup(cell.name, corner.name, corner.vdd, corner.temp, device_models(kit.models, corner.process),
                   tuple(kit.power), tuple(kit.ground), axis(corner.vdd))
     source = hashlib.sha256(netlist.read_bytes()).hexdigest()
-    return Work(setup, chain, netlist, source, runs_folder(corner.name, cell.name, root))
+    return Work(setup, chain, netlist, source, runs_folder(corner.name, cell.name, root),
+                switching(kit, cell, chain))
 
 
 def document(work, tables, netlist_name):
     """The JSON form of one cell's tables."""
     setup, chain = work.setup, work.chain
+    stages = []
+    for stage, states, found in zip(chain.stages, work.switched, tables):
+        if len(stage.inputs) == 1:
+            stages.append({"input": stage.input, "output": stage.output,
+                           **{table: found[0][table].tolist() for table in TABLES}})
+            continue
+        stages.append({"inputs": list(stage.inputs), "output": stage.output,
+                       "tables": [{"input": pin, "side": dict(side), **{table: values[table].tolist()
+                                                                      for table in TABLES}}
+                                  for (pin, side), values in zip(states, found)]})
+    inputs = {"input": chain.input} if len(chain.inputs) == 1 else {"inputs": list(chain.inputs)}
     return {"cell": setup.cell, "corner": setup.corner, "vdd": setup.vdd, "temp": setup.temp,
             "netlist": netlist_name, "netlist_sha256": work.source, "voltages": list(setup.voltages),
-            "stages": [{"input": stage.input, "output": stage.output,
-                        **{table: values[table].tolist() for table in TABLES}}
-                       for stage, values in zip(chain.stages, tables)],
-            "capacitors": [[capacitor.first, capacitor.second, capacitor.farads] for capacitor in chain.capacitors],
-            "ports": list(chain.ports), "input": chain.input, "output": chain.output}
+            "stages": stages,
+            "capacitors": [[capacitor.first, capacitor.second, capacitor.farads] for capacitor in chain.played],
+            "ports": list(chain.ports), **inputs, "output": chain.output}
 
 
 def build(kit, corner_name, cell_names, root=".", executor=None):
@@ -313,7 +374,7 @@ def build(kit, corner_name, cell_names, root=".", executor=None):
     runs, owners = [], []
     for number, work in enumerate(works):
         shutil.rmtree(work.folder, ignore_errors=True)
-        planned = plan(work.setup, work.chain, work.folder)
+        planned = plan(work.setup, work.chain, work.folder, switched=work.switched)
         runs += planned
         owners += [number] * len(planned)
 
@@ -330,7 +391,7 @@ def build(kit, corner_name, cell_names, root=".", executor=None):
     # Tables
     found = []
     for work, cell_outcomes in zip(works, by_cell):
-        tables = assemble(work.setup, len(work.chain.stages), cell_outcomes)
+        tables = assemble(work.setup, work.switched, cell_outcomes)
         seconds = [sum(spent for run, _, spent in cell_outcomes if run.number == number)
                    for number in range(len(work.chain.stages))]
         name = netlist_path(work.setup.corner, work.setup.cell).as_posix()
@@ -366,11 +427,14 @@ def check(data, where):
     """The tables of one cell with numpy arrays, after checking keys, axis, shapes, finite values and the chain."""
     if not isinstance(data, dict):
         raise VulpineError(f"{where}: not a table object")
-    if set(data) != set(KEYS):
-        missing, extra = sorted(set(KEYS) - set(data)), sorted(set(data) - set(KEYS))
+    keys = KEYS if "inputs" not in data else tuple("inputs" if key == "input" else key for key in KEYS)
+    if set(data) != set(keys):
+        missing, extra = sorted(set(keys) - set(data)), sorted(set(data) - set(keys))
         raise VulpineError(f"{where}: keys differ (missing {', '.join(missing) or 'none'}, "
                            f"extra {', '.join(extra) or 'none'})")
     for key in ("cell", "corner", "netlist", "netlist_sha256", "input", "output"):
+        if key not in data:
+            continue
         if not isinstance(data[key], str) or not data[key]:
             raise VulpineError(f"{where}: {key} is not a name")
     if len(data["netlist_sha256"]) != 64 or set(data["netlist_sha256"]) - set("0123456789abcdef"):
@@ -396,24 +460,34 @@ def check(data, where):
     ports = data["ports"]
     if not isinstance(ports, list) or not all(isinstance(port, str) for port in ports):
         raise VulpineError(f"{where}: ports are not a list of names")
-    for key in ("input", "output"):
-        if data[key] not in ports:
-            raise VulpineError(f"{where}: {key} {data[key]} is not a port")
+    inputs = [data["input"]] if "input" in data else data["inputs"]
+    if (not isinstance(inputs, list) or len(inputs) < ("inputs" in data) + 1
+            or not all(isinstance(node, str) and node for node in inputs) or len(set(inputs)) != len(inputs)):
+        raise VulpineError(f"{where}: inputs are not a list of two or more names")
+    for node in [*inputs, data["output"]]:
+        if node not in ports:
+            raise VulpineError(f"{where}: {'output' if node == data['output'] else 'input'} {node} is not a port")
     if not isinstance(data["stages"], list) or not data["stages"]:
         raise VulpineError(f"{where}: no stages")
-    stages, node = [], data["input"]
+    stages, known, node = [], set(inputs), None
     for number, stage in enumerate(data["stages"], 1):
-        if not isinstance(stage, dict) or set(stage) != set(STAGE_KEYS):
-            raise VulpineError(f"{where}: stage {number} does not hold exactly {', '.join(STAGE_KEYS)}")
-        if stage["input"] != node:
-            raise VulpineError(f"{where}: stage {number} starts at {stage['input']}, where the stage before ends "
-                               f"at {node}")
-        if not isinstance(stage["output"], str):
-            raise VulpineError(f"{where}: stage {number} output is not a name")
+        what = f"{where}: stage {number}"
+        several = isinstance(stage, dict) and "inputs" in stage
+        keys = MULTI_KEYS if several else STAGE_KEYS
+        if not isinstance(stage, dict) or set(stage) != set(keys):
+            raise VulpineError(f"{what} does not hold exactly {', '.join(keys)}")
+        if not isinstance(stage["output"], str) or not stage["output"]:
+            raise VulpineError(f"{what} output is not a name")
+        if several:
+            stages.append(_several(stage, set(inputs), voltages.size, what))
+        else:
+            if stage["input"] not in known:
+                raise VulpineError(f"{what} starts at {stage['input']}, which neither is a cell input nor ends a "
+                                   f"stage before it")
+            stages.append({"input": stage["input"], "output": stage["output"],
+                           **{table: _table(stage[table], voltages.size, f"{what} {table}") for table in TABLES}})
         node = stage["output"]
-        stages.append({"input": stage["input"], "output": stage["output"],
-                       **{table: _table(stage[table], voltages.size, f"{where}: stage {number} {table}")
-                          for table in TABLES}})
+        known.add(node)
     if node != data["output"]:
         raise VulpineError(f"{where}: the stages end at {node}, where the cell's output is {data['output']}")
 
@@ -426,6 +500,37 @@ def check(data, where):
                 or not _number(capacitor[2]) or capacitor[2] < 0):
             raise VulpineError(f"{where}: capacitor {number} is not [node, node, farads]")
     return dict(data, voltages=voltages, stages=stages)
+
+
+def _several(stage, inputs, size, what):
+    """A stage of several inputs, the cell's own, with one table for each arc that switches it, checked."""
+    nodes = stage["inputs"]
+    if (not isinstance(nodes, list) or len(nodes) < 2 or not all(isinstance(node, str) for node in nodes)
+            or len(set(nodes)) != len(nodes) or not set(nodes) <= inputs):
+        raise VulpineError(f"{what} inputs are not two or more of the cell's inputs")
+    if not isinstance(stage["tables"], list) or not stage["tables"]:
+        raise VulpineError(f"{what} has no tables")
+    found, seen = [], set()
+    for number, table in enumerate(stage["tables"], 1):
+        named = f"{what} table {number}"
+        if not isinstance(table, dict) or set(table) != set(ARC_KEYS):
+            raise VulpineError(f"{named} does not hold exactly {', '.join(ARC_KEYS)}")
+        if table["input"] not in nodes:
+            raise VulpineError(f"{named} switches {table['input']}, not an input of the stage")
+        side = table["side"]
+        if (not isinstance(side, dict) or set(side) != set(nodes) - {table["input"]}
+                or not all(level in (0, 1) and not isinstance(level, bool) for level in side.values())):
+            raise VulpineError(f"{named} side does not hold a level 0 or 1 of each other input of the stage")
+        key = (table["input"], tuple(sorted(side.items())))
+        if key in seen:
+            raise VulpineError(f"{named} repeats the arc of an earlier table")
+        seen.add(key)
+        found.append({"input": table["input"], "side": dict(side),
+                      **{name: _table(table[name], size, f"{named} {name}") for name in TABLES}})
+    unswitched = [node for node in nodes if node not in {table["input"] for table in found}]
+    if unswitched:
+        raise VulpineError(f"{what} has no table switched from {', '.join(unswitched)}")
+    return {"inputs": list(nodes), "output": stage["output"], "tables": found}
 
 
 def read(path):
@@ -483,10 +588,12 @@ def main(argv=None):
         return 1
     for work, target, seconds in built:
         count = len(work.chain.stages)
-        for number, (stage, spent) in enumerate(zip(work.chain.stages, seconds), 1):
+        for number, (stage, states, spent) in enumerate(zip(work.chain.stages, work.switched, seconds), 1):
             size = len(work.setup.voltages)
+            arcs = "" if len(stage.inputs) == 1 else f", {len(states)} arcs (" + "; ".join(
+                pin + "".join(f" {name}={level}" for name, level in side) for pin, side in states) + ")"
             print(f"{work.setup.cell} stage {number} of {count}, {stage.label}: {len(stage.transistors)} transistors, "
-                  f"{size} by {size} points, {spent:.1f} s in ngspice")
+                  f"{size} by {size} points{arcs}, {spent:.1f} s in ngspice")
         print(f"wrote {target}")
     print(f"driver tables at {arguments.corner}: {len(built)} cells in {time.monotonic() - started:.0f} s")
     return 0

@@ -115,6 +115,18 @@ class Bench:
     thresholds: Thresholds
     neighbour:  Neighbour = None
     lines:      str = None
+    side:       tuple = ()
+
+    @property
+    def label(self):
+        """The cell, or for a cell of several inputs the cell and arc, as report and pending rows name it."""
+        if not self.side:
+            return self.cell
+        return f"{self.cell}:{self.pin}:{','.join(f'{name}={level}' for name, level in self.side)}"
+
+    @property
+    def driver(self):
+        return playback.subcircuit_name(self.cell, self.pin, self.side)
 
     def output_sense(self, sense):
         return sense if self.positive else -sense
@@ -176,7 +188,7 @@ def deck(batch):
     if not cases or len({case.coupled for case in cases}) != 1:
         raise VulpineError(f"{batch.folder}: a batch holds one or more cases of one kind of load")
     coupled = cases[0].coupled
-    subcircuit = bench.cell if batch.kind == "transistor" else playback.subcircuit_name(bench.cell)
+    subcircuit = bench.cell if batch.kind == "transistor" else bench.driver
     cell_file = bench.netlist if batch.kind == "transistor" else bench.subcircuit
     probe = "far" if coupled else bench.output
     instance = _instance("xdut", bench.ports, subcircuit, {bench.output: "near"} if coupled else {})
@@ -213,6 +225,7 @@ def deck(batch):
 
     sources = [f"v{name.lower()} {name} 0 {{vdd}}" for name in bench.power]
     sources += [f"v{name.lower()} {name} 0 0" for name in bench.ground]
+    sources += [f"vside_{name.lower()} {name} 0 {level * bench.vdd:g}" for name, level in bench.side]
     fields = dict(cell=bench.cell, kind=KINDS[batch.kind], pin=bench.pin, output=bench.output, corner=bench.corner,
                   load_name=load_name, models=models,
                   includes="\n".join(f'.include "{path}"' for path in dict.fromkeys(includes)),
@@ -264,7 +277,7 @@ def run_cases(batches, run_all, title):
         named = f"{title}, rerun {attempt}" if attempt else title
         later = []
         for batch, (outcomes, spent) in zip(batches, run_all(run_batch, batches, title=named)):
-            key = (batch.bench.cell, batch.kind)
+            key = (batch.bench.label, batch.kind)
             seconds[key] = seconds.get(key, 0.0) + spent
             late = [case for case, found in outcomes if found is None]
             figures.setdefault(key, {}).update({case: found for case, found in outcomes if found is not None})
@@ -330,15 +343,19 @@ def model_path(corner, cell, root="."):
     return Path(root) / "build" / "drivers" / corner / f"{cell}.json"
 
 
-def prepare(kit, corner, cell_name, root, thresholds, coupled):
-    """The Bench of one cell, its model checked against the netlist that the transistor runs take."""
+def prepare(kit, corner, cell_name, root, thresholds, coupled, arc=None):
+    """The Bench of one cell, or of one arc of a cell of several inputs, its model checked against the netlist."""
     cell, netlist = characterise.extracted(kit, corner, cell_name, root)
-    pin, output, positive = _single(kit, cell)
+    if arc is None:
+        pin, output, positive = _single(kit, cell)
+        side = ()
+    else:
+        pin, output, positive, side = arc.pin, arc.output, arc.sense == "positive_unate", arc.side
     model = playback.load(model_path(corner.name, cell.name, root))
     where = model.path
     for what, found, wanted in (("cell", model.cell, cell.name), ("corner", model.corner, corner.name),
-                                ("input", model.input, pin), ("output", model.output, output),
-                                ("ports", model.ports, cell.ports)):
+                                ("inputs", sorted(model.inputs), sorted(cell.inputs(kit))),
+                                ("output", model.output, output), ("ports", model.ports, cell.ports)):
         if found != wanted:
             raise VulpineError(f"{where}: {what} {found} is not {wanted}")
     if abs(model.vdd - corner.vdd) > 1e-9 or abs(model.temp - corner.temp) > 1e-9:
@@ -355,10 +372,22 @@ def prepare(kit, corner, cell_name, root, thresholds, coupled):
         if subcircuit_ports(lines, LINES) != LINE_PORTS:
             raise VulpineError(f"{lines}: {LINES} has not the ports {' '.join(LINE_PORTS)}")
         lines = str(lines.resolve())
-    subcircuit = playback.write(model, Path(root) / "build" / "drivers" / corner.name / "playback")
+    subcircuit = playback.write(model, Path(root) / "build" / "drivers" / corner.name / "playback", pin, side)
     return Bench(cell.name, cell.ports, pin, output, positive, kit.power, kit.ground, corner.name, corner.process,
                  corner.vdd, corner.temp, str(kit.models), str(Path(netlist).resolve()), str(subcircuit), thresholds,
-                 neighbour, lines), model
+                 neighbour, lines, side), model
+
+
+def arcs_of(kit, cell_name):
+    """The arcs to validate: none apart for a cell of one input, each combinational arc of a cell of several."""
+    cell = kit.cell(cell_name)
+    if len(cell.inputs(kit)) == 1:
+        return [None]
+    found = characterise.arcs(kit, cell)
+    other = [arc for arc in found if arc.kind != "combinational"]
+    if other:
+        raise VulpineError(f"{cell.name}: its {other[0].kind} arc from {other[0].pin} has no driver model")
+    return found
 
 
 def _single(kit, cell):
@@ -372,10 +401,12 @@ def _single(kit, cell):
 
 def batches_of(bench, folder, coupled, sample=False):
     found = []
+    if bench.side:
+        folder = folder / playback.arc_name(bench.pin, bench.side)
     for kind in KINDS:
-        found.append(Batch(bench, kind, plain_cases(bench.cell), folder / f"plain-{kind}-a0"))
+        found.append(Batch(bench, kind, plain_cases(bench.label), folder / f"plain-{kind}-a0"))
         if coupled:
-            found.append(Batch(bench, kind, coupled_cases(bench.cell, sample), folder / f"coupled-{kind}-a0"))
+            found.append(Batch(bench, kind, coupled_cases(bench.label, sample), folder / f"coupled-{kind}-a0"))
     return found
 
 
@@ -463,11 +494,13 @@ def validate(kit, corner_name, cell_names, root=".", coupled=False, run_all=None
     thresholds = Thresholds()
     benches, models = {}, {}
     for name in cell_names:
-        benches[name], models[name] = prepare(kit, corner, name, root, thresholds, coupled)
+        for arc in arcs_of(kit, name):
+            bench, model = prepare(kit, corner, name, root, thresholds, coupled, arc)
+            benches[bench.label], models[bench.label] = bench, model
 
     folder = Path(root) / "build" / "drivers" / corner.name / "runs"
-    batches = [batch for name, bench in benches.items()
-               for batch in batches_of(bench, folder / name, coupled, sample)]
+    batches = [batch for bench in benches.values()
+               for batch in batches_of(bench, folder / bench.cell, coupled, sample)]
     for batch in batches:
         for old in batch.folder.parent.glob(f"{batch.folder.name.rsplit('-a', 1)[0]}-a*"):
             shutil.rmtree(old)
@@ -478,7 +511,8 @@ def validate(kit, corner_name, cell_names, root=".", coupled=False, run_all=None
         entries = []
         for case in plain_cases(name) + (coupled_cases(name, sample) if coupled else []):
             entries.append(entry(case, figures[(name, "transistor")][case], figures[(name, "model")][case]))
-        cells[name] = {"model": str(models[name].path), "netlist": bench.netlist,
+        arc = {"arc": {"cell": bench.cell, "input": bench.pin, "side": dict(bench.side)}} if bench.side else {}
+        cells[name] = {**arc, "model": str(models[name].path), "netlist": bench.netlist,
                        "netlist_sha256": models[name].netlist_sha256, "subcircuit": bench.subcircuit,
                        "seconds": {kind: seconds[(name, kind)] for kind in KINDS}, "cases": entries}
     report = {"corner": corner.name, "bound": {"share": BOUND_SHARE, "seconds": BOUND},

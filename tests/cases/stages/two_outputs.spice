@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* two_outputs.spice  a pass transistor joining the inverter output n1 to Y
+* ----------------------------------------------------------------------------
+.subckt two_outputs A E VGND VNB VPB VPWR Y
+X0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X2 Y E n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 Y n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
