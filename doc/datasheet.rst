@@ -2140,6 +2140,84 @@ The planted fault "holding transistor length doubled" is ``tests/faults/holder_l
 
 ``tests/test_holders.py`` picks the weaker of two states in both orders, with currents just within and just past a millionth of each other, refuses a state that does not hold the asked level, checks a resistor held by 1 kohm against its hand current and inv_2 held low at 0.8 V against an operating point of the extracted cell, and fails on a garbled or missing sweep output with the run folder named. ``tests/test_measure.py`` measures a triangle glitch of each sign by hand, picks the larger of two bumps in both orders and reports a victim that is not back by the window's end. ``tests/test_holding.py`` charges 1 pF from a held 1 uA table at 1 V a microsecond and fails a run that leaves the table.
 
+7.6 Cells of several inputs
+---------------------------
+
+A stage is the channel-connected group of its transistors, so the middle nodes of a series stack, which touch no gate, lie inside it, and a stage may take gates on several inputs. nand3_1 and a21oi_2 are then one stage each, of three inputs. Such a stage is tabulated once for each arc that switches it, each input pin under each of its sensitising side states, against the switching input and the output with the stage's other inputs at the side state's levels, and the stack's middle nodes settle at DC at every point. The capacitors on those middle nodes go into the stage's own tabulation, since the playback holds no node for them. The driver file holds the tables of every arc, each with its switching input and side state, and the playback writes one subcircuit an arc, with the side inputs held at their levels by the deck. A cell whose arc reaches one stage through two of its inputs is refused, because a table of one switching input cannot hold it. mux2_1's S reaches its output stage through S and through the inverter that S drives, and ebufn_4's TE_B reaches Z through TE_B and its inverter, so both cells are refused, as is a stage of several inputs that another stage feeds.
+
+``python -m vulpine.drivers.tables`` and ``python -m vulpine.drivers.validate`` built and validated nand3_1 and a21oi_2 at tt on 2026-12-21 with the code of commit 9f409fa and the extracted netlists of the ``.ci/run`` of commit 78dc619, on the plain loads of section 7.3, on four cores. The tables took 114 s and the validation 39 s, and on two cores in an earlier run of the same code 207 s and 97 s, so they are not in ``make drivers``. inv_2's and buf_8's driver files came out byte for byte as before. The table below gives each arc's worst delay and slew errors against their bounds, in ps, and its cases that miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - side state
+     - worst delay error
+     - worst slew error
+     - misses
+   * - nand3_1
+     - A
+     - ``B=1,C=1``
+     - -0.29 of 12.16
+     - +0.48 of 10.26
+     - 0 of 12
+   * - nand3_1
+     - B
+     - ``A=1,C=1``
+     - -2.71 of 12.05
+     - +2.06 of 7.06
+     - 0 of 12
+   * - nand3_1
+     - C
+     - ``A=1,B=1``
+     - -4.57 of 10.89
+     - +3.88 of 7.44
+     - 0 of 12
+   * - a21oi_2
+     - A1
+     - ``A2=1,B1=0``
+     - +5.05 of 3.08
+     - +2.94 of 2.83
+     - 2 of 12
+   * - a21oi_2
+     - A2
+     - ``A1=1,B1=0``
+     - +5.18 of 3.30
+     - +10.99 of 9.16
+     - 4 of 12
+   * - a21oi_2
+     - B1
+     - ``A1=0,A2=0``
+     - -0.28 of 5.12
+     - +0.48 of 5.11
+     - 0 of 12
+   * - a21oi_2
+     - B1
+     - ``A1=0,A2=1``
+     - +0.16 of 2.00
+     - +0.95 of 6.98
+     - 0 of 12
+   * - a21oi_2
+     - B1
+     - ``A1=1,A2=0``
+     - +3.35 of 5.19
+     - +4.34 of 7.80
+     - 0 of 12
+
+nand3_1 met the bound in every case. a21oi_2's arcs through its series pull-down, A1 with A2 high and A2 with A1 high, missed in 6 of their 24 cases, by up to 5.18 ps of delay against 3.30 ps allowed on 10 fF at a 30 ps rising input, where the stack's middle node holds charge that a table settled at DC leaves out. Each of those two arcs stands in ``signoff/pending`` with its worst error until it passes. The B1 arcs met the bound.
+
+7.7 Voltage reach of a held victim
+----------------------------------
+
+The driver and holder tables stop 1.5 V beyond each rail, and a victim's near end must stay inside them. ``python -m vulpine.drivers.reach --corner CORNER`` runs the three-line 1000 um set ``met1_3x1000_s1`` in ngspice at the corner's models, supply and temperature, with the middle line held by a transistor cell and both outer lines driven by transistor buf_8s, the strongest drivers of the sample, at the fastest slew of buf_8's kit index, 10 ps. Every far end carries an inv_2 input. The victims are inv_2 held in each state and the disabled ebufn_4 with A low and A high, each started from 0 V and from VDD by initial condition, and the aggressors switch together both ways. The command reports each case's lowest and highest near-end voltage and its margin to -1.5 V and VDD + 1.5 V, and fails when a near end comes within 0.2 V of either, four points of the tables' 50 mV axis, which leaves room beyond the holder's 15 mV of glitch error for aggressor alignments and holders that these runs leave out. Each run lasts 4 ns past the aggressors' ramp, must not extend an extreme by 1 mV in its last fifth, and runs again at half its 0.25 ps step, which must not move an extreme by 1 mV.
+
+In its run on 2026-12-21, with the code of commit 9f409fa and the extracted netlists and ladders of the ``.ci/run`` of commit 78dc619, the near end at ff stayed between -1.039 V and 3.014 V, 0.436 V inside the tables' top of 3.45 V at its closest, for inv_2 held high under rising aggressors. Held low, inv_2 reached -0.801 V, and the disabled ebufn_4 reached -1.039 V and 2.988 V. At tt the same set reached -0.943 V and 2.740 V, so ff goes 0.085 to 0.15 V further, as the plan expects, and 1 V of margin would not have held either corner. The command passed at both corners. The largest move at half the step was 0.009 mV.
+
+On the pair ``met1_2x1000_s1`` at tt with one buf_8 aggressor, inv_2 reached -0.419 V and 2.382 V, and the disabled ebufn_4 -0.871 V and 2.675 V. The plan quotes -0.77 V and 2.46 V for the pair at tt without naming its victim, aggressor or slew, and the disabled ebufn_4's -0.84 to -0.87 V matches the design review's -0.82 to -0.91 V for that victim.
+
+The far ends, which the command reports but does not judge, are receivers' inputs without a clamp of their own, and at ff they reached -1.486 V, 14 mV inside the tables' bottom, and 3.294 V. A far end feeds the receiving cell's input tables once the solver reads them there, and that margin stands in ``signoff/pending`` as ``coupler:drivers:far-end-reach``.
+
 8 Run time
 ==========
 
@@ -2218,6 +2296,6 @@ Earlier runs of the sample, before these changes, are recorded here for their ru
 9 Unmet items
 =============
 
-``signoff/pending`` is the one list of what is unmet or not built yet. It holds the characterisation at ss and ff, the items that miss the capacitance check (section 3.5), order reduction, the Thevenin and current-source drivers and holders, the solver and its four figures, the written subcircuits and SDF, the timed paths, three of the five planted faults, the speed targets of the Vector Fitting benchmark that were missed (section 6.7), the characterisation's run time against the plan's budget (section 8.1) and the next release's pad routes and SRAM bitlines. No net misses the fit target and every model is passive, so no ``coupler:fit:`` or ``coupler:passivity:`` row stands there, and the row that stood for the passivity check before it was built is gone.
+``signoff/pending`` is the one list of what is unmet or not built yet. It holds the characterisation at ss and ff, the items that miss the capacitance check (section 3.5), order reduction, the Thevenin drivers, the current-source drivers of mux2_1 and ebufn_4 and of every cell at ss and ff, the two arcs of a21oi_2 whose drivers miss (section 7.6), the holders at ss and ff, the far ends' reach at ff (section 7.7), the solver and its four figures, the written subcircuits and SDF, the timed paths, two of the five planted faults, the speed targets of the Vector Fitting benchmark that were missed (section 6.7), the characterisation's run time against the plan's budget (section 8.1) and the next release's pad routes and SRAM bitlines. No net misses the fit target and every model is passive, so no ``coupler:fit:`` or ``coupler:passivity:`` row stands there, and the row that stood for the passivity check before it was built is gone.
 
 It also holds two rows whose reasons start with 'tool:', for ebufn_4's delay and slew items in signoff's arcs check, which ``make dcalc`` stands in for (section 4.7). The mapping of the timed paths' own design, with two ebufn_4 on a bus, waits with the timed paths (``coupler:sta:yosys-mapping``).

@@ -793,10 +793,10 @@ The findings below came up while the current-source drivers of inv_2 and buf_8 w
      - The tables are written at order 2, and the grid of 50 mV places both rails on grid points, so the kink of c_oo where the output's transistor has no drain-source voltage falls where the table bends.
      - ``tests/test_playback.py`` (the table files by hand on a table whose corners all differ)
 
-18 Findings of the holders
-==========================
+18 Findings of the holders and the drivers of several inputs
+=============================================================
 
-The findings below came up while the holders were built and played back in ngspice, in probes on this machine during this work. Datasheet section 7.5 gives the figures.
+The findings below came up while the holders and the drivers of nand3_1 and a21oi_2 were built and played back in ngspice, and while the near end's reach was run at ff, in probes and runs on this machine during this work. Datasheet sections 7.5 to 7.7 give the figures.
 
 .. list-table::
    :header-rows: 1
@@ -822,3 +822,18 @@ The findings below came up while the holders were built and played back in ngspi
      - low
      - The planted fault doubles both pull-down fingers, the nfets with a diffusion on Y, which moved the glitch by 66 to 101 mV.
      - ``tests/test_holding.py`` and the [[fault]] entry ``holder_length_doubled``
+   * - 20.4
+     - a21oi_2's drivers of A1 with A2 high and A2 with A1 high, whose arcs run through its series pull-down, missed the bound in 6 of 24 plain cases, by up to 5.18 ps of delay against 3.30 ps allowed, because the stack's middle node settles at DC in the tables and holds charge in the cell.
+     - medium
+     - None yet. Both arcs stand in ``signoff/pending`` with their worst error. A state for the middle node, as buf_8's internal node is one, would hold that charge.
+     - ``python -m vulpine.drivers.validate --corner tt sky130_fd_sc_hd__a21oi_2`` (datasheet, section 7.6)
+   * - 20.5
+     - mux2_1's S and ebufn_4's TE_B each reach one stage through two of its inputs, the pin and the inverter that it drives, so a table of one switching input cannot hold those arcs.
+     - medium
+     - Such a cell is refused with an error that names the pin and the stage. Its driver waits on a table of two switching inputs or on the inverter folded into the stage that it feeds.
+     - ``tests/test_driver_tables.py`` (the reconvergent case) and ``coupler:drivers:current-source``
+   * - 20.6
+     - At ff the far ends of the three-line 1000 um set reached -1.486 V under two buf_8 aggressors at 10 ps, 14 mV inside the tables' -1.5 V, while the near ends kept 0.436 V or more. A far end is a receiver's input without a clamp of its own.
+     - medium
+     - None yet. The near ends are held to a margin of 0.2 V by ``python -m vulpine.drivers.reach``, and the far ends stand in ``signoff/pending`` until the solver reads a receiving cell's tables there.
+     - ``coupler:drivers:far-end-reach`` and datasheet section 7.7

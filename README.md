@@ -66,7 +66,7 @@ The sample is the seven cells at tt. On two cores `make sample` took about 840 s
 
 ## 3 Single steps
 
-Single steps run as `.venv/bin/python -m vulpine lines --corner tt SET ...`, `.venv/bin/python -m vulpine sweep --corner tt SET ...`, `.venv/bin/python -m vulpine fit --corner tt SET ...`, `.venv/bin/python -m vulpine passivity --corner tt SET ...`, `.venv/bin/python -m vulpine.drivers.tables --corner tt CELL ...`, `.venv/bin/python -m vulpine.drivers.validate --corner tt [--sample | --coupled] CELL ...`, `.venv/bin/python -m vulpine.drivers.holders --corner tt CELL ...`, `.venv/bin/python -m vulpine.drivers.holding --corner tt [CELL ...] [--state NAME ...]`, `.venv/bin/python -m vulpine extract --corner tt CELL ...`, `.venv/bin/python -m vulpine characterise --corner tt CELL ...`, `.venv/bin/python -m vulpine dcalc --corner tt CELL ...` and `.venv/bin/python -m vulpine map --corner tt`. Without cells or corners they take the sample's, except that `dcalc` without cells takes the cells of the corner's Liberty whose outputs state a capacitance, and `lines`, `sweep` and `fit` without sets or corners take every line set at every corner. `fit --rows` prints the pending rows of the nets that miss the fit target or are not passive, `passivity` checks every written model again and prints the figures of signoff's passivity rows, and a fit of some sets keeps the report entries of the others. `lines --checks-only` draws, extracts and checks without the ladders, the study and the SPEF, and `lines --rows` prints the pending rows of the capacitance misses. A run of some line sets keeps the figures and report entries of the others, and the Verilog netlist beside the SPEF files links the sets of the last run. `drivers.validate` runs the plain loads alone, with `--sample` also CI's one coupled scenario a cell, and with `--coupled` the whole study of every coupled case (datasheet, section 7.3).
+Single steps run as `.venv/bin/python -m vulpine lines --corner tt SET ...`, `.venv/bin/python -m vulpine sweep --corner tt SET ...`, `.venv/bin/python -m vulpine fit --corner tt SET ...`, `.venv/bin/python -m vulpine passivity --corner tt SET ...`, `.venv/bin/python -m vulpine.drivers.tables --corner tt CELL ...`, `.venv/bin/python -m vulpine.drivers.validate --corner tt [--sample | --coupled] CELL ...`, `.venv/bin/python -m vulpine.drivers.holders --corner tt CELL ...`, `.venv/bin/python -m vulpine.drivers.holding --corner tt [CELL ...] [--state NAME ...]`, `.venv/bin/python -m vulpine.drivers.reach --corner ff`, `.venv/bin/python -m vulpine extract --corner tt CELL ...`, `.venv/bin/python -m vulpine characterise --corner tt CELL ...`, `.venv/bin/python -m vulpine dcalc --corner tt CELL ...` and `.venv/bin/python -m vulpine map --corner tt`. Without cells or corners they take the sample's, except that `dcalc` without cells takes the cells of the corner's Liberty whose outputs state a capacitance, and `lines`, `sweep` and `fit` without sets or corners take every line set at every corner. `fit --rows` prints the pending rows of the nets that miss the fit target or are not passive, `passivity` checks every written model again and prints the figures of signoff's passivity rows, and a fit of some sets keeps the report entries of the others. `lines --checks-only` draws, extracts and checks without the ladders, the study and the SPEF, and `lines --rows` prints the pending rows of the capacitance misses. A run of some line sets keeps the figures and report entries of the others, and the Verilog netlist beside the SPEF files links the sets of the last run. `drivers.validate` runs the plain loads alone, with `--sample` also CI's one coupled scenario a cell, and with `--coupled` the whole study of every coupled case (datasheet, section 7.3).
 
 A characterisation needs the extracted netlist of sky130_fd_sc_hd__inv_2 at the corner as well, because that cell drives every pin whose capacitance is measured (datasheet, section 4.5).
 
