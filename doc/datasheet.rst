@@ -1391,7 +1391,7 @@ A current-source driver models each stage of a cell as a DC current table of its
 7.1 Current and capacitance tables
 ----------------------------------
 
-The stages are found in the extracted netlist by their channel-connected structure. A stage is the set of transistors whose drain or source touches one signal node, its output, and its input is the one signal node at their gates. The stages are ordered from the cell's input to its output, so inv_2 has one stage, A to Y, and buf_8 two, A to ``a_27_47#`` and ``a_27_47#`` to X. A series stack, gates on two signal nodes, a node that no stage drives, a fan-out or a cycle stops the command with an error that names the cell, so the drivers of nand3_1, a21oi_2, mux2_1 and ebufn_4 are refused as they stand.
+The stages are found in the extracted netlist by their channel-connected structure. A stage is the group of transistors whose channels join at nodes that touch no gate, its output is the one signal node among them, and its inputs are the signal nodes at their gates. The stages are ordered from the cell's input to its output, so inv_2 has one stage, A to Y, and buf_8 two, A to ``a_27_47#`` and ``a_27_47#`` to X. Section 7.6 gives the stages of several inputs. A node that no stage drives, a stage that drives two nodes or none, a cycle or an input that reaches one stage twice stops the command with an error that names the cell, so the drivers of mux2_1 and ebufn_4 are refused as they stand.
 
 ``decks/stage_dc.sp`` and ``decks/stage_ac.sp`` hold one stage's transistors alone, with its input and output each forced by a DC source and the rails at VDD and 0 V, and load the FET model files as the sweep decks do. The netlist's parasitic capacitors are left out there and written into the driver as linear capacitors. Both axes run from 1.5 V below ground to 1.5 V above VDD at 50 mV, 97 points at tt, so both rails fall on grid points. One ``dc`` analysis with two sweeps gives the stage's current into its output node at every point. At each point two AC runs at 1 MHz, one with the input driven and one with the output driven, give the four capacitances c_oo, c_oi, c_io and c_ii, where c_xy is the derivative of the charge that the stage takes in at node x by the voltage of node y. The device models run without non-quasi-static effects, so a capacitance moves only with the square of the frequency, and from 0.1 MHz to 1 MHz buf_8's output stage moved by 1.7e-12 of itself in a probe during this work. ``vulpine/drivers/tables.py`` writes ``build/drivers/tt/CELL.json`` and reads it back with its shapes, values and axis checked. Its lookup is bilinear and refuses a point outside a table rather than hold the edge value.
 
@@ -1860,7 +1860,7 @@ In the ``.ci/run`` of commit 46dbb4c ``make drivers`` validated the 12 plain cas
 7.4 Tests
 ---------
 
-``tests/test_driver_tables.py`` finds the stages of a hand-written inverter chain and refuses a stack, two gate nodes, an undriven node, a cycle, a fan-out and a garbled netlist. It holds the bilinear lookup off the grid in both axes and in the last interval on a table whose corners all differ, refuses a lookup just outside each edge, checks a plain-capacitor stage's four capacitances against the hand values through the same AC deck, checks inv_2's current at 0 V in and 0.9 V out against an operating point of the whole extracted cell to 1e-9, and fails on a garbled or missing sweep output with the run folder named. ``tests/test_playback.py`` checks the table files by hand, charges 1 pF from a 1 uA table at 1 V a microsecond, draws 2 fF dV/dt from a 2 fF table, fails a run that drives a node past its table and a garbled or missing driver file, and holds the validation's bound, its worst pick in both orders and its pending rows.
+``tests/test_driver_tables.py`` finds the stages of a hand-written inverter chain, a stage of two inputs, a series stack and a NAND3 with its stack inside one stage, and refuses a reconvergent input, a stage of several inputs that a stage feeds, a stage of two outputs, an undriven node, a cycle, a branch off the path to the output and a garbled netlist. It holds the bilinear lookup off the grid in both axes and in the last interval on a table whose corners all differ, refuses a lookup just outside each edge, checks a plain-capacitor stage's four capacitances against the hand values through the same AC deck, checks inv_2's current at 0 V in and 0.9 V out against an operating point of the whole extracted cell to 1e-9, and fails on a garbled or missing sweep output with the run folder named. ``tests/test_playback.py`` checks the table files by hand, charges 1 pF from a 1 uA table at 1 V a microsecond, draws 2 fF dV/dt from a 2 fF table, fails a run that drives a node past its table and a garbled or missing driver file, and holds the validation's bound, its worst pick in both orders and its pending rows.
 
 7.5 Holders
 -----------

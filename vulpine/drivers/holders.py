@@ -21,7 +21,7 @@ from .. import kit as kits
 from ..kit import device_models, netlist_path
 from ..sim import executor as executors
 from ..sim import ngspice
-from .tables import BEYOND, BIAS_MATCH, FREQUENCY, FREQUENCY_MATCH, STEP, axis
+from .tables import BIAS_MATCH, FREQUENCY, FREQUENCY_MATCH, axis, checked_axis
 
 DECKS   = Path(__file__).resolve().parents[2] / "decks"
 DC_DECK = DECKS / "hold_dc.sp"
@@ -491,16 +491,7 @@ def check(data, where):
     vdd = data["vdd"]
 
     # Axis
-    voltages = data["voltages"]
-    if not isinstance(voltages, list) or len(voltages) < 2 or not all(_number(value) for value in voltages):
-        raise VulpineError(f"{where}: voltages are not a list of finite numbers")
-    voltages = np.asarray(voltages, dtype=float)
-    steps = np.diff(voltages)
-    if abs(voltages[0] + BEYOND) > BIAS_MATCH or abs(voltages[-1] - vdd - BEYOND) > BIAS_MATCH:
-        raise VulpineError(f"{where}: the axis runs from {voltages[0]:.12g} to {voltages[-1]:.12g} V, where it runs "
-                           f"from {-BEYOND:g} to {vdd + BEYOND:.12g} V")
-    if not (np.all(steps > 0) and steps.max() <= STEP + BIAS_MATCH):
-        raise VulpineError(f"{where}: the axis does not rise by {STEP * 1e3:g} mV or less at each step")
+    voltages = checked_axis(data["voltages"], vdd, where)
 
     # Ports
     ports = data["ports"]

@@ -23,7 +23,7 @@ from ..solver import measure
 from ..solver.measure import FALL, RISE, Thresholds
 from . import characterise, playback, validate
 from . import holders as holder_tables
-from .sweep import ramp_values
+from .sweep import DECKS, ramp_values
 
 CELLS   = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nand3_1",
            "sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__ebufn_4")
@@ -243,33 +243,14 @@ def aggressor_ramp(bench, edge):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-DECK = """\
-* $cell held at $state as $kind, $what, corner $corner
-$models
-$includes
-.temp $temp
-.param vdd=$vdd
-
-* Supplies and held inputs
-$sources
-
-* Victim and its load
-$victim
-$circuit
-
-.control
-set filetype=binary
-$runs
-.endc
-.end
-"""
+DECK = DECKS / "holding.sp"
 
 
 def _fill(fields):
     try:
-        return string.Template(DECK).substitute(fields)
+        return string.Template(DECK.read_text()).substitute(fields)
     except (KeyError, ValueError) as error:
-        raise VulpineError(f"holder deck: template field {error} not filled") from error
+        raise VulpineError(f"{DECK}: template field {error} not filled") from error
 
 
 def deck(batch):

@@ -21,7 +21,7 @@ from ..sim import ngspice
 from ..solver.measure import FALL, RISE, Thresholds
 from . import characterise, liberty, validate
 from .holders import states
-from .sweep import ramp_values
+from .sweep import DECKS, ramp_values
 from .tables import axis
 
 SETS      = ("met1_3x1000_s1",)
@@ -181,39 +181,14 @@ def edges_for(level):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-DECK = """\
-* $label, corner $corner, longest step $step
-$models
-$includes
-.temp $temp
-.param vdd=$vdd
-
-* Supplies and held inputs
-$sources
-
-* Victim, lines and receivers
-$victim
-$lines
-$receivers
-
-* Aggressors
-vaggressor aggressor 0 pwl($ramp)
-$aggressors
-$start
-.control
-set filetype=binary
-tran $step $stop 0 $step
-write reach.raw $probes
-.endc
-.end
-"""
+DECK = DECKS / "reach.sp"
 
 
 def _fill(fields):
     try:
-        return string.Template(DECK).substitute(fields)
+        return string.Template(DECK.read_text()).substitute(fields)
     except (KeyError, ValueError) as error:
-        raise VulpineError(f"reach deck: template field {error} not filled") from error
+        raise VulpineError(f"{DECK}: template field {error} not filled") from error
 
 
 def node(layout, port):

@@ -106,6 +106,20 @@ class Run:
         return len(self.lines) * points * (2 if self.kind == "ac" else 1)
 
 
+def checked_axis(voltages, vdd, where):
+    """The voltages of a table file as an array, refused unless they run from -BEYOND to vdd + BEYOND by STEP or less."""
+    if not isinstance(voltages, list) or len(voltages) < 2 or not all(_number(value) for value in voltages):
+        raise VulpineError(f"{where}: voltages are not a list of finite numbers")
+    voltages = np.asarray(voltages, dtype=float)
+    steps = np.diff(voltages)
+    if abs(voltages[0] + BEYOND) > BIAS_MATCH or abs(voltages[-1] - vdd - BEYOND) > BIAS_MATCH:
+        raise VulpineError(f"{where}: the axis runs from {voltages[0]:.12g} to {voltages[-1]:.12g} V, where it runs "
+                           f"from {-BEYOND:g} to {vdd + BEYOND:.12g} V")
+    if not (np.all(steps > 0) and steps.max() <= STEP + BIAS_MATCH):
+        raise VulpineError(f"{where}: the axis does not rise by {STEP * 1e3:g} mV or less at each step")
+    return voltages
+
+
 def axis(vdd):
     """The common voltage axis, from 1.5 V below ground to 1.5 V above the supply, at 50 mV or finer."""
     span = vdd + 2 * BEYOND
@@ -445,16 +459,7 @@ def check(data, where):
     vdd = data["vdd"]
 
     # Axis
-    voltages = data["voltages"]
-    if not isinstance(voltages, list) or len(voltages) < 2 or not all(_number(value) for value in voltages):
-        raise VulpineError(f"{where}: voltages are not a list of finite numbers")
-    voltages = np.asarray(voltages, dtype=float)
-    steps = np.diff(voltages)
-    if abs(voltages[0] + BEYOND) > BIAS_MATCH or abs(voltages[-1] - vdd - BEYOND) > BIAS_MATCH:
-        raise VulpineError(f"{where}: the axis runs from {voltages[0]:.12g} to {voltages[-1]:.12g} V, where it runs "
-                           f"from {-BEYOND:g} to {vdd + BEYOND:.12g} V")
-    if not (np.all(steps > 0) and steps.max() <= STEP + BIAS_MATCH):
-        raise VulpineError(f"{where}: the axis does not rise by {STEP * 1e3:g} mV or less at each step")
+    voltages = checked_axis(data["voltages"], vdd, where)
 
     # Ports and stages
     ports = data["ports"]
